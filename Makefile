@@ -1,0 +1,4 @@
+PYTHON ?= .venv/bin/python
+tables:
+	$(PYTHON) -m ramix.gmid tables
+.PHONY: tables

@@ -1,0 +1,59 @@
+* ramix bench board: the parts outside the IP that every bench shares.
+* architecture.md, Blocks and ports: Lg and Ls are lumped inductors with
+* Q = 10 at 403 MHz (series R = 2 pi 403 MHz L / 10); the RF source is 50 ohm
+* with EMF from available power, Vs = sqrt(8 x 50 ohm x P); the LO is a
+* complementary pair of CMOS-level pulses with 100 ps edges and 100 ohm
+* source resistance, PW = PER/2 - TR (50 % at mid-swing, DR-3); IBIAS is
+* 10 uA with 10 Mohm in parallel (DR-9); the next stage is 1 pF from each IF
+* output to ground and 20 kohm across.
+
+* Matching and degeneration inductors. Lg + Ls ~ 99 nH resonates the loop
+* with Cc in series with Ct (DR-1); Ls sets the real part gm Ls / Ct.
+.param lg_nh=80 ls_nh=18
+.subckt ramix_board RFPORT RFIN SRC
+lg RFPORT LGR {lg_nh*1n}
+rlg LGR RFIN {2*3.14159265*403e6*lg_nh*1n/10}
+ls SRC LSR {ls_nh*1n}
+* the Ls branch current is read at this 0 V probe (DR-9)
+rls LSR LSG {2*3.14159265*403e6*ls_nh*1n/10}
+vls LSG 0 0
+.ends ramix_board
+
+* RF source: one tone, available power pdbm (dBm) at frequency f, phase ph
+* (degrees), starting at t = 0, through 50 ohm
+.subckt ramix_rfsrc PORT pdbm=-40 f=403e6 ph=0
+vrf EMF 0 sin(0 {sqrt(8*50*1e-3*pwr(10,pdbm/10))} {f} 0 0 {ph})
+rs EMF PORT 50
+.ends ramix_rfsrc
+
+* RF source with two tones: desired (pdbm, f, ph) and a second one (p2dbm, f2,
+* ph2), e.g. the blocker at 413 MHz or the second tone of a two-tone test
+.subckt ramix_rfsrc2 PORT pdbm=-40 f=403e6 ph=0 p2dbm=-22 f2=413e6 ph2=0
+vrf EMF MID sin(0 {sqrt(8*50*1e-3*pwr(10,pdbm/10))} {f} 0 0 {ph})
+vr2 MID 0 sin(0 {sqrt(8*50*1e-3*pwr(10,p2dbm/10))} {f2} 0 0 {ph2})
+rs EMF PORT 50
+.ends ramix_rfsrc2
+
+* Bench LO, 393 MHz, complementary, vlo = level. LOP rises at t = 0 while LON
+* falls, so one switch conducts in the operating point.
+.param flo=393e6 tlo={1/flo} tedge=100p
+.subckt ramix_lo LOP LON vlo=1.8
+vlop EP 0 pulse(0 {vlo} 0 {tedge} {tedge} {tlo/2-tedge} {tlo})
+vlon EN 0 pulse({vlo} 0 0 {tedge} {tedge} {tlo/2-tedge} {tlo})
+rlop EP LOP 100
+rlon EN LON 100
+.ends ramix_lo
+
+* Bias reference: 10 uA into the IBIAS pin with 10 Mohm in parallel, from the
+* bench's own reference supply REF (not the IP's VDD)
+.subckt ramix_ibias REF IBIAS
+ib REF IBIAS 10u
+rb REF IBIAS 10meg
+.ends ramix_ibias
+
+* Next stage: 1 pF from each IF output to ground, 20 kohm between them
+.subckt ramix_nextstage IFOUTP IFOUTN
+cp IFOUTP 0 1p
+cn IFOUTN 0 1p
+rd IFOUTP IFOUTN 20k
+.ends ramix_nextstage

@@ -1,0 +1,34 @@
+* ramix class_ab: average transconductor current at -15 dBm over idle, both
+* from transients with the LO running, read in the board's Ls branch (a 0 V
+* probe there; device probes vanish on extraction, DR-9). Two copies of the
+* whole mixer: idle (no RF) and loaded (-15 dBm at 403 MHz). The window opens
+* 1.5 us after the tone starts (> 4 Rb (Cc + Ct), DR-1); the post step prints
+* the drift of the gate's average over the window (DR-1), the lowest IF node
+* and follower output and the lowest VDS of Mgm (DR-6).
+.include $ROOT/ip/ramix_core.spice
+.include $ROOT/ip/ramix.spice
+.include $ROOT/benches/board.spice
+vdd VDD 0 {vdd}
+vref REF 0 {vdd}
+xlo LOP LON ramix_lo vlo={vdd}
+xib1 REF IBIAS1 ramix_ibias
+xib2 REF IBIAS2 ramix_ibias
+* idle copy: the RF source's EMF is 0 (-300 dBm), its 50 ohm stays
+xrf1 P1 ramix_rfsrc pdbm=-300 f=403e6
+xbd1 P1 RFIN1 SRC1 ramix_board
+xd1 RFIN1 SRC1 LOP LON OP1 ON1 IBIAS1 VDD 0 ramix
+xns1 OP1 ON1 ramix_nextstage
+* loaded copy: -15 dBm
+xrf2 P2 ramix_rfsrc pdbm=-15 f=403e6
+xbd2 P2 RFIN2 SRC2 ramix_board
+xd2 RFIN2 SRC2 LOP LON OP2 ON2 IBIAS2 VDD 0 ramix
+xns2 OP2 ON2 ramix_nextstage
+.save i(v.xbd1.vls) i(v.xbd2.vls) v(xd2.xcore.G) v(xd2.IFP) v(xd2.IFN) v(OP2) v(ON2) v(xd2.xcore.D) v(SRC2)
+.tran 25p 2.5u 1.5u 25p
+.control
+set num_threads=1
+run
+linearize i(v.xbd1.vls) i(v.xbd2.vls) v(xd2.xcore.G) v(xd2.IFP) v(xd2.IFN) v(OP2) v(ON2) v(xd2.xcore.D) v(SRC2)
+wrdata class_ab.wrdata i(v.xbd1.vls) i(v.xbd2.vls) v(xd2.xcore.G) v(xd2.IFP) v(xd2.IFN) v(OP2) v(ON2) v(xd2.xcore.D) v(SRC2)
+.endc
+.end

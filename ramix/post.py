@@ -1,0 +1,151 @@
+"""Post-processing of the ramix transient benches.
+
+`python -m ramix.post BENCH` runs after ngspice in the project's root, reads
+the waveforms that the deck wrote with `wrdata` into $SIGNOFF_DIR, and prints
+the bench's figures as "name = number" for the sign-off. Every tone lies on a
+1 MHz grid (RF 403, LO 393, blocker 413, IF 10 MHz), so the windows below, a
+whole number of microseconds, are coherent. Any missing file, bad sample or
+failed operating point is an error (exit 1), never a figure.
+"""
+import os
+import sys
+
+import numpy as np
+
+from ramix import spectrum as sp
+
+F_RF, F_LO, F_BLK, F_IF = 403e6, 393e6, 413e6, 10e6
+
+
+def run_dir():
+    d = os.environ.get("SIGNOFF_DIR")
+    if not d:
+        raise sp.SpectrumError("SIGNOFF_DIR is not set: run through signoff")
+    return d
+
+
+def check_log(d):
+    """A failed operating point silently becomes a transient one (tool notes)."""
+    log = os.path.join(d, "run.log")
+    if not os.path.exists(log):
+        raise sp.SpectrumError(f"no ngspice log at {log}")
+    text = open(log, errors="replace").read()
+    for bad in ("Transient op", "Gmin stepping failed", "source stepping failed",
+                "timestep too small"):
+        if bad.lower() in text.lower():
+            raise sp.SpectrumError(f"ngspice log says '{bad}': the run is void")
+
+
+def load(name):
+    d = run_dir()
+    check_log(d)
+    t, cols = sp.read_wrdata(os.path.join(d, name))
+    sp.check_uniform(t)
+    return t, cols
+
+
+def last_window(t, us):
+    """The last `us` microseconds of the record as a half-open (t0, t1) that
+    holds exactly us / step samples, the last sample included."""
+    t1 = t[-1] + 0.5 * (t[1] - t[0])
+    return t1 - us * 1e-6, t1
+
+
+def emit(name, value):
+    if not np.isfinite(value):
+        raise sp.SpectrumError(f"{name} is not a number")
+    print(f"{name} = {value:.6g}")
+
+
+def downconv():
+    """Columns: v(RFPORT), v(IFOUTP), v(IFOUTN)."""
+    t, c = load("downconv.wrdata")
+    t0, t1 = last_window(t, 1)
+    vif = c[:, 1] - c[:, 2]
+    emit("if_mhz", sp.strongest_line(t, vif, 1e6, 100e6, t0, t1) / 1e6)
+    emit("gain_db", sp.gain_db(sp.tone(t, vif, F_IF, t0, t1),
+                               sp.tone(t, c[:, 0], F_RF, t0, t1)))
+    emit("lo_out_dbc", sp.gain_db(sp.tone(t, vif, F_LO, t0, t1),
+                                  sp.tone(t, vif, F_IF, t0, t1)))
+
+
+def blocker():
+    """Three copies of the mixer: desired tone alone; with the blocker at
+    phase 0; at phase 180. Columns: v(RFPORT), v(IFOUTP), v(IFOUTN) of each
+    copy, then v(IFP), v(IFN) of each copy."""
+    t, c = load("blocker.wrdata")
+    t0, t1 = last_window(t, 1)
+    ph = [sp.tone(t, c[:, 3 * k + 1] - c[:, 3 * k + 2], F_IF, t0, t1)
+          for k in range(3)]
+    port = [sp.tone(t, c[:, 3 * k], F_RF, t0, t1) for k in range(3)]
+    # gain of each copy against its own port voltage at 403 MHz; the blocker's
+    # line at 413 MHz lies on another bin of the coherent window
+    g_alone = ph[0] / port[0]
+    g_with = [ph[k] / port[k] for k in (1, 2)]
+    emit("gain_change_db", sp.gain_change_db(g_alone, g_with))
+    emit("im2_dbc", sp.im2_dbc(g_with))
+    emit("gain_alone_db", sp.gain_db(ph[0], port[0]))
+    # the same at the core's IF nodes, ahead of the followers
+    ifn = [sp.tone(t, c[:, 9 + 2 * k] - c[:, 10 + 2 * k], F_IF, t0, t1) / port[k]
+           for k in range(3)]
+    emit("gain_change_if_db", sp.gain_change_db(ifn[0], ifn[1:]))
+
+
+def class_ab():
+    """Columns: Ls branch current idle, at -15 dBm; v(G) of the loaded copy;
+    IF nodes and D, SRC of the loaded copy."""
+    t, c = load("class_ab.wrdata")
+    t0, t1 = last_window(t, 1)
+    ti, xi = sp.window(t, c[:, 0], t0, t1)
+    _, xl = sp.window(t, c[:, 1], t0, t1)
+    emit("idle_ua", 1e6 * xi.mean())
+    emit("loaded_ua", 1e6 * xl.mean())
+    emit("current_ratio", xl.mean() / xi.mean())
+    _, g = sp.window(t, c[:, 2], t0, t1)
+    half = len(g) // 2
+    emit("gate_drift_mv", 1e3 * abs(g[half:].mean() - g[:half].mean()))
+    _, ifp = sp.window(t, c[:, 3], t0, t1)
+    _, ifn = sp.window(t, c[:, 4], t0, t1)
+    _, outp = sp.window(t, c[:, 5], t0, t1)
+    _, outn = sp.window(t, c[:, 6], t0, t1)
+    emit("if_min_v", min(ifp.min(), ifn.min()))
+    emit("ifout_min_v", min(outp.min(), outn.min()))
+    _, vd = sp.window(t, c[:, 7], t0, t1)
+    _, vs = sp.window(t, c[:, 8], t0, t1)
+    emit("vds_gm_min_v", (vd - vs).min())
+
+
+def power():
+    """Columns: current of the IP's supply, its voltage."""
+    t, c = load("power.wrdata")
+    t0, t1 = last_window(t, 1)
+    _, i = sp.window(t, c[:, 0], t0, t1)
+    _, v = sp.window(t, c[:, 1], t0, t1)
+    emit("quiescent_mw", -1e3 * (i * v).mean())
+    emit("supply_ua", -1e6 * i.mean())
+
+
+def lo_leak():
+    """Column: v(RFPORT) with the RF source's EMF at 0."""
+    t, c = load("lo_leak.wrdata")
+    t0, t1 = last_window(t, 1)
+    emit("rf_dbm", sp.dbm_into(sp.amplitude(t, c[:, 0], F_LO, t0, t1), 50.0))
+
+
+BENCHES = {f.__name__: f for f in (downconv, blocker, class_ab, power, lo_leak)}
+
+
+def main(argv):
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python -m ramix.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[argv[0]]()
+    except (sp.SpectrumError, OSError) as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,284 @@
+"""Tone levels and spectra of ngspice transient waveforms.
+
+All tones of the mixer benches lie on a 1 MHz grid (RF 403 MHz, LO 393 MHz,
+blocker 413 MHz, IF 10 MHz), so any window of a whole number of microseconds
+holds a whole number of periods of every tone. On such a coherent window a
+single-bin DFT gives the exact phasor of a tone, free of leakage from the
+others, and no spectral window is needed.
+
+Waveforms come from ngspice ``linearize`` (uniform step) and ``wrdata``:
+for N vectors a line holds 2N columns ``t v1 t v2 ...``.
+
+Phasor convention: x(t) ~ Re(A exp(j 2 pi f t)), |A| the peak amplitude,
+arg A the phase in radians at absolute time t = 0.
+"""
+
+from __future__ import annotations
+
+import math
+from pathlib import Path
+from typing import Sequence
+
+import numpy as np
+
+MIN_SAMPLES = 16      # fewer samples than this cannot resolve a tone
+PERIOD_TOL = 1e-3     # allowed fraction of a period beyond a whole number
+NOISE_REL = 1e-9      # line below this fraction of max|x| is numerical noise
+
+
+class SpectrumError(ValueError):
+    """Bad waveform or bad request: raised instead of returning a number."""
+
+
+def read_wrdata(path) -> tuple[np.ndarray, np.ndarray]:
+    """Read an ngspice ``wrdata`` file; return (t, cols), cols (nsamples, nvectors).
+
+    A first line of vector names (``set wr_vecnames``) is skipped; every
+    other line must hold the same even number of finite numbers, and the
+    repeated time columns must agree.
+    """
+    p = Path(path)
+    if not p.is_file():
+        raise SpectrumError(f"{p}: no such file")
+    lines = [ln for ln in p.read_text().splitlines() if ln.strip()]
+    if not lines:
+        raise SpectrumError(f"{p}: empty file")
+    if _is_header(lines[0]):
+        lines = lines[1:]
+    rows = []
+    for n, ln in enumerate(lines, 1):
+        try:
+            rows.append([float(w) for w in ln.split()])
+        except ValueError:
+            raise SpectrumError(f"{p}: data line {n} is not numeric: {ln[:60]!r}") from None
+    ncol = len(rows[0]) if rows else 0
+    if any(len(r) != ncol for r in rows):
+        raise SpectrumError(f"{p}: lines have different column counts")
+    if ncol == 0 or ncol % 2:
+        raise SpectrumError(f"{p}: {ncol} columns, expected pairs 't v'")
+    a = np.array(rows)
+    if not np.all(np.isfinite(a)):
+        raise SpectrumError(f"{p}: NaN or inf in data")
+    if a.shape[0] < MIN_SAMPLES:
+        raise SpectrumError(f"{p}: {a.shape[0]} samples, need >= {MIN_SAMPLES}")
+    t = a[:, 0]
+    ts = a[:, 0::2]
+    tol = 1e-9 * max(float(np.max(np.abs(t))), 1e-300)
+    if np.max(np.abs(ts - t[:, None])) > tol:
+        raise SpectrumError(f"{p}: time columns disagree (not one linearized plot?)")
+    return t, a[:, 1::2]
+
+
+def _is_header(line: str) -> bool:
+    for w in line.split():
+        try:
+            float(w)
+            return False
+        except ValueError:
+            pass
+    return True
+
+
+def check_uniform(t, rtol: float = 1e-6) -> float:
+    """Raise unless t increases with a uniform step (within rtol); return the step."""
+    t = np.asarray(t, dtype=float)
+    if t.ndim != 1 or t.size < 2:
+        raise SpectrumError("time must be a 1-D array of at least 2 points")
+    if not np.all(np.isfinite(t)):
+        raise SpectrumError("time holds NaN or inf")
+    d = np.diff(t)
+    if np.any(d <= 0):
+        raise SpectrumError("time does not increase")
+    dt = (t[-1] - t[0]) / (t.size - 1)
+    if np.max(np.abs(d - dt)) > rtol * dt:
+        raise SpectrumError(f"time step not uniform (spread {np.ptp(d):.3g} s on {dt:.3g} s);"
+                            " run 'linearize' before 'wrdata'")
+    return float(dt)
+
+
+def window(t, x, t0, t1) -> tuple[np.ndarray, np.ndarray]:
+    """Samples with t0 <= t < t1 (half-open: whole periods give exactly N samples).
+
+    Bounds are compared with a tolerance of 1e-3 step, for printed times.
+    """
+    t = np.asarray(t, dtype=float)
+    x = np.asarray(x)
+    if x.shape[:1] != t.shape or t.ndim != 1:
+        raise SpectrumError(f"time has {t.shape} samples, signal {x.shape}")
+    if t.size < 2:
+        raise SpectrumError("fewer than 2 samples")
+    eps = 1e-3 * (t[-1] - t[0]) / (t.size - 1)
+    if not t1 > t0:
+        raise SpectrumError(f"empty window [{t0:g}, {t1:g})")
+    if t0 < t[0] - eps or t1 > t[-1] + 2 * eps + (t[-1] - t[0]) / (t.size - 1):
+        raise SpectrumError(f"window [{t0:g}, {t1:g}) outside data [{t[0]:g}, {t[-1]:g}]")
+    m = (t >= t0 - eps) & (t < t1 - eps)
+    if np.count_nonzero(m) < MIN_SAMPLES:
+        raise SpectrumError(f"window [{t0:g}, {t1:g}) holds {np.count_nonzero(m)} samples,"
+                            f" need >= {MIN_SAMPLES}")
+    return t[m], x[m]
+
+
+def _span(t, x, t0, t1):
+    """Window with defaults [t[0], t[-1]): ngspice writes tstart..tstop inclusive."""
+    t = np.asarray(t, dtype=float)
+    if t.size < 2:
+        raise SpectrumError("fewer than 2 samples")
+    tw, xw = window(t, x, t[0] if t0 is None else t0, t[-1] if t1 is None else t1)
+    if np.iscomplexobj(xw) or not np.all(np.isfinite(xw)):
+        raise SpectrumError("signal must be real and finite")
+    dt = check_uniform(tw)
+    return tw, np.asarray(xw, dtype=float), dt
+
+
+def tone(t, x, f, t0=None, t1=None) -> complex:
+    """Phasor A of the component at f over [t0, t1): x ~ Re(A exp(j 2 pi f t)).
+
+    Single-bin DFT, A = (2/N) sum x_k exp(-j 2 pi f t_k), exact for every
+    tone with a whole number of periods in the window. t_k is the uniform
+    grid fitted to the samples, so the phase refers to absolute t = 0.
+    f = 0 gives the mean (a real "phasor").
+    """
+    tw, xw, dt = _span(t, x, t0, t1)
+    n = tw.size
+    if not math.isfinite(f) or f < 0:
+        raise SpectrumError(f"frequency {f!r} must be finite and >= 0")
+    if f == 0:
+        return complex(np.mean(xw))
+    if f >= 0.5 / dt:
+        raise SpectrumError(f"{f:g} Hz at or above Nyquist {0.5 / dt:g} Hz")
+    cycles = f * n * dt
+    if cycles < 1 - PERIOD_TOL or abs(cycles - round(cycles)) > PERIOD_TOL:
+        raise SpectrumError(f"window of {n * dt:g} s is not whole periods of {f:g} Hz"
+                            f" ({cycles:.6f} periods)")
+    tk = np.mean(tw) + (np.arange(n) - (n - 1) / 2) * dt
+    return complex(2.0 / n * np.sum(xw * np.exp(-2j * np.pi * f * tk)))
+
+
+def amplitude(t, x, f, t0=None, t1=None) -> float:
+    """Peak amplitude of the component at f over [t0, t1)."""
+    return abs(tone(t, x, f, t0, t1))
+
+
+def strongest_line(t, x, fmin, fmax, t0=None, t1=None) -> float:
+    """Frequency (Hz) of the strongest FFT line of x - mean(x) in [fmin, fmax].
+
+    Rectangular window over [t0, t1), bins k / (N dt). On a coherent window
+    the line falls on a bin and its frequency is returned as is; only when
+    the neighbours of the peak bin carry leakage (>= 1e-3 of the peak, the
+    line lies between bins) is it refined by a parabola through the
+    magnitudes of the three bins (coarse: with the rectangular window it can
+    stay up to ~0.3 bin off). Raises if no bin in the band rises above
+    numerical noise (NOISE_REL of max|x|).
+    """
+    tw, xw, dt = _span(t, x, t0, t1)
+    if not fmax >= fmin:
+        raise SpectrumError(f"band [{fmin:g}, {fmax:g}] is empty")
+    n = xw.size
+    mag = np.abs(np.fft.rfft(xw - np.mean(xw))) * 2.0 / n
+    fk = np.fft.rfftfreq(n, dt)
+    band = np.flatnonzero((fk >= fmin) & (fk <= fmax) & (fk > 0))
+    if band.size == 0:
+        raise SpectrumError(f"no FFT bin in [{fmin:g}, {fmax:g}] Hz (bin {1 / (n * dt):g} Hz)")
+    k = int(band[np.argmax(mag[band])])
+    if not mag[k] > NOISE_REL * np.max(np.abs(xw)):
+        raise SpectrumError(f"no line above numerical noise in [{fmin:g}, {fmax:g}] Hz")
+    if 0 < k < mag.size - 1:
+        a, b, c = mag[k - 1], mag[k], mag[k + 1]
+        if max(a, c) >= 1e-3 * b:
+            den = a - 2 * b + c
+            if den < 0:
+                return float(fk[k] + 0.5 * (a - c) / den / (n * dt))
+    return float(fk[k])
+
+
+def emf_from_dbm(p_dbm: float, r: float = 50.0) -> float:
+    """Peak EMF of a source of resistance r with available power p_dbm: sqrt(8 r P)."""
+    _positive(r, "resistance")
+    if not math.isfinite(p_dbm):
+        raise SpectrumError(f"power {p_dbm!r} dBm is not finite")
+    return math.sqrt(8.0 * r * 1e-3 * 10.0 ** (p_dbm / 10.0))
+
+
+def dbm_into(v_peak, r: float = 50.0) -> float:
+    """Power in dBm of a sinusoid of peak amplitude v_peak across r: v^2 / 2r.
+
+    A complex phasor counts by its magnitude; zero has no dBm level.
+    """
+    _positive(r, "resistance")
+    v = abs(v_peak) if isinstance(v_peak, complex) else v_peak
+    _positive(v, "peak amplitude")
+    return 10.0 * math.log10(v * v / (2.0 * r) / 1e-3)
+
+
+def gain_db(out_phasor, in_phasor) -> float:
+    """20 log10(|out| / |in|); zero output gives -inf, zero input raises."""
+    o, i = _mag(out_phasor, "output"), _mag(in_phasor, "input")
+    if i == 0:
+        raise SpectrumError("zero input phasor: gain undefined")
+    return 20.0 * math.log10(o / i) if o > 0 else -math.inf
+
+
+def gain_change_db(if_alone, if_with_blocker_phases: Sequence[complex]) -> float:
+    """DR-3: |change| in dB of the IF line when a blocker is applied.
+
+    The with-blocker IF phasors (blocker at 0 and 180 degrees, or more equally
+    spaced phases) are averaged as complex numbers: the 10 MHz second-order
+    product of desired x blocker follows the blocker phase and cancels in the
+    mean, leaving the desired tone's gain change (compression or rise), which
+    counts by its magnitude.
+    """
+    alone = _mag(if_alone, "IF without blocker")
+    if alone == 0:
+        raise SpectrumError("IF without blocker is zero")
+    m = abs(_mean(if_with_blocker_phases))
+    if m == 0:
+        raise SpectrumError("mean IF with blocker is zero")
+    return abs(20.0 * math.log10(m / alone))
+
+
+def im2_dbc(if_with_blocker_phases: Sequence[complex]) -> float:
+    """Second-order product relative to the IF tone, dBc: 20 log10(|P0 - P180| / 2 / |mean|).
+
+    Takes exactly the two phasors at blocker phases 0 and 180 degrees; a
+    product that cancels exactly gives -inf.
+    """
+    p = _phasors(if_with_blocker_phases)
+    if p.size != 2:
+        raise SpectrumError(f"im2_dbc takes the two phasors at 0 and 180 degrees, got {p.size}")
+    m, d = abs(p.mean()), abs(p[0] - p[1]) / 2.0
+    if m == 0:
+        raise SpectrumError("mean IF with blocker is zero")
+    return 20.0 * math.log10(d / m) if d > 0 else -math.inf
+
+
+def _phasors(seq) -> np.ndarray:
+    try:
+        p = np.asarray(list(seq), dtype=complex)
+    except (TypeError, ValueError):
+        raise SpectrumError("phasors must be a sequence of numbers") from None
+    if p.ndim != 1 or p.size < 2:
+        raise SpectrumError("need the IF phasors of at least 2 blocker phases")
+    if not np.all(np.isfinite(p)):
+        raise SpectrumError("phasor is NaN or inf")
+    return p
+
+
+def _mean(seq) -> complex:
+    return complex(_phasors(seq).mean())
+
+
+def _mag(z, what: str) -> float:
+    try:
+        m = abs(complex(z))
+    except (TypeError, ValueError):
+        raise SpectrumError(f"{what} is not a number: {z!r}") from None
+    if not math.isfinite(m):
+        raise SpectrumError(f"{what} is NaN or inf")
+    return m
+
+
+def _positive(v, what: str) -> None:
+    if isinstance(v, complex) or not (isinstance(v, (int, float, np.floating, np.integer))
+                                      and math.isfinite(v) and v > 0):
+        raise SpectrumError(f"{what} must be a finite number > 0, got {v!r}")
