@@ -1,4 +1,58 @@
-PYTHON ?= .venv/bin/python
-tables:
+# ramix: set-up, the main job, the tests and the sign-off.
+#   make        the downconversion at typical: the whole mixer on transistors,
+#               -40 dBm at 403 MHz, LO 393 MHz; prints the IF tone and the gain
+#   make test   everything from source, pytest, then the whole sign-off on
+#               each configuration in signoff/, then signoff/pending
+# Needs ngspice and signoff on PATH, the sky130A kit under PDK_ROOT, python3.
+
+PYTHON_BASE ?= python3
+VENV   := .venv
+PYTHON := $(VENV)/bin/python
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+
+.PHONY: all downconv venv tables mgm size pytest signoff test pending readme clean
+
+all: downconv
+
+$(VENV)/.done: requirements.txt
+	$(PYTHON_BASE) -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
+
+venv: $(VENV)/.done
+
+# the main job: downconversion at typical (transistors, schematic)
+downconv: venv
+	signoff sim signoff/ramix.toml downconv --corner tt
+
+# gm/ID tables from the kit at each locked corner (build/gmid, generated)
+tables: venv
 	$(PYTHON) -m ramix.gmid tables
-.PHONY: tables
+
+# the transconductor's class-AB ratio and gate-referred IIP3 (DR-2, DR-8)
+mgm: tables
+	$(PYTHON) -m ramix.gmid mgm
+
+size: tables
+	$(PYTHON) -m ramix.gmid size
+
+pytest: venv
+	$(PYTHON) -m pytest -q tests
+
+signoff: venv
+	signoff run signoff/ramix.toml
+
+pending:
+	@echo "== signoff/pending: rows, cells and faults not met or not built yet"
+	@cat signoff/pending
+
+# the README's test command: build from source, test, sign off, print pending
+test: tables mgm pytest signoff pending
+
+clean:
+	rm -rf build
+
+# README's results table from the latest whole sign-off run (generated)
+readme: venv
+	$(PYTHON) -m ramix.readme

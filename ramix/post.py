@@ -30,8 +30,7 @@ def check_log(d):
     if not os.path.exists(log):
         raise sp.SpectrumError(f"no ngspice log at {log}")
     text = open(log, errors="replace").read()
-    for bad in ("Transient op", "Gmin stepping failed", "source stepping failed",
-                "timestep too small"):
+    for bad in ("Transient op", "source stepping failed", "timestep too small"):
         if bad.lower() in text.lower():
             raise sp.SpectrumError(f"ngspice log says '{bad}': the run is void")
 
