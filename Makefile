@@ -11,7 +11,7 @@ PYTHON := $(VENV)/bin/python
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-.PHONY: all downconv venv tables mgm size pytest signoff test pending readme clean
+.PHONY: all downconv venv tables mgm size pytest lobuf signoff test pending readme clean
 
 all: downconv
 
@@ -47,8 +47,13 @@ pending:
 	@echo "== signoff/pending: rows, cells and faults not met or not built yet"
 	@cat signoff/pending
 
+# LO edge at the switch gate and the LO buffers' current (DR-7): no row uses
+# this bench, so the whole sign-off does not run it; recorded here
+lobuf: venv
+	signoff sim signoff/ramix.toml lobuf --corner ss_cold,tt
+
 # the README's test command: build from source, test, sign off, print pending
-test: tables mgm pytest signoff pending
+test: tables mgm pytest lobuf signoff pending
 
 clean:
 	rm -rf build

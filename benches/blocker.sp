@@ -6,7 +6,7 @@
 * prints the magnitude of the change (gain_change_db) and that product apart
 * (im2_dbc), and the same change at the core's IF nodes, ahead of the
 * followers (gain_change_if_db). The window opens 1.5 us after the tones start: > 4 x the bias
-* time constant Rb (Cc + Ct) ~ 0.26 us (DR-1).
+* time constant Rb (Cc + Ct) ~ 0.37 us (DR-1).
 .include $ROOT/ip/ramix_core.spice
 .include $ROOT/ip/ramix.spice
 .include $ROOT/benches/board.spice

@@ -7,9 +7,11 @@
 * 10 uA with 10 Mohm in parallel (DR-9); the next stage is 1 pF from each IF
 * output to ground and 20 kohm across.
 
-* Matching and degeneration inductors. Lg + Ls ~ 99 nH resonates the loop
-* with Cc in series with Ct (DR-1); Ls sets the real part gm Ls / Ct.
-.param lg_nh=80 ls_nh=18
+* Matching and degeneration inductors. Lg + Ls = 94 nH resonates the loop
+* with Cc (15 pF) in series with Ct (~ 1.9 pF) near 403 MHz (DR-1); Ls sets
+* the real part gm Ls / Ct, with the inductors' own loss about half of the
+* 50 ohm. Chosen with benches/s11.sp over the four corners (S11 <= -11 dB).
+.param lg_nh=74 ls_nh=20
 .subckt ramix_board RFPORT RFIN SRC
 lg RFPORT LGR {lg_nh*1n}
 rlg LGR RFIN {2*3.14159265*403e6*lg_nh*1n/10}

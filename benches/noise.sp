@@ -159,10 +159,12 @@ foreach st a b
   let nind = onoise_r.xbd{$st}.rlg^2 + onoise_r.xbd{$st}.rls^2
   let nbias = onoise.m.xdut{$st}.xcore.xrep.xmr.msky130_fd_pr__nfet_01v8^2 + onoise_r.xdut{$st}.xcore.xrep.xrb.rhead^2 + onoise_r.xdut{$st}.xcore.xrep.xrb.rbody^2 + onoise.m.xdut{$st}.xcore.xmir.xmd.msky130_fd_pr__nfet_01v8^2 + onoise.m.xdut{$st}.xcore.xmir.xmn.msky130_fd_pr__nfet_01v8^2 + onoise.m.xdut{$st}.xcore.xmir.xmpd.msky130_fd_pr__pfet_01v8^2 + onoise.m.xdut{$st}.xcore.xmir.xmpo.msky130_fd_pr__pfet_01v8^2 + onoise_r.xdut{$st}.xcore.xmir.xrf.rhead^2 + onoise_r.xdut{$st}.xcore.xmir.xrf.rbody^2 + onoise_r.xib{$st}.rb^2
   let nnext = onoise_r.xns{$st}.rd^2
+  let c_nifup[$k] = -1
+  let c_nif[$k] = -1
   let c_nifup[$k] = nmgm[1] + nind[1] + nbias[1]
   let c_nif[$k] = onoise_spectrum[1]^2 - c_nifup[$k] - nnext[1]
-  if c_nif[$k] <= 0
-    echo "noise: IF noise of state $st not positive after the subtraction, abort"
+  if (c_nifup[$k] <= 0) | (c_nif[$k] <= 0)
+    echo "noise: IF noise of state $st not read or not positive after the subtraction, abort"
     quit 1
   end
 

@@ -12,7 +12,12 @@ xmgm D G SRC VSS sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=20
 * Cex 1.77 pF MIM (29.6 x 29.6 um) from G to SRC: Ct = Cgs (~ 0.13 pF) + Cex
 * ~ 1.9 pF sets the loop Q ~ 2.5 and the real part gm Ls / Ct (DR-1)
 xcex G SRC sky130_fd_pr__cap_mim_m3_1 w=29.6 l=29.6
-* Cc 9.5 pF MIM (68.8 x 68.8 um) from RFIN to G: DC block, ~ 5 Ct so the
-* gate swing is 2 Q Cc / (Cc + Ct) ~ 4 x the port voltage (DR-1)
-xcc G RFIN sky130_fd_pr__cap_mim_m3_1 w=68.8 l=68.8
+* Cc 15 pF MIM (86.5 x 86.5 um) from RFIN to G: DC block and part of the
+* match, ~ 8 Ct. The kit's MIM spreads +-11.5 % between its C corners and
+* moves the loop's resonance by ~ 5.5 %; with the first 9.5 pF, S11 was
+* -9.5 dB at ss_hot. 15 pF with Lg 74 nH, Ls 20 nH (loop Q ~ 2.3) keeps
+* S11 <= -11 dB at every corner (benches/s11.sp); the gate swing
+* 2 Q Cc / (Cc + Ct) is ~ 3.9 at tt and ~ 3.2 at the high-C corners (DR-1);
+* Rb (Cc + Ct) ~ 0.37 us
+xcc G RFIN sky130_fd_pr__cap_mim_m3_1 w=86.5 l=86.5
 .ends ramix_gm

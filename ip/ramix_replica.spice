@@ -11,6 +11,7 @@ xmr IREP IREP VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=0.5 nf=1
 * puts the IREP pole near 25 MHz, under the IF, so G's bias is quiet
 xcdec IREP VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 * Rb ~ 22 kohm res_high_po (0.69 x 46 um): >> the loop's 100 ohm, so the RF
-* port stays unloaded; Rb (Cc + Ct) ~ 0.26 us (DR-1)
+* port stays unloaded; Rb (Cc + Ct) ~ 0.37 us with Cc = 15 pF (DR-1): the
+* large-signal benches open their windows 1.5 us (4 tau) after the tones start
 xrb IREP G VSS sky130_fd_pr__res_high_po w=0.69 l=46
 .ends ramix_replica

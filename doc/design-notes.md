@@ -1,0 +1,149 @@
+# ramix design notes
+
+Each design failure met while building ramix, with its cause and fix. Figures
+name the run that made them; all are from transistor schematics (no layout is
+drawn and no model is built yet) unless a note says otherwise.
+
+## 1. The IF follower moved the desired gain under the blocker (issue 2)
+
+Seen: `signoff sim signoff/ramix.toml blocker` on the first cut (follower
+10 um at 30 uA): gain change 1.03 dB at ff_cold (limit 1 dB), 0.88 dB at tt.
+A run that saved the core's IF nodes as well showed +0.09 dB there at tt: the
+change came from the followers, not the transconductor.
+
+Cause: the -22 dBm blocker at 413 MHz is converted to 20 MHz with the full
+conversion gain, ~ 0.36 V differential at the IF nodes. The 30 uA follower,
+loaded by the next stage (118 uS per side at 10 MHz, more at 20 MHz), swings
+its current by a large fraction of its bias, and its gain for the desired
+tone changes with it. The follower alone also lost ~ 3 dB of gain (body
+effect and load), below the architecture's -2.5 dB line.
+
+Fix: follower 20 um at 60 uA (sink 12/1, 6 x the mirror's reference).
+Blocker change after the fix (blocker bench, four corners, first match):
+0.52 dB at tt, 0.79 dB at ff_cold (worst), with 0.11 dB of it at the IF
+nodes; after the match change of note 9 the whole run gives 0.41 to 0.81 dB.
+Quiescent power rose to 0.65 to 0.73 mW over 8 mismatch samples at tt (whole
+run; limit 1.2 mW, target 0.65 mW). Tried and
+dropped: RL 1.6 kohm instead of 2.1 kohm made the change worse (0.96 dB at
+ff_cold) and cost 2.3 dB of gain; a 120 uA follower gave 0.69 dB at ff_cold,
+not worth the power. What is left is the follower's own non-linearity under
+the 20 MHz product; a lower IF pole (larger CL) would take part of it.
+
+## 2. Mgm at 58 um missed the gate-referred IIP3 at the cold corners (DR-2)
+
+Seen: `python -m ramix.gmid mgm` at W = 58 um: gate-referred IIP3 amplitude
+0.586 V at ss_cold and 0.529 V at ff_cold against DR-2's 0.6 V; the cubic
+term is expansive (g3 > 0) at every corner, and Vov at tt is 0.098 V, not the
+0.12 V the first cut assumed.
+
+Cause: at 200 uA, 58 um sits in moderate inversion at the cold corners,
+where the curve is still partly exponential.
+
+Fix: W = 48 um (20 fingers of 2.4 um; replica one finger). The same command
+then gives 0.733 V at ff_cold (lowest), class-AB ratio from the kit's curve
+2.29 at tt and 2.04 at ss_hot (lowest), DR-8's 2.0 and 1.7 held.
+
+## 3. The pfet mirror left its nfet copy in triode at ss_cold
+
+Seen: `python -m ramix.gmid size`: the pfet diode at W/L = 4/2 needs
+VSG = 1.44 V at ss_cold, leaving 0.18 V on the nfet copy against its
+VDSsat of 0.23 V; the block's comment claimed VSG ~ 0.85 V.
+
+Cause: at L = 2 um and 10 uA the pfet is in moderate inversion with a high
+threshold at -20 C; the comment was not from the tables.
+
+Fix: L = 1 um for the mirror (the architecture's floor), pfet W = 8 um. A
+direct run of the mirror gives VSG = 1.23 V at ss_cold, 0.39 V on the nfet
+copy, and IREP = 9.4 uA there (9.8 uA at tt); the 6 % shortfall at ss_cold
+comes from the 0.4 V of VSD between the pfet diode and its copy.
+
+## 4. The LO buffer's rise at the switch gate was 140 ps at ss_cold (DR-7)
+
+Seen: `signoff sim signoff/ramix.toml lobuf --corner ss_cold`: rise 140 ps,
+fall 88 ps against the architecture's 120 ps.
+
+Cause: second inverter's pfet (4 um) only twice the nfet, with the slow pfet
+at 1.62 V and -20 C.
+
+Fix: pfet 6 um. Rise 107 ps, fall 96 ps at ss_cold; the LO buffers draw
+58 uA at tt.
+
+## 5. The switch is a cascode, not a resistor (issue 4, case 1)
+
+Seen: `python -m ramix.gmid size`: with its gate at vdd and 200 uA, the
+conducting switch holds D at 0.84 V at tt and 0.62 V at ss_cold, with the
+IF node at ~ 1.6 V. The class_ab bench at -15 dBm shows Mgm's VDS falling to
+0.11 V at ss_cold and 0.21 V at tt at the current peaks.
+
+Cause: the switch runs in saturation: D = LO high - VGS(iD), whatever the IF
+node does. The first comment in ip/ramix_switch.spice (~ 60 ohm on) was
+wrong, and a model that sets D from the IF node less a switch drop would miss
+this compression.
+
+Fix: comment corrected; the model's commutator must take D as the lower of
+the LO high level less VGS(iD) and the IF node less the triode drop, fitted
+from a switch-pair run (signoff/pending: model, model_p1db_ss_cold).
+
+## 6. The first bench LO started with both phases low
+
+Seen: reading the first cut of benches/board.spice: both pulses started at 0
+at t = 0, so the operating point had both switches off and Mgm's drain
+current nowhere to go.
+
+Fix: LON starts high and falls while LOP rises; one switch conducts in the
+operating point.
+
+## 7. Hand runs of the kit need ngspice's hsa mode
+
+Seen: a deck copied out of a signoff run folder and run by hand stopped with
+"Pclm = -1.07 is not positive" on the follower sink (nshort_model.12).
+
+Cause: signoff runs ngspice with `ngbehavior=hsa`; without it the kit's bins
+for 1 um fingers at L = 2 um fail the BSIM4 parameter check.
+
+Fix: hand runs and ramix/gmid.py put `set ngbehavior=hsa` in a .spiceinit
+beside the deck.
+
+## 8. The LO-to-RF leakage figure on the schematic is not a design figure
+
+Seen: whole run: lo_leak.rf_dbm from -207 to -137 dBm over the corners.
+
+Cause: with a perfectly symmetric pair and LO, the LO's fundamental cancels
+at D; only asymmetry leaks, and the schematic has none but the pulse edges.
+
+Fix: none yet; the stretch row is printed as it is. The figure that means
+something comes from the extracted core (wiring asymmetry) and mismatch.
+
+## 9. S11 near its limit at the low-C corners; the gate swing at the high-C ones (DR-1)
+
+Seen: benches/s11.sp with Cc 9.5 pF, Lg 80 nH, Ls 18 nH: S11 -24.6 dB at tt
+but -9.5 dB at ss_hot and -9.8 dB at ff_cold (limit -8 dB), resonance at
+384 MHz (ss_cold) and 429 MHz (low-C corners); gate swing 3.38 at ss_cold.
+
+Cause: nearly all the loop's capacitance is MIM (Cc, Cex), and the kit's MIM
+spreads +-11.5 % between its C corners, so the resonance moves by ~ 5.5 %,
+some +-30 ohm of reactance at loop Q ~ 2.4. The gate swing is
+1/(omega Ct |Zin|): a Q low enough for S11 at every corner caps the swing
+at the high-C corners near 3.4 to 3.5, however large Cc.
+
+Fix: Cc 15 pF, Lg 74 nH, Ls 20 nH (loop Q 2.2 to 2.4). Whole run: S11
+-11.15 dB worst (ss_cold), -24.5 dB at tt; gate swing 3.88 at tt, 3.22 at
+ss_cold, 3.49 at ff_cold: DR-1's 3.6 is missed at the high-C corners and
+stays listed (signoff/pending: dr1_gate_swing); the class-AB ratio is still
+2.06 or more at every corner. Rb (Cc + Ct) grew to ~ 0.37 us; the
+large-signal windows open at 1.5 us.
+
+## 10. The IF followers clip at -15 dBm at ss_cold (DR-6)
+
+Seen: whole run, class_ab at ss_cold, -15 dBm: IF nodes down to 0.56 V,
+follower outputs down to 0.11 V.
+
+Cause: the class-AB rise (2.15 x IQ) drops each IF node by ~ 0.23 V and the
+IF swing adds ~ 0.5 V; the follower's VGS at -20 C and its sink's VDSsat
+need ~ 0.95 V at the IF node.
+
+Fix: none yet. The input 1 dB compression row is judged on the model at
+-18 dBm, 3 dB below this point; the transistor P1dB sweep at ss_cold will
+show where the gain falls (signoff/pending: model_p1db_ss_cold,
+dr6_if_headroom). Options: less RL (gain margin is 8 dB over the 10 dB row),
+or a follower with a lower VGS.
