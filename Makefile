@@ -11,7 +11,7 @@ PYTHON := $(VENV)/bin/python
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-.PHONY: all downconv venv tables mgm size pytest lobuf signoff test pending readme clean
+.PHONY: all downconv venv tables mgm size pytest lobuf p1db blocker-sweep signoff test pending readme clean
 
 all: downconv
 
@@ -51,6 +51,19 @@ pending:
 # this bench, so the whole sign-off does not run it; recorded here
 lobuf: venv
 	signoff sim signoff/ramix.toml lobuf --corner ss_cold,tt
+
+# transistor power sweep at tt and ss_cold, input 1 dB compression point,
+# recorded in doc/p1db.md (generated) (DR-4, DR-6; issue 4, case 1)
+P1DB_LEVELS ?= -40,-30,-24,-21,-19,-17,-15,-13,-11
+p1db: venv
+	signoff sim signoff/ramix.toml p1db --corner ss_cold,tt --at prf=$(P1DB_LEVELS)
+	$(PYTHON) -m ramix.sweep p1db
+
+# blocker sweep at tt and ff_cold: the change of the desired gain against
+# the blocker's level, recorded in doc/blocker_sweep.md (generated) (DR-2)
+blocker-sweep: venv
+	signoff sim signoff/ramix.toml blocker --corner tt,ff_cold --at pblk=-28,-25,-22
+	$(PYTHON) -m ramix.sweep blocker
 
 # the README's test command: build from source, test, sign off, print pending
 test: tables mgm pytest lobuf signoff pending

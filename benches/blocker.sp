@@ -7,6 +7,8 @@
 * (im2_dbc), and the same change at the core's IF nodes, ahead of the
 * followers (gain_change_if_db). The window opens 1.5 us after the tones start: > 4 x the bias
 * time constant Rb (Cc + Ct) ~ 0.37 us (DR-1).
+* blocker level, dBm: -22 for the locked row; `make blocker-sweep` sets others
+.param pblk=-22
 .include $ROOT/ip/ramix_core.spice
 .include $ROOT/ip/ramix.spice
 .include $ROOT/benches/board.spice
@@ -22,12 +24,12 @@ xbd1 P1 RFIN1 SRC1 ramix_board
 xd1 RFIN1 SRC1 LOP LON OP1 ON1 IBIAS1 VDD 0 ramix
 xns1 OP1 ON1 ramix_nextstage
 * copy 2: with the blocker at phase 0
-xrf2 P2 ramix_rfsrc2 pdbm=-40 f=403e6 p2dbm=-22 f2=413e6 ph2=0
+xrf2 P2 ramix_rfsrc2 pdbm=-40 f=403e6 p2dbm={pblk} f2=413e6 ph2=0
 xbd2 P2 RFIN2 SRC2 ramix_board
 xd2 RFIN2 SRC2 LOP LON OP2 ON2 IBIAS2 VDD 0 ramix
 xns2 OP2 ON2 ramix_nextstage
 * copy 3: with the blocker at phase 180 degrees
-xrf3 P3 ramix_rfsrc2 pdbm=-40 f=403e6 p2dbm=-22 f2=413e6 ph2=180
+xrf3 P3 ramix_rfsrc2 pdbm=-40 f=403e6 p2dbm={pblk} f2=413e6 ph2=180
 xbd3 P3 RFIN3 SRC3 ramix_board
 xd3 RFIN3 SRC3 LOP LON OP3 ON3 IBIAS3 VDD 0 ramix
 xns3 OP3 ON3 ramix_nextstage

@@ -24,5 +24,6 @@ State: not built yet. The model is not written; the rule is in its pending
 row (signoff/pending: ``model``): the commutator takes D as the lower of the
 LO high level less VGS(iD) and the IF node less the triode drop, fitted from
 a switch-pair run against current, IF voltage and LO high level. The
-transistor P1dB sweep at ss_cold stands in signoff/pending as
-``model_p1db_ss_cold``.
+transistor P1dB sweep at ss_cold is built (``make p1db``, recorded in
+doc/p1db.md): -13.7 dBm at ss_cold, -12.0 dBm at tt; the model's own figure
+at ss_cold is to be compared with it once the model exists.

@@ -5,8 +5,11 @@
 * the IF nodes keep headroom at -15 dBm (DR-6); the gain budget takes 2 kohm
 xrlp VDD IFP VDD sky130_fd_pr__res_high_po w=1.41 l=8
 xrln VDD IFN VDD sky130_fd_pr__res_high_po w=1.41 l=8
-* CL 1.3 pF MIM (25.3 x 25.3 um) each: with RL and the switch and follower
-* capacitance, a pole near 50 MHz; LO feedthrough down, 10 MHz IF flat
-xclp VDD IFP sky130_fd_pr__cap_mim_m3_1 w=25.3 l=25.3
-xcln VDD IFN sky130_fd_pr__cap_mim_m3_1 w=25.3 l=25.3
+* CL 3.9 pF MIM (44 x 44 um) each: with RL a pole near 19 MHz, 1 dB down at
+* the 10 MHz IF. The first 1.3 pF (pole near 50 MHz) left ~ 40 mV of LO and
+* blocker ripple per IF node, which the followers could not drive into the
+* next stage's 1 pF at 400 MHz on 60 uA: the desired gain moved 0.81 dB
+* under the blocker at ff_cold; with 3.9 pF, 0.11 dB (doc/design-notes.md)
+xclp VDD IFP sky130_fd_pr__cap_mim_m3_1 w=44 l=44
+xcln VDD IFN sky130_fd_pr__cap_mim_m3_1 w=44 l=44
 .ends ramix_ifload

@@ -68,6 +68,22 @@ def downconv():
                                   sp.tone(t, vif, F_IF, t0, t1)))
 
 
+def p1db():
+    """One point of the power sweep. Columns: v(RFPORT), v(IFOUTP), v(IFOUTN),
+    v(IFP), v(IFN)."""
+    t, c = load("p1db.wrdata")
+    t0, t1 = last_window(t, 1)
+    vif = c[:, 1] - c[:, 2]
+    emit("gain_db", sp.gain_db(sp.tone(t, vif, F_IF, t0, t1),
+                               sp.tone(t, c[:, 0], F_RF, t0, t1)))
+    _, ifp = sp.window(t, c[:, 3], t0, t1)
+    _, ifn = sp.window(t, c[:, 4], t0, t1)
+    emit("if_cm_v", 0.5 * (ifp.mean() + ifn.mean()))
+    _, outp = sp.window(t, c[:, 1], t0, t1)
+    _, outn = sp.window(t, c[:, 2], t0, t1)
+    emit("ifout_min_v", min(outp.min(), outn.min()))
+
+
 def blocker():
     """Three copies of the mixer: desired tone alone; with the blocker at
     phase 0; at phase 180. Columns: v(RFPORT), v(IFOUTP), v(IFOUTN) of each
@@ -131,7 +147,7 @@ def lo_leak():
     emit("rf_dbm", sp.dbm_into(sp.amplitude(t, c[:, 0], F_LO, t0, t1), 50.0))
 
 
-BENCHES = {f.__name__: f for f in (downconv, blocker, class_ab, power, lo_leak)}
+BENCHES = {f.__name__: f for f in (downconv, p1db, blocker, class_ab, power, lo_leak)}
 
 
 def main(argv):

@@ -1,0 +1,28 @@
+* ramix p1db: one point of the transistor power sweep (make p1db): the whole
+* mixer at available power prf (dBm, set per run by `signoff sim ... --at
+* prf=...`), 403 MHz with the 393 MHz LO. The window opens 1.5 us after the
+* tone starts (> 4 Rb (Cc + Ct), DR-1). The post step prints the gain from
+* the port voltage to the differential IF output, the IF nodes' common mode
+* and the lowest follower output (DR-4, DR-6); ramix/sweep.py finds the
+* 1 dB compression point from the runs.
+.param prf=-40
+.include $ROOT/ip/ramix_core.spice
+.include $ROOT/ip/ramix.spice
+.include $ROOT/benches/board.spice
+vdd VDD 0 {vdd}
+vref REF 0 {vdd}
+xrf RFPORT ramix_rfsrc pdbm={prf} f=403e6
+xbd RFPORT RFIN SRC ramix_board
+xlo LOP LON ramix_lo vlo={vdd}
+xib REF IBIAS ramix_ibias
+xdut RFIN SRC LOP LON IFOUTP IFOUTN IBIAS VDD 0 ramix
+xns IFOUTP IFOUTN ramix_nextstage
+.save v(RFPORT) v(IFOUTP) v(IFOUTN) v(xdut.IFP) v(xdut.IFN)
+.tran 25p 2.5u 1.5u 25p
+.control
+set num_threads=1
+run
+linearize v(RFPORT) v(IFOUTP) v(IFOUTN) v(xdut.IFP) v(xdut.IFN)
+wrdata p1db.wrdata v(RFPORT) v(IFOUTP) v(IFOUTN) v(xdut.IFP) v(xdut.IFN)
+.endc
+.end

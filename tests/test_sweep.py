@@ -1,0 +1,32 @@
+"""Cases for ramix.sweep.p1db on synthetic gain curves (DR-4: the class-AB
+stage expands before it compresses)."""
+import numpy as np
+import pytest
+
+from ramix.sweep import SweepError, p1db
+
+
+def test_plain_compression():
+    p = np.arange(-40, -4, 1.0)
+    g = 20 - 10 * np.log10(1 + 10 ** ((p + 12) / 10))  # 3 dB down at -12 dBm
+    exact = -12 + 10 * np.log10(10 ** 0.1 - 1)
+    assert p1db(p, g) == pytest.approx(exact, abs=0.05)
+
+
+def test_expands_then_compresses():
+    p = np.array([-40, -30, -20, -16, -14, -12, -10, -8.0])
+    g = np.array([20, 20, 20.8, 21.0, 20.5, 19.5, 18.5, 17.0])
+    # crossing of 19 dB between -12 (19.5) and -10 (18.5): -11
+    assert p1db(p, g) == pytest.approx(-11.0)
+
+
+def test_no_compression_is_an_error():
+    with pytest.raises(SweepError):
+        p1db([-40, -30, -20], [20, 20.2, 20.4])
+
+
+def test_unsorted_or_short_is_an_error():
+    with pytest.raises(SweepError):
+        p1db([-30, -40, -20], [20, 20, 18])
+    with pytest.raises(SweepError):
+        p1db([-40, -20], [20, 18])

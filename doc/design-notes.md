@@ -4,30 +4,32 @@ Each design failure met while building ramix, with its cause and fix. Figures
 name the run that made them; all are from transistor schematics (no layout is
 drawn and no model is built yet) unless a note says otherwise.
 
-## 1. The IF follower moved the desired gain under the blocker (issue 2)
+## 1. The IF followers moved the desired gain under the blocker (issue 2)
 
 Seen: `signoff sim signoff/ramix.toml blocker` on the first cut (follower
-10 um at 30 uA): gain change 1.03 dB at ff_cold (limit 1 dB), 0.88 dB at tt.
-A run that saved the core's IF nodes as well showed +0.09 dB there at tt: the
-change came from the followers, not the transconductor.
+10 um at 30 uA, CL 1.3 pF): gain change 1.03 dB at ff_cold (limit 1 dB),
+0.88 dB at tt. A run that saved the core's IF nodes as well showed +0.09 dB
+there at tt: the change came from the followers, not the transconductor.
 
-Cause: the -22 dBm blocker at 413 MHz is converted to 20 MHz with the full
-conversion gain, ~ 0.36 V differential at the IF nodes. The 30 uA follower,
-loaded by the next stage (118 uS per side at 10 MHz, more at 20 MHz), swings
-its current by a large fraction of its bias, and its gain for the desired
-tone changes with it. The follower alone also lost ~ 3 dB of gain (body
-effect and load), below the architecture's -2.5 dB line.
+First attempt: follower 20 um at 60 uA: 0.79 dB at ff_cold, 0.52 dB at tt,
+still over DR-2's 0.5 dB aim; a 120 uA follower gave 0.69 dB at ff_cold;
+RL 1.6 kohm instead of 2.1 kohm made it worse (0.96 dB).
 
-Fix: follower 20 um at 60 uA (sink 12/1, 6 x the mirror's reference).
-Blocker change after the fix (blocker bench, four corners, first match):
-0.52 dB at tt, 0.79 dB at ff_cold (worst), with 0.11 dB of it at the IF
-nodes; after the match change of note 9 the whole run gives 0.41 to 0.81 dB.
-Quiescent power rose to 0.65 to 0.73 mW over 8 mismatch samples at tt (whole
-run; limit 1.2 mW, target 0.65 mW). Tried and
-dropped: RL 1.6 kohm instead of 2.1 kohm made the change worse (0.96 dB at
-ff_cold) and cost 2.3 dB of gain; a 120 uA follower gave 0.69 dB at ff_cold,
-not worth the power. What is left is the follower's own non-linearity under
-the 20 MHz product; a lower IF pole (larger CL) would take part of it.
+Cause, from runs at ff_cold on copies of the blocker deck: removing the next
+stage's 20 kohm (0.69 dB) or the follower's body effect (0.78 dB) changed
+little, while doubling CL took the change to 0.28 dB and tripling it to
+0.11 dB. With CL = 1.3 pF (pole near 50 MHz) each IF node kept ~ 40 mV of
+LO and blocker ripple near 400 MHz; driving that into the next stage's 1 pF
+takes ~ 100 uA peak, more than the follower's bias, so the follower slews
+every RF cycle and its gain for the IF depends on how hard the blocker
+drives it.
+
+Fix: CL 3.9 pF (pole near 19 MHz, ~ 1 dB down at 10 MHz) with the 60 uA
+follower; the gain at 10 MHz rose rather than fell (19.4 against 19.2 dB at
+ff_cold), since the follower no longer slews. Blocker bench after the fix:
+0.09 to 0.22 dB at the four corners; `make blocker-sweep` grows ~ 1.8 x per
+3 dB (third order). Quiescent power with the 60 uA followers: see the whole
+run (README; limit 1.2 mW, target 0.65 mW).
 
 ## 2. Mgm at 58 um missed the gate-referred IIP3 at the cold corners (DR-2)
 
@@ -135,15 +137,27 @@ large-signal windows open at 1.5 us.
 
 ## 10. The IF followers clip at -15 dBm at ss_cold (DR-6)
 
-Seen: whole run, class_ab at ss_cold, -15 dBm: IF nodes down to 0.56 V,
-follower outputs down to 0.11 V.
+Seen: whole run, class_ab at ss_cold, -15 dBm: IF nodes down to 0.73 V
+(0.56 V before CL went to 3.9 pF), follower outputs down to 0.11 V.
 
 Cause: the class-AB rise (2.15 x IQ) drops each IF node by ~ 0.23 V and the
-IF swing adds ~ 0.5 V; the follower's VGS at -20 C and its sink's VDSsat
+IF swing adds ~ 0.45 V; the follower's VGS at -20 C and its sink's VDSsat
 need ~ 0.95 V at the IF node.
 
-Fix: none yet. The input 1 dB compression row is judged on the model at
--18 dBm, 3 dB below this point; the transistor P1dB sweep at ss_cold will
-show where the gain falls (signoff/pending: model_p1db_ss_cold,
-dr6_if_headroom). Options: less RL (gain margin is 8 dB over the 10 dB row),
-or a follower with a lower VGS.
+Fix: none. `make p1db` puts the transistor P1dB at -13.7 dBm at ss_cold
+(-12.0 dBm at tt), inside DR-6's -16 dBm and the specification's -18 dBm;
+at -15 dBm the gain is 0.36 dB down. Meeting the line would take RL down to
+~ 1.6 kohm (2.5 dB of gain, and the noise estimate up); listed in
+signoff/pending (dr6_if_headroom).
+
+## 11. The followers' flicker noise dominated the IF side
+
+Seen: benches/noise.sp at tt: the followers were ~ 57 % of the IF-side
+output noise, their flicker alone ~ 44 %; noise figure estimate 9.45 dB at
+tt and 11.1 dB at ss_hot (stretch 12 dB, target 9 dB).
+
+Cause: 20 x 0.15 um followers: small gate area, and sky130's nfet flicker
+is high even at 10 MHz.
+
+Fix: followers 40 x 0.3 um (4 x the area) at the same current: 8.8 dB at tt
+and 10.3 dB at ss_hot (whole run: 7.9 to 10.3 dB), for 0.2 dB of gain.
