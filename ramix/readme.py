@@ -7,6 +7,7 @@ signoff's own; this adds the run's verdict, date and commit. A missing or
 partial report is an error: the README keeps its old table.
 """
 import datetime
+import hashlib
 import json
 import pathlib
 import subprocess
@@ -27,9 +28,18 @@ def main():
                                            datetime.timezone.utc)
     commit = subprocess.run(["git", "-C", str(root), "rev-parse", "--short", "HEAD"],
                             capture_output=True, text=True).stdout.strip() or "unknown"
-    dirty = subprocess.run(["git", "-C", str(root), "status", "--porcelain", "--",
-                            "ip", "benches", "signoff", "ramix"],
-                           capture_output=True, text=True).stdout.strip()
+    # the run's inputs (report.json: path -> sha256) must be today's files,
+    # and those must be committed, for the table to name this commit
+    inputs = report.get("inputs") or {}
+    if not inputs:
+        sys.exit("error: report.json lists no inputs")
+    changed = [f for f, h in inputs.items()
+               if not (root / f).exists()
+               or hashlib.sha256((root / f).read_bytes()).hexdigest() != h]
+    if changed:
+        sys.exit(f"error: files changed since the run: {', '.join(changed)}; run make test again")
+    dirty = subprocess.run(["git", "-C", str(root), "status", "--porcelain", "--"]
+                           + sorted(inputs), capture_output=True, text=True).stdout.strip()
     head = (f"From `signoff run signoff/ramix.toml` (signoff {report['version']}) of "
             f"{when:%Y-%m-%d %H:%M} UTC on commit {commit}{' with local changes' if dirty else ''}; "
             f"verdict {report['verdict']}. Every figure is from transistor schematics "

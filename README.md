@@ -75,7 +75,13 @@ From `signoff run signoff/ramix.toml` (signoff 1.6c) of 2026-12-23 22:42 UTC on 
 <!-- results end -->
 
 Rows not met or parts not built yet are listed in signoff/pending, which CI
-prints after the sign-off.
+prints after the sign-off. Longer records on transistor schematics, made by
+make targets and committed with the figures they found: the power sweep and
+input 1 dB compression point at tt and ss_cold (`make p1db`, doc/p1db.md)
+and the blocker sweep at tt and ff_cold (`make blocker-sweep`,
+doc/blocker_sweep.md). The design review's findings and the runs that cover
+them are in doc/review.md; design failures met, with cause and fix, in
+doc/design-notes.md.
 
 ## Set-up and use
 
@@ -94,7 +100,9 @@ runs `.ci/run`, which installs what is missing and calls `make test`.
 Other targets: `make tables` (gm/ID tables into build/gmid), `make mgm` (the
 transconductor's class-AB ratio and gate-referred IIP3 from the kit's DC
 curves, per corner), `make size` (the sizing figures the block comments
-cite), `make readme` (this page's results table from the latest run). While
+cite), `make lobuf` (LO edges at the switch gates, DR-7), `make p1db`,
+`make blocker-sweep`, `make readme` (this page's results table from the
+latest whole run). While
 designing, one bench at one corner:
 `signoff sim signoff/ramix.toml BENCH --corner tt`.
 
