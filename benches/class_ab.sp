@@ -4,7 +4,11 @@
 * whole mixer: idle (no RF) and loaded (-15 dBm at 403 MHz). The window opens
 * 1.5 us after the tone starts (> 4 Rb (Cc + Ct), DR-1); the post step prints
 * the drift of the gate's average over the window (DR-1), the lowest IF node
-* and follower output and the lowest VDS of Mgm (DR-6).
+* and follower output, the lowest VDS of Mgm and of VDS - VDSsat, and the IF
+* headroom line VGS,SF + VDSsat,sink of the idle copy with the IF minimum's
+* margin over it (DR-6). Mgm's VDSsat is a device probe of the schematic: it
+* vanishes when the core is extracted, and this deck then needs its value
+* from the gm/ID tables instead.
 .include $ROOT/ip/ramix_core.spice
 .include $ROOT/ip/ramix.spice
 .include $ROOT/benches/board.spice
@@ -23,12 +27,12 @@ xrf2 P2 ramix_rfsrc pdbm=-15 f=403e6
 xbd2 P2 RFIN2 SRC2 ramix_board
 xd2 RFIN2 SRC2 LOP LON OP2 ON2 IBIAS2 VDD 0 ramix
 xns2 OP2 ON2 ramix_nextstage
-.save i(v.xbd1.vls) i(v.xbd2.vls) v(xd2.xcore.G) v(xd2.IFP) v(xd2.IFN) v(OP2) v(ON2) v(xd2.xcore.D) v(SRC2)
+.save i(v.xbd1.vls) i(v.xbd2.vls) v(xd2.xcore.G) v(xd2.IFP) v(xd2.IFN) v(OP2) v(ON2) v(xd2.xcore.D) v(SRC2) @m.xd2.xcore.xgm.xmgm.msky130_fd_pr__nfet_01v8[vdsat] v(xd1.IFP) v(OP1) @m.xd1.xbp.xmsk.msky130_fd_pr__nfet_01v8[vdsat]
 .tran 25p 2.5u 1.5u 25p
 .control
 set num_threads=1
 run
-linearize i(v.xbd1.vls) i(v.xbd2.vls) v(xd2.xcore.G) v(xd2.IFP) v(xd2.IFN) v(OP2) v(ON2) v(xd2.xcore.D) v(SRC2)
-wrdata class_ab.wrdata i(v.xbd1.vls) i(v.xbd2.vls) v(xd2.xcore.G) v(xd2.IFP) v(xd2.IFN) v(OP2) v(ON2) v(xd2.xcore.D) v(SRC2)
+linearize i(v.xbd1.vls) i(v.xbd2.vls) v(xd2.xcore.G) v(xd2.IFP) v(xd2.IFN) v(OP2) v(ON2) v(xd2.xcore.D) v(SRC2) @m.xd2.xcore.xgm.xmgm.msky130_fd_pr__nfet_01v8[vdsat] v(xd1.IFP) v(OP1) @m.xd1.xbp.xmsk.msky130_fd_pr__nfet_01v8[vdsat]
+wrdata class_ab.wrdata i(v.xbd1.vls) i(v.xbd2.vls) v(xd2.xcore.G) v(xd2.IFP) v(xd2.IFN) v(OP2) v(ON2) v(xd2.xcore.D) v(SRC2) @m.xd2.xcore.xgm.xmgm.msky130_fd_pr__nfet_01v8[vdsat] v(xd1.IFP) v(OP1) @m.xd1.xbp.xmsk.msky130_fd_pr__nfet_01v8[vdsat]
 .endc
 .end

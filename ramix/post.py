@@ -107,8 +107,9 @@ def blocker():
 
 
 def class_ab():
-    """Columns: Ls branch current idle, at -15 dBm; v(G) of the loaded copy;
-    IF nodes and D, SRC of the loaded copy."""
+    """Columns: Ls branch current idle, at -15 dBm; v(G), IF nodes, IF
+    outputs, D, SRC and Mgm's VDSsat of the loaded copy; IFP, IFOUTP and the
+    sink's VDSsat of the idle copy."""
     t, c = load("class_ab.wrdata")
     t0, t1 = last_window(t, 1)
     ti, xi = sp.window(t, c[:, 0], t0, t1)
@@ -127,7 +128,17 @@ def class_ab():
     emit("ifout_min_v", min(outp.min(), outn.min()))
     _, vd = sp.window(t, c[:, 7], t0, t1)
     _, vs = sp.window(t, c[:, 8], t0, t1)
+    _, vdsat = sp.window(t, c[:, 9], t0, t1)
     emit("vds_gm_min_v", (vd - vs).min())
+    emit("vds_margin_gm_min_v", (vd - vs - vdsat).min())
+    # headroom line of DR-6 from the idle copy: the follower's VGS plus its
+    # sink's VDSsat; the IF minimum of the loaded copy against it
+    _, ifp_idle = sp.window(t, c[:, 10], t0, t1)
+    _, outp_idle = sp.window(t, c[:, 11], t0, t1)
+    _, vdsat_sink = sp.window(t, c[:, 12], t0, t1)
+    line = (ifp_idle - outp_idle).mean() + vdsat_sink.mean()
+    emit("if_line_v", line)
+    emit("if_margin_v", min(ifp.min(), ifn.min()) - line)
 
 
 def power():
@@ -147,7 +158,13 @@ def lo_leak():
     emit("rf_dbm", sp.dbm_into(sp.amplitude(t, c[:, 0], F_LO, t0, t1), 50.0))
 
 
-BENCHES = {f.__name__: f for f in (downconv, p1db, blocker, class_ab, power, lo_leak)}
+def lobuf():
+    """The lobuf deck prints its own figures; this only reads its log for a
+    failed operating point."""
+    check_log(run_dir())
+
+
+BENCHES = {f.__name__: f for f in (downconv, p1db, blocker, class_ab, power, lo_leak, lobuf)}
 
 
 def main(argv):

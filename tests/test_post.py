@@ -49,7 +49,8 @@ def test_class_ab_ratio_from_ls_current(tmp_path, monkeypatch, capsys):
     g = np.full_like(t, 0.74)
     ifp = 1.4 + 0.1 * np.cos(2 * np.pi * 10e6 * t)
     write(tmp_path, "class_ab.wrdata", t, idle, loaded, g, ifp, ifp, ifp - 0.7,
-          ifp - 0.7, 0.8 + 0 * t, 0 * t)
+          ifp - 0.7, 0.8 + 0 * t, 0 * t, 0.1 + 0 * t, 1.5 + 0 * t, 0.8 + 0 * t,
+          0.2 + 0 * t)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["class_ab"]) == 0
     f = figures(capsys)
@@ -57,6 +58,9 @@ def test_class_ab_ratio_from_ls_current(tmp_path, monkeypatch, capsys):
     assert f["idle_ua"] == pytest.approx(200, rel=1e-4)
     assert f["gate_drift_mv"] == pytest.approx(0, abs=1e-6)
     assert f["if_min_v"] == pytest.approx(1.3, abs=1e-4)
+    assert f["vds_margin_gm_min_v"] == pytest.approx(0.7, abs=1e-6)
+    assert f["if_line_v"] == pytest.approx(0.9, abs=1e-6)
+    assert f["if_margin_v"] == pytest.approx(0.4, abs=1e-4)
 
 
 def test_failed_operating_point_voids_the_run(tmp_path, monkeypatch, capsys):

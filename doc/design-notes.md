@@ -135,19 +135,30 @@ stays listed (signoff/pending: dr1_gate_swing); the class-AB ratio is still
 2.06 or more at every corner. Rb (Cc + Ct) grew to ~ 0.37 us; the
 large-signal windows open at 1.5 us.
 
-## 10. The IF followers clip at -15 dBm at ss_cold (DR-6)
+## 10. The IF followers clip at -15 dBm at the slow corners (DR-6)
 
-Seen: whole run, class_ab at ss_cold, -15 dBm: IF nodes down to 0.73 V
-(0.56 V before CL went to 3.9 pF), follower outputs down to 0.11 V.
+Seen: class_ab at -15 dBm (signoff sim, four corners): the IF minimum
+against the line VGS,SF + VDSsat,sink (~ 1.0 V, from the idle copy) falls
+short by 0.09 V at tt, 0.27 V at ss_cold and 0.14 V at ss_hot (0.07 V over
+at ff_cold); follower outputs down to 0.11 V at ss_cold; Mgm's VDS - VDSsat
+down to -0.015 V at ss_cold and -0.105 V at ss_hot at the current peaks.
 
-Cause: the class-AB rise (2.15 x IQ) drops each IF node by ~ 0.23 V and the
-IF swing adds ~ 0.45 V; the follower's VGS at -20 C and its sink's VDSsat
-need ~ 0.95 V at the IF node.
+Cause: the conversion gain is ~ 20 dB at tt, 6 dB over the architecture's
+14 dB budget, so the IF swing at -15 dBm (~ 0.45 V per node) is twice what
+the headroom budget assumed, on top of the class-AB drop (2.15 x IQ RL / 2).
 
-Fix: none. `make p1db` puts the transistor P1dB at -13.7 dBm at ss_cold
-(-12.0 dBm at tt), inside DR-6's -16 dBm and the specification's -18 dBm;
-at -15 dBm the gain is 0.36 dB down. Meeting the line would take RL down to
-~ 1.6 kohm (2.5 dB of gain, and the noise estimate up); listed in
+Tried on copies of the class_ab deck at ss_cold and ss_hot: the follower's
+body tied to its source (an isolated p-well; diagnostic only, since its
+junction is no device of the specification's list) lowers the line by
+0.12 V, still 0.16 V short at ss_cold; a 12 um switch pair lifts Mgm's
+VDS - VDSsat by only 0.03 V.
+
+Not fixed: what meets the line is RL down to ~ 1.5 kohm, 3 dB of gain. ramix
+is the receiver's first stage (no LNA ahead of it), so that gain is noise
+figure, and the noise estimate at ss_hot (10.3 dB) would approach its 12 dB
+stretch limit. The compression that the line stands for is measured
+directly: `make p1db` gives -13.7 dBm at ss_cold and -12.0 dBm at tt,
+inside DR-6's -16 dBm and the specification's -18 dBm. Listed in
 signoff/pending (dr6_if_headroom).
 
 ## 11. The followers' flicker noise dominated the IF side
