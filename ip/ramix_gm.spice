@@ -5,8 +5,9 @@
 * Mgm: W = 48 um (20 fingers of 2.4 um), L = 0.5 um, IQ = 200 uA. From the
 * gm/ID tables (python -m ramix.gmid mgm): at 58 um the cubic term was
 * expansive enough to miss the gate-referred IIP3 of 0.6 V at ff_cold
-* (0.53 V, DR-2); 48 um raises Vov and gives >= 0.69 V at every corner while
-* the class-AB ratio at -15 dBm stays >= 2 (DR-8)
+* (0.53 V, DR-2); 48 um raises Vov and gives >= 0.73 V at every corner while
+* the class-AB ratio at -15 dBm from the kit's curve stays 2.14 at tt and
+* >= 1.93 at every corner (DR-8: 2.0 and 1.7)
 xmgm D G SRC VSS sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=20
 + ad=6.96 as=7.66 pd=55.8 ps=61.38 nrd=0.006 nrs=0.006
 * Cex 1.77 pF MIM (29.6 x 29.6 um) from G to SRC: Ct = Cgs (~ 0.13 pF) + Cex

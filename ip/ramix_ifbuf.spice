@@ -11,7 +11,8 @@
 xmsf VDD IN OUT VSS sky130_fd_pr__nfet_01v8 w=40 l=0.3 nf=8
 + ad=5.8 as=7.25 pd=45.8 ps=57.25 nrd=0.0073 nrs=0.0073
 * sink: 6 x the mirror's reference diode (W/L = 12/1, 60 uA), 12 fingers of
-* 1 um as the reference's unit; VDS ~ 0.8 V against VDSsat ~ 0.25 V
+* 1 um as the reference's unit; VDS ~ 0.8 V against VDSsat 0.19 V at tt
+* (0.22 V at ss_hot, python -m ramix.gmid size)
 xmsk OUT NB VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=1 nf=12
 + ad=1.74 as=2.03 pd=15.48 ps=18.06 nrd=0.024 nrs=0.024
 .ends ramix_ifbuf

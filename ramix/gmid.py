@@ -37,19 +37,23 @@ WORKERS = 4         # ngspice processes at once, each on one thread
 
 # (device, L um) -> (nf, finger width um); W = nf x finger ~ 10 um
 TABLES = {
-    ("nfet", 0.15): (2, 5.0),    # the IF follower itself (10 / 0.15, 2 fingers)
-    ("nfet", 0.5): (4, 2.9),     # Mgm's and the replica's unit finger; W = 11.6
-    ("nfet", 1.0): (5, 2.0),
-    ("nfet", 2.0): (10, 1.0),    # the mirror's and the sinks' unit finger
+    ("nfet", 0.15): (5, 2.0),    # the switch pair's and the LO buffer's finger
+    ("nfet", 0.3): (2, 5.0),     # the IF follower's finger (40 / 0.3, 8 fingers)
+    ("nfet", 0.5): (4, 2.4),     # Mgm's and the replica's unit finger; W = 9.6
+    ("nfet", 1.0): (10, 1.0),    # the mirror's and the sinks' unit finger
     ("pfet", 0.15): (5, 2.0),    # LO buffer output pfet finger
-    ("pfet", 2.0): (5, 2.0),     # pfet mirror finger (4 / 2, 2 fingers)
+    ("pfet", 1.0): (5, 2.0),     # pfet mirror finger (8 / 1, 4 fingers)
 }
 VDS_OUT = (0.0, 0.025, 0.05, 0.075, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.8, 1.0, 1.2, 1.4)
 
 # Mgm's operating point and drive (architecture.md, DR-1, DR-2, DR-8)
 IQ = 200e-6
 VD_MGM = 1.0                 # V, Mgm's drain
-SWING = 4.16                 # gate swing over RF port amplitude, 2 Q Cc / (Cc + Ct)
+# gate swing over RF port amplitude, 2 Q Cc / (Cc + Ct), at each corner: the
+# gate_swing that benches/s11.sp printed for the present match (Cc 15 pF,
+# Lg 74 nH, Ls 20 nH) in the whole run of 2026-12-23 (schematic); a design
+# input here, to be taken again from that bench when the match changes
+SWING = {"tt": 3.88, "ss_cold": 3.22, "ss_hot": 3.90, "ff_cold": 3.49}
 P_CLASS_AB = -15.0           # dBm, available power of the class-AB row
 IIP3_SPAN = 0.060            # V, half-width of the local polynomial fit
 DR2_A_IIP3 = 0.6             # V
@@ -255,17 +259,23 @@ def mgm_sweep(c, inst):
     return d
 
 
-def dbm_port(a_gate):
+def dbm_port(a_gate, swing):
     """Available power (dBm) whose port amplitude gives a gate amplitude a_gate."""
-    return 10 * math.log10((2 * a_gate / SWING) ** 2 / (8 * 50) / 1e-3)
+    return 10 * math.log10((2 * a_gate / swing) ** 2 / (8 * 50) / 1e-3)
+
+
+def gate_amplitude(name):
+    """Gate amplitude at P_CLASS_AB (available power) at that corner."""
+    if name not in SWING:
+        raise ToolError(f"no gate swing known for corner {name}: run benches/s11.sp and add it")
+    return SWING[name] * math.sqrt(8 * 50 * 1e-3 * 10 ** (P_CLASS_AB / 10)) / 2
 
 
 def mgm():
     ensure_tables()
     inst = design_device("ramix_gm", "xmgm")
-    a = SWING * math.sqrt(8 * 50 * 1e-3 * 10 ** (P_CLASS_AB / 10)) / 2
     print(f"Mgm: nfet_01v8 W = {inst['w']:g} um, L = {inst['l']:g} um, nf = {inst['nf']:g} (ip/ramix_gm.spice), IQ = {IQ * 1e6:g} uA, "
-          f"VDS = {VD_MGM} V, source at ground; gate swing A = {a:.4f} V at {P_CLASS_AB:g} dBm (x {SWING} port amplitude)")
+          f"VDS = {VD_MGM} V, source at ground; gate swing A at {P_CLASS_AB:g} dBm from each corner's swing over the port amplitude")
     names = [c["name"] for c in corners()]
     sweeps = pool([(mgm_sweep, (c, inst)) for c in corners()])
     ratios, a3s = {}, {}
@@ -275,6 +285,7 @@ def mgm():
         tab = load(name, "nfet", 0.5, VD_MGM)
         vgs_tab = at(IQ / inst["w"], tab["id_w"], tab["vgs"])
         th = np.linspace(0, 2 * np.pi, 4096, endpoint=False)
+        a = gate_amplitude(name)
         ratios[name] = float(np.mean(np.interp(vgs0 + a * np.sin(th), v, i)) / np.interp(vgs0, v, i))
         near = np.abs(v - vgs0) <= IIP3_SPAN
         p = np.polynomial.polynomial.polyfit((v[near] - vgs0) / IIP3_SPAN, i[near], 5)
@@ -282,8 +293,9 @@ def mgm():
         a3s[name] = math.sqrt(4 / 3 * abs(g1 / g3))
         pick = {k: float(np.interp(vgs0, v, d[k])) for k in ("vth", "gm", "cgg", "gm_id")}
         print(f"corner = {name}: vgs0 = {vgs0:.4f} V, vov = {vgs0 - pick['vth']:.4f} V, gm = {pick['gm'] * 1e3:.3f} mS, "
-              f"gm_id = {pick['gm_id']:.2f} /V, cgg = {pick['cgg'] * 1e15:.1f} fF, ratio = {ratios[name]:.3f}, "
-              f"a_iip3 = {a3s[name]:.3f} V, iip3 = {dbm_port(a3s[name]):.2f} dBm, g3 = {g3 * 1e3:+.3f} mA/V3, "
+              f"gm_id = {pick['gm_id']:.2f} /V, cgg = {pick['cgg'] * 1e15:.1f} fF, "
+              f"a = {a:.4f} V (x {SWING[name]}), ratio = {ratios[name]:.3f}, "
+              f"a_iip3 = {a3s[name]:.3f} V, iip3 = {dbm_port(a3s[name], SWING[name]):.2f} dBm, g3 = {g3 * 1e3:+.3f} mA/V3, "
               f"vgs0_table = {vgs_tab:.4f} V")
     worst = min(ratios, key=ratios.get)
     holds = lambda ok: "holds" if ok else "MISSED"
@@ -294,9 +306,9 @@ def mgm():
 
 
 def switch_sweep(c, inst):
-    """The switch as drawn, body at ground: at VDS = 0 with its source at 1.0 V (on-conductance), and
-    with its source at each of VS_SWITCH and its drain at the IF node's DC (the D node's level)."""
-    sweeps = [(0.0, VD_MGM)] + [(c["vdd"] - IF_DROP - vs, vs) for vs in VS_SWITCH]
+    """The switch as drawn, body at ground, with its source at each of VS_SWITCH and its
+    drain at the IF node's DC (for the D node's level)."""
+    sweeps = [(c["vdd"] - IF_DROP - vs, vs) for vs in VS_SWITCH]
     return [derive(s, inst["w"]) for s in simulate(c, "nfet", inst, sweeps, STEP, "switch")]
 
 
@@ -311,7 +323,21 @@ def d_level(c, sweeps):
     return vs, c["vdd"] - vs
 
 
+def device_line(name, label, block, inst, dev, current):
+    """One device as drawn (W, L from its block file) at its design current,
+    from the table of its length (drawn with its finger width), VSB = 0."""
+    d = design_device(block, inst)
+    t = load(name, dev, d["l"])
+    v = at(current / d["w"], t["id_w"], t["vgs"])
+    pick = {k: float(np.interp(v, t["vgs"], t[k])) for k in ("gm_id", "vdsat")}
+    gate = "vsg" if dev == "pfet" else "vgs"
+    return (f"{name}: {label} ({block} {inst}, {dev} W = {d['w']:g} L = {d['l']:g}, {current * 1e6:g} uA, VSB = 0): "
+            f"{gate} = {v:.3f} V, gm_id = {pick['gm_id']:.2f} /V, gm = {pick['gm_id'] * current * 1e3:.3f} mS, "
+            f"vdsat = {pick['vdsat']:.3f} V")
+
+
 def size():
+    """The sizing figures of the devices as drawn in ip/, at each corner."""
     ensure_tables()
     names = [c["name"] for c in corners()]
     sw = design_device("ramix_switch", "xmsp")
@@ -323,24 +349,15 @@ def size():
         idw = np.interp(v, m["vgs"], m["id_w"])
         print(f"{name}: Mgm nfet L = 0.5: vov = 0.120 V at vgs = {v:.3f} V, {idw * 1e6:.3f} uA/um, W = {IQ / idw:.1f} um "
               f"for {IQ * 1e6:g} uA, gm_id = {np.interp(v, m['vgs'], m['gm_id']):.2f} /V")
-        f = load(name, "nfet", 0.15)
-        v = at(30e-6 / 10, f["id_w"], f["vgs"])
-        print(f"{name}: IF follower nfet L = 0.15, W = 10, 30 uA (VSB = 0): vgs = {v:.3f} V, "
-              f"gm_id = {np.interp(v, f['vgs'], f['gm_id']):.2f} /V, gm = {np.interp(v, f['vgs'], f['gm']) * 1e3:.3f} mS")
-        n = load(name, "nfet", 2.0)
-        v = at(10e-6 / 2, n["id_w"], n["vgs"])
-        print(f"{name}: mirror and sink nfet L = 2, 5 uA/um (10 uA at W = 2): vgs = {v:.3f} V, "
-              f"gm_id = {np.interp(v, n['vgs'], n['gm_id']):.2f} /V, vdsat = {np.interp(v, n['vgs'], n['vdsat']):.3f} V")
-        p = load(name, "pfet", 2.0)
-        v = at(10e-6 / 4, p["id_w"], p["vgs"])
-        print(f"{name}: pfet mirror L = 2, 10 uA at W = 4: vsg = {v:.3f} V, gm_id = {np.interp(v, p['vgs'], p['gm_id']):.2f} /V, "
-              f"VDD - vsg = {c['vdd'] - v:.3f} V")
-        v = c["vdd"] - VD_MGM
-        g = np.interp(v, s[0]["vgs"], s[0]["gds"])
-        d, vgs = d_level(c, s[1:])
-        print(f"{name}: switch nfet L = {sw['l']:g}, W = {sw['w']:g}, nf = {sw['nf']:g}, source at {VD_MGM} V: vgs = {v:.2f} V, "
-              f"vth = {np.interp(v, s[0]['vgs'], s[0]['vth']):.3f} V, ron = {1 / g:.3g} ohm; "
-              f"gate at vdd, {IQ * 1e6:g} uA: D = {d:.3f} V (vgs = {vgs:.3f} V)")
+        print(device_line(name, "IF follower", "ramix_ifbuf", "xmsf", "nfet", 60e-6))
+        print(device_line(name, "follower sink", "ramix_ifbuf", "xmsk", "nfet", 60e-6))
+        print(device_line(name, "mirror reference", "ramix_mirror", "xmd", "nfet", 10e-6))
+        line = device_line(name, "pfet mirror diode", "ramix_mirror", "xmpd", "pfet", 10e-6)
+        vsg = float(re.search(r"vsg = ([0-9.]+)", line).group(1))
+        print(f"{line}, VDD - vsg = {c['vdd'] - vsg:.3f} V")
+        d, vgs = d_level(c, s)
+        print(f"{name}: switch nfet L = {sw['l']:g}, W = {sw['w']:g}, nf = {sw['nf']:g}, body at ground, gate at vdd, "
+              f"{IQ * 1e6:g} uA, IF node {IF_DROP} V under vdd: D = {d:.3f} V (vgs = {vgs:.3f} V)")
 
 
 def main(argv):

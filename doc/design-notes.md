@@ -43,7 +43,23 @@ where the curve is still partly exponential.
 
 Fix: W = 48 um (20 fingers of 2.4 um; replica one finger). The same command
 then gives 0.733 V at ff_cold (lowest), class-AB ratio from the kit's curve
-2.29 at tt and 2.04 at ss_hot (lowest), DR-8's 2.0 and 1.7 held.
+2.14 at tt and 1.93 at ss_hot (lowest) with each corner's own gate swing
+from benches/s11.sp (3.22 to 3.90 after the match of note 9), DR-8's 2.0 and
+1.7 held.
+
+## 2a. The gm/ID commands still assumed the first cut
+
+Seen: reading ramix/gmid.py after the resizing: `size` printed the first
+cut's devices (follower 10 x 0.15 um at 30 uA, mirror at L = 2 um) that the
+blocks no longer have, its tables lacked the follower's and the pfet
+mirror's lengths, and `mgm` took the gate swing as 4.16 at every corner
+(the plan's figure), not the 3.22 to 3.90 of the present match.
+
+Fix: tables at the present lengths and finger widths; `size` reads each
+device's W and L from its block file; `mgm` takes each corner's swing from
+the s11 bench's figures (a design input in the file, to be taken again when
+the match changes). The kit-curve class-AB ratio went from 2.29 to 2.14 at
+tt with it.
 
 ## 3. The pfet mirror left its nfet copy in triode at ss_cold
 

@@ -20,5 +20,5 @@ cases (issue 4) are in doc/design_review.rst.
 | DR-5 model compared without the IF followers | the model bench at the four corners | **Not built** (signoff/pending: model, ramix:spec:model_gain_agreement). |
 | DR-6 headroom budget without the IF swing | benches/class_ab.sp at -15 dBm: if_min_v, if_line_v (VGS,SF + VDSsat,sink of the idle copy), if_margin_v, ifout_min_v, vds_margin_gm_min_v (whole run); `make p1db`, the transistor power sweep at ss_cold and tt (doc/p1db.md) | P1dB -13.7 dBm at ss_cold (>= -16 dBm) and -12.0 dBm at tt: holds. The IF-minimum line is **missed** at -15 dBm: margin -0.27 V at ss_cold, -0.14 V at ss_hot, -0.09 V at tt (+0.07 V at ff_cold); Mgm's VDS - VDSsat reaches -0.1 V at ss_hot. Kept for noise: design-notes 10. Listed in signoff/pending (dr6_if_headroom). |
 | DR-7 LO buffer power against the edge target | lobuf at ss_cold and tt; benches/power.sp, 8 mismatch samples (whole run) | Rise 107 ps, fall 96 ps at ss_cold (<= 120 ps): holds, after the buffer's pfet went from 4 to 6 um (design-notes 4). LO buffers 58 uA at tt. Supply 0.65 to 0.73 mW over 8 samples (whole run): meets 1.2 mW; over the 0.65 mW target since the followers went to 60 uA (design-notes 1). |
-| DR-8 class-AB targets from an ideal square law | mgm prints the ratio from the kit's DC curve per corner; benches/class_ab.sp on transistors at the four corners (whole run) | Kit curve: 2.29 at tt, 2.04 at ss_hot (lowest). Transistors: 2.19 at tt, 2.06 at ss_hot (lowest), limit 1.5: holds. |
+| DR-8 class-AB targets from an ideal square law | mgm prints the ratio from the kit's DC curve per corner; benches/class_ab.sp on transistors at the four corners (whole run) | Kit curve, each corner's gate swing: 2.14 at tt, 1.93 at ss_hot (lowest), against 2.0 and 1.7. Transistors: 2.19 at tt, 2.06 at ss_hot (lowest), limit 1.5: holds. |
 | DR-9 probes that vanish on extraction; the bias source | benches/class_ab.sp reads the board's Ls branch (0 V probe vls in benches/board.spice); IBIAS has 10 Mohm in parallel (ramix_ibias) | Holds on the schematic. The run on the extracted core waits for the layout (signoff/pending: drawn_core). |
