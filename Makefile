@@ -53,7 +53,7 @@ lobuf: venv
 	signoff sim signoff/ramix.toml lobuf --corner ss_cold,tt
 
 # transistor power sweep at tt and ss_cold, input 1 dB compression point,
-# recorded in doc/p1db.md (generated) (DR-4, DR-6; issue 4, case 1)
+# recorded in doc/p1db.md (generated) (DR-4, DR-6, DR-10)
 P1DB_LEVELS ?= -40,-30,-24,-21,-19,-17,-15,-13,-11
 p1db: venv
 	signoff sim signoff/ramix.toml p1db --corner ss_cold,tt --at prf=$(P1DB_LEVELS)

@@ -11,34 +11,19 @@
 .param pblk=-22
 .include $ROOT/ip/ramix_core.spice
 .include $ROOT/ip/ramix.spice
-.include $ROOT/benches/board.spice
-vdd VDD 0 {vdd}
-vref REF 0 {vdd}
-xlo LOP LON ramix_lo vlo={vdd}
-xib1 REF IBIAS1 ramix_ibias
-xib2 REF IBIAS2 ramix_ibias
-xib3 REF IBIAS3 ramix_ibias
+.include $ROOT/benches/harness.spice
 * copy 1: desired tone alone
-xrf1 P1 ramix_rfsrc pdbm=-40 f=403e6
-xbd1 P1 RFIN1 SRC1 ramix_board
-xd1 RFIN1 SRC1 LOP LON OP1 ON1 IBIAS1 VDD 0 ramix
-xns1 OP1 ON1 ramix_nextstage
+xb1 P1 OP1 ON1 LOP LON VDD REF ramix_bench pdbm=-40
 * copy 2: with the blocker at phase 0
-xrf2 P2 ramix_rfsrc2 pdbm=-40 f=403e6 p2dbm={pblk} f2=413e6 ph2=0
-xbd2 P2 RFIN2 SRC2 ramix_board
-xd2 RFIN2 SRC2 LOP LON OP2 ON2 IBIAS2 VDD 0 ramix
-xns2 OP2 ON2 ramix_nextstage
+xb2 P2 OP2 ON2 LOP LON VDD REF ramix_bench pdbm=-40 p2dbm={pblk} f2=413e6 ph2=0
 * copy 3: with the blocker at phase 180 degrees
-xrf3 P3 ramix_rfsrc2 pdbm=-40 f=403e6 p2dbm={pblk} f2=413e6 ph2=180
-xbd3 P3 RFIN3 SRC3 ramix_board
-xd3 RFIN3 SRC3 LOP LON OP3 ON3 IBIAS3 VDD 0 ramix
-xns3 OP3 ON3 ramix_nextstage
-.save v(P1) v(OP1) v(ON1) v(P2) v(OP2) v(ON2) v(P3) v(OP3) v(ON3) v(xd1.IFP) v(xd1.IFN) v(xd2.IFP) v(xd2.IFN) v(xd3.IFP) v(xd3.IFN)
+xb3 P3 OP3 ON3 LOP LON VDD REF ramix_bench pdbm=-40 p2dbm={pblk} f2=413e6 ph2=180
+.save v(P1) v(OP1) v(ON1) v(P2) v(OP2) v(ON2) v(P3) v(OP3) v(ON3) v(xb1.xd.IFP) v(xb1.xd.IFN) v(xb2.xd.IFP) v(xb2.xd.IFN) v(xb3.xd.IFP) v(xb3.xd.IFN)
 .tran 25p 2.5u 1.5u 25p
 .control
 set num_threads=1
 run
-linearize v(P1) v(OP1) v(ON1) v(P2) v(OP2) v(ON2) v(P3) v(OP3) v(ON3) v(xd1.IFP) v(xd1.IFN) v(xd2.IFP) v(xd2.IFN) v(xd3.IFP) v(xd3.IFN)
-wrdata blocker.wrdata v(P1) v(OP1) v(ON1) v(P2) v(OP2) v(ON2) v(P3) v(OP3) v(ON3) v(xd1.IFP) v(xd1.IFN) v(xd2.IFP) v(xd2.IFN) v(xd3.IFP) v(xd3.IFN)
+linearize v(P1) v(OP1) v(ON1) v(P2) v(OP2) v(ON2) v(P3) v(OP3) v(ON3) v(xb1.xd.IFP) v(xb1.xd.IFN) v(xb2.xd.IFP) v(xb2.xd.IFN) v(xb3.xd.IFP) v(xb3.xd.IFN)
+wrdata blocker.wrdata v(P1) v(OP1) v(ON1) v(P2) v(OP2) v(ON2) v(P3) v(OP3) v(ON3) v(xb1.xd.IFP) v(xb1.xd.IFN) v(xb2.xd.IFP) v(xb2.xd.IFN) v(xb3.xd.IFP) v(xb3.xd.IFN)
 .endc
 .end

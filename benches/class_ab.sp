@@ -6,33 +6,26 @@
 * the drift of the gate's average over the window (DR-1), the lowest IF node
 * and follower output, the lowest VDS of Mgm and of VDS - VDSsat, and the IF
 * headroom line VGS,SF + VDSsat,sink of the idle copy with the IF minimum's
-* margin over it (DR-6). Mgm's VDSsat is a device probe of the schematic: it
-* vanishes when the core is extracted, and this deck then needs its value
-* from the gm/ID tables instead.
+* margin over it (DR-6). Only nets are probed, so the deck runs unchanged on
+* the extracted core: VDSsat of Mgm and of the follower sink come from the
+* gm/ID tables of the run's corner (build/gmid/CORNER, `make tables`), Mgm's
+* at each instant's v(G) - v(SRC) (L = 0.5 um table, VSB = 0: SRC sits within
+* a few mV of ground, so the body effect is left out), the sink's at v(NB)
+* (L = 1 um table). The tables are of nominal devices: under mismatch these
+* two headroom figures are estimates, the current ratio is not.
 .include $ROOT/ip/ramix_core.spice
 .include $ROOT/ip/ramix.spice
-.include $ROOT/benches/board.spice
-vdd VDD 0 {vdd}
-vref REF 0 {vdd}
-xlo LOP LON ramix_lo vlo={vdd}
-xib1 REF IBIAS1 ramix_ibias
-xib2 REF IBIAS2 ramix_ibias
+.include $ROOT/benches/harness.spice
 * idle copy: the RF source's EMF is 0 (-300 dBm), its 50 ohm stays
-xrf1 P1 ramix_rfsrc pdbm=-300 f=403e6
-xbd1 P1 RFIN1 SRC1 ramix_board
-xd1 RFIN1 SRC1 LOP LON OP1 ON1 IBIAS1 VDD 0 ramix
-xns1 OP1 ON1 ramix_nextstage
+xb1 P1 OP1 ON1 LOP LON VDD REF ramix_bench pdbm=-300
 * loaded copy: -15 dBm
-xrf2 P2 ramix_rfsrc pdbm=-15 f=403e6
-xbd2 P2 RFIN2 SRC2 ramix_board
-xd2 RFIN2 SRC2 LOP LON OP2 ON2 IBIAS2 VDD 0 ramix
-xns2 OP2 ON2 ramix_nextstage
-.save i(v.xbd1.vls) i(v.xbd2.vls) v(xd2.xcore.G) v(xd2.IFP) v(xd2.IFN) v(OP2) v(ON2) v(xd2.xcore.D) v(SRC2) @m.xd2.xcore.xgm.xmgm.msky130_fd_pr__nfet_01v8[vdsat] v(xd1.IFP) v(OP1) @m.xd1.xbp.xmsk.msky130_fd_pr__nfet_01v8[vdsat]
+xb2 P2 OP2 ON2 LOP LON VDD REF ramix_bench pdbm=-15
+.save i(v.xb1.xbd.vls) i(v.xb2.xbd.vls) v(xb2.xd.xcore.G) v(xb2.xd.IFP) v(xb2.xd.IFN) v(OP2) v(ON2) v(xb2.xd.xcore.D) v(xb2.SRC) v(xb1.xd.IFP) v(OP1) v(xb1.xd.NB)
 .tran 25p 2.5u 1.5u 25p
 .control
 set num_threads=1
 run
-linearize i(v.xbd1.vls) i(v.xbd2.vls) v(xd2.xcore.G) v(xd2.IFP) v(xd2.IFN) v(OP2) v(ON2) v(xd2.xcore.D) v(SRC2) @m.xd2.xcore.xgm.xmgm.msky130_fd_pr__nfet_01v8[vdsat] v(xd1.IFP) v(OP1) @m.xd1.xbp.xmsk.msky130_fd_pr__nfet_01v8[vdsat]
-wrdata class_ab.wrdata i(v.xbd1.vls) i(v.xbd2.vls) v(xd2.xcore.G) v(xd2.IFP) v(xd2.IFN) v(OP2) v(ON2) v(xd2.xcore.D) v(SRC2) @m.xd2.xcore.xgm.xmgm.msky130_fd_pr__nfet_01v8[vdsat] v(xd1.IFP) v(OP1) @m.xd1.xbp.xmsk.msky130_fd_pr__nfet_01v8[vdsat]
+linearize i(v.xb1.xbd.vls) i(v.xb2.xbd.vls) v(xb2.xd.xcore.G) v(xb2.xd.IFP) v(xb2.xd.IFN) v(OP2) v(ON2) v(xb2.xd.xcore.D) v(xb2.SRC) v(xb1.xd.IFP) v(OP1) v(xb1.xd.NB)
+wrdata class_ab.wrdata i(v.xb1.xbd.vls) i(v.xb2.xbd.vls) v(xb2.xd.xcore.G) v(xb2.xd.IFP) v(xb2.xd.IFN) v(OP2) v(ON2) v(xb2.xd.xcore.D) v(xb2.SRC) v(xb1.xd.IFP) v(OP1) v(xb1.xd.NB)
 .endc
 .end

@@ -40,34 +40,18 @@
 * KLU breaks .noise: the default solver stays.
 .include $ROOT/ip/ramix_core.spice
 .include $ROOT/ip/ramix.spice
-.include $ROOT/benches/board.spice
-vdd VDD 0 {vdd}
-vref REF 0 {vdd}
+.include $ROOT/benches/harness.spice
 
 * state A: LOP high, LON low. The source resistor is noiseless: the source's
 * noise is counted at T0 = 290 K in the control section
 vrfa EMFA 0 dc 0 ac 1
 rsa EMFA PORTA 50 noisy=0
-xbda PORTA RFINA SRCA ramix_board
-vlpa ELPA 0 {vdd}
-rlpa ELPA LOPA 100
-vlna ELNA 0 0
-rlna ELNA LONA 100
-xiba REF IBIASA ramix_ibias
-xduta RFINA SRCA LOPA LONA IFOUTPA IFOUTNA IBIASA VDD 0 ramix
-xnsa IFOUTPA IFOUTNA ramix_nextstage
+xha PORTA IFOUTPA IFOUTNA VDD REF ramix_held lo=1
 
 * state B: LOP low, LON high
 vrfb EMFB 0 dc 0 ac 1
 rsb EMFB PORTB 50 noisy=0
-xbdb PORTB RFINB SRCB ramix_board
-vlpb ELPB 0 0
-rlpb ELPB LOPB 100
-vlnb ELNB 0 {vdd}
-rlnb ELNB LONB 100
-xibb REF IBIASB ramix_ibias
-xdutb RFINB SRCB LOPB LONB IFOUTPB IFOUTNB IBIASB VDD 0 ramix
-xnsb IFOUTPB IFOUTNB ramix_nextstage
+xhb PORTB IFOUTPB IFOUTNB VDD REF ramix_held lo=0
 
 * check that poly resistors make noise: an IF load's res_high_po in a divider
 * with an ideal 2 kohm; the two noise densities at the middle must stand in
@@ -102,13 +86,13 @@ let c_fstart[2] = 1955e6
 let c_ok = 0
 
 op
-let c_id[0] = i(v.xbda.vls)
-let c_id[1] = i(v.xbdb.vls)
+let c_id[0] = i(v.xha.xbd.vls)
+let c_id[1] = i(v.xhb.xbd.vls)
 let c_rpoly = 2k*(v(chk) - v(nchk))/v(nchk)
 let ida = c_id[0]
 let idb = c_id[1]
-echo "* op state A: Mgm drain (Ls branch) $&ida A, G $&v(xduta.xcore.g) V, D $&v(xduta.xcore.d) V, IFP $&v(xduta.ifp) V, IFN $&v(xduta.ifn) V"
-echo "* op state B: Mgm drain (Ls branch) $&idb A, G $&v(xdutb.xcore.g) V, D $&v(xdutb.xcore.d) V, IFP $&v(xdutb.ifp) V, IFN $&v(xdutb.ifn) V"
+echo "* op state A: Mgm drain (Ls branch) $&ida A, G $&v(xha.xd.xcore.g) V, D $&v(xha.xd.xcore.d) V, IFP $&v(xha.xd.ifp) V, IFN $&v(xha.xd.ifn) V"
+echo "* op state B: Mgm drain (Ls branch) $&idb A, G $&v(xhb.xd.xcore.g) V, D $&v(xhb.xd.xcore.d) V, IFP $&v(xhb.xd.ifp) V, IFN $&v(xhb.xd.ifn) V"
 if (c_id[0] < 100u) | (c_id[0] > 400u) | (c_id[1] < 100u) | (c_id[1] > 400u)
   echo "noise: operating point out of range (Mgm drain current), abort"
   quit 1
@@ -155,10 +139,10 @@ foreach st a b
     echo "noise: the IF .noise of state $st failed, abort"
     quit 1
   end
-  let nmgm = onoise.m.xdut{$st}.xcore.xgm.xmgm.msky130_fd_pr__nfet_01v8^2
-  let nind = onoise_r.xbd{$st}.rlg^2 + onoise_r.xbd{$st}.rls^2
-  let nbias = onoise.m.xdut{$st}.xcore.xrep.xmr.msky130_fd_pr__nfet_01v8^2 + onoise_r.xdut{$st}.xcore.xrep.xrb.rhead^2 + onoise_r.xdut{$st}.xcore.xrep.xrb.rbody^2 + onoise.m.xdut{$st}.xcore.xmir.xmd.msky130_fd_pr__nfet_01v8^2 + onoise.m.xdut{$st}.xcore.xmir.xmn.msky130_fd_pr__nfet_01v8^2 + onoise.m.xdut{$st}.xcore.xmir.xmpd.msky130_fd_pr__pfet_01v8^2 + onoise.m.xdut{$st}.xcore.xmir.xmpo.msky130_fd_pr__pfet_01v8^2 + onoise_r.xdut{$st}.xcore.xmir.xrf.rhead^2 + onoise_r.xdut{$st}.xcore.xmir.xrf.rbody^2 + onoise_r.xib{$st}.rb^2
-  let nnext = onoise_r.xns{$st}.rd^2
+  let nmgm = onoise.m.xh{$st}.xd.xcore.xgm.xmgm.msky130_fd_pr__nfet_01v8^2
+  let nind = onoise_r.xh{$st}.xbd.rlg^2 + onoise_r.xh{$st}.xbd.rls^2
+  let nbias = onoise.m.xh{$st}.xd.xcore.xrep.xmr.msky130_fd_pr__nfet_01v8^2 + onoise_r.xh{$st}.xd.xcore.xrep.xrb.rhead^2 + onoise_r.xh{$st}.xd.xcore.xrep.xrb.rbody^2 + onoise.m.xh{$st}.xd.xcore.xmir.xmd.msky130_fd_pr__nfet_01v8^2 + onoise.m.xh{$st}.xd.xcore.xmir.xmn.msky130_fd_pr__nfet_01v8^2 + onoise.m.xh{$st}.xd.xcore.xmir.xmpd.msky130_fd_pr__pfet_01v8^2 + onoise.m.xh{$st}.xd.xcore.xmir.xmpo.msky130_fd_pr__pfet_01v8^2 + onoise_r.xh{$st}.xd.xcore.xmir.xrf.rhead^2 + onoise_r.xh{$st}.xd.xcore.xmir.xrf.rbody^2 + onoise_r.xh{$st}.xib.rb^2
+  let nnext = onoise_r.xh{$st}.xns.rd^2
   let c_nifup[$k] = -1
   let c_nif[$k] = -1
   let c_nifup[$k] = nmgm[1] + nind[1] + nbias[1]
@@ -180,7 +164,7 @@ foreach st a b
     echo "noise: the 10 MHz .ac of state $st failed, abort"
     quit 1
   end
-  let c_kif[$k] = mag(v(ifoutp{$st})[1] - v(ifoutn{$st})[1])/mag(v(xdut{$st}.xcore.g)[1] - v(src{$st})[1])
+  let c_kif[$k] = mag(v(ifoutp{$st})[1] - v(ifoutn{$st})[1])/mag(v(xh{$st}.xd.xcore.g)[1] - v(xh{$st}.src)[1])
 
   * RF part: three bands, harmonic n = 1, 3, 5, lower and upper sideband at
   * points 0 and 2 (point 1, n 393 MHz, is not used). The drain current per
@@ -206,7 +190,7 @@ foreach st a b
     let c_s[4] = -1
     let c_s[5] = -1
     let c_ok = 0
-    noise v(xdut{$st}.xcore.d) vrf{$st} lin 3 $fl $fu 1
+    noise v(xh{$st}.xd.xcore.d) vrf{$st} lin 3 $fl $fu 1
     setplot previous
     if length(frequency) = 3
       if abs(frequency[0] - c_fstart[$m]) < 1
@@ -217,9 +201,9 @@ foreach st a b
       echo "noise: the RF .noise of state $st at harmonic $n failed, abort"
       quit 1
     end
-    let nmgm = onoise.m.xdut{$st}.xcore.xgm.xmgm.msky130_fd_pr__nfet_01v8^2
-    let nind = onoise_r.xbd{$st}.rlg^2 + onoise_r.xbd{$st}.rls^2
-    let nbias = onoise.m.xdut{$st}.xcore.xrep.xmr.msky130_fd_pr__nfet_01v8^2 + onoise_r.xdut{$st}.xcore.xrep.xrb.rhead^2 + onoise_r.xdut{$st}.xcore.xrep.xrb.rbody^2 + onoise.m.xdut{$st}.xcore.xmir.xmd.msky130_fd_pr__nfet_01v8^2 + onoise.m.xdut{$st}.xcore.xmir.xmn.msky130_fd_pr__nfet_01v8^2 + onoise.m.xdut{$st}.xcore.xmir.xmpd.msky130_fd_pr__pfet_01v8^2 + onoise.m.xdut{$st}.xcore.xmir.xmpo.msky130_fd_pr__pfet_01v8^2 + onoise_r.xdut{$st}.xcore.xmir.xrf.rhead^2 + onoise_r.xdut{$st}.xcore.xmir.xrf.rbody^2 + onoise_r.xib{$st}.rb^2
+    let nmgm = onoise.m.xh{$st}.xd.xcore.xgm.xmgm.msky130_fd_pr__nfet_01v8^2
+    let nind = onoise_r.xh{$st}.xbd.rlg^2 + onoise_r.xh{$st}.xbd.rls^2
+    let nbias = onoise.m.xh{$st}.xd.xcore.xrep.xmr.msky130_fd_pr__nfet_01v8^2 + onoise_r.xh{$st}.xd.xcore.xrep.xrb.rhead^2 + onoise_r.xh{$st}.xd.xcore.xrep.xrb.rbody^2 + onoise.m.xh{$st}.xd.xcore.xmir.xmd.msky130_fd_pr__nfet_01v8^2 + onoise.m.xh{$st}.xd.xcore.xmir.xmn.msky130_fd_pr__nfet_01v8^2 + onoise.m.xh{$st}.xd.xcore.xmir.xmpd.msky130_fd_pr__pfet_01v8^2 + onoise.m.xh{$st}.xd.xcore.xmir.xmpo.msky130_fd_pr__pfet_01v8^2 + onoise_r.xh{$st}.xd.xcore.xmir.xrf.rhead^2 + onoise_r.xh{$st}.xd.xcore.xmir.xrf.rbody^2 + onoise_r.xh{$st}.xib.rb^2
     * the source at T0 through |v(D) / EMF|^2 = (onoise / inoise)^2
     let nsrc = c_ksrc*(onoise_spectrum/inoise_spectrum)^2
     if $n = 1
@@ -248,11 +232,11 @@ foreach st a b
         echo "noise: the RF .ac of state $st failed, abort"
         quit 1
       end
-      let rvd = mag(v(xdut{$st}.xcore.g) - v(src{$st}))/mag(v(xdut{$st}.xcore.d))
+      let rvd = mag(v(xh{$st}.xd.xcore.g) - v(xh{$st}.src))/mag(v(xh{$st}.xd.xcore.d))
       let c_r[0] = rvd[0]
       let c_r[1] = rvd[2]
-      let c_hv383[$k] = mag(v(xdut{$st}.xcore.g)[0] - v(src{$st})[0])
-      let c_hv403[$k] = mag(v(xdut{$st}.xcore.g)[2] - v(src{$st})[2])
+      let c_hv383[$k] = mag(v(xh{$st}.xd.xcore.g)[0] - v(xh{$st}.src)[0])
+      let c_hv403[$k] = mag(v(xh{$st}.xd.xcore.g)[2] - v(xh{$st}.src)[2])
       let c_vp403[$k] = mag(v(port{$st})[2])
       let wn = (2/pi)^2
     else

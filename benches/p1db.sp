@@ -8,21 +8,14 @@
 .param prf=-40
 .include $ROOT/ip/ramix_core.spice
 .include $ROOT/ip/ramix.spice
-.include $ROOT/benches/board.spice
-vdd VDD 0 {vdd}
-vref REF 0 {vdd}
-xrf RFPORT ramix_rfsrc pdbm={prf} f=403e6
-xbd RFPORT RFIN SRC ramix_board
-xlo LOP LON ramix_lo vlo={vdd}
-xib REF IBIAS ramix_ibias
-xdut RFIN SRC LOP LON IFOUTP IFOUTN IBIAS VDD 0 ramix
-xns IFOUTP IFOUTN ramix_nextstage
-.save v(RFPORT) v(IFOUTP) v(IFOUTN) v(xdut.IFP) v(xdut.IFN)
+.include $ROOT/benches/harness.spice
+xb RFPORT IFOUTP IFOUTN LOP LON VDD REF ramix_bench pdbm={prf}
+.save v(RFPORT) v(IFOUTP) v(IFOUTN) v(xb.xd.IFP) v(xb.xd.IFN)
 .tran 25p 2.5u 1.5u 25p
 .control
 set num_threads=1
 run
-linearize v(RFPORT) v(IFOUTP) v(IFOUTN) v(xdut.IFP) v(xdut.IFN)
-wrdata p1db.wrdata v(RFPORT) v(IFOUTP) v(IFOUTN) v(xdut.IFP) v(xdut.IFN)
+linearize v(RFPORT) v(IFOUTP) v(IFOUTN) v(xb.xd.IFP) v(xb.xd.IFN)
+wrdata p1db.wrdata v(RFPORT) v(IFOUTP) v(IFOUTN) v(xb.xd.IFP) v(xb.xd.IFN)
 .endc
 .end

@@ -11,33 +11,17 @@
 * 50 + Re Zin, X = Im Zin) and f_res_mhz (Im Zin = 0 in 300 to 500 MHz).
 .include $ROOT/ip/ramix_core.spice
 .include $ROOT/ip/ramix.spice
-.include $ROOT/benches/board.spice
-vdd VDD 0 {vdd}
-vref REF 0 {vdd}
+.include $ROOT/benches/harness.spice
 
 * state A: LOP high, LON low; switch on the IFP side
 vrfa EMFA 0 dc 0 ac 1
 rsa EMFA PORTA 50
-xbda PORTA RFINA SRCA ramix_board
-vlpa ELPA 0 {vdd}
-rlpa ELPA LOPA 100
-vlna ELNA 0 0
-rlna ELNA LONA 100
-xiba REF IBIASA ramix_ibias
-xduta RFINA SRCA LOPA LONA IFOUTPA IFOUTNA IBIASA VDD 0 ramix
-xnsa IFOUTPA IFOUTNA ramix_nextstage
+xha PORTA IFOUTPA IFOUTNA VDD REF ramix_held lo=1
 
 * state B: LOP low, LON high; switch on the IFN side
 vrfb EMFB 0 dc 0 ac 1
 rsb EMFB PORTB 50
-xbdb PORTB RFINB SRCB ramix_board
-vlpb ELPB 0 0
-rlpb ELPB LOPB 100
-vlnb ELNB 0 {vdd}
-rlnb ELNB LONB 100
-xibb REF IBIASB ramix_ibias
-xdutb RFINB SRCB LOPB LONB IFOUTPB IFOUTNB IBIASB VDD 0 ramix
-xnsb IFOUTPB IFOUTNB ramix_nextstage
+xhb PORTB IFOUTPB IFOUTNB VDD REF ramix_held lo=0
 
 .control
 set num_threads=1
@@ -48,10 +32,10 @@ set num_threads=1
 let ida = 0
 let idb = 0
 op
-let ida = i(v.xbda.vls)
-let idb = i(v.xbdb.vls)
-echo "* op state A: Mgm drain (Ls branch) $&ida A, G $&v(xduta.xcore.g) V, D $&v(xduta.xcore.d) V, IFP $&v(xduta.ifp) V, IFN $&v(xduta.ifn) V"
-echo "* op state B: Mgm drain (Ls branch) $&idb A, G $&v(xdutb.xcore.g) V, D $&v(xdutb.xcore.d) V, IFP $&v(xdutb.ifp) V, IFN $&v(xdutb.ifn) V"
+let ida = i(v.xha.xbd.vls)
+let idb = i(v.xhb.xbd.vls)
+echo "* op state A: Mgm drain (Ls branch) $&ida A, G $&v(xha.xd.xcore.g) V, D $&v(xha.xd.xcore.d) V, IFP $&v(xha.xd.ifp) V, IFN $&v(xha.xd.ifn) V"
+echo "* op state B: Mgm drain (Ls branch) $&idb A, G $&v(xhb.xd.xcore.g) V, D $&v(xhb.xd.xcore.d) V, IFP $&v(xhb.xd.ifp) V, IFN $&v(xhb.xd.ifn) V"
 if (ida < 100u) | (ida > 400u) | (idb < 100u) | (idb > 400u)
   echo "s11: operating point out of range (Mgm drain current), abort"
   quit 1
@@ -83,8 +67,8 @@ let zina = 50*v(porta)/(1 - v(porta))
 let zinb = 50*v(portb)/(1 - v(portb))
 let s11a_db = db(2*v(porta) - 1)
 let s11b_db = db(2*v(portb) - 1)
-let swa = mag(v(xduta.xcore.g) - v(srca))/mag(v(porta))
-let swb = mag(v(xdutb.xcore.g) - v(srcb))/mag(v(portb))
+let swa = mag(v(xha.xd.xcore.g) - v(xha.src))/mag(v(porta))
+let swb = mag(v(xhb.xd.xcore.g) - v(xhb.src))/mag(v(portb))
 let sa = s11a_db[1]
 let sb = s11b_db[1]
 let ga = swa[1]

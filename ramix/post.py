@@ -12,6 +12,7 @@ import sys
 
 import numpy as np
 
+from ramix import gmid
 from ramix import spectrum as sp
 
 F_RF, F_LO, F_BLK, F_IF = 403e6, 393e6, 413e6, 10e6
@@ -106,10 +107,28 @@ def blocker():
     emit("gain_change_if_db", sp.gain_change_db(ifn[0], ifn[1:]))
 
 
+def table_vdsat(dev_l):
+    """VDSsat against VGS from the gm/ID table of the run's corner
+    (build/gmid/CORNER, `make tables`), nfet of length dev_l at the VDS
+    nearest vdd/2, VSB = 0. A missing table or corner is an error."""
+    name = os.environ.get("SIGNOFF_CORNER")
+    vdd = os.environ.get("SIGNOFF_VDD")
+    if not name or not vdd:
+        raise sp.SpectrumError("SIGNOFF_CORNER or SIGNOFF_VDD is not set: run through signoff")
+    path = gmid.table_path(name, "nfet", dev_l)
+    if not path.exists():
+        raise sp.SpectrumError(f"no gm/ID table {path}: run `make tables` for corner {name}")
+    t = gmid.read_csv(path)
+    vds = np.unique(t["vds"])
+    keep = np.abs(t["vds"] - vds[np.argmin(np.abs(vds - float(vdd) / 2))]) < 1e-6
+    return t["vgs"][keep], t["vdsat"][keep]
+
+
 def class_ab():
     """Columns: Ls branch current idle, at -15 dBm; v(G), IF nodes, IF
-    outputs, D, SRC and Mgm's VDSsat of the loaded copy; IFP, IFOUTP and the
-    sink's VDSsat of the idle copy."""
+    outputs, D and SRC of the loaded copy; IFP, IFOUTP and NB of the idle
+    copy. VDSsat of Mgm and of the follower sink from the corner's gm/ID
+    tables (nets only: the deck runs on the extracted core)."""
     t, c = load("class_ab.wrdata")
     t0, t1 = last_window(t, 1)
     ti, xi = sp.window(t, c[:, 0], t0, t1)
@@ -128,15 +147,18 @@ def class_ab():
     emit("ifout_min_v", min(outp.min(), outn.min()))
     _, vd = sp.window(t, c[:, 7], t0, t1)
     _, vs = sp.window(t, c[:, 8], t0, t1)
-    _, vdsat = sp.window(t, c[:, 9], t0, t1)
+    vgs_t, vdsat_t = table_vdsat(0.5)
+    vdsat = np.interp(g - vs, vgs_t, vdsat_t)
     emit("vds_gm_min_v", (vd - vs).min())
     emit("vds_margin_gm_min_v", (vd - vs - vdsat).min())
     # headroom line of DR-6 from the idle copy: the follower's VGS plus its
-    # sink's VDSsat; the IF minimum of the loaded copy against it
-    _, ifp_idle = sp.window(t, c[:, 10], t0, t1)
-    _, outp_idle = sp.window(t, c[:, 11], t0, t1)
-    _, vdsat_sink = sp.window(t, c[:, 12], t0, t1)
-    line = (ifp_idle - outp_idle).mean() + vdsat_sink.mean()
+    # sink's VDSsat at the sink's gate voltage NB; the IF minimum of the
+    # loaded copy against it
+    _, ifp_idle = sp.window(t, c[:, 9], t0, t1)
+    _, outp_idle = sp.window(t, c[:, 10], t0, t1)
+    _, nb = sp.window(t, c[:, 11], t0, t1)
+    vgs_s, vdsat_s = table_vdsat(1.0)
+    line = (ifp_idle - outp_idle).mean() + float(np.interp(nb.mean(), vgs_s, vdsat_s))
     emit("if_line_v", line)
     emit("if_margin_v", min(ifp.min(), ifn.min()) - line)
 

@@ -4,7 +4,7 @@ Each design failure met while building ramix, with its cause and fix. Figures
 name the run that made them; all are from transistor schematics (no layout is
 drawn and no model is built yet) unless a note says otherwise.
 
-## 1. The IF followers moved the desired gain under the blocker (issue 2)
+## 1. The IF followers moved the desired gain under the blocker
 
 Seen: `signoff sim signoff/ramix.toml blocker` on the first cut (follower
 10 um at 30 uA, CL 1.3 pF): gain change 1.03 dB at ff_cold (limit 1 dB),
@@ -86,7 +86,7 @@ at 1.62 V and -20 C.
 Fix: pfet 6 um. Rise 107 ps, fall 96 ps at ss_cold; the LO buffers draw
 58 uA at tt.
 
-## 5. The switch is a cascode, not a resistor (issue 4, case 1)
+## 5. The switch is a cascode, not a resistor (DR-10)
 
 Seen: `python -m ramix.gmid size`: with its gate at vdd and 200 uA, the
 conducting switch holds D at 0.84 V at tt and 0.62 V at ss_cold, with the
