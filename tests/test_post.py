@@ -5,7 +5,7 @@ ngspice log beside them."""
 import numpy as np
 import pytest
 
-from ramix import post
+from ramix import gmid, post
 
 DT = 25e-12
 
@@ -42,25 +42,62 @@ def test_downconv_gain_and_if(tmp_path, monkeypatch, capsys):
     assert f["gain_db"] == pytest.approx(18.0, abs=1e-4)
 
 
-def test_class_ab_ratio_from_ls_current(tmp_path, monkeypatch, capsys):
+def gmid_tables(root, corner):
+    """Two gm/ID tables in ramix.gmid's format for one corner: L = 0.5 um with
+    VDSsat = (VGS - 0.5 V) / 2, L = 1 um with VDSsat = 0.2 V, each at two VDS
+    values (0.9 V is vdd/2 of the test's 1.8 V)."""
+    vgs = np.arange(0, 1.8001, 0.01)
+    for l, vdsat in ((0.5, 0.5 * (vgs - 0.5)), (1.0, 0.2 + 0 * vgs)):
+        d = {k: np.zeros(2 * vgs.size) for k in gmid.COLUMNS}
+        d["vgs"] = np.concatenate([vgs, vgs])
+        d["vds"] = np.repeat([0.9, 1.8], vgs.size)
+        d["vdsat"] = np.concatenate([vdsat, vdsat + 1.0])
+        path = root / corner / f"nfet_l{l:g}.csv"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        gmid.write_csv(path, d, "test table", "tables")
+
+
+def class_ab_record(tmp_path):
     t = record(2.0)
     idle = 200e-6 + 1e-6 * np.cos(2 * np.pi * 786e6 * t)
     loaded = 450e-6 + 300e-6 * np.cos(2 * np.pi * 403e6 * t)
     g = np.full_like(t, 0.74)
     ifp = 1.4 + 0.1 * np.cos(2 * np.pi * 10e6 * t)
+    # idle, loaded, G, IFP, IFN, IFOUTP, IFOUTN, D, SRC of the loaded copy;
+    # IFP, IFOUTP and NB of the idle copy
     write(tmp_path, "class_ab.wrdata", t, idle, loaded, g, ifp, ifp, ifp - 0.7,
-          ifp - 0.7, 0.8 + 0 * t, 0 * t, 0.1 + 0 * t, 1.5 + 0 * t, 0.8 + 0 * t,
-          0.2 + 0 * t)
+          ifp - 0.7, 0.8 + 0 * t, 0 * t, 1.5 + 0 * t, 0.8 + 0 * t, 0.8 + 0 * t)
+
+
+def test_class_ab_ratio_from_ls_current(tmp_path, monkeypatch, capsys):
+    class_ab_record(tmp_path)
+    gmid_tables(tmp_path / "gmid", "corner_a")
+    monkeypatch.setattr(gmid, "BUILD", tmp_path / "gmid")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_CORNER", "corner_a")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     assert post.main(["class_ab"]) == 0
     f = figures(capsys)
     assert f["current_ratio"] == pytest.approx(2.25, rel=1e-4)
     assert f["idle_ua"] == pytest.approx(200, rel=1e-4)
     assert f["gate_drift_mv"] == pytest.approx(0, abs=1e-6)
     assert f["if_min_v"] == pytest.approx(1.3, abs=1e-4)
-    assert f["vds_margin_gm_min_v"] == pytest.approx(0.7, abs=1e-6)
+    # VDSsat at VGS = 0.74 V from the table at VDS = 0.9 V: 0.12 V
+    assert f["vds_margin_gm_min_v"] == pytest.approx(0.68, abs=1e-6)
+    # 1.5 - 0.8 V of follower VGS plus the sink's 0.2 V at NB = 0.8 V
     assert f["if_line_v"] == pytest.approx(0.9, abs=1e-6)
     assert f["if_margin_v"] == pytest.approx(0.4, abs=1e-4)
+
+
+def test_class_ab_without_the_corners_table_is_an_error(tmp_path, monkeypatch, capsys):
+    class_ab_record(tmp_path)
+    gmid_tables(tmp_path / "gmid", "corner_a")
+    monkeypatch.setattr(gmid, "BUILD", tmp_path / "gmid")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_CORNER", "corner_b")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert post.main(["class_ab"]) == 1
+    assert "vds_margin_gm_min_v" not in capsys.readouterr().out
 
 
 def test_failed_operating_point_voids_the_run(tmp_path, monkeypatch, capsys):
