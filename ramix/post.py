@@ -180,13 +180,27 @@ def lo_leak():
     emit("rf_dbm", sp.dbm_into(sp.amplitude(t, c[:, 0], F_LO, t0, t1), 50.0))
 
 
+def noise():
+    """The DSB noise figure estimate from the raw files that benches/noise.sp
+    wrote, sorted by the run's netlist (ramix/noise.py)."""
+    from ramix import noise as nz
+    d = run_dir()
+    check_log(d)
+    try:
+        figs = nz.estimate(d, [os.path.join(d, "run.sp"), os.path.join(d, "cells.spice")])
+    except nz.NoiseError as err:
+        raise sp.SpectrumError(str(err)) from err
+    for name, value in figs.items():
+        emit(name, value)
+
+
 def lobuf():
     """The lobuf deck prints its own figures; this only reads its log for a
     failed operating point."""
     check_log(run_dir())
 
 
-BENCHES = {f.__name__: f for f in (downconv, p1db, blocker, class_ab, power, lo_leak, lobuf)}
+BENCHES = {f.__name__: f for f in (downconv, p1db, blocker, class_ab, power, lo_leak, lobuf, noise)}
 
 
 def main(argv):
