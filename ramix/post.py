@@ -86,15 +86,17 @@ def p1db():
 
 
 def blocker():
-    """Three copies of the mixer: desired tone alone; with the blocker at
-    phase 0; at phase 180. Columns: v(RFPORT), v(IFOUTP), v(IFOUTN) of each
-    copy, then v(IFP), v(IFN) of each copy."""
-    t, c = load("blocker.wrdata")
-    t0, t1 = last_window(t, 1)
-    ph = [sp.tone(t, c[:, 3 * k + 1] - c[:, 3 * k + 2], F_IF, t0, t1)
-          for k in range(3)]
-    port = [sp.tone(t, c[:, 3 * k], F_RF, t0, t1) for k in range(3)]
-    # gain of each copy against its own port voltage at 403 MHz; the blocker's
+    """One copy of the mixer, three runs: the desired tone alone; with the
+    blocker at phase 0; at phase 180. Columns of each: v(RFPORT), v(IFOUTP),
+    v(IFOUTN), v(IFP), v(IFN)."""
+    runs = [load(f"blocker_{k}.wrdata") for k in ("alone", "ph0", "ph180")]
+    ph, port, ifn = [], [], []
+    for t, c in runs:
+        t0, t1 = last_window(t, 1)
+        ph.append(sp.tone(t, c[:, 1] - c[:, 2], F_IF, t0, t1))
+        port.append(sp.tone(t, c[:, 0], F_RF, t0, t1))
+        ifn.append(sp.tone(t, c[:, 3] - c[:, 4], F_IF, t0, t1))
+    # gain of each run against its own port voltage at 403 MHz; the blocker's
     # line at 413 MHz lies on another bin of the coherent window
     g_alone = ph[0] / port[0]
     g_with = [ph[k] / port[k] for k in (1, 2)]
@@ -102,9 +104,8 @@ def blocker():
     emit("im2_dbc", sp.im2_dbc(g_with))
     emit("gain_alone_db", sp.gain_db(ph[0], port[0]))
     # the same at the core's IF nodes, ahead of the followers
-    ifn = [sp.tone(t, c[:, 9 + 2 * k] - c[:, 10 + 2 * k], F_IF, t0, t1) / port[k]
-           for k in range(3)]
-    emit("gain_change_if_db", sp.gain_change_db(ifn[0], ifn[1:]))
+    gi = [ifn[k] / port[k] for k in range(3)]
+    emit("gain_change_if_db", sp.gain_change_db(gi[0], gi[1:]))
 
 
 def table_vdsat(dev_l):
@@ -125,38 +126,40 @@ def table_vdsat(dev_l):
 
 
 def class_ab():
-    """Columns: Ls branch current idle, at -15 dBm; v(G), IF nodes, IF
-    outputs, D and SRC of the loaded copy; IFP, IFOUTP and NB of the idle
-    copy. VDSsat of Mgm and of the follower sink from the corner's gm/ID
-    tables (nets only: the deck runs on the extracted core)."""
-    t, c = load("class_ab.wrdata")
+    """One copy of the mixer, two runs. Idle: Ls branch current, IFP, IFOUTP,
+    NB. At -15 dBm: Ls branch current, v(G), IF nodes, IF outputs, D, SRC.
+    VDSsat of Mgm and of the follower sink from the corner's gm/ID tables
+    (nets only: the deck runs on the extracted core)."""
+    ti, ci = load("class_ab_idle.wrdata")
+    t, c = load("class_ab_loaded.wrdata")
+    i0, i1 = last_window(ti, 1)
     t0, t1 = last_window(t, 1)
-    ti, xi = sp.window(t, c[:, 0], t0, t1)
-    _, xl = sp.window(t, c[:, 1], t0, t1)
+    _, xi = sp.window(ti, ci[:, 0], i0, i1)
+    _, xl = sp.window(t, c[:, 0], t0, t1)
     emit("idle_ua", 1e6 * xi.mean())
     emit("loaded_ua", 1e6 * xl.mean())
     emit("current_ratio", xl.mean() / xi.mean())
-    _, g = sp.window(t, c[:, 2], t0, t1)
+    _, g = sp.window(t, c[:, 1], t0, t1)
     half = len(g) // 2
     emit("gate_drift_mv", 1e3 * abs(g[half:].mean() - g[:half].mean()))
-    _, ifp = sp.window(t, c[:, 3], t0, t1)
-    _, ifn = sp.window(t, c[:, 4], t0, t1)
-    _, outp = sp.window(t, c[:, 5], t0, t1)
-    _, outn = sp.window(t, c[:, 6], t0, t1)
+    _, ifp = sp.window(t, c[:, 2], t0, t1)
+    _, ifn = sp.window(t, c[:, 3], t0, t1)
+    _, outp = sp.window(t, c[:, 4], t0, t1)
+    _, outn = sp.window(t, c[:, 5], t0, t1)
     emit("if_min_v", min(ifp.min(), ifn.min()))
     emit("ifout_min_v", min(outp.min(), outn.min()))
-    _, vd = sp.window(t, c[:, 7], t0, t1)
-    _, vs = sp.window(t, c[:, 8], t0, t1)
+    _, vd = sp.window(t, c[:, 6], t0, t1)
+    _, vs = sp.window(t, c[:, 7], t0, t1)
     vgs_t, vdsat_t = table_vdsat(0.5)
     vdsat = np.interp(g - vs, vgs_t, vdsat_t)
     emit("vds_gm_min_v", (vd - vs).min())
     emit("vds_margin_gm_min_v", (vd - vs - vdsat).min())
-    # headroom line of DR-6 from the idle copy: the follower's VGS plus its
-    # sink's VDSsat at the sink's gate voltage NB; the IF minimum of the
-    # loaded copy against it
-    _, ifp_idle = sp.window(t, c[:, 9], t0, t1)
-    _, outp_idle = sp.window(t, c[:, 10], t0, t1)
-    _, nb = sp.window(t, c[:, 11], t0, t1)
+    # headroom line of DR-6 from the idle run: the follower's VGS plus its
+    # sink's VDSsat at the sink's gate voltage NB; the IF minimum at -15 dBm
+    # against it
+    _, ifp_idle = sp.window(ti, ci[:, 1], i0, i1)
+    _, outp_idle = sp.window(ti, ci[:, 2], i0, i1)
+    _, nb = sp.window(ti, ci[:, 3], i0, i1)
     vgs_s, vdsat_s = table_vdsat(1.0)
     line = (ifp_idle - outp_idle).mean() + float(np.interp(nb.mean(), vgs_s, vdsat_s))
     emit("if_line_v", line)

@@ -63,10 +63,11 @@ def class_ab_record(tmp_path):
     loaded = 450e-6 + 300e-6 * np.cos(2 * np.pi * 403e6 * t)
     g = np.full_like(t, 0.74)
     ifp = 1.4 + 0.1 * np.cos(2 * np.pi * 10e6 * t)
-    # idle, loaded, G, IFP, IFN, IFOUTP, IFOUTN, D, SRC of the loaded copy;
-    # IFP, IFOUTP and NB of the idle copy
-    write(tmp_path, "class_ab.wrdata", t, idle, loaded, g, ifp, ifp, ifp - 0.7,
-          ifp - 0.7, 0.8 + 0 * t, 0 * t, 1.5 + 0 * t, 0.8 + 0 * t, 0.8 + 0 * t)
+    # idle run: Ls current, IFP, IFOUTP, NB; loaded run: Ls current, G, IFP,
+    # IFN, IFOUTP, IFOUTN, D, SRC
+    write(tmp_path, "class_ab_idle.wrdata", t, idle, 1.5 + 0 * t, 0.8 + 0 * t, 0.8 + 0 * t)
+    write(tmp_path, "class_ab_loaded.wrdata", t, loaded, g, ifp, ifp, ifp - 0.7,
+          ifp - 0.7, 0.8 + 0 * t, 0 * t)
 
 
 def test_class_ab_ratio_from_ls_current(tmp_path, monkeypatch, capsys):
@@ -119,3 +120,27 @@ def test_missing_waveform_is_an_error(tmp_path, monkeypatch, capsys):
 
 def test_unknown_bench_is_refused():
     assert post.main(["nobench"]) == 2
+
+
+def test_blocker_three_runs_of_one_copy(tmp_path, monkeypatch, capsys):
+    # the desired IF 0.3 dB up under the blocker in both phases, and a 10 MHz
+    # second-order product at -30 dBc that flips with the blocker's phase:
+    # the change is 0.3 dB and the product is read apart
+    t = record(1.0)
+    port = 3e-3 * np.cos(2 * np.pi * 403e6 * t)
+    a = 10 ** (18.0 / 20) * 3e-3
+    up = 10 ** (0.3 / 20)
+    im2 = a * 10 ** (-30 / 20)
+    runs = {"alone": a * np.cos(2 * np.pi * 10e6 * t),
+            "ph0": a * up * np.cos(2 * np.pi * 10e6 * t) + im2 * np.sin(2 * np.pi * 10e6 * t),
+            "ph180": a * up * np.cos(2 * np.pi * 10e6 * t) - im2 * np.sin(2 * np.pi * 10e6 * t)}
+    for k, vif in runs.items():
+        write(tmp_path, f"blocker_{k}.wrdata", t, port, 0.8 + vif / 2, 0.8 - vif / 2,
+              1.4 + vif / 4, 1.4 - vif / 4)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["blocker"]) == 0
+    f = figures(capsys)
+    assert f["gain_change_db"] == pytest.approx(0.3, abs=1e-3)
+    assert f["gain_change_if_db"] == pytest.approx(0.3, abs=1e-3)
+    assert f["gain_alone_db"] == pytest.approx(18.0, abs=1e-3)
+    assert f["im2_dbc"] == pytest.approx(-30 - 0.3, abs=0.05)
