@@ -188,3 +188,28 @@ is high even at 10 MHz.
 
 Fix: followers 40 x 0.3 um (4 x the area) at the same current: 8.8 dB at tt
 and 10.3 dB at ss_hot (whole run: 7.9 to 10.3 dB), for 0.2 dB of gain.
+
+## 12. Benches with several copies compared different devices under mismatch
+
+Seen: the im2 study of doc/crossings.md found the blocker bench's im2_dbc
+over 8 mismatch samples at tt (-50 to -32.6 dBc) unchanged when one group's
+mismatch was taken away at a time (IF loads, pair, LO buffers), and the
+blocker change over the same samples spread from 0.02 to 0.38 dB against
+0.135 dB nominal.
+
+Cause: benches/blocker.sp ran three copies of the mixer (tone alone, blocker
+at 0 and at 180 degrees) and benches/class_ab.sp two (idle, -15 dBm) side by
+side. Under mismatch each copy draws its own devices, so the figures
+compared different circuits: the gain difference between the copies read as
+a gain change and, between the two blocker copies, as a second-order
+product; the class-AB ratio took one copy's loaded current over another's
+idle current, with two replicas.
+
+Fix: one copy in each bench, its stimuli in sequence in one run (alterparam
+and reset; the sign-off keeps a run's mismatch across them: a check on a
+mismatch sample gave the same idle current, 193.1879 uA, before and after a
+reset). `signoff sim signoff/ramix.toml blocker class_ab --corner ss_hot`
+(schematic, 8 samples): blocker change 0.138 to 0.227 dB (was 0.052 to
+0.310), im2_dbc -60.0 to -40.1 dBc (IIP2 +18 to +38 dBm); class-AB ratio
+2.04 to 2.24 (was 2.07 to 2.34). Nominal figures unchanged (0.221 dB,
+2.058).
