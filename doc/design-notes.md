@@ -213,3 +213,51 @@ reset). `signoff sim signoff/ramix.toml blocker class_ab --corner ss_hot`
 0.310), im2_dbc -60.0 to -40.1 dBc (IIP2 +18 to +38 dBm); class-AB ratio
 2.04 to 2.24 (was 2.07 to 2.34). Nominal figures unchanged (0.221 dB,
 2.058).
+
+## 13. Idle power: four attempts at a 0.60 mW mean, none kept
+
+Aim: the mean of the quiescent_power row's 8 samples at tt at 0.60 mW or
+less (0.695 mW, 0.647 to 0.728 mW, with 60 uA followers), with the blocker
+change within 0.5 dB at every corner and no other row, stretch rows
+included, losing more than a tenth of its margin. The followers (2 x 60 uA)
+are a third of the supply; the LO buffers take ~58 uA at tt. All figures
+from transistor schematics, `signoff sim signoff/ramix.toml` runs of the
+benches named, 8 mismatch samples at tt for power.
+
+1. Follower sinks 60 to 30 uA (W/L 12/1 to 6/1): 0.587 mW (0.543 to
+   0.616). Missed: P1dB at ss_cold -13.7 to -14.6 dBm (`make p1db` grid;
+   a tenth of its margin is 0.23 dB), blocker change 0.40 dB at ss_hot;
+   noise estimate 11.61 dB at ss_hot (10.31). Cause: near compression the
+   falling output must pull ~40 uA per side out of the next stage's
+   118 uS, and only the sink gives it.
+2. 30 uA sinks plus a class-AB sink in each follower (a pfet sensor
+   AC-coupled to the IF node through 1 pF and 100 kohm, biased from NB by a
+   matched pfet diode, a 1:1 nfet mirror onto the output): P1dB -13.69 dBm
+   at ss_cold, -12.37 dBm at tt, but 0.603 mW: the sensor ran at 2.6 x its
+   diode's current (4.1 uA a follower).
+3. Bias 0.35 uA, 4 um diode, 2 um sensor, 1:2 mirror: 0.595 mW, blocker
+   change 0.063 to 0.282 dB; missed P1dB at tt, -12.66 dBm (a tenth of its
+   margin is 0.4 dB).
+4. Diode 32 um and sensor 16 um at the same idle current: 0.596 mW (0.552
+   to 0.625), P1dB -13.66 dBm at ss_cold and -12.14 dBm at tt, blocker
+   change 0.005 / 0.065 / 0.255 / 0.470 dB (tt, ss_cold, ss_hot, ff_cold;
+   the wide sensor follows the blocker's 20 MHz beat), gain -0.45 dB at
+   ss_hot, class-AB ratio and S11 unchanged. Missed: noise estimate 11.52
+   dB at ss_hot against 10.31 dB (a tenth of the 1.7 dB margin to the
+   12 dB stretch limit is 0.17 dB); the 10 MHz second-order product rose
+   from -94 to -116 dBc to -63 to -79 dBc nominal.
+
+Noise against the fixed sink alone, at ss_hot (hand runs of the noise
+bench with only the follower block changed): 60 uA 10.31 dB, 50 uA 10.53,
+40 uA 10.90, 30 uA 11.61: the followers' and sinks' thermal noise. The LO
+buffers gave nothing (six size sets at tt draw 56.9 to 59.7 uA, almost all
+of it the switch gates' and wires' charge; a 1.5 um second-stage nfet saved
+1.4 uA and slowed the fall to 113 ps at ss_cold). The mirror's own
+branches give at most ~10 uA (0.018 mW): the nfet copy at half size into a
+4/1 pfet diode (5 uA), or the replica at 1/40 of Mgm (5 uA, a looser
+match).
+
+Not fixed: 0.60 mW costs ~1.2 dB of noise estimate at ss_hot with these
+blocks; the rest of the gap lies in Mgm's own bias. The 60 uA followers
+stay (0.695 mW mean, within the specification's 1.2 mW); listed in
+signoff/pending (idle_power_target) with the best figure.
