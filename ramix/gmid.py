@@ -1,6 +1,8 @@
 """gm/ID tables of the kit's devices that ramix uses, and the transconductor's checks.
 
     python -m ramix.gmid tables   # build/gmid/<corner>/<dev>_l<L>.csv, at every corner of the lock
+    python -m ramix.gmid tables --config crossings/crossings.toml
+                                  # the same at every corner of a configuration (its includes too)
     python -m ramix.gmid mgm      # Mgm at each corner: bias, class-AB ratio (DR-8), IIP3 (DR-2)
     python -m ramix.gmid size     # the sizing figures that the blocks' comments cite
 
@@ -9,7 +11,9 @@ L = 0.5 um: also a set of VDS values, the output curves of the model), from
 ngspice on the kit's combined library, loaded as signoff loads it (ngbehavior=hsa).
 The kit bins a transistor by its finger width W/nf, so each table is drawn with
 the finger of the design's devices of that length, and scales by W only at that
-finger. pfet values are magnitudes: vgs is VSG, vds is VSD.
+finger. pfet values are magnitudes: vgs is VSG, vds is VSD. A FET table depends on
+the corner's process, supply and temperature alone (the kit's res and cap corners
+move no FET parameter), so corners that share those share one simulation.
 
 A failed ngspice run, a log with an error or an unparsed line exits non-zero; a
 missed design target is printed, not failed.
@@ -70,13 +74,42 @@ class ToolError(Exception):
     """A run that could not be made or read: the command fails."""
 
 
-def corners():
-    """The lock's corners, in its order."""
-    return tomllib.loads(LIMITS.read_text())["corner"]
+def corners(config=None):
+    """The lock's corners, in its order; or a configuration's, its included files first."""
+    if config is None:
+        return tomllib.loads(LIMITS.read_text())["corner"]
+    found = {}
+    for c in config_corners(Path(config)):
+        if c["name"] in found and found[c["name"]] != c:
+            raise ToolError(f"{config}: corner {c['name']} is given twice, differently")
+        found[c["name"]] = c
+    if not found:
+        raise ToolError(f"{config}: no [[corner]] in it or its includes")
+    return list(found.values())
+
+
+def config_corners(path, seen=()):
+    """[[corner]] entries of a signoff configuration and the files that it includes
+    (paths relative to the project's root), in reading order."""
+    full = path if path.is_absolute() else ROOT / path
+    if full.resolve() in seen:
+        raise ToolError(f"{path}: includes itself")
+    try:
+        data = tomllib.loads(full.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as err:
+        raise ToolError(f"{path}: cannot read the configuration: {err}") from err
+    inc = data.get("include", [])
+    out = []
+    for sub in [inc] if isinstance(inc, str) else inc:
+        out += config_corners(Path(sub), (*seen, full.resolve()))
+    return out + list(data.get("corner", []))
 
 
 def corner(name):
-    return next(c for c in corners() if c["name"] == name)
+    found = [c for c in corners() if c["name"] == name]
+    if not found:
+        raise ToolError(f"{name} is not a corner of the lock")
+    return found[0]
 
 
 def geometry(w, nf):
@@ -179,7 +212,10 @@ def table_path(name, dev, l):
     return BUILD / name / f"{dev}_l{l:g}.csv"
 
 
-def make_table(c, dev, l):
+def make_table(group, dev, l, command="tables"):
+    """One device's table, simulated once for corners that share process, supply and
+    temperature, and written for each of them."""
+    c = group[0]
     nf, wf = TABLES[(dev, l)]
     w = nf * wf
     vds = [c["vdd"] / 2]
@@ -187,11 +223,12 @@ def make_table(c, dev, l):
         vds = sorted({round(v, 6) for v in (*VDS_OUT, c["vdd"] / 2, c["vdd"]) if v <= c["vdd"]})
     sweeps = simulate(c, dev, dict(l=l, **geometry(w, nf)), [(v, 0.0) for v in vds], STEP, f"{dev}_l{l:g}")
     d = derive({k: np.concatenate([s[k] for s in sweeps]) for k in sweeps[0]}, w)
-    about = (f"{dev}_01v8 L = {l:g} um, W = {w:g} um, nf = {nf}, VSB = 0, corner {c['name']}: {c['process']}, "
-             f"{c['vdd']} V, {c['temp']} C (FET tables: the corner's res and cap do not apply)"
-             + ("; magnitudes, vgs = VSG, vds = VSD" if dev == "pfet" else ""))
-    write_csv(table_path(c["name"], dev, l), d, about, "tables")
-    return f"{c['name']} {dev} L = {l:g}: {len(d['vgs'])} points"
+    for cc in group:
+        about = (f"{dev}_01v8 L = {l:g} um, W = {w:g} um, nf = {nf}, VSB = 0, corner {cc['name']}: {cc['process']}, "
+                 f"{cc['vdd']} V, {cc['temp']} C (FET tables: the corner's res and cap do not apply)"
+                 + ("; magnitudes, vgs = VSG, vds = VSD" if dev == "pfet" else ""))
+        write_csv(table_path(cc["name"], dev, l), d, about, command)
+    return f"{' '.join(cc['name'] for cc in group)} {dev} L = {l:g}: {len(d['vgs'])} points"
 
 
 def pool(jobs):
@@ -209,11 +246,19 @@ def pool(jobs):
     return results
 
 
-def build_tables():
-    """All tables; the old ones go first, so a failed build leaves none to be read."""
-    for old in BUILD.glob("*/*_l*.csv"):
+def build_tables(config=None):
+    """All tables of the lock's corners, or of a configuration's; the old ones go first
+    (all of them, or that configuration's corners'), so a failed build leaves none to be read."""
+    cs = corners(config)
+    olds = BUILD.glob("*/*_l*.csv") if config is None else [
+        p for c in cs for p in (BUILD / c["name"]).glob("*_l*.csv")]
+    for old in olds:
         old.unlink()
-    for line in pool([(make_table, (c, dev, l)) for c in corners() for dev, l in TABLES]):
+    groups = {}
+    for c in cs:
+        groups.setdefault((c["process"], float(c["vdd"]), float(c["temp"])), []).append(c)
+    command = "tables" if config is None else f"tables --config {config}"
+    for line in pool([(make_table, (g, dev, l, command)) for g in groups.values() for dev, l in TABLES]):
         print(line)
 
 
@@ -224,9 +269,10 @@ def ensure_tables():
 
 
 def load(name, dev, l, vds=None):
-    """One corner's table at one VDS (default vdd/2)."""
+    """One corner's table at one VDS (default vdd/2; vdd is the end of the table's own
+    VGS sweep, so that a corner of any configuration reads alike)."""
     t = read_csv(table_path(name, dev, l))
-    vds = corner(name)["vdd"] / 2 if vds is None else vds
+    vds = round(float(t["vgs"].max()), 4) / 2 if vds is None else vds
     keep = np.abs(t["vds"] - vds) < 1e-6
     if not keep.any():
         raise ToolError(f"{table_path(name, dev, l)}: no sweep at VDS = {vds} V")
@@ -362,14 +408,17 @@ def size():
 
 def main(argv):
     commands = {"tables": build_tables, "mgm": mgm, "size": size}
-    if len(argv) != 1 or argv[0] not in commands:
-        print(f"usage: python -m ramix.gmid {{{'|'.join(commands)}}}", file=sys.stderr)
+    args = []
+    if len(argv) == 3 and argv[0] == "tables" and argv[1] == "--config":
+        args = [argv[2]]
+    elif len(argv) != 1 or argv[0] not in commands:
+        print(f"usage: python -m ramix.gmid {{{'|'.join(commands)}}}, or tables --config FILE", file=sys.stderr)
         return 2
     if not os.environ.get("PDK_ROOT") or not shutil.which("ngspice"):
         print("ramix.gmid: PDK_ROOT unset or ngspice missing", file=sys.stderr)
         return 1
     try:
-        commands[argv[0]]()
+        commands[argv[0]](*args)
     except ToolError as err:
         print(f"ramix.gmid: {err}", file=sys.stderr)
         return 1
