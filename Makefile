@@ -11,7 +11,7 @@ PYTHON := $(VENV)/bin/python
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-.PHONY: all downconv venv tables mgm size pytest lobuf p1db blocker-sweep signoff test pending readme clean
+.PHONY: all downconv venv tables mgm size pytest lobuf p1db blocker-sweep signoff test pending readme clean crossings im2-study
 
 all: downconv
 
@@ -74,3 +74,26 @@ clean:
 # README's results table from the latest whole sign-off run (generated)
 readme: venv
 	$(PYTHON) -m ramix.readme
+
+# Crossings of corners beyond the four locked ones (crossings/crossings.toml,
+# outside CI): gm/ID tables at its corners, each block's shortest bench at
+# every corner of it, the blocker's second-order product over 8 mismatch
+# samples at tt and ss_hot; doc/crossings.md (generated). About 10 minutes
+# on 4 cores. Fails when a figure is missing or misses a specification limit
+# (the record is written first).
+CROSS_CONFIG := crossings/crossings.toml
+CROSS_J ?= 4
+crossings: venv
+	$(PYTHON) -m ramix.gmid tables --config $(CROSS_CONFIG)
+	$(PYTHON) -m ramix.crossings run build/crossings -- signoff sim $(CROSS_CONFIG) power lobuf s11 class_ab downconv --corner $$($(PYTHON) -m ramix.crossings corners) --samples 0 --out build/crossings -j $(CROSS_J)
+	$(PYTHON) -m ramix.crossings run build/crossings_im2 -- signoff sim $(CROSS_CONFIG) blocker --corner tt,ss_hot --samples 8 --out build/crossings_im2 -j $(CROSS_J)
+	$(PYTHON) -m ramix.crossings
+
+# Study, not product: the blocker's second-order product with the mismatch of
+# one group (IF loads, switch pair, LO buffers, followers) taken away at a
+# time, same seeds (ramix/im2_study.py; build/im2_study). About 25 minutes
+# on 2 cores at tt. Then `python -m ramix.crossings` adds it to doc/crossings.md.
+IM2_CORNERS ?= tt
+im2-study: venv
+	$(PYTHON) -m ramix.im2_study --corner $(IM2_CORNERS) -j 2
+	$(PYTHON) -m ramix.crossings
