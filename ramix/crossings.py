@@ -270,15 +270,21 @@ def im2_section(problems):
 
 
 def study_section(problems):
+    """The take-one-away table, and the stamps of the variants' runs."""
     path = ROOT / STUDY
     if not path.exists():
-        return [f"Missing: {STUDY} does not exist (`make im2-study` has not run)."], None
+        return [f"Missing: {STUDY} does not exist (`make im2-study` has not run)."], []
     with open(path, newline="") as f:
         rows = list(csv.DictReader(f))
-    stamp = stamp_of(STUDY.parent)
     order = list(dict.fromkeys(r["variant"] for r in rows))
     corners = list(dict.fromkeys(r["corner"] for r in rows))
-    lines = ["| Mismatch taken away | Corner | Worst im2 (dBc) | IIP2 (dBm) | Samples 1 to 8 (dBc) |", "|---|---|---|---|---|"]
+    stamps = {}
+    for name in order:
+        s = stamp_of(STUDY.parent / name) or stamp_of(STUDY.parent)
+        key = json.dumps(s, sort_keys=True) if s else "none"
+        stamps.setdefault(key, (s, []))[1].append(name)
+    lines = ["| Mismatch taken away | Variant | Corner | Worst im2 (dBc) | IIP2 (dBm) | Samples 1 to 8 (dBc) |",
+             "|---|---|---|---|---|---|"]
     for name in order:
         for c in corners:
             sel = [r for r in rows if r["variant"] == name and r["corner"] == c]
@@ -289,9 +295,19 @@ def study_section(problems):
             if len(got) < len(vals):
                 problems.append(f"im2 study {name} at {c}: {len(vals) - len(got)} samples missing")
             w = max(got) if got else None
-            lines.append(f"| {sel[0]['takes_away']} | {c} | " + (f"{w:.1f} S | {P_BLOCKER - w:+.1f} S" if got else "missing | missing")
+            lines.append(f"| {sel[0]['takes_away']} | {name} | {c} | "
+                         + (f"{w:.1f} S (sample {vals.index(w) + 1}) | {P_BLOCKER - w:+.1f} S" if got else "missing | missing")
                          + " | " + ", ".join("missing" if v is None else f"{v:.1f}" for v in vals) + " |")
-    return lines, stamp
+    runs = []
+    for s, names in stamps.values():
+        if s is None:
+            runs.append(f"- variants {', '.join(names)}: no stamp (run `make im2-study`).")
+            problems.append(f"im2 study variants {', '.join(names)} have no stamp")
+            continue
+        state = ", still running (a partial record)" if s["exit"] == "running" else f", exit {s['exit']}"
+        runs.append(f"- variants {', '.join(names)}: `{s['command']}`, started {s['date']} on commit "
+                    f"{s['commit']}{' with local changes' if s['dirty'] else ''}{state}.")
+    return lines, runs
 
 
 def git(*args):
@@ -312,10 +328,8 @@ def write():
            "spec/values.csv; the runs:", "",
            f"- {stamp_line(TABLE_RUN)}", f"- {stamp_line(IM2_RUN)}"]
     if study_stamp:
-        out.append(f"- `{STUDY.parent}` (`make im2-study`, ramix/im2_study.py): `{study_stamp['command']}`, "
-                   f"started {study_stamp['date']} on commit {study_stamp['commit']}"
-                   + (" with local changes" if study_stamp["dirty"] else "")
-                   + (", still running (a partial record)." if study_stamp["exit"] == "running" else f", exit {study_stamp['exit']}."))
+        out.append(f"- `{STUDY.parent}` (`make im2-study`, ramix/im2_study.py), one run a variant:")
+        out += ["  " + x for x in study_stamp]
     out += ["",
             "Marks: S, a figure from transistor schematics (signoff's netlist 'schematic'); C, from the "
             "configured netlist (the extracted core, once drawn). **MISS** marks a figure outside its limit; "

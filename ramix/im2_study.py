@@ -23,8 +23,9 @@ those cells, the blocker bench of signoff/ramix.toml and one row, im2 (no
 limit, 8 samples); then runs `signoff sim` on it (its own seeds 1 to 8) into
 build/im2_study/<variant>/run. Variant "none" takes nothing away: it must
 repeat the product's figures. Results: build/im2_study/summary.csv, read by
-`python -m ramix.crossings` for doc/crossings.md, with the command, commit and
-date in build/im2_study/stamp.json (each call writes both anew).
+`python -m ramix.crossings` for doc/crossings.md, with each variant's command,
+commit and date in build/im2_study/<variant>/stamp.json. A call replaces the
+rows of the variants that it runs and keeps the others'.
 """
 import argparse
 import csv
@@ -50,7 +51,9 @@ VARIANTS = {
     "lobuf": (("ramix_lobuf",), "the LO duty (both LO buffer chains)"),
     "ifbuf": (("ramix_ifbuf",), "the IF followers and their sinks"),
     "all4": (("ramix_ifload", "ramix_switch", "ramix_lobuf", "ramix_ifbuf"),
-             "all four groups (what stays: Mgm, replica, mirror, MIMs of the core)"),
+             "all four groups above (what stays: Mgm, the replica, the mirror)"),
+    "bias": (("ramix_gm", "ramix_replica", "ramix_mirror"),
+             "Mgm with Cc and Cex, the replica and the mirror (the rest of the core)"),
 }
 
 
@@ -158,33 +161,39 @@ def main(argv):
     started = f"{datetime.datetime.now(datetime.timezone.utc):%Y-%m-%d %H:%M} UTC"
     rows, failed = [], []
     summary = OUT / "summary.csv"
-    summary.unlink(missing_ok=True)
-    for k, name in enumerate(names):
+    keep = []
+    if summary.exists():   # other variants' results stay, each with its own stamp
+        with open(summary, newline="") as f:
+            keep = [r for r in csv.DictReader(f) if r["variant"] not in names]
+    command = "python -m ramix.im2_study " + " ".join(argv)
+    for name in names:
         try:
             got = run_variant(name, corners, args.j)
         except StudyError as err:
             failed.append(f"{name}: {err}")
             got = {}
+        mine = []
         for corner in corners:
             vals = got.get(corner, {})
-            for s in range(1, SAMPLES + 1):
-                rows.append((name, corner, s, vals.get(s)))
+            mine += [(name, corner, s, vals.get(s)) for s in range(1, SAMPLES + 1)]
             v = list(vals.values())
             worst = f"{max(v):.1f} dBc (sample {max(vals, key=vals.get)})" if v else "missing"
             print(f"{name} at {corner}: {len(v)} of {SAMPLES} samples, worst {worst}; "
                   + " ".join(f"{vals[k]:.1f}" for k in sorted(vals)), flush=True)
+        rows += mine
+        code = 1 if any(v is None for *_, v in mine) else 0
+        crossings.stamp((OUT / name).relative_to(ROOT), command, code, started, commit, dirty)
         # written after each variant, so that a long study can be read while it runs
         with open(summary, "w", newline="") as f:
             w = csv.writer(f)
             w.writerow(["variant", "corner", "sample", "im2_dbc", "takes_away"])
+            for r in keep:
+                w.writerow([r["variant"], r["corner"], r["sample"], r["im2_dbc"], r["takes_away"]])
             for name_, corner, s, v in rows:
                 w.writerow([name_, corner, s, "" if v is None else f"{v:.6g}", VARIANTS[name_][1]])
-        last = k == len(names) - 1
-        code = (1 if failed or any(v is None for *_, v in rows) else 0) if last else "running"
-        crossings.stamp(OUT.relative_to(ROOT), "python -m ramix.im2_study " + " ".join(argv), code, started, commit, dirty)
     for f in failed:
         print(f"failed: {f}", file=sys.stderr)
-    return code
+    return 1 if failed or any(v is None for *_, v in rows) else 0
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv[1:]))
