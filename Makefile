@@ -91,8 +91,10 @@ crossings: venv
 
 # Study, not product: the blocker's second-order product with the mismatch of
 # one group (IF loads, switch pair, LO buffers, followers) taken away at a
-# time, same seeds (ramix/im2_study.py; build/im2_study). About 25 minutes
-# on 2 cores at tt. Then `python -m ramix.crossings` adds it to doc/crossings.md.
+# time, same seeds, on the bench's deck and on a deck that runs both blocker
+# phases on one copy of the mixer (ramix/im2_study.py; build/im2_study).
+# Ten variants of 8 samples: about an hour on 2 cores at tt. Then
+# `python -m ramix.crossings` adds it to doc/crossings.md.
 IM2_CORNERS ?= tt
 im2-study: venv
 	$(PYTHON) -m ramix.im2_study --corner $(IM2_CORNERS) -j 2

@@ -229,9 +229,20 @@ def crossing_section(conf, problems):
     return lines, near, values is not None
 
 
+def study_rows():
+    """{(variant, corner, sample): im2_dbc or None} of the study's summary, or {}."""
+    path = ROOT / STUDY
+    if not path.exists():
+        return {}
+    with open(path, newline="") as f:
+        return {(r["variant"], r["corner"], int(r["sample"])): float(r["im2_dbc"]) if r["im2_dbc"] else None
+                for r in csv.DictReader(f)}
+
+
 def im2_section(problems):
+    """Per sample: the bench's im2_dbc (two copies of the mixer), its IIP2 and the
+    locked row's gain change; and, where the study ran it, the product on one copy."""
     values = read_values(IM2_RUN)
-    lines = []
     im2, change = {}, {}
     for row, where, v, unit, net in values or []:
         m = re.fullmatch(r"(\w+) sample (\d+)", where)
@@ -239,33 +250,45 @@ def im2_section(problems):
             im2[(m.group(1), int(m.group(2)))] = (v, NETLIST.get(net, net))
         elif m and row == BLOCKER_ROW:
             change[(m.group(1), int(m.group(2)))] = v
+    study = study_rows()
     corners = ["tt", "ss_hot"]
     samples = range(1, 9)
     notes = Notes()
-    lines += ["| Sample | " + " | ".join(f"{c}: im2 (dBc) | {c}: IIP2 (dBm) | {c}: gain change (dB)" for c in corners) + " |",
-              "|---" * (1 + 3 * len(corners)) + "|"]
+    one = {c: any(("samecopy", c, s) in study for s in samples) for c in corners}
+    head = []
+    for c in corners:
+        head += [f"{c}: bench im2 (dBc)", f"{c}: bench IIP2 (dBm)", f"{c}: gain change (dB)"]
+        head += [f"{c}: one copy im2 (dBc)", f"{c}: one copy IIP2 (dBm)"] if one[c] else []
+    lines = ["| Sample | " + " | ".join(head) + " |", "|---" * (1 + len(head)) + "|"]
     for s in samples:
         cells = []
         for c in corners:
             if (c, s) in im2:
                 v, mark = im2[(c, s)]
                 cells += [f"{v:.1f} {mark}", f"{P_BLOCKER - v:+.1f} {mark}",
-                          f"{change[(c, s)]:.3f} {mark}" if (c, s) in change else "missing"]
+                          f"{change[(c, s)]:.3f} {mark}" if (c, s) in change else notes.cell("the gain change row gave no figure")]
             else:
                 reason = why_missing(IM2_RUN, "blocker", f"{c} sample {s}")
                 cells += [notes.cell(reason)] * 3
                 problems.append(f"im2_dbc at {c} sample {s} missing: {reason}")
+            if one[c]:
+                v = study.get(("samecopy", c, s))
+                cells += [f"{v:.1f} S", f"{P_BLOCKER - v:+.1f} S"] if v is not None else [notes.cell("the study's one-copy run gave no figure")] * 2
         lines.append(f"| {s} | " + " | ".join(cells) + " |")
     lines += [""] + notes.lines() if notes.reasons else []
     worst = []
     for c in corners:
-        got = {s: im2[(c, s)][0] for s in samples if (c, s) in im2}
-        if got:
-            s = max(got, key=got.get)
-            worst.append(f"{c}: worst sample {s}, im2 {got[s]:.1f} dBc, IIP2 {P_BLOCKER - got[s]:+.1f} dBm"
-                         + (f" ({len(got)} of 8 samples)" if len(got) < 8 else ""))
-        else:
-            worst.append(f"{c}: missing")
+        for label, got in (("bench, two copies", {s: im2[(c, s)][0] for s in samples if (c, s) in im2}),
+                           ("one copy", {s: study[("samecopy", c, s)] for s in samples
+                                         if study.get(("samecopy", c, s)) is not None})):
+            if got:
+                s = max(got, key=got.get)
+                worst.append(f"{c}, {label}: worst sample {s}, im2 {got[s]:.1f} dBc, IIP2 {P_BLOCKER - got[s]:+.1f} dBm"
+                             + (f" ({len(got)} of 8 samples)" if len(got) < 8 else ""))
+            elif label.startswith("bench") or one[c]:
+                worst.append(f"{c}, {label}: missing")
+            else:
+                worst.append(f"{c}, {label}: not run (`make im2-study IM2_CORNERS={c}`)")
     return lines, worst
 
 
@@ -351,11 +374,16 @@ def write():
     out += ["", "## The blocker's second-order product over mismatch", "",
             "The -22 dBm blocker at 413 MHz and the desired -40 dBm tone at 403 MHz make a 10 MHz product "
             "in Mgm's square law, on the IF itself; only the balance of the switch pair, the IF loads, the "
-            "LO duty and the followers keeps it off the differential IF. benches/blocker.sp prints it as "
-            "im2_dbc, relative to the desired IF tone (the gain figure averages blocker phases 0 and 180 "
-            "degrees, which cancels it). IIP2 = P_blocker - im2_dbc = -22 dBm - im2_dbc. Eight mismatch "
-            "samples at each corner, signoff's fixed seeds (1 to 8); no row gates it: a datasheet figure. "
-            "The gain change is the locked row's figure for the same samples (limit 1 dB).", ""]
+            "LO duty and the followers keeps it off the differential IF. IIP2 = P_blocker - im2 = -22 dBm "
+            "- im2. Eight mismatch samples at each corner, signoff's fixed seeds (1 to 8); no row gates it: "
+            "a datasheet figure.", "",
+            "Bench: benches/blocker.sp's im2_dbc, half the difference of the IF phasors at blocker phases 0 "
+            "and 180 degrees over their mean. The two phases run on two copies of the mixer in one deck, and "
+            "in a mismatch sample each copy has its own draw, so this figure holds the two copies' gain "
+            "difference as well as the product. Gain change: the locked row's figure for the same samples "
+            "(limit 1 dB; it compares the tone-alone copy with the mean of the other two). One copy: the "
+            "study's deck (ramix/im2_study.py, variant samecopy) runs both phases on one copy (alterparam "
+            "and reset keep the sample), the product alone.", ""]
     out += im2 + [""] + [f"- {w}" for w in worst]
     out += ["", "### Which mismatch sets it (study)", "",
             "`make im2-study` (ramix/im2_study.py): the same bench and seeds with the kit's mismatch taken "
