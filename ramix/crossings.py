@@ -386,9 +386,11 @@ def write():
             "and reset keep the sample), the product alone.", ""]
     out += im2 + [""] + [f"- {w}" for w in worst]
     out += ["", "### Which mismatch sets it (study)", "",
-            "`make im2-study` (ramix/im2_study.py): the same bench and seeds with the kit's mismatch taken "
-            "away from one group of devices at a time (mult = 1e12 on each of its instances: in the kit's "
-            "models mult only divides the mismatch sigma, and every other instance keeps its draw).", ""]
+            "`make im2-study` (ramix/im2_study.py): the same seeds with the kit's mismatch taken away from "
+            "one group of devices at a time (mult = 1e12 on each of its instances: in the kit's models mult "
+            "only divides the mismatch sigma, and every other instance keeps its draw), on the bench's deck "
+            "(two copies) and on the one-copy deck (variants samecopy and same_*). Variant none must repeat "
+            "the bench's figures above.", ""]
     out += study
     out += ["", "## Open", ""] + ([f"- {p}" for p in problems] or ["- nothing: every figure is there and within its limit."])
     (ROOT / RECORD).write_text("\n".join(out) + "\n")
