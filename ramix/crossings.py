@@ -240,8 +240,7 @@ def study_rows():
 
 
 def im2_section(problems):
-    """Per sample: the bench's im2_dbc (two copies of the mixer), its IIP2 and the
-    locked row's gain change; and, where the study ran it, the product on one copy."""
+    """Per sample: the bench's im2_dbc, its IIP2 and the locked row's gain change."""
     values = read_values(IM2_RUN)
     im2, change = {}, {}
     for row, where, v, unit, net in values or []:
@@ -250,15 +249,12 @@ def im2_section(problems):
             im2[(m.group(1), int(m.group(2)))] = (v, NETLIST.get(net, net))
         elif m and row == BLOCKER_ROW:
             change[(m.group(1), int(m.group(2)))] = v
-    study = study_rows()
     corners = ["tt", "ss_hot"]
     samples = range(1, 9)
     notes = Notes()
-    one = {c: any(("samecopy", c, s) in study for s in samples) for c in corners}
     head = []
     for c in corners:
-        head += [f"{c}: bench im2 (dBc)", f"{c}: bench IIP2 (dBm)", f"{c}: gain change (dB)"]
-        head += [f"{c}: one copy im2 (dBc)", f"{c}: one copy IIP2 (dBm)"] if one[c] else []
+        head += [f"{c}: im2 (dBc)", f"{c}: IIP2 (dBm)", f"{c}: gain change (dB)"]
     lines = ["| Sample | " + " | ".join(head) + " |", "|---" * (1 + len(head)) + "|"]
     for s in samples:
         cells = []
@@ -271,24 +267,17 @@ def im2_section(problems):
                 reason = why_missing(IM2_RUN, "blocker", f"{c} sample {s}")
                 cells += [notes.cell(reason)] * 3
                 problems.append(f"im2_dbc at {c} sample {s} missing: {reason}")
-            if one[c]:
-                v = study.get(("samecopy", c, s))
-                cells += [f"{v:.1f} S", f"{P_BLOCKER - v:+.1f} S"] if v is not None else [notes.cell("the study's one-copy run gave no figure")] * 2
         lines.append(f"| {s} | " + " | ".join(cells) + " |")
     lines += [""] + notes.lines() if notes.reasons else []
     worst = []
     for c in corners:
-        for label, got in (("bench, two copies", {s: im2[(c, s)][0] for s in samples if (c, s) in im2}),
-                           ("one copy", {s: study[("samecopy", c, s)] for s in samples
-                                         if study.get(("samecopy", c, s)) is not None})):
-            if got:
-                s = max(got, key=got.get)
-                worst.append(f"{c}, {label}: worst sample {s}, im2 {got[s]:.1f} dBc, IIP2 {P_BLOCKER - got[s]:+.1f} dBm"
-                             + (f" ({len(got)} of 8 samples)" if len(got) < 8 else ""))
-            elif label.startswith("bench") or one[c]:
-                worst.append(f"{c}, {label}: missing")
-            else:
-                worst.append(f"{c}, {label}: not run (`make im2-study IM2_CORNERS={c}`)")
+        got = {s: im2[(c, s)][0] for s in samples if (c, s) in im2}
+        if got:
+            s = max(got, key=got.get)
+            worst.append(f"{c}: worst sample {s}, im2 {got[s]:.1f} dBc, IIP2 {P_BLOCKER - got[s]:+.1f} dBm"
+                         + (f" ({len(got)} of 8 samples)" if len(got) < 8 else ""))
+        else:
+            worst.append(f"{c}: missing")
     return lines, worst
 
 
@@ -377,20 +366,17 @@ def write():
             "LO duty and the followers keeps it off the differential IF. IIP2 = P_blocker - im2 = -22 dBm "
             "- im2. Eight mismatch samples at each corner, signoff's fixed seeds (1 to 8); no row gates it: "
             "a datasheet figure.", "",
-            "Bench: benches/blocker.sp's im2_dbc, half the difference of the IF phasors at blocker phases 0 "
-            "and 180 degrees over their mean. The two phases run on two copies of the mixer in one deck, and "
-            "in a mismatch sample each copy has its own draw, so this figure holds the two copies' gain "
-            "difference as well as the product. Gain change: the locked row's figure for the same samples "
-            "(limit 1 dB; it compares the tone-alone copy with the mean of the other two). One copy: the "
-            "study's deck (ramix/im2_study.py, variant samecopy) runs both phases on one copy (alterparam "
-            "and reset keep the sample), the product alone.", ""]
+            "benches/blocker.sp's im2_dbc: half the difference of the IF phasors at blocker phases 0 and "
+            "180 degrees over their mean, both phases run in turn on one copy of the mixer (alterparam and "
+            "reset keep the mismatch sample). Gain change: the locked row's figure for the same samples "
+            "(limit 1 dB).", ""]
     out += im2 + [""] + [f"- {w}" for w in worst]
     out += ["", "### Which mismatch sets it (study)", "",
             "`make im2-study` (ramix/im2_study.py): the same seeds with the kit's mismatch taken away from "
             "one group of devices at a time (mult = 1e12 on each of its instances: in the kit's models mult "
-            "only divides the mismatch sigma, and every other instance keeps its draw), on the bench's deck "
-            "(two copies) and on the one-copy deck (variants samecopy and same_*). Variant none must repeat "
-            "the bench's figures above.", ""]
+            "only divides the mismatch sigma, and every other instance keeps its draw), on the leaf blocks' "
+            "transistor schematics. Variant none must repeat the bench's figures above where the core is "
+            "the schematic.", ""]
     out += study
     out += ["", "## Open", ""] + ([f"- {p}" for p in problems] or ["- nothing: every figure is there and within its limit."])
     (ROOT / RECORD).write_text("\n".join(out) + "\n")

@@ -65,10 +65,9 @@ def test_im2_section(project):
     text = (project / "doc" / "crossings.md").read_text()
     # IIP2 = -22 dBm - im2_dbc; worst sample is the highest product
     assert "| 2 | -32.6 S | +10.6 S |" in text
-    assert "tt, bench, two copies: worst sample 2, im2 -32.6 dBc, IIP2 +10.6 dBm" in text
+    assert "tt: worst sample 2, im2 -32.6 dBc, IIP2 +10.6 dBm" in text
     # ss_hot was not run: every sample missing, with its reason
-    assert "ss_hot, bench, two copies: missing" in text
-    assert "tt, one copy: not run" in text
+    assert "ss_hot: missing" in text
     assert "no run of blocker at ss_hot sample 1" in text
 
 
@@ -130,15 +129,3 @@ def test_study_section(project):
     assert "| ifload | tt | -32.5 S (sample 7) | +10.5 S | -35.9, -33.0, -41.9, missing," in text
     assert "im2 study ifload at tt: 1 samples missing" in text
     assert "variants none: `python -m ramix.im2_study --corner tt`" in text
-
-
-def test_one_copy_columns(project):
-    study = project / "runs" / "study"
-    study.mkdir(parents=True)
-    text = (CASES / "study_summary.csv").read_text().replace("\nnone,", "\nsamecopy,")
-    (study / "summary.csv").write_text(text)
-    crossings.write()
-    doc = (project / "doc" / "crossings.md").read_text()
-    assert "tt: one copy im2 (dBc) | tt: one copy IIP2 (dBm)" in doc
-    assert re.search(r"\| 2 \| -32\.6 S \| \+10\.6 S \| missing \(\w+\) \| -32\.6 S \| \+10\.6 S \|", doc)
-    assert "tt, one copy: worst sample 2, im2 -32.6 dBc, IIP2 +10.6 dBm" in doc
