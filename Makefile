@@ -11,7 +11,7 @@ PYTHON := $(VENV)/bin/python
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-.PHONY: all downconv venv tables mgm size pytest lobuf p1db blocker-sweep signoff test pending readme clean
+.PHONY: all downconv venv tables mgm size pytest lobuf p1db blocker-sweep layout layout-plot signoff test pending readme clean
 
 all: downconv
 
@@ -40,8 +40,20 @@ size: tables
 pytest: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: venv
-	signoff run signoff/ramix.toml
+# the drawn core: device cells from the kit's Magic generators, placed and
+# wired by layout/core.py (gdstk) into build/layout/ramix_core.gds
+layout: venv
+	$(PYTHON) layout/core.py build/layout
+
+# plot of the drawn core from the built GDS, doc/core_layout.png (generated)
+layout-plot: layout
+	$(PYTHON) -m ramix.layout_plot build/layout/ramix_core.gds doc/core_layout.png
+
+# the whole sign-off, each configuration in signoff/ (the models run
+# simulates the extracted core, so the layout is built first)
+signoff: venv layout
+	st=0; for c in signoff/ramix.toml signoff/core.toml; do \
+	  signoff run $$c || st=1; done; exit $$st
 
 pending:
 	@echo "== signoff/pending: rows, cells and faults not met or not built yet"
@@ -66,7 +78,7 @@ blocker-sweep: venv
 	$(PYTHON) -m ramix.sweep blocker
 
 # the README's test command: build from source, test, sign off, print pending
-test: tables mgm pytest lobuf signoff pending
+test: tables mgm pytest lobuf layout signoff pending
 
 clean:
 	rm -rf build
