@@ -43,14 +43,19 @@ def main():
                                              label=name))
     for lab in top.get_labels():
         if (lab.layer, lab.texttype) in PINS:
-            ax.annotate(lab.text, lab.origin, fontsize=7, ha="center",
-                        va="center", weight="bold")
+            x, y = lab.origin
+            edge = y < y0 + 2 or y > y1 - 2     # pins of the north and south
+            ax.annotate(lab.text, (x, y), fontsize=7, weight="bold",
+                        rotation=90 if edge else 0, ha="center",
+                        va=("bottom" if y > y1 - 2 else "top") if edge
+                        else "center")
     ax.set_xlim(x0 - 2, x1 + 2)
     ax.set_ylim(y0 - 2, y1 + 2)
     ax.set_aspect("equal")
     ax.set_xlabel("x (um)")
     ax.set_ylabel("y (um)")
-    ax.set_title("ramix_core, %.0f x %.0f um" % (x1 - x0, y1 - y0), fontsize=10)
+    ax.set_title("ramix_core, %.0f x %.0f um" % (x1 - x0, y1 - y0), fontsize=10,
+                 pad=24)
     ax.legend(loc="upper left", bbox_to_anchor=(1.0, 1.0), fontsize=7)
     fig.text(0.01, 0.005, CAPTION, fontsize=6)
     fig.tight_layout()
