@@ -34,7 +34,7 @@ STACK = ["m1", "m2", "m3", "m4"]
 # --- device cells from the kit's generators --------------------------------
 # Rings: guard rings of tap with metal1 (contacts on the top and bottom sides,
 # 80 % of the left and right ones, which keeps the corners' contacts apart;
-# ring_metal() closes the metal1 at the corners).
+# Drawing.place() closes the metal1 at the corners).
 RING = "viagb 100 viagt 100 viagl 80 viagr 80"
 CELLS = {
     # one unit of Mgm and of the replica (Mgm is 20 of them, the replica one)
@@ -312,6 +312,10 @@ def mim_array(d, cell, s, centres, fill):
 
 
 def build(cells):
+    """Each MIM's bottom plate (metal3, with the larger shunt capacitance to
+    the substrate) sits on the node that tolerates it: Cc's on RFIN (the
+    source side of the match), Cex's on SRC (held by Ls), the IF shunts' on
+    IFP and IFN, Cdec's and Cf's on VSS; top plates on metal4."""
     lib = gdstk.Library("ramix", unit=1e-6, precision=5e-9)
     for c in cells.values():
         lib.add(c)
@@ -393,6 +397,10 @@ def build(cells):
     VD = (141.0, 144.0)
     d.rect("m4", VD[0], 0.5, VD[1], YTOP)
     d.label("m4", "VDD", 142.5, YTOP - 0.5, (VD[0], YTOP - 1.0, VD[1], YTOP))
+    # RLp and RLn side by side over one nwell, one orientation, between two
+    # dummies: both see the same neighbours, etch and well, so the IF loads
+    # match (the IF balance, and with it the LO and even-order products left
+    # at the IF, rests on them)
     xl, yl = 128.0, 30.0
     d.place(C["rx_rl"], xl, yl)
     ends = contacts(C["rx_rl"])          # four bottom ends, then four top ends
