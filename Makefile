@@ -11,7 +11,7 @@ PYTHON := $(VENV)/bin/python
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-.PHONY: all downconv venv tables mgm size pytest lobuf p1db blocker-sweep signoff test pending readme clean crossings im2-study
+.PHONY: all downconv venv tables mgm size pytest lobuf p1db blocker-sweep layout layout-plot signoff test pending readme clean crossings im2-study
 
 all: downconv
 
@@ -22,8 +22,9 @@ $(VENV)/.done: requirements.txt
 
 venv: $(VENV)/.done
 
-# the main job: downconversion at typical (transistors, schematic)
-downconv: venv
+# the main job: downconversion at typical (the whole mixer on transistors,
+# the core extracted from its layout)
+downconv: venv layout
 	signoff sim signoff/ramix.toml downconv --corner tt
 
 # gm/ID tables from the kit at each locked corner (build/gmid, generated)
@@ -40,8 +41,20 @@ size: tables
 pytest: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: venv
-	signoff run signoff/ramix.toml
+# the drawn core: device cells from the kit's Magic generators, placed and
+# wired by layout/core.py (gdstk) into build/layout/ramix_core.gds
+layout: venv
+	$(PYTHON) layout/core.py build/layout
+
+# plot of the drawn core from the built GDS, doc/core_layout.png (generated)
+layout-plot: layout
+	$(PYTHON) -m ramix.layout_plot build/layout/ramix_core.gds doc/core_layout.png
+
+# the whole sign-off, each configuration in signoff/ (the models run
+# simulates the extracted core, so the layout is built first)
+signoff: venv layout
+	st=0; for c in signoff/ramix.toml signoff/core.toml; do \
+	  signoff run $$c || st=1; done; exit $$st
 
 pending:
 	@echo "== signoff/pending: rows, cells and faults not met or not built yet"
@@ -49,24 +62,24 @@ pending:
 
 # LO edge at the switch gate and the LO buffers' current (DR-7): no row uses
 # this bench, so the whole sign-off does not run it; recorded here
-lobuf: venv
+lobuf: venv layout
 	signoff sim signoff/ramix.toml lobuf --corner ss_cold,tt
 
 # transistor power sweep at tt and ss_cold, input 1 dB compression point,
 # recorded in doc/p1db.md (generated) (DR-4, DR-6, DR-10)
 P1DB_LEVELS ?= -40,-30,-24,-21,-19,-17,-15,-13,-11
-p1db: venv
+p1db: venv layout
 	signoff sim signoff/ramix.toml p1db --corner ss_cold,tt --at prf=$(P1DB_LEVELS)
 	$(PYTHON) -m ramix.sweep p1db
 
 # blocker sweep at tt and ff_cold: the change of the desired gain against
 # the blocker's level, recorded in doc/blocker_sweep.md (generated) (DR-2)
-blocker-sweep: venv
+blocker-sweep: venv layout
 	signoff sim signoff/ramix.toml blocker --corner tt,ff_cold --at pblk=-28,-25,-22
 	$(PYTHON) -m ramix.sweep blocker
 
 # the README's test command: build from source, test, sign off, print pending
-test: tables mgm pytest lobuf signoff pending
+test: tables mgm pytest lobuf layout signoff pending
 
 clean:
 	rm -rf build
@@ -83,7 +96,7 @@ readme: venv
 # (the record is written first).
 CROSS_CONFIG := crossings/crossings.toml
 CROSS_J ?= 4
-crossings: venv
+crossings: venv layout
 	$(PYTHON) -m ramix.gmid tables --config $(CROSS_CONFIG)
 	$(PYTHON) -m ramix.crossings run build/crossings -- signoff sim $(CROSS_CONFIG) power lobuf s11 class_ab downconv --corner $$($(PYTHON) -m ramix.crossings corners) --samples 0 --out build/crossings -j $(CROSS_J)
 	$(PYTHON) -m ramix.crossings run build/crossings_im2 -- signoff sim $(CROSS_CONFIG) blocker --corner tt,ss_hot --samples 8 --out build/crossings_im2 -j $(CROSS_J)
@@ -91,9 +104,9 @@ crossings: venv
 
 # Study, not product: the blocker's second-order product with the mismatch of
 # one group (IF loads, switch pair, LO buffers, followers) taken away at a
-# time, same seeds, on the bench's deck and on a deck that runs both blocker
-# phases on one copy of the mixer (ramix/im2_study.py; build/im2_study).
-# Ten variants of 8 samples: about an hour on 2 cores at tt. Then
+# time, same seeds, on the leaf blocks' transistor schematics
+# (ramix/im2_study.py; build/im2_study). Six variants of 8 samples: about
+# half an hour on 2 cores at tt. Then
 # `python -m ramix.crossings` adds it to doc/crossings.md.
 IM2_CORNERS ?= tt
 im2-study: venv
