@@ -261,3 +261,50 @@ Not fixed: 0.60 mW costs ~1.2 dB of noise estimate at ss_hot with these
 blocks; the rest of the gap lies in Mgm's own bias. The 60 uA followers
 stay (0.695 mW mean, within the specification's 1.2 mW); listed in
 signoff/pending (idle_power_target) with the best figure.
+
+## 14. Drawing the core: what failed on the way to DRC and LVS clean
+
+All from `signoff run signoff/core.toml` on the drawn core (layout/core.py,
+`make layout`); the last run is clean (KLayout and Magic DRC zero, LVS
+unique, 18 devices and 14 nets).
+
+- Ring contacts at the corners: the kit's generator with contacts on all
+  four sides of a device's guard ring gave 240 mcon-spacing and metal1-width
+  errors where the sides meet. Fix: 80 % contact coverage on the left and
+  right sides, and the script closes the metal1 at the corners.
+- Off-grid via arrays: centred via arrays landed off the 5 nm grid (via1
+  spacing errors in Magic). Fix: every coordinate snapped to 5 nm.
+- A resistor's contacts from another resistor's numbers: Rf's contact
+  positions were taken from Rb's (l = 46 um, not 44), so a via landed on
+  Rf's guard ring and shorted IBIAS and NB to VSS; LVS found it. Fix: the
+  script reads each resistor's contacts from its generated cell.
+- Metal3 too near a MIM: the NB via stack sat 0.55 um from Cf's plate
+  (capm.11, capm.2b). Fix: moved to 1.45 um.
+- The match went off centre once extracted: resonance from 402 to 382 MHz
+  and S11 -7.37 dB at ss_cold (row s11 failed). Cause: the drawn G and
+  RFIN nets add ~0.2 pF to Ct (G to SRC 88 fF, G to VSS 36 fF, RFIN to VSS
+  125 fF). Fix: Cex from 29.6 to 27.8 um (1.77 to 1.57 pF), from runs at
+  27.7, 27.8, 27.9 and 28.1 um that balance ss_cold against the low-C
+  corners: core_s11 -25.5 dB at tt and -11.8 dB at ss_cold (core run).
+- Not fixed, open question: Magic's extraction adds metal4-over-metal3
+  capacitance under each MIM top plate, 72 fF for a 28.7 um unit (4.5 % of
+  the unit; checked on one generated unit). The top plate (capm) lies
+  between the two metals, so this may be counted twice. The match is
+  centred on the sign-off's extraction as it is; if the count is wrong the
+  real resonance sits ~1.7 % high. Not verified against another extractor.
+
+## 15. The drawn core against its schematic, at tt
+
+`signoff sim signoff/ramix.toml downconv class_ab s11 lo_leak --corner tt
+--samples 0`, with the core extracted (ext1) and with `--schematic` (sch1),
+the same sources (Cex 27.8 um; the schematic core has no wire loads since it
+is drawn). LO leakage over mismatch from the whole run (extracted) and the
+first whole run of this change (schematic, Cex 29.6 um).
+
+| Figure | Schematic | Extracted | Shift, and its cause where over 0.5 dB |
+|---|---|---|---|
+| Conversion gain (dB) | 19.62 | 20.18 | +0.56: the match is centred on the extracted core, so the gate swing at 403 MHz is 4.06 against 3.76 (+0.67 dB); the drawn IF nodes' extra capacitance takes ~0.1 dB back at 10 MHz |
+| S11 worst, 400 to 406 MHz (dB) | -11.82 | -25.49 | -13.7: Cex was cut for the drawn G and RFIN capacitance (note 14), so the bare schematic resonates at 423 MHz, the extracted core at 401 MHz |
+| Class-AB ratio | 2.293 | 2.247 | -2 % |
+| LO leakage, nominal (dBm) | -196.7 | -108.0 | the drawn core is not perfectly symmetric (IFP and IFN wires 45 and 43 fF to VSS); both are far under the -55 dBm stretch limit |
+| LO leakage, worst of 8 samples per corner (dBm) | -83.3 | -83.5 | mismatch sets it, drawn or not |
