@@ -3,8 +3,9 @@
 ramix is an open downconversion mixer IP for SKY130 (sky130A). It sits in the
 receiver of a body-worn medical sensor patch and converts a 403 MHz carrier
 (the MedRadio band, 400 to 406 MHz) from a 50 ohm antenna match to a 10 MHz
-differential IF, with a 393 MHz low-side LO. It idles near 0.6 mW yet keeps
-its gain under a strong blocker: its transconductor is a common-source
+differential IF, with a 393 MHz low-side LO. It idles at about 0.7 mW
+(quiescent power in the results below; 0.6 mW is the aim, 1.2 mW the
+limit) yet keeps its gain under a strong blocker: its transconductor is a common-source
 class-AB stage with inductive degeneration, biased by a replica through a
 large res_high_po resistor, so a large input rectifies in the square-law
 device and raises the current instead of compressing.
@@ -16,7 +17,7 @@ inductors (Lg, Ls, Q = 10) are board parts outside the IP.
 ## Block diagram
 
 ```
- * inside ramix_core, the drawn core (not drawn yet).  Lg, Ls: board parts, lumped, Q = 10.
+ * inside ramix_core, the drawn core (layout/core.py).  Lg, Ls: board parts, lumped, Q = 10.
 
  RF port (50 ohm) -- Lg -- RFIN -- Cc* ------+
                                              |
@@ -74,25 +75,40 @@ From `signoff run signoff/ramix.toml` (signoff 1.6c) of 2026-12-23 23:13 UTC on 
 | LO power at the RF port, extracted core | at most -55 | -197.03 | dBm | tt | -212.58 | -197.03 | met on the schematic (stretch) |
 <!-- results end -->
 
-Rows not met or parts not built yet are listed in signoff/pending, which CI
-prints after the sign-off. Longer records on transistor schematics, made by
-make targets and committed with the figures they found: the power sweep and
-input 1 dB compression point at tt and ss_cold (`make p1db`, doc/p1db.md)
-and the blocker sweep at tt and ff_cold (`make blocker-sweep`,
-doc/blocker_sweep.md). The design review's findings and the runs that cover
-them are in doc/review.md; design failures met, with cause and fix, in
-doc/design-notes.md.
+![ramix_core as drawn](doc/core_layout.png)
+
+The drawn core (doc/core_layout.png, `make layout-plot` from the GDS that
+`make layout` builds): Mgm's 20 units and the replica's unit in one row with
+the replica at the centre and a dummy at each end; the switch pair
+interdigitated about D; the IF loads side by side between dummies; Cc as
+nine 28.7 um MIM units with its bottom plate on RFIN, Cex with its bottom
+plate on SRC, each IF shunt as four 21.9 um units with its bottom plate on
+the IF node. RFIN and SRC on the west side, LOPI and LONI on the south, IFP
+and IFN on the east, VDD, VSS, IBIAS and NB on the north. Its area is the
+core run's ramix_core.area_um2 above.
+
+Rows not met, and parts not built yet, are listed in signoff/pending, which
+CI prints after the sign-off. Longer records, made by make targets and
+committed with the figures they found, failures too: the crossings of
+corners beyond the four locked ones and the blocker's second-order product
+over mismatch (`make crossings`, `make im2-study`, doc/crossings.md); the
+power sweep and input 1 dB compression point at tt and ss_cold (`make p1db`,
+doc/p1db.md); the blocker sweep at tt and ff_cold (`make blocker-sweep`,
+doc/blocker_sweep.md). The design review's findings, with the test or run
+that covers each and its state, are in doc/design_review.rst; design
+failures met, with cause and fix, in doc/design-notes.md.
 
 ## Set-up and use
 
-Needs, on the machine: ngspice, the sky130A kit under PDK_ROOT (default
-/opt/pdk), python3 with venv, make, and **signoff**, the project's sign-off
+Needs, on the machine: ngspice, Magic (the kit's device generators), the
+sky130A kit under PDK_ROOT (default /opt/pdk), python3 with venv, make, and
+**signoff**, the project's sign-off
 tool, which judges every row of the specification. Its last line is the
 verdict: only `SIGNOFF PASS` is signed off (`SIGNOFF OPEN` means that all
 that failed is on the pending list).
 
     make          # the main job: downconversion at typical, prints the IF tone and the gain
-    make test     # gm/ID tables from the kit, pytest, the whole sign-off, then signoff/pending
+    make test     # gm/ID tables, pytest, the drawn core, the whole sign-off of both configurations, then signoff/pending
 
 Both set up the Python environment (.venv, from requirements.txt) first. CI
 runs `.ci/run`, which installs what is missing and calls `make test`.
@@ -100,9 +116,10 @@ runs `.ci/run`, which installs what is missing and calls `make test`.
 Other targets: `make tables` (gm/ID tables into build/gmid), `make mgm` (the
 transconductor's class-AB ratio and gate-referred IIP3 from the kit's DC
 curves, per corner), `make size` (the sizing figures the block comments
-cite), `make lobuf` (LO edges at the switch gates, DR-7), `make p1db`,
-`make blocker-sweep`, `make readme` (this page's results table from the
-latest whole run). While
+cite), `make lobuf` (LO edges at the switch gates, DR-7), `make layout`
+(build/layout/ramix_core.gds), `make layout-plot`, `make p1db`,
+`make blocker-sweep`, `make crossings`, `make im2-study`, `make readme`
+(this page's results tables from the latest whole runs). While
 designing, one bench at one corner:
 `signoff sim signoff/ramix.toml BENCH --corner tt`.
 
@@ -110,13 +127,22 @@ designing, one bench at one corner:
 
 - ip/: one block a file, hand-written SPICE subcircuits, the reason for each
   size beside the device.
-- benches/: plain ngspice decks, one per figure group, and board.spice.
+- benches/: plain ngspice decks, one per figure group; board.spice (the
+  board's parts and the bench sources) and harness.spice (what every deck
+  shares around the IP: supply, bench LO, one mixer on its bench).
+- layout/: core.py, the drawn core (gdstk, placing and wiring the kit's
+  Magic-generated device cells).
+- crossings/: the configuration of the crossings of corners (outside CI).
 - ramix/: Python product code: gmid.py (gm/ID tables and sizing),
   spectrum.py (tone fits, FFT lines, power), post.py (the benches' figures),
-  readme.py (the results table above).
-- signoff/: ramix.toml (kind models), ramix.limits.toml (the locked limits,
-  an equal copy), pending.
+  noise.py (the noise estimate), sweep.py (the power and blocker sweeps),
+  crossings.py (the crossings record), im2_study.py (a study tool),
+  layout_plot.py, readme.py (the results tables above).
+- signoff/: ramix.toml (kind models: every row, with the core extracted from
+  its layout), core.toml (kind analog: the drawn core's DRC, LVS and its one
+  row), their locked limits (equal copies), pending.
 - tests/: pytest cases (cases/ holds inputs the project writes, fixtures/
   files from elsewhere, faults/ the planted faults).
 - doc/: design-notes.md (design failures met, with cause and fix),
-  review.md (the design review's findings and the runs that cover them).
+  design_review.rst (the one review table), the generated records
+  (crossings.md, p1db.md, blocker_sweep.md) and core_layout.png.
