@@ -4,7 +4,8 @@ ramix design review table
 The project's one review table. Findings DR-1 to DR-9 are those of "ramix
 design review of the plan" (2026-12-23), found by reading and hand
 arithmetic; DR-10 is a case of a second reading of the plan, about the
-switch pair and the model's commutator. For each: the failing case, its
+switch pair and the model's commutator; DR-11 was found by a run, the study
+of the blocker's second-order product over mismatch. For each: the failing case, its
 severity, the fix or the reason for none, the test or run that covers it,
 and its state.
 
@@ -17,8 +18,10 @@ Runs named below: "whole run" is ``signoff run signoff/ramix.toml`` as
 commit); "core run" is ``signoff run signoff/core.toml``; "mgm" is ``make
 mgm``; "lobuf" is ``make lobuf``; ``make p1db`` and ``make blocker-sweep``
 write doc/p1db.md and doc/blocker_sweep.md; ``make crossings`` writes
-doc/crossings.md. Each figure says whether it is from the transistor
-schematic or the extracted core; no model is built yet.
+doc/crossings.md. In the whole run the core is simulated from its
+extracted layout and the LO buffers and IF followers are transistor
+schematics ("extracted" below); "schematic" marks figures of an all-schematic
+run. No model is built yet.
 
 .. list-table::
    :header-rows: 1
@@ -40,9 +43,11 @@ schematic or the extracted core; no model is built yet.
        the high-C corners where S11 holds at every corner (design-notes 9).
      - benches/s11.sp at the four corners: gate_swing, loop_q, re_zin_ohm,
        worst_db (whole run); benches/class_ab.sp: gate_drift_mv.
-     - S11 and gate drift hold. Gate swing 3.22 at ss_cold and 3.49 at
-       ff_cold against 3.6: **missed**, listed (signoff/pending:
-       dr1_gate_swing); the class-AB ratio still holds at every corner.
+     - S11 holds (worst -11.78 dB at ss_cold, extracted) and the gate drift
+       (0.06 to 0.27 mV, extracted). Gate swing 4.06 at tt, 4.17 at ss_hot,
+       3.66 at ff_cold, 3.45 at ss_cold against 3.6: **missed** at ss_cold,
+       listed (signoff/pending: dr1_gate_swing); the class-AB ratio still
+       holds at every corner (2.14 or more, extracted).
    * - DR-2 IIP3 budget against the blocker row
      - A gate-referred IIP3 of 320 mV lets a -22 dBm blocker move the gain
        by 1.9 dB.
@@ -52,8 +57,10 @@ schematic or the extracted core; no model is built yet.
        ripple (design-notes 1).
      - mgm (gate-referred IIP3 per corner); benches/blocker.sp at -22 dBm
        (whole run); ``make blocker-sweep`` at -28, -25, -22 dBm.
-     - Holds: 0.733 V at ff_cold (lowest, mgm); blocker change and its
-       growth per 3 dB in the whole run and doc/blocker_sweep.md.
+     - Holds: 0.733 V at ff_cold (lowest, mgm); blocker change 0.04 to
+       0.20 dB at the four corners and 0.08 to 0.24 dB over 8 samples at
+       ss_hot (extracted); its growth per 3 dB in doc/blocker_sweep.md
+       (schematic).
    * - DR-3 sign of the blocker figure; second-order product on the IF bin
      - A signed "loss" hides a rise (the stage expands at cold corners); the
        desired x blocker product lands on 10 MHz through any imbalance.
@@ -65,8 +72,9 @@ schematic or the extracted core; no model is built yet.
        average cancels a product that flips with the blocker's phase);
        benches/blocker.sp; im2_dbc over 8 mismatch samples at tt and ss_hot
        in doc/crossings.md.
-     - Holds: gain_change_db >= 0 at every corner; im2_dbc and IIP2 over
-       mismatch recorded in doc/crossings.md.
+     - Holds: gain_change_db >= 0 at every corner; im2_dbc -72 dBc nominal
+       at tt (extracted: the drawn core's asymmetry); over mismatch, with
+       the IIP2 it implies, in doc/crossings.md.
    * - DR-4 the model had nothing that compresses
      - A fitted I-V into an ideal commutator finds no 1 dB point, or one
        ~10 dB off: input_p1db and model_p1db_agreement fail.
@@ -94,9 +102,10 @@ schematic or the extracted core; no model is built yet.
        vds_margin_gm_min_v, VDSsat from the corner's gm/ID tables so that
        the deck runs on the extracted core (whole run); ``make p1db`` at
        ss_cold and tt (doc/p1db.md).
-     - P1dB -13.7 dBm at ss_cold (>= -16): holds. The IF-minimum line is
-       **missed** at the slow corners, listed (signoff/pending:
-       dr6_if_headroom).
+     - P1dB -13.7 dBm at ss_cold (>= -16, schematic, doc/p1db.md): holds.
+       The IF-minimum line is **missed**: margin -0.29 V at ss_cold, -0.14 V
+       at ss_hot, -0.11 V at tt, +0.04 V at ff_cold (extracted), listed
+       (signoff/pending: dr6_if_headroom).
    * - DR-7 LO buffer power against the edge target
      - Driving an 8 um switch in 60 ps at 1.62 V cold takes 80 to 120 uA.
      - medium
@@ -114,7 +123,7 @@ schematic or the extracted core; no model is built yet.
        at the four corners and over 8 mismatch samples at ss_hot (whole
        run).
      - Holds: kit curve 2.14 at tt, 1.93 at ss_hot (lowest); transistors
-       >= 2.06 at every corner.
+       2.14 or more at every corner (extracted).
    * - DR-9 probes that vanish on extraction; the bias source
      - A class-AB figure from Mgm's device probe stops at the layout; a
        1 Mohm bias source loses 6 to 8 % of IBIAS.
@@ -123,7 +132,9 @@ schematic or the extracted core; no model is built yet.
        IBIAS has 10 Mohm in parallel.
      - benches/class_ab.sp on the schematic and on the extracted core
        (whole run, ramix_core with its layout key).
-     - Holds on the schematic; see the whole run for the extracted core.
+     - Holds: benches/class_ab.sp probes only nets and runs on the
+       extracted core in the whole run (ratio 2.14 to 2.49 at the four
+       corners, 2.05 to 2.38 over 8 samples at ss_hot, extracted).
    * - DR-10 the switch pair, not the IF node, sets Mgm's drain
      - At ss_cold and -15 dBm the conducting switch is saturated: D = LO
        high - VGS(iD), ~0.4 V at the current peaks, near Mgm's VDSsat. A
@@ -138,3 +149,18 @@ schematic or the extracted core; no model is built yet.
        ss_cold (doc/p1db.md).
      - The case holds on transistors (design-notes 5); the model is **not
        built** (signoff/pending: model).
+   * - DR-11 several copies of the mixer in one bench under mismatch
+     - The blocker bench ran the tone alone and the blocker at 0 and 180
+       degrees on three copies, the class_ab bench idle and -15 dBm on two.
+       Under mismatch each copy draws its own devices, so the figures
+       compared different circuits: copy-to-copy gain read as a blocker
+       gain change (0.02 to 0.38 dB at tt) and as a second-order product
+       (im2 up to -32.6 dBc), and the class-AB ratio took two replicas.
+     - medium
+     - One copy in each bench, its stimuli run in turn (alterparam and
+       reset keep a run's mismatch sample) (design-notes 12).
+     - tests/test_post.py (three runs of one copy); benches/blocker.sp and
+       benches/class_ab.sp over 8 samples at ss_hot (whole run); ``make
+       im2-study`` takes one group's mismatch away at a time.
+     - Fixed: blocker change over mismatch 0.08 to 0.24 dB at ss_hot
+       (extracted).

@@ -1,8 +1,9 @@
 # ramix design notes
 
 Each design failure met while building ramix, with its cause and fix. Figures
-name the run that made them; all are from transistor schematics (no layout is
-drawn and no model is built yet) unless a note says otherwise.
+name the run that made them. Notes 1 to 13 are from transistor schematics,
+made before the core was drawn; notes 14 and 15 say which figures come from
+the extracted core. No model is built yet.
 
 ## 1. The IF followers moved the desired gain under the blocker
 
