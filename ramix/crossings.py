@@ -53,6 +53,16 @@ COLUMNS = [
 NETLIST = {"schematic": "S", "configured": "C"}   # values.csv's netlist column -> mark
 
 
+def mark_of(run, net):
+    """The mark of a figure: signoff's values.csv says 'schematic' when any
+    block of the bench has no layout; where the run extracted the drawn core
+    (its netlists/ramix_core.spice), the figure is E: the core extracted,
+    the LO buffers and IF followers transistor schematics."""
+    if net == "schematic" and (ROOT / run / "netlists" / "ramix_core.spice").exists():
+        return "E"
+    return NETLIST.get(net, net)
+
+
 class CrossError(Exception):
     pass
 
@@ -196,7 +206,7 @@ def crossing_section(conf, problems):
                 problems.append(f"{figure} at {c} missing: {reason}")
                 continue
             v, net = got
-            mark = NETLIST.get(net, net)
+            mark = mark_of(TABLE_RUN, net)
             if within(row, v):
                 cells[c].append(f"{fmt(v)} {mark}")
             else:
@@ -246,7 +256,7 @@ def im2_section(problems):
     for row, where, v, unit, net in values or []:
         m = re.fullmatch(r"(\w+) sample (\d+)", where)
         if m and row == IM2_ROW:
-            im2[(m.group(1), int(m.group(2)))] = (v, NETLIST.get(net, net))
+            im2[(m.group(1), int(m.group(2)))] = (v, mark_of(IM2_RUN, net))
         elif m and row == BLOCKER_ROW:
             change[(m.group(1), int(m.group(2)))] = v
     corners = ["tt", "ss_hot"]
@@ -343,8 +353,9 @@ def write():
         out.append(f"- `{STUDY.parent}` (`make im2-study`, ramix/im2_study.py), one run a variant:")
         out += ["  " + x for x in study_stamp]
     out += ["",
-            "Marks: S, a figure from transistor schematics (signoff's netlist 'schematic'); C, from the "
-            "configured netlist (the extracted core, once drawn). **MISS** marks a figure outside its limit; "
+            "Marks: E, a figure with the core extracted from its layout (C only) and the LO buffers and IF "
+            "followers as transistor schematics; S, a figure from transistor schematics alone; C, from the "
+            "configured netlist. **MISS** marks a figure outside its limit; "
             "a figure that a run did not give says 'missing' and why. The crossings lie beyond the four "
             "locked corners, within the specification's ranges (1.62 to 1.98 V, -20 to 85 C, the kit's "
             "process and R/C corners); CI does not run them (crossings/crossings.toml).", "",

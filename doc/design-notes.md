@@ -309,3 +309,32 @@ first whole run of this change (schematic, Cex 29.6 um).
 | Class-AB ratio | 2.293 | 2.247 | -2 % |
 | LO leakage, nominal (dBm) | -196.7 | -108.0 | the drawn core is not perfectly symmetric (IFP and IFN wires 45 and 43 fF to VSS); both are far under the -55 dBm stretch limit |
 | LO leakage, worst of 8 samples per corner (dBm) | -83.3 | -83.5 | mismatch sets it, drawn or not |
+
+## 16. The LO duty and the IF loads set the blocker's second-order product
+
+Seen: `make crossings` (benches/blocker.sp on one copy, core extracted, 8
+mismatch samples): im2_dbc -66 to -44 dBc at tt and -64 to -44 dBc at
+ss_hot, an IIP2 of +22.3 and +21.7 dBm in the worst samples (nominal -72
+dBc at tt, the drawn core's own asymmetry). doc/crossings.md has each
+sample.
+
+Which mismatch: `make im2-study` at tt, the leaf blocks' transistor
+schematics, the same seeds, one group's mismatch taken away at a time
+(worst of 8, dBc; all mismatch -40.5, sample 2):
+
+| Taken away | Worst | What moved |
+|---|---|---|
+| the LO buffer chains (LO duty) | -43.6 | sample 2 from -40.5 to -54.1; every sample but 1 and 6 down 10 to 17 dB |
+| the IF loads (RL, CL) | -42.1 | samples 1 and 6 down ~10 dB (-40.8 to -50.4, -41.4 to -51.9) |
+| the switch pair | -40.6 | nothing |
+| the IF followers and sinks | -40.5 | nothing |
+| all four | -103.9 | Mgm's, the replica's and the mirror's mismatch alone leave it at the nominal level |
+
+Cause: Mgm's square law puts desired x blocker at 10 MHz on D; a
+balanced commutator with balanced loads keeps it common mode. A duty error
+of the LO (the two buffer chains' threshold mismatch moves their edges, and
+the first inverter, 0.5 / 1 um at L = 0.15 um, is small) passes part of it
+as a differential IF, and an RL or CL imbalance turns the common mode into
+a differential signal; the two add as vectors, so each sample has its own
+leader. Not fixed: no limit applies (a datasheet figure); larger first
+inverters and larger RL would lower it, at LO power and area.
