@@ -113,7 +113,9 @@ run. No model is built yet.
        (design-notes 4).
      - lobuf at ss_cold and tt; benches/power.sp, 8 mismatch samples at tt
        (whole run).
-     - Holds: rise 107 ps, fall 96 ps at ss_cold (lobuf).
+     - Holds: rise 99 ps, fall 87 ps at ss_cold, 102 ps at worst over the
+       locked corners and the crossings (ss_hot; extracted core,
+       doc/crossings.md); LO buffers 54.5 uA at tt (extracted).
    * - DR-8 class-AB targets from an ideal square law
      - The kit's curve gives ~1.9 x at tt and 1.65 x at ss_hot, not the
        ideal 2.2 x.

@@ -324,7 +324,7 @@ schematics, the same seeds, one group's mismatch taken away at a time
 
 | Taken away | Worst | What moved |
 |---|---|---|
-| the LO buffer chains (LO duty) | -43.6 | sample 2 from -40.5 to -54.1; every sample but 1 and 6 down 10 to 17 dB |
+| the LO buffer chains (LO duty) | -43.6 | sample 2 from -40.5 to -54.1; samples 3, 4, 5 and 8 down 10 to 17 dB, 1, 6 and 7 by 2 to 6 dB |
 | the IF loads (RL, CL) | -42.1 | samples 1 and 6 down ~10 dB (-40.8 to -50.4, -41.4 to -51.9) |
 | the switch pair | -40.6 | nothing |
 | the IF followers and sinks | -40.5 | nothing |
