@@ -70,14 +70,20 @@ def class_ab_record(tmp_path):
           ifp - 0.7, 0.8 + 0 * t, 0 * t)
 
 
-def test_class_ab_ratio_from_ls_current(tmp_path, monkeypatch, capsys):
+def run_class_ab(tmp_path, monkeypatch, corner):
+    """The class_ab post step on the synthetic record, with tables for
+    corner_a only, as run at `corner`; its exit code."""
     class_ab_record(tmp_path)
     gmid_tables(tmp_path / "gmid", "corner_a")
     monkeypatch.setattr(gmid, "BUILD", tmp_path / "gmid")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_CORNER", "corner_a")
+    monkeypatch.setenv("SIGNOFF_CORNER", corner)
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    assert post.main(["class_ab"]) == 0
+    return post.main(["class_ab"])
+
+
+def test_class_ab_ratio_from_ls_current(tmp_path, monkeypatch, capsys):
+    assert run_class_ab(tmp_path, monkeypatch, "corner_a") == 0
     f = figures(capsys)
     assert f["current_ratio"] == pytest.approx(2.25, rel=1e-4)
     assert f["idle_ua"] == pytest.approx(200, rel=1e-4)
@@ -91,13 +97,7 @@ def test_class_ab_ratio_from_ls_current(tmp_path, monkeypatch, capsys):
 
 
 def test_class_ab_without_the_corners_table_is_an_error(tmp_path, monkeypatch, capsys):
-    class_ab_record(tmp_path)
-    gmid_tables(tmp_path / "gmid", "corner_a")
-    monkeypatch.setattr(gmid, "BUILD", tmp_path / "gmid")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_CORNER", "corner_b")
-    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    assert post.main(["class_ab"]) == 1
+    assert run_class_ab(tmp_path, monkeypatch, "corner_b") == 1
     assert "vds_margin_gm_min_v" not in capsys.readouterr().out
 
 
