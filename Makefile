@@ -91,8 +91,8 @@ readme: venv
 # Crossings of corners beyond the four locked ones (crossings/crossings.toml,
 # outside CI): gm/ID tables at its corners, each block's shortest bench at
 # every corner of it, the blocker's second-order product over 8 mismatch
-# samples at tt and ss_hot; doc/crossings.md (generated). About 10 minutes
-# on 4 cores. Fails when a figure is missing or misses a specification limit
+# samples at tt and ss_hot; doc/crossings.md (generated). 26 minutes on 4
+# cores with the drawn core (while `make im2-study` ran on 2 more). Fails when a figure is missing or misses a specification limit
 # (the record is written first).
 CROSS_CONFIG := crossings/crossings.toml
 CROSS_J ?= 4
