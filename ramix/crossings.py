@@ -26,8 +26,9 @@ import json
 import re
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
+
+from ramix import gmid
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = Path("crossings/crossings.toml")
@@ -82,25 +83,13 @@ class Notes:
         return [f"- ({k}) missing: {r}" for r, k in self.reasons.items()]
 
 
-def load_config(path, seen=()):
+def load_config(path):
     """{"corner": [(entry, file)], "spec": [(entry, file)]} of a signoff
     configuration and the files that it includes, in reading order."""
-    full = ROOT / path
-    if full.resolve() in seen:
-        raise CrossError(f"{path} includes itself")
     try:
-        data = tomllib.loads(full.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as err:
-        raise CrossError(f"cannot read {path}: {err}") from err
-    out = {"corner": [], "spec": []}
-    inc = data.get("include", [])
-    for sub in [inc] if isinstance(inc, str) else inc:
-        part = load_config(Path(sub), (*seen, full.resolve()))
-        for k in out:
-            out[k] += part[k]
-    for k in out:
-        out[k] += [(e, str(path)) for e in data.get(k, [])]
-    return out
+        return gmid.config_entries(path, ("corner", "spec"), ROOT)
+    except gmid.ToolError as err:
+        raise CrossError(str(err)) from err
 
 
 def limit_text(row):

@@ -88,21 +88,32 @@ def corners(config=None):
     return list(found.values())
 
 
-def config_corners(path, seen=()):
-    """[[corner]] entries of a signoff configuration and the files that it includes
-    (paths relative to the project's root), in reading order."""
-    full = path if path.is_absolute() else ROOT / path
+def config_entries(path, keys, root=ROOT, seen=()):
+    """{key: [(entry, file)]} for each key (e.g. "corner", "spec") of a signoff
+    configuration and the files that it includes, in reading order; file is
+    the path as the configuration names it (relative to the project's root)."""
+    path = Path(path)
+    full = path if path.is_absolute() else root / path
     if full.resolve() in seen:
         raise ToolError(f"{path}: includes itself")
     try:
         data = tomllib.loads(full.read_text())
     except (OSError, tomllib.TOMLDecodeError) as err:
         raise ToolError(f"{path}: cannot read the configuration: {err}") from err
+    out = {k: [] for k in keys}
     inc = data.get("include", [])
-    out = []
     for sub in [inc] if isinstance(inc, str) else inc:
-        out += config_corners(Path(sub), (*seen, full.resolve()))
-    return out + list(data.get("corner", []))
+        part = config_entries(sub, keys, root, (*seen, full.resolve()))
+        for k in out:
+            out[k] += part[k]
+    for k in out:
+        out[k] += [(e, str(path)) for e in data.get(k, [])]
+    return out
+
+
+def config_corners(path):
+    """[[corner]] entries of a signoff configuration and its includes, in reading order."""
+    return [e for e, _ in config_entries(path, ("corner",))["corner"]]
 
 
 def corner(name):
