@@ -11,7 +11,7 @@ PYTHON := $(VENV)/bin/python
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-.PHONY: all downconv venv tables mgm size pytest lobuf p1db blocker-sweep layout layout-plot signoff test pending readme clean crossings im2-study
+.PHONY: all downconv venv tables mgm size pytest lobuf p1db blocker-sweep layout layout-plot model model-sweeps signoff test pending readme clean crossings im2-study
 
 all: downconv
 
@@ -38,7 +38,7 @@ mgm: tables
 size: tables
 	$(PYTHON) -m ramix.gmid size
 
-pytest: venv
+pytest: venv model
 	$(PYTHON) -m pytest -q tests
 
 # the drawn core: device cells from the kit's Magic generators, placed and
@@ -50,9 +50,17 @@ layout: venv
 layout-plot: layout
 	$(PYTHON) -m ramix.layout_plot build/layout/ramix_core.gds doc/core_layout.png
 
+# the system model: model/ramix.va compiled by OpenVAF into
+# build/model/ramix.osdi (the model and model_p1db benches load it; always
+# rebuilt, it takes a fraction of a second)
+model:
+	mkdir -p build/model
+	openvaf model/ramix.va -o build/model/ramix.osdi
+
 # the whole sign-off, each configuration in signoff/ (the models run
-# simulates the extracted core, so the layout is built first)
-signoff: venv layout
+# simulates the extracted core, so the layout is built first, and the
+# system model's benches load the compiled model)
+signoff: venv layout model
 	st=0; for c in signoff/ramix.toml signoff/core.toml; do \
 	  signoff run $$c || st=1; done; exit $$st
 
@@ -79,7 +87,7 @@ blocker-sweep: venv layout
 	$(PYTHON) -m ramix.sweep blocker
 
 # the README's test command: build from source, test, sign off, print pending
-test: tables mgm pytest lobuf layout signoff pending
+test: tables mgm pytest lobuf layout model signoff pending
 
 clean:
 	rm -rf build
