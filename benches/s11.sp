@@ -9,6 +9,8 @@
 * 403 MHz, for the worse state: s11_403_db, re_zin_ohm, im_zin_ohm,
 * gate_swing (|v(G) - v(SRC)| / |v(port)|), loop_q ((w/2) dX/dw over
 * 50 + Re Zin, X = Im Zin) and f_res_mhz (Im Zin = 0 in 300 to 500 MHz).
+* Writes s11_sweep.wrdata, S11 of both states from 380 to 420 MHz, for the
+* datasheet (ramix/datasheet.py); no figure is taken from it.
 .include $ROOT/ip/ramix_core.spice
 .include $ROOT/ip/ramix.spice
 .include $ROOT/benches/harness.spice
@@ -122,5 +124,21 @@ else
   let f_res_mhz = f_res_a_hz/1e6
 end
 print f_res_mhz
+
+* the datasheet's S11 curve: 380 to 420 MHz, 0.25 MHz steps, both states,
+* written to s11_sweep.wrdata in the run folder (columns: frequency in Hz,
+* S11 of state A in dB, of state B in dB); it prints no figure
+let npts = 0
+ac lin 161 380meg 420meg
+let npts = length(frequency)
+if npts <> 161
+  echo "s11: the 380 to 420 MHz sweep failed, abort"
+  quit 1
+end
+let s11_sweep_a_db = db(2*v(porta) - 1)
+let s11_sweep_b_db = db(2*v(portb) - 1)
+set wr_singlescale
+set wr_vecnames
+wrdata s11_sweep.wrdata s11_sweep_a_db s11_sweep_b_db
 .endc
 .end
