@@ -11,7 +11,7 @@ PYTHON := $(VENV)/bin/python
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-.PHONY: all downconv venv tables mgm size pytest lobuf p1db blocker-sweep layout layout-plot signoff test pending readme clean crossings im2-study
+.PHONY: all downconv venv tables mgm size pytest lobuf p1db blocker-sweep layout layout-plot signoff test pending readme datasheet clean crossings im2-study
 
 all: downconv
 
@@ -87,6 +87,14 @@ clean:
 # README's results table from the latest whole sign-off run (generated)
 readme: venv
 	$(PYTHON) -m ramix.readme
+
+# The datasheet, doc/datasheet.md and its plots in doc/datasheet/ (generated,
+# ramix/datasheet.py): from the last whole runs of both configurations in
+# build/signoff (make test), the model benches' sweeps in them, the runs of
+# make blocker-sweep and doc/core_layout.png (make layout-plot). Simulates
+# nothing; fails naming any file, section or figure that is missing.
+datasheet: venv
+	$(PYTHON) -m ramix.datasheet
 
 # Crossings of corners beyond the four locked ones (crossings/crossings.toml,
 # outside CI): gm/ID tables at its corners, each block's shortest bench at

@@ -166,3 +166,19 @@ run. No model is built yet.
        im2-study`` takes one group's mismatch away at a time.
      - Fixed: blocker change over mismatch 0.08 to 0.24 dB at ss_hot
        (extracted).
+   * - Second round, datasheet: definitions beside Fong's mixer
+     - The side-by-side with Fong's 900 MHz class AB mixer (section 4.1,
+       Table 4.1) would set ramix's voltage gain (RF port to differential
+       IF, into 20 kohm across and 1 pF each side) and model-only P1dB and
+       IIP3 beside his measured power gain and intercepts as if alike; a
+       blocker sweep run on one netlist could be marked as another.
+     - low
+     - ramix/datasheet.py names both definitions on each line and marks
+       each ramix figure model, schematic or extracted core and each of
+       Fong's measured, with its table and section; every curve's mark is
+       read from its run's netlist (cells.spice), not assumed.
+     - tests/test_datasheet.py (synthetic run tree: both definitions on
+       the gain, IIP3 and P1dB lines; a schematic and an extracted blocker
+       sweep each marked as run); ``make datasheet``.
+     - Generator built; doc/datasheet.md **not generated** yet: the model
+       benches do not exist (signoff/pending: datasheet).

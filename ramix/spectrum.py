@@ -192,6 +192,28 @@ def strongest_line(t, x, fmin, fmax, t0=None, t1=None) -> float:
     return float(fk[k])
 
 
+def lines(t, x, t0=None, t1=None) -> tuple[np.ndarray, np.ndarray]:
+    """The FFT lines of x over [t0, t1): (frequency in Hz, peak amplitude).
+
+    Rectangular window, bins k / (N dt), from DC to Nyquist; the DC line is
+    the mean, every other line the peak amplitude of its component (2 |X_k| /
+    N). On a coherent window (a whole number of periods of every tone, as on
+    the 1 MHz grid of the benches) each tone falls on its bin with its exact
+    amplitude and no leakage; a window that is not whole periods of its own
+    length's grid is refused, so the bins stay on the grid."""
+    tw, xw, dt = _span(t, x, t0, t1)
+    n = xw.size
+    span = n * dt
+    if abs(span * 1e6 - round(span * 1e6)) > PERIOD_TOL or round(span * 1e6) < 1:
+        raise SpectrumError(f"window of {span:g} s is not a whole number of microseconds:"
+                            " its lines would fall off the 1 MHz grid")
+    mag = np.abs(np.fft.rfft(xw)) * 2.0 / n
+    mag[0] /= 2.0
+    if n % 2 == 0:
+        mag[-1] /= 2.0
+    return np.fft.rfftfreq(n, dt), mag
+
+
 def emf_from_dbm(p_dbm: float, r: float = 50.0) -> float:
     """Peak EMF of a source of resistance r with available power p_dbm: sqrt(8 r P)."""
     _positive(r, "resistance")

@@ -6,9 +6,16 @@ with a post.log of "name = number" lines), finds each corner's input 1 dB
 compression point and writes doc/p1db.md (generated; the record of the
 sweep, failures too). A missing run, an unparsed line or a sweep that never
 falls 1 dB is reported as such, never as a figure.
+
+`python -m ramix.sweep blocker` reads the runs of `make blocker-sweep`,
+writes doc/blocker_sweep.md and records in the sweep's folder
+(build/signoff/ramix.sim.blocker/made.txt) the commit and date of its runs,
+which the datasheet (ramix/datasheet.py) names beside its curve.
 """
+import datetime
 import pathlib
 import re
+import subprocess
 import sys
 
 import numpy as np
@@ -96,9 +103,34 @@ def blocker_sweep():
     return 0
 
 
+def record_run(folder, root=pathlib.Path(".")):
+    """FOLDER/made.txt: the commit that a `signoff sim` sweep ran on (signoff
+    sim records none) and the date of its runs (the newest post.log), so a
+    figure made from it can name its run. Written by the sweep's make target
+    right after the sweep, from the same tree."""
+    folder = pathlib.Path(folder)
+    logs = sorted(folder.glob("spec/*/*/post.log"))
+    if not logs:
+        raise SweepError(f"no runs in {folder}: run the make target first")
+    git = ["git", "-C", str(root)]
+    sha = subprocess.run(git + ["rev-parse", "HEAD"], capture_output=True, text=True)
+    if sha.returncode != 0 or not sha.stdout.strip():
+        raise SweepError(f"git rev-parse HEAD failed: {sha.stderr.strip()}")
+    dirty = subprocess.run(git + ["status", "--porcelain", "--", "ip", "benches", "signoff", "ramix",
+                                  "layout", "Makefile"], capture_output=True, text=True)
+    if dirty.returncode != 0:
+        raise SweepError(f"git status failed: {dirty.stderr.strip()}")
+    when = datetime.datetime.fromtimestamp(max(p.stat().st_mtime for p in logs), datetime.timezone.utc)
+    (folder / "made.txt").write_text(
+        f"commit = {sha.stdout.strip()}\n"
+        f"local_changes = {'yes' if dirty.stdout.strip() else 'no'}\n"
+        f"date = {when:%Y-%m-%d %H:%M} UTC\n")
+
+
 def main(argv):
     if argv == ["blocker"]:
         try:
+            record_run(BLOCKER_RUNS.parent.parent)
             return blocker_sweep()
         except (SweepError, ValueError) as e:
             print(f"error: {e}", file=sys.stderr)

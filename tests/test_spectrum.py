@@ -246,3 +246,29 @@ def test_zero_input_gain_and_bad_levels():
         emf_from_dbm(float("nan"))
     with pytest.raises(SpectrumError):
         im2_dbc([1.0, 1.0, 1.0])
+
+
+# ---- the FFT lines (the datasheet's IF spectrum) -----------------------------
+
+def test_lines_give_each_tone_its_level_on_its_bin():
+    from ramix.spectrum import lines
+    t = grid()
+    x = 0.7 + sine(t, 0.123, 10e6, 0.4) + sine(t, 0.9, 393e6, -2.0) + sine(t, 1e-3, 403e6, 1.0)
+    f, a = lines(t, x)
+    assert f[1] == pytest.approx(1e6)
+    assert a[0] == pytest.approx(0.7, rel=1e-9)
+    assert a[np.argmin(abs(f - 10e6))] == pytest.approx(0.123, rel=1e-6)
+    assert a[np.argmin(abs(f - 393e6))] == pytest.approx(0.9, rel=1e-6)
+    assert a[np.argmin(abs(f - 403e6))] == pytest.approx(1e-3, rel=1e-4)
+    others = np.ones(f.size, bool)
+    for fk in (0, 10e6, 393e6, 403e6):
+        others[np.argmin(abs(f - fk))] = False
+    assert np.max(a[others]) < 1e-9
+
+
+def test_lines_refuse_a_window_off_the_grid():
+    from ramix.spectrum import lines
+    t = grid(2 * round(T / DT))
+    x = sine(t, 0.2, 10e6, 1.0)
+    with pytest.raises(SpectrumError):
+        lines(t, x, 0.0, 1.5e-6)

@@ -1,0 +1,910 @@
+"""The generated datasheet of ramix: doc/datasheet.md and its plots in doc/datasheet/.
+
+`python -m ramix.datasheet` (`make datasheet`) reads the last whole sign-off
+runs and writes the datasheet from them alone; it simulates nothing. Inputs,
+each required (a missing file, section or figure is an error that names it
+and the command that makes it; nothing is left out silently):
+
+- build/signoff/ramix/ and build/signoff/core/, left by `signoff run
+  signoff/ramix.toml` and `signoff run signoff/core.toml`: report.json (the
+  run's verdict, version and the sha256 of each input file; the run's date
+  is when signoff wrote it, and its commit the one whose files have those
+  hashes, since the report records neither), spec/table.md (each
+  row's limit, worst, where, least, greatest and status as signoff judged
+  them) and spec/values.csv (each row's figure at each corner and sample);
+- run folders of the ramix run (spec/BENCH/CORNER[_sample_N]/):
+  model/CORNER/model_sweep.csv (prf_dbm,gain_db,current_ratio,if_cm_v) and
+  model/CORNER/model_twotone.csv (prf_dbm,fund_dbv,im3_dbv) at every corner,
+  model_p1db/tt/p1db_compare.csv
+  (prf_dbm,gain_model_db,gain_tr_db,ratio_model,ratio_tr),
+  s11/CORNER/s11_sweep.wrdata (frequency, S11 of each switch state in dB),
+  downconv/tt/downconv.wrdata (v(RFPORT), v(IFOUTP), v(IFOUTN)),
+  power/tt_sample_N/post.log (supply_ua), and each bench's cells.spice, which
+  says whether ramix_core was simulated from its extracted layout;
+- build/signoff/ramix.sim.blocker/, left by `make blocker-sweep` (read with
+  ramix/sweep.py), with made.txt (the commit it ran on);
+- doc/core_layout.png (`make layout-plot`), referenced, not copied.
+
+Every figure, table line and curve is marked model, schematic or extracted
+core, and names the run that made it (configuration, commit, date), taken
+from the run's report.json, never the time of this generator. A run whose
+inputs changed since it ran is refused, as `make readme` refuses it.
+"""
+from __future__ import annotations
+
+import argparse
+import csv
+import datetime
+import hashlib
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402  (after the backend is chosen)
+
+from ramix import gmid  # noqa: E402
+from ramix import spectrum as sp  # noqa: E402
+from ramix import sweep  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIGS = ("ramix", "core")
+MODEL_SWEEP = ("prf_dbm", "gain_db", "current_ratio", "if_cm_v")
+MODEL_TWOTONE = ("prf_dbm", "fund_dbv", "im3_dbv")
+P1DB_COMPARE = ("prf_dbm", "gain_model_db", "gain_tr_db", "ratio_model", "ratio_tr")
+EXTRACTED_MARK = "* ramix_core, extracted by Magic"
+MAX_PNG = 200_000          # bytes, each plot
+MAX_PLOTS = 8
+DPI = 100
+SOURCES = ("ip", "benches", "signoff", "ramix", "layout", "model", "Makefile")
+F_IF, F_LO, F_RF = 10e6, 393e6, 403e6
+
+# The pins of the whole mixer (ip/ramix.spice), in its port order: direction
+# and meaning. The generator checks the order against the subcircuit line.
+PINS = (
+    ("RFIN", "input", "RF input: the gate side of the matching loop, from the RF port through the board's Lg"),
+    ("SRC", "inout", "source of the transconductor Mgm: the board's degeneration inductor Ls to ground"),
+    ("LOP", "input", "LO, positive phase: CMOS level, 393 MHz, into the LO buffer of the IFP switch"),
+    ("LON", "input", "LO, negative phase: the complement of LOP, into the LO buffer of the IFN switch"),
+    ("IFOUTP", "output", "IF output, positive side: source follower, 10 MHz, into the next stage"),
+    ("IFOUTN", "output", "IF output, negative side: source follower, 10 MHz, into the next stage"),
+    ("IBIAS", "input", "bias reference: 10 uA into the pin (the mirror's nfet diode)"),
+    ("VDD", "supply", "supply, 1.62 to 1.98 V"),
+    ("VSS", "ground", "ground"),
+)
+
+# Fong, Design and Optimization Techniques for Monolithic RF Downconversion
+# Mixers (UC Berkeley, 1997), section 4.1 (the 900 MHz class AB mixer): the
+# "Measurements" column of its Table 4.1, Performance Summary, and the
+# conditions that the text of section 4.1 gives beside it. Quoted as found.
+FONG = "Fong (1997), Design and Optimization Techniques for Monolithic RF Downconversion Mixers"
+FONG_T41 = f"{FONG}, section 4.1, Table 4.1 (Performance Summary), measured"
+FONG_S41 = f"{FONG}, section 4.1"
+
+
+class DatasheetError(Exception):
+    """A file, section or figure that the datasheet needs is missing or unreadable."""
+
+
+# ---- readers -----------------------------------------------------------------
+
+def need(path: Path, how: str) -> Path:
+    if not path.exists():
+        raise DatasheetError(f"{path} is missing: {how}")
+    return path
+
+
+def read_table_csv(path: Path, header: tuple, how: str) -> dict:
+    """A CSV of floats with exactly this header, prf_dbm strictly ascending:
+    {column: array}. A missing file, another header, an unparsed or
+    non-finite value, or fewer than 3 lines is an error."""
+    need(path, how)
+    lines = [ln for ln in path.read_text().splitlines() if ln.strip()]
+    if not lines:
+        raise DatasheetError(f"{path}: empty file")
+    got = tuple(w.strip() for w in lines[0].split(","))
+    if got != header:
+        raise DatasheetError(f"{path}: header {','.join(got)!r}, expected {','.join(header)!r}")
+    rows = []
+    for n, ln in enumerate(lines[1:], 2):
+        words = ln.split(",")
+        if len(words) != len(header):
+            raise DatasheetError(f"{path}: line {n} has {len(words)} fields, expected {len(header)}")
+        try:
+            vals = [float(w) for w in words]
+        except ValueError:
+            raise DatasheetError(f"{path}: line {n} is not numeric: {ln[:60]!r}") from None
+        if not all(math.isfinite(v) for v in vals):
+            raise DatasheetError(f"{path}: line {n} holds NaN or inf")
+        rows.append(vals)
+    if len(rows) < 3:
+        raise DatasheetError(f"{path}: {len(rows)} data lines, need 3 or more")
+    a = np.array(rows)
+    if np.any(np.diff(a[:, 0]) <= 0):
+        raise DatasheetError(f"{path}: {header[0]} is not strictly ascending")
+    return {h: a[:, k] for k, h in enumerate(header)}
+
+
+def read_values(path: Path) -> list[dict]:
+    """signoff's spec/values.csv: row,where,value,unit,netlist, one line a row
+    at one corner or sample."""
+    need(path, "run the configuration's whole sign-off")
+    with path.open(newline="") as fh:
+        r = csv.reader(fh)
+        head = next(r, None)
+        if head != ["row", "where", "value", "unit", "netlist"]:
+            raise DatasheetError(f"{path}: header {head!r}, expected row,where,value,unit,netlist")
+        out = []
+        for n, words in enumerate(r, 2):
+            if not words:
+                continue
+            if len(words) != 5:
+                raise DatasheetError(f"{path}: line {n} has {len(words)} fields")
+            try:
+                v = float(words[2])
+            except ValueError:
+                raise DatasheetError(f"{path}: line {n}: value {words[2]!r} is not a number") from None
+            out.append({"row": words[0], "where": words[1], "value": v, "unit": words[3],
+                        "netlist": words[4]})
+    return out
+
+
+def read_table_md(path: Path) -> dict:
+    """signoff's spec/table.md: {row's about text: {column: cell}}."""
+    need(path, "run the configuration's whole sign-off")
+    lines = [ln.strip() for ln in path.read_text().splitlines() if ln.strip()]
+    if len(lines) < 2 or not lines[0].startswith("|"):
+        raise DatasheetError(f"{path}: no table")
+    head = [c.strip() for c in lines[0].strip("|").split("|")]
+    want = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
+    if head != want:
+        raise DatasheetError(f"{path}: columns {head}, expected {want}")
+    out = {}
+    for ln in lines[2:]:
+        cells = [c.strip() for c in ln.strip("|").split("|")]
+        if len(cells) != len(want):
+            raise DatasheetError(f"{path}: unparsed table line {ln[:60]!r}")
+        out[cells[0]] = dict(zip(want, cells))
+    return out
+
+
+def read_post_log(path: Path) -> dict:
+    """A post step's "name = number" lines; any other line is an error."""
+    need(path, "the bench's run failed or did not run")
+    figs = {}
+    for ln in path.read_text().splitlines():
+        if not ln.strip():
+            continue
+        k, eq, v = ln.partition("=")
+        try:
+            figs[k.strip()] = float(v)
+        except ValueError:
+            raise DatasheetError(f"{path}: unparsed line {ln!r}") from None
+        if not eq:
+            raise DatasheetError(f"{path}: unparsed line {ln!r}")
+    return figs
+
+
+def netlist_mark(folder: Path) -> str:
+    """'extracted core' when the run's cells.spice holds ramix_core as Magic
+    extracted it (the LO buffers and IF followers then stay schematics),
+    'schematic' when it holds the core's schematic."""
+    cells = need(folder / "cells.spice", "the bench's run folder holds no netlist")
+    text = cells.read_text(errors="replace")
+    if EXTRACTED_MARK in text:
+        return "extracted core"
+    if re.search(r"^\*\s*ramix_core\s*$", text, re.M) or ".subckt ramix_core" in text.lower():
+        return "schematic"
+    raise DatasheetError(f"{cells}: holds no ramix_core, extracted or schematic")
+
+
+# ---- runs --------------------------------------------------------------------
+
+@dataclass
+class Run:
+    """One whole sign-off run of a configuration."""
+    name: str
+    folder: Path
+    version: str
+    verdict: str
+    commit: str
+    date: str
+    values: list = field(default_factory=list)
+    table: dict = field(default_factory=dict)
+    figures: dict = field(default_factory=dict)
+
+    @property
+    def label(self) -> str:
+        return f"`signoff run signoff/{self.name}.toml` of {self.date} on commit {self.commit}"
+
+    @property
+    def short(self) -> str:
+        return f"signoff run signoff/{self.name}.toml, {self.date}, commit {self.commit}"
+
+    def spec(self) -> Path:
+        return self.folder / "spec"
+
+    def values_of(self, row: str) -> list[dict]:
+        return [v for v in self.values if v["row"] == row]
+
+    def value(self, row: str, where: str) -> float:
+        got = [v["value"] for v in self.values_of(row) if v["where"] == where]
+        if len(got) != 1:
+            raise DatasheetError(f"{self.spec() / 'values.csv'}: {len(got)} values of row {row} "
+                                 f"at {where}, expected one")
+        return got[0]
+
+
+def run_date(path: Path) -> str:
+    """The run's date: when signoff wrote its report.json (the end of the
+    run), in UTC. report.json itself holds no date."""
+    t = datetime.datetime.fromtimestamp(path.stat().st_mtime, datetime.timezone.utc)
+    return f"{t:%Y-%m-%d %H:%M} UTC"
+
+
+def git(root: Path, *args) -> subprocess.CompletedProcess:
+    return subprocess.run(["git", "-C", str(root), *args], capture_output=True)
+
+
+def run_commit(inputs: dict, root: Path = ROOT) -> str:
+    """The commit whose sources the run simulated. report.json holds no
+    commit, but it lists the sha256 of every input file of the run: each
+    tracked input of HEAD must have that hash (untracked ones, the built
+    GDS, are checked against the work tree by load_run). 'with local
+    changes' when any source folder differs from HEAD."""
+    head = git(root, "rev-parse", "--short=7", "HEAD")
+    if head.returncode != 0 or not head.stdout.strip():
+        raise DatasheetError(f"git rev-parse HEAD failed in {root}: {head.stderr.decode().strip()}")
+    dirty = False
+    for f, h in inputs.items():
+        if git(root, "ls-files", "--error-unmatch", "--", f).returncode != 0:
+            continue
+        blob = git(root, "show", f"HEAD:{f}")
+        if blob.returncode != 0 or hashlib.sha256(blob.stdout).hexdigest() != h:
+            dirty = True
+    st = git(root, "status", "--porcelain", "--", *SOURCES)
+    if st.returncode != 0:
+        raise DatasheetError(f"git status failed in {root}: {st.stderr.decode().strip()}")
+    dirty = dirty or bool(st.stdout.strip())
+    return head.stdout.decode().strip() + (" with local changes" if dirty else "")
+
+
+def load_run(runs: Path, name: str, root: Path = ROOT) -> Run:
+    folder = runs / name
+    how = f"run `signoff run signoff/{name}.toml` (or `make test`)"
+    rpath = need(folder / "report.json", how)
+    try:
+        report = json.loads(rpath.read_text())
+    except json.JSONDecodeError as err:
+        raise DatasheetError(f"{rpath}: not JSON: {err}") from None
+    if report.get("not_run"):
+        raise DatasheetError(f"{rpath}: the run left checks out: {report['not_run']}; {how}")
+    if str(report.get("verdict", "")).upper() == "PARTIAL":
+        raise DatasheetError(f"{rpath}: a partial run (--only); {how}")
+    inputs = report.get("inputs") or {}
+    if not inputs:
+        raise DatasheetError(f"{rpath}: lists no inputs")
+    changed = [f for f, h in inputs.items()
+               if not (root / f).exists() or hashlib.sha256((root / f).read_bytes()).hexdigest() != h]
+    if changed:
+        raise DatasheetError(f"files changed since the run of signoff/{name}.toml: "
+                             f"{', '.join(sorted(changed))}; {how}")
+    for key in ("verdict", "version"):
+        if key not in report:
+            raise DatasheetError(f"{rpath}: no {key}")
+    return Run(name=name, folder=folder, version=str(report["version"]), verdict=str(report["verdict"]),
+               commit=run_commit(inputs, root), date=run_date(rpath),
+               values=read_values(folder / "spec/values.csv"),
+               table=read_table_md(folder / "spec/table.md"),
+               figures=report.get("figures") or {})
+
+
+@dataclass
+class SweepRun:
+    """The blocker sweep of `make blocker-sweep`: {corner: [(dBm, figures)]}."""
+    folder: Path
+    runs: dict
+    commit: str
+    date: str
+    mark: str
+
+    @property
+    def short(self) -> str:
+        return (f"make blocker-sweep (signoff sim signoff/ramix.toml blocker), {self.date}, "
+                f"commit {self.commit}")
+
+
+def load_blocker_sweep(folder: Path) -> SweepRun:
+    how = "run `make blocker-sweep`"
+    need(folder, how)
+    made = need(folder / "made.txt", how)
+    rec = {}
+    for ln in made.read_text().splitlines():
+        k, eq, v = ln.partition("=")
+        if ln.strip() and not eq:
+            raise DatasheetError(f"{made}: unparsed line {ln!r}")
+        if eq:
+            rec[k.strip()] = v.strip()
+    for key in ("commit", "date"):
+        if not rec.get(key):
+            raise DatasheetError(f"{made}: no {key}; {how}")
+    try:
+        runs = sweep.read_runs(folder / "spec/blocker", "pblk")
+    except sweep.SweepError as err:
+        raise DatasheetError(f"{err}; {how}") from None
+    if not runs:
+        raise DatasheetError(f"{folder}: no runs; {how}")
+    marks = {netlist_mark(d) for d in (folder / "spec/blocker").iterdir()}
+    if len(marks) != 1:
+        raise DatasheetError(f"{folder}: runs on different netlists ({', '.join(sorted(marks))})")
+    commit = rec["commit"][:7] + (" with local changes" if rec.get("local_changes") == "yes" else "")
+    return SweepRun(folder=folder, runs=runs, commit=commit, date=rec["date"], mark=marks.pop())
+
+
+# ---- the rows ----------------------------------------------------------------
+
+def config_rows(name: str, root: Path = ROOT) -> list[dict]:
+    """Every [[spec]] row of signoff/NAME.toml and its includes, in order."""
+    try:
+        entries = gmid.config_entries(f"signoff/{name}.toml", ("spec",), root=root)["spec"]
+    except gmid.ToolError as err:
+        raise DatasheetError(str(err)) from None
+    if not entries:
+        raise DatasheetError(f"signoff/{name}.toml: no [[spec]] row")
+    return [e for e, _ in entries]
+
+
+def bench_folders(run: Run, bench: str) -> list[Path]:
+    d = run.spec() / bench
+    if not d.is_dir():
+        raise DatasheetError(f"{d} is missing: the run has no folder of bench {bench}")
+    return sorted(p for p in d.iterdir() if p.is_dir())
+
+
+def row_source(run: Run, row: dict) -> str:
+    """Where a row's figure comes from: the model, or the netlist that its
+    bench's runs simulated (every run folder of the bench must agree)."""
+    bench = row["figure"].split(".")[0]
+    if bench == "model" and row["figure"] in ("model.p1db_dbm", "model.iip3_dbm"):
+        return "model"
+    marks = {netlist_mark(d) for d in bench_folders(run, bench)}
+    if len(marks) != 1:
+        raise DatasheetError(f"bench {bench}: runs on different netlists ({', '.join(sorted(marks))})")
+    mark = marks.pop()
+    if run.name == "core":
+        mark += " alone"
+    if bench in ("model", "model_p1db"):
+        return f"model against the {mark}"
+    return mark
+
+
+def row_lines(run: Run, root: Path = ROOT) -> list[dict]:
+    """Each row of the configuration with signoff's judgement (spec/table.md)
+    and the figure's source. A row that signoff did not measure, or that has
+    no value in values.csv, is an error."""
+    out = []
+    for row in config_rows(run.name, root):
+        about = row.get("about", row["name"])
+        t = run.table.get(about)
+        if t is None:
+            raise DatasheetError(f"{run.spec() / 'table.md'}: no line for row {row['name']} ({about!r})")
+        if t["Status"].startswith("not measured") or not run.values_of(row["name"]):
+            raise DatasheetError(f"row {row['name']} ({row['figure']}) has no figure in the run "
+                                 f"{run.short} ({run.spec() / 'values.csv'})")
+        out.append({**t, "name": row["name"], "figure": row["figure"],
+                    "from": row_source(run, row), "stretch": bool(row.get("stretch"))})
+    return out
+
+
+def worst(run: Run, rows: list[dict], name: str) -> dict:
+    got = [r for r in rows if r["name"] == name]
+    if len(got) != 1:
+        raise DatasheetError(f"no row {name} in the run {run.short}")
+    return got[0]
+
+
+# ---- the bench board and the corners ------------------------------------------
+
+def board(root: Path = ROOT) -> dict:
+    """The bench board's values that the datasheet quotes, from
+    benches/board.spice; one not found is an error."""
+    p = need(root / "benches/board.spice", "the bench board is part of the project")
+    text = p.read_text()
+    pats = {
+        "lg_nh": r"^\.param\s+.*\blg_nh=([\d.]+)", "ls_nh": r"^\.param\s+.*\bls_nh=([\d.]+)",
+        "flo": r"^\.param\s+.*\bflo=([\d.eE+-]+)", "tedge": r"\btedge=(\d+)p\b",
+        "rlo": r"^rlop\s+EP\s+LOP\s+(\d+)\s*$", "ibias": r"^ib\s+REF\s+IBIAS\s+(\d+)u\s*$",
+        "rbias": r"^rb\s+REF\s+IBIAS\s+(\d+)meg\s*$", "cload": r"^cp\s+IFOUTP\s+0\s+(\d+)p\s*$",
+        "rload": r"^rd\s+IFOUTP\s+IFOUTN\s+(\d+)k\s*$",
+    }
+    out = {}
+    for k, pat in pats.items():
+        m = re.search(pat, text, re.M)
+        if not m:
+            raise DatasheetError(f"{p}: no {k} found (pattern {pat})")
+        out[k] = float(m.group(1))
+    return out
+
+
+def check_pins(root: Path = ROOT) -> None:
+    p = need(root / "ip/ramix.spice", "the whole mixer's netlist")
+    m = re.search(r"^\.subckt\s+ramix\s+(.*)$", p.read_text(), re.M | re.I)
+    if not m:
+        raise DatasheetError(f"{p}: no .subckt ramix line")
+    ports = m.group(1).split()
+    if ports != [n for n, _, _ in PINS]:
+        raise DatasheetError(f"{p}: ports {' '.join(ports)} differ from the datasheet's pin table")
+
+
+def corner_list(root: Path = ROOT) -> list[dict]:
+    p = need(root / "signoff/ramix.limits.toml", "the locked limits")
+    try:
+        return gmid.config_corners(p)
+    except gmid.ToolError as err:
+        raise DatasheetError(str(err)) from None
+
+
+# ---- plots -------------------------------------------------------------------
+
+COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ss_hot": "tab:red", "ff_cold": "tab:purple"}
+
+
+def footer(fig, text: str) -> None:
+    fig.text(0.01, 0.005, text, fontsize=6.5, ha="left", va="bottom", color="0.25", wrap=True)
+
+
+def save(fig, path: Path) -> Path:
+    path.parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(path, dpi=DPI)
+    plt.close(fig)
+    size = path.stat().st_size
+    if size > MAX_PNG:
+        raise DatasheetError(f"{path}: {size} bytes, over the {MAX_PNG} of a datasheet plot")
+    return path
+
+
+def model_files(run: Run, corners: list[str]) -> tuple[dict, dict, dict]:
+    how = "the model bench's run (signoff/ramix.toml bench model) left no such file"
+    sweeps, tones = {}, {}
+    for c in corners:
+        d = run.spec() / "model" / c
+        sweeps[c] = read_table_csv(d / "model_sweep.csv", MODEL_SWEEP, how)
+        tones[c] = read_table_csv(d / "model_twotone.csv", MODEL_TWOTONE, how)
+    cmp_ = read_table_csv(run.spec() / "model_p1db/tt/p1db_compare.csv", P1DB_COMPARE,
+                          "the model_p1db bench's run (signoff/ramix.toml bench model_p1db, tt) left no such file")
+    return sweeps, tones, cmp_
+
+
+def plot_gain_current(run: Run, corners, sweeps, cmp_, out: Path) -> Path:
+    tr_mark = netlist_mark(run.spec() / "model_p1db/tt")
+    ab_mark = {netlist_mark(d) for d in bench_folders(run, "class_ab")}
+    fig, (ax1, ax2) = plt.subplots(2, 1, figsize=(7, 6.4), sharex=True)
+    for c in corners:
+        s = sweeps[c]
+        ax1.plot(s["prf_dbm"], s["gain_db"], color=COLOURS.get(c), lw=1.4, label=f"model, {c}")
+        ax2.plot(s["prf_dbm"], s["current_ratio"], color=COLOURS.get(c), lw=1.4, label=f"model, {c}")
+        p1 = run.value("input_p1db", c)
+        g1 = float(np.interp(p1, s["prf_dbm"], s["gain_db"]))
+        ax1.plot([p1], [g1], marker="v", color=COLOURS.get(c), ms=7, ls="none")
+    ax1.plot(cmp_["prf_dbm"], cmp_["gain_tr_db"], "ko", ms=5, mfc="none",
+             label=f"transistors, tt ({tr_mark})")
+    ax2.plot(cmp_["prf_dbm"], cmp_["ratio_tr"], "ko", ms=5, mfc="none",
+             label=f"transistors, tt ({tr_mark})")
+    for c in corners:
+        ax2.plot([-15.0], [run.value("class_ab_current", c)], marker="s", ls="none", ms=6,
+                 color=COLOURS.get(c), mfc="none")
+    ax2.plot([], [], "ks", mfc="none", label=f"class_ab row at -15 dBm ({'; '.join(sorted(ab_mark))})")
+    ax2.axhline(1.5, color="0.5", ls=":", lw=1)
+    ax2.text(0.01, 1.5, "limit 1.5 x at -15 dBm", va="bottom", fontsize=7, color="0.4",
+             transform=ax2.get_yaxis_transform())
+    ax1.set_ylabel("conversion gain (dB)\nRF port to differential IF out")
+    ax2.set_ylabel("Ls-branch average current\nover idle (x)")
+    ax2.set_xlabel("available input power (dBm)")
+    ax1.set_title("Gain and class-AB current against input power (v: model P1dB)", fontsize=10)
+    for ax in (ax1, ax2):
+        ax.grid(alpha=0.3)
+        ax.legend(fontsize=7, loc="best")
+    fig.tight_layout(rect=(0, 0.04, 1, 1))
+    footer(fig, f"Lines: model (bench model, every corner). Points: transistor circuit with the {tr_mark} "
+                f"(bench model_p1db at tt; class_ab row). Run: {run.short}.")
+    return save(fig, out / "gain_current.png")
+
+
+def intercept(p, fund, im3):
+    """IIP3 (input power) of the slope-1 and slope-3 lines through the lowest level."""
+    return p[0] + (fund[0] - im3[0]) / 2.0
+
+
+def plot_twotone(run: Run, corners, tones, out: Path) -> Path:
+    fig, axes = plt.subplots(2, 2, figsize=(7.6, 6.2), sharex=True, sharey=True)
+    for ax, c in zip(axes.flat, corners):
+        s = tones[c]
+        p = s["prf_dbm"]
+        iip3 = run.value("iip3", c)
+        ax.plot(p, s["fund_dbv"], "o-", color="tab:blue", ms=3, lw=1, label="10 MHz fundamental")
+        ax.plot(p, s["im3_dbv"], "s-", color="tab:red", ms=3, lw=1, label="9 MHz third-order product")
+        px = np.array([p[0], max(p[-1], iip3, intercept(p, s["fund_dbv"], s["im3_dbv"])) + 3])
+        ax.plot(px, s["fund_dbv"][0] + (px - p[0]), ":", color="tab:blue", lw=0.9)
+        ax.plot(px, s["im3_dbv"][0] + 3 * (px - p[0]), ":", color="tab:red", lw=0.9)
+        ax.axvline(iip3, color="k", lw=0.9, ls="--")
+        ax.set_title(f"{c}: model.iip3_dbm = {iip3:.1f} dBm", fontsize=9)
+        ax.grid(alpha=0.3)
+    for ax in axes[:, 0]:
+        ax.set_ylabel("differential IF out (dBV)")
+    for ax in axes[-1, :]:
+        ax.set_xlabel("available power of each tone (dBm)")
+    axes.flat[0].legend(fontsize=7, loc="lower right")
+    lo = min(float(np.min(tones[c]["im3_dbv"])) for c in corners)
+    hi = max(float(np.max(tones[c]["fund_dbv"])) for c in corners)
+    axes.flat[0].set_ylim(lo - 10, hi + 15)
+    fig.suptitle("Two tones at 403 and 404 MHz, model", fontsize=10)
+    fig.tight_layout(rect=(0, 0.04, 1, 0.97))
+    footer(fig, "Model (bench model, model_twotone.csv). Dotted: slopes 1 and 3 through the lowest level; "
+                f"dashed: the bench's IIP3 (row iip3). Run: {run.short}.")
+    return save(fig, out / "twotone.png")
+
+
+def s11_sweeps(run: Run, corners) -> dict:
+    out = {}
+    for c in corners:
+        d = run.spec() / "s11" / c
+        path = need(d / "s11_sweep.wrdata", "the s11 bench's run left no sweep (benches/s11.sp writes it)")
+        f, cols = read_ac_wrdata(path, 2)
+        if f[0] > 380e6 + 1 or f[-1] < 420e6 - 1:
+            raise DatasheetError(f"{path}: spans {f[0] / 1e6:g} to {f[-1] / 1e6:g} MHz, not 380 to 420 MHz")
+        out[c] = (f, cols, netlist_mark(d))
+    return out
+
+
+def read_ac_wrdata(path: Path, nvec: int):
+    """wrdata of an .ac plot with one scale column (wr_singlescale) and a
+    header line of names: (frequency, columns)."""
+    lines = [ln for ln in path.read_text().splitlines() if ln.strip()]
+    if len(lines) < 3:
+        raise DatasheetError(f"{path}: too few lines")
+    body = lines[1:] if not re.match(r"^\s*[-+\d.]", lines[0]) else lines
+    try:
+        a = np.array([[float(w) for w in ln.split()] for ln in body])
+    except ValueError:
+        raise DatasheetError(f"{path}: a line is not numeric") from None
+    if a.ndim != 2 or a.shape[1] != nvec + 1:
+        raise DatasheetError(f"{path}: expected {nvec + 1} columns")
+    if not np.all(np.isfinite(a)) or np.any(np.diff(a[:, 0]) <= 0):
+        raise DatasheetError(f"{path}: NaN, inf or frequency not ascending")
+    return a[:, 0], a[:, 1:]
+
+
+def plot_s11(run: Run, corners, sweeps_, out: Path) -> Path:
+    marks = {m for _, _, m in sweeps_.values()}
+    fig, ax = plt.subplots(figsize=(7, 4.2))
+    ax.axvspan(400, 406, color="0.9", zorder=0)
+    for c in corners:
+        f, cols, _ = sweeps_[c]
+        ax.plot(f / 1e6, cols[:, 0], color=COLOURS.get(c), lw=1.4, label=f"{c}, LOP high")
+        ax.plot(f / 1e6, cols[:, 1], color=COLOURS.get(c), lw=1.0, ls="--", label=f"{c}, LON high")
+    ax.axhline(-8, color="0.4", ls=":", lw=1)
+    ax.text(380.5, -8, "limit -8 dB (400 to 406 MHz)", va="bottom", fontsize=7, color="0.3")
+    ax.set_xlim(380, 420)
+    ax.set_xlabel("frequency (MHz)")
+    ax.set_ylabel("S11 at the RF port (dB)")
+    ax.set_title(f"Input reflection, each switch state held ({'; '.join(sorted(marks))})", fontsize=10)
+    ax.grid(alpha=0.3)
+    ax.legend(fontsize=7, ncol=2, loc="lower left")
+    fig.tight_layout(rect=(0, 0.04, 1, 1))
+    footer(fig, f"{'; '.join(sorted(marks))}: bench s11 (.ac, 50 ohm port, board Lg and Ls). "
+                f"Shaded: the band of row s11. Run: {run.short}.")
+    return save(fig, out / "s11.png")
+
+
+def plot_blocker(run: Run, corners, bl: SweepRun, out: Path) -> Path:
+    row_mark = {netlist_mark(d) for d in bench_folders(run, "blocker")}
+    fig, ax = plt.subplots(figsize=(7, 4.2))
+    for c, pts in bl.runs.items():
+        lv = np.array([p for p, _ in pts])
+        for k in ("gain_change_db", "gain_change_if_db"):
+            if any(k not in f for _, f in pts):
+                raise DatasheetError(f"{bl.folder}: a run at {c} prints no {k}")
+        ax.plot(lv, [f["gain_change_db"] for _, f in pts], "o-", color=COLOURS.get(c), ms=4,
+                label=f"sweep {c}, at the IF output")
+        ax.plot(lv, [f["gain_change_if_db"] for _, f in pts], "^:", color=COLOURS.get(c), ms=4,
+                label=f"sweep {c}, at the core's IF nodes")
+    for c in corners:
+        ax.plot([-22], [run.value("blocker_gain_change", c)], marker="s", ls="none", ms=6,
+                color=COLOURS.get(c), mfc="none")
+    ax.plot([], [], "ks", mfc="none", label=f"row blocker_gain_change, each corner ({'; '.join(sorted(row_mark))})")
+    x = np.array([-28.0, -22.0])
+    ax.plot(x, 0.1 * 10 ** ((x + 22) / 10), color="0.5", lw=0.8, ls="--", label="2 x per 3 dB (third order)")
+    ax.axhline(1.0, color="0.4", ls=":", lw=1)
+    ax.text(0.01, 1.0, "limit 1 dB at -22 dBm", va="bottom", fontsize=7, color="0.3",
+            transform=ax.get_yaxis_transform())
+    ax.set_yscale("log")
+    ax.set_xlabel("blocker at 413 MHz, available power (dBm)")
+    ax.set_ylabel("|change| of the desired -40 dBm tone's gain (dB)")
+    ax.set_title(f"Blocker sweep ({bl.mark}); rows ({'; '.join(sorted(row_mark))})", fontsize=10)
+    ax.grid(alpha=0.3, which="both")
+    ax.legend(fontsize=7, loc="lower right")
+    fig.tight_layout(rect=(0, 0.05, 1, 1))
+    footer(fig, f"Sweep: {bl.mark}, {bl.short}. Squares: {'; '.join(sorted(row_mark))}, {run.short}.")
+    return save(fig, out / "blocker.png")
+
+
+def plot_spectrum(run: Run, out: Path):
+    d = run.spec() / "downconv/tt"
+    path = need(d / "downconv.wrdata", "the downconv bench's run at tt left no waveform")
+    mark = netlist_mark(d)
+    try:
+        t, c = sp.read_wrdata(path)
+        if c.shape[1] != 3:
+            raise DatasheetError(f"{path}: {c.shape[1]} vectors, expected v(RFPORT), v(IFOUTP), v(IFOUTN)")
+        step = t[1] - t[0]
+        t1 = t[-1] + 0.5 * step
+        f, a = sp.lines(t, c[:, 1] - c[:, 2], t1 - 1e-6, t1)
+    except sp.SpectrumError as err:
+        raise DatasheetError(str(err)) from None
+    keep = (f > 0) & (f <= 1.2e9)
+    db = 20 * np.log10(np.maximum(a[keep], 1e-12))
+    fk = f[keep] / 1e6
+    fig, ax = plt.subplots(figsize=(7, 4.2))
+    ax.vlines(fk, -200, db, color="tab:blue", lw=0.7)
+    floor = max(float(np.min(db)), -160.0)
+    ax.set_ylim(floor - 5, float(np.max(db)) + 10)
+    lvl = {}
+    for name, fx in (("IF", F_IF), ("LO", F_LO), ("RF", F_RF), ("2 LO", 2 * F_LO)):
+        k = int(np.argmin(np.abs(f - fx)))
+        lvl[name] = 20 * math.log10(max(a[k], 1e-12))
+        ax.annotate(f"{name} {fx / 1e6:g} MHz\n{lvl[name]:.1f} dBV", (fx / 1e6, lvl[name]),
+                    textcoords="offset points", xytext=(6, 4), fontsize=7)
+    ax.set_xlabel("frequency (MHz), 1 MHz lines")
+    ax.set_ylabel("differential IF output, peak (dBV)")
+    ax.set_title(f"IF spectrum at tt, -40 dBm at 403 MHz ({mark})", fontsize=10)
+    ax.grid(alpha=0.3)
+    fig.tight_layout(rect=(0, 0.04, 1, 1))
+    footer(fig, f"{mark}: bench downconv at tt, v(IFOUTP) - v(IFOUTN), last 1 us, rectangular window "
+                f"(ramix/spectrum.py lines). Run: {run.short}.")
+    return save(fig, out / "if_spectrum.png"), lvl, mark
+
+
+# ---- the text ----------------------------------------------------------------
+
+def fmt(v, nd=2):
+    return f"{v:.{nd}f}"
+
+
+def tt_and_worst(run, rows, name, unit, nd=1):
+    r = worst(run, rows, name)
+    return (f"{fmt(run.value(name, 'tt'), nd)} {unit} at tt; worst {r['Worst']} {unit} at {r['Where']}")
+
+
+def supply_current(run: Run) -> tuple[float, float, int]:
+    folders = [d for d in bench_folders(run, "power") if re.fullmatch(r"tt_sample_\d+", d.name)]
+    if not folders:
+        raise DatasheetError(f"{run.spec() / 'power'}: no tt_sample_N run folders")
+    cur = []
+    for d in folders:
+        figs = read_post_log(d / "post.log")
+        if "supply_ua" not in figs:
+            raise DatasheetError(f"{d / 'post.log'}: no supply_ua")
+        cur.append(figs["supply_ua"])
+    return min(cur), max(cur), len(cur)
+
+
+def fong_lines(run, rows, bl, marks) -> list[tuple[str, str, str]]:
+    """(quantity, ramix with its definition and mark, Fong with his)."""
+    ilo, ihi, n = supply_current(run)
+    q = worst(run, rows, "quiescent_power")
+    return [
+        ("Frequencies",
+         "RF 403 MHz, LO 393 MHz (low side), IF 10 MHz (the benches' tones; design)",
+         "RF 900 MHz, LO 1150 MHz (high side), IF 250 MHz (section 4.1, text under Table 4.1)"),
+        ("Transconductor",
+         "SKY130 nfet_01v8, common source, inductive degeneration (Ls on the board), gate DC held "
+         "by a replica through res_high_po",
+         "npn, peak fT 25 GHz, common emitter, degenerated by bond wires (Le ~ 2.4 nH) (section 4.1)"),
+        ("Supply",
+         "1.62 to 1.98 V, -20 to 85 C (the four corners)",
+         "2.7 V to 5 V (Table 4.1, measured); measured at 25 C with a 3 V supply (section 4.1)"),
+        ("Supply current",
+         f"{ilo:.0f} to {ihi:.0f} uA over {n} mismatch samples at tt, 1.8 V, including the LO buffers "
+         f"and IF followers; quiescent power {q['Least']} to {q['Greatest']} mW "
+         f"({marks['power']}, bench power)",
+         "10.1 mA, \"Current Consumption\" (Table 4.1, measured), of the whole mixer including its "
+         "LO buffer (section 4.1)"),
+        ("LO drive",
+         "complementary CMOS-level pulses, 0 to vdd, 100 ps edges, 100 ohm, into the on-chip inverter "
+         "chains (bench board)",
+         "-10 dBm LO input power into the on-chip LO buffer (Table 4.1, measured)"),
+        ("Conversion gain",
+         f"{tt_and_worst(run, rows, 'conversion_gain', 'dB')}: voltage gain, RF port voltage to the "
+         f"differential IF output into 20 kohm across and 1 pF each side ({marks['downconv']})",
+         "7.5 dB: power gain, \"Conversion Gain (Power)\" (Table 4.1, measured), into a differential "
+         "IF filter of 1 kohm input resistance (section 4.1)"),
+        ("Gain under a blocker",
+         f"{tt_and_worst(run, rows, 'blocker_gain_change', 'dB', 2)}: magnitude of the change of the "
+         f"desired -40 dBm tone's voltage gain with a -22 dBm blocker 10 MHz above it, 413 MHz "
+         f"({marks['blocker']})",
+         "-0.25 dB with a -10 dBm blocker, -0.2 dB with a -5 dBm blocker: gain variation, signed "
+         "(Table 4.1, measured); blockers at 890 MHz, 10 MHz below the RF (section 4.1)"),
+        ("Input third-order intercept",
+         f"{tt_and_worst(run, rows, 'iip3', 'dBm')}: available power of each tone, tones at 403 and "
+         f"404 MHz (model)",
+         "2.5 dBm (Table 4.1, measured)"),
+        ("Input 1 dB compression",
+         f"{tt_and_worst(run, rows, 'input_p1db', 'dBm')}: available power where the voltage gain is "
+         f"1 dB under its small-signal value (model)",
+         "-1.5 dBm (Table 4.1, measured)"),
+        ("Noise figure",
+         f"{tt_and_worst(run, rows, 'noise_figure_dsb', 'dB')}: double sideband, an estimate from .noise "
+         f"with the switches held in each state ({marks['noise']}; not a periodic-noise figure)",
+         "7.5 dB: single sideband (Table 4.1, measured)"),
+        ("LO at the RF port",
+         f"worst {worst(run, rows, 'lo_rf_leakage')['Worst']} dBm at "
+         f"{worst(run, rows, 'lo_rf_leakage')['Where']}: 393 MHz power into the 50 ohm source, "
+         f"8 mismatch samples at each corner ({marks['lo_leak']})",
+         "-47.5 dBm: LO-to-RF feedthrough (Table 4.1, measured)"),
+        ("Input match",
+         f"S11 worst {worst(run, rows, 's11')['Worst']} dB at {worst(run, rows, 's11')['Where']}, "
+         f"400 to 406 MHz, each switch state held ({marks['s11']})",
+         "input return loss less than -14 dB from 600 MHz to 1.5 GHz (section 4.1, text under "
+         "Table 4.1: a figure of the text, not of the table's Measurements column)"),
+    ]
+
+
+def md_table(head, lines):
+    out = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
+    out += ["| " + " | ".join(str(c).replace("|", "/") for c in ln) + " |" for ln in lines]
+    return out
+
+
+def generate(runs: Path, out: Path, blocker: Path, layout_png: Path, root: Path = ROOT) -> list[Path]:
+    """Write OUT/datasheet.md and its plots in OUT/datasheet/; return the files."""
+    check_pins(root)
+    brd = board(root)
+    corners = corner_list(root)
+    names = [c["name"] for c in corners]
+    ramix = load_run(runs, "ramix", root)
+    core = load_run(runs, "core", root)
+    rows_r = row_lines(ramix, root)
+    rows_c = row_lines(core, root)
+    need(layout_png, "run `make layout-plot`")
+    area = core.figures.get("ramix_core.area_um2")
+    if area is None:
+        raise DatasheetError(f"{core.folder / 'report.json'}: no figure ramix_core.area_um2")
+    bl = load_blocker_sweep(blocker)
+    sweeps, tones, cmp_ = model_files(ramix, names)
+    s11 = s11_sweeps(ramix, names)
+
+    plots = out / "datasheet"
+    files = [plot_gain_current(ramix, names, sweeps, cmp_, plots),
+             plot_twotone(ramix, names, tones, plots),
+             plot_s11(ramix, names, s11, plots),
+             plot_blocker(ramix, names, bl, plots)]
+    png, lvl, spec_mark = plot_spectrum(ramix, plots)
+    files.append(png)
+    if len(files) > MAX_PLOTS:
+        raise DatasheetError(f"{len(files)} plots, over {MAX_PLOTS}")
+    marks = {b: ", ".join(sorted({netlist_mark(d) for d in bench_folders(ramix, b)}))
+             for b in ("power", "downconv", "blocker", "noise", "lo_leak", "s11")}
+
+    rel = lambda p: p.relative_to(out).as_posix()  # noqa: E731
+    L = ["# ramix datasheet (generated)", "",
+         "<!-- generated by `make datasheet` (ramix/datasheet.py) from the sign-off runs named below;"
+         " do not edit -->", "",
+         f"Generated by `make datasheet` (ramix/datasheet.py) from {ramix.label} (signoff "
+         f"{ramix.version}, verdict {ramix.verdict}), {core.label} (signoff {core.version}, verdict "
+         f"{core.verdict}) and `make blocker-sweep` of {bl.date} on commit {bl.commit}. Every figure "
+         "below says where it comes from: **model** (the Verilog-A model, model/ramix.va), "
+         "**extracted core** (ramix_core simulated from its extracted layout, C only, while the LO "
+         "buffers and IF followers stay transistor schematics), **extracted core alone** (the core "
+         "run) or **schematic** (every block from its transistor schematic).", "",
+         "## What it is", "",
+         "ramix is a single-balanced active downconversion mixer for SKY130 (sky130A). It converts a "
+         "403 MHz carrier (MedRadio, 400 to 406 MHz) from a 50 ohm antenna match to a 10 MHz "
+         "differential IF with a 393 MHz low-side LO. Its transconductor is a common-source class-AB "
+         "stage with inductive degeneration whose gate DC is held by a replica through a large "
+         "res_high_po resistor: a large input raises the average current instead of compressing the "
+         "stage. A switching nfet pair, res_high_po IF loads, two CMOS inverter LO buffers and two "
+         "source-follower IF buffers complete it. The matching and degeneration inductors are board "
+         "parts. Devices: nfet_01v8, pfet_01v8, cap_mim_m3_1, res_high_po.", "",
+         "## Pins", "", "Ports of the subcircuit `ramix` (ip/ramix.spice), in order.", ""]
+    L += md_table(["Pin", "Direction", "Meaning"], PINS)
+    L += ["", "## Operating conditions", "",
+          "Supply 1.62 to 1.98 V, temperature -20 to 85 C. Every row is judged at these corners of "
+          "signoff/ramix.limits.toml:", ""]
+    L += md_table(["Corner", "Process", "VDD (V)", "Temperature (C)", "Resistors", "Capacitors"],
+                  [(c["name"], c["process"], c["vdd"], c["temp"], c.get("res", "typical"),
+                    c.get("cap", "typical")) for c in corners])
+    L += ["", "The bench board (benches/board.spice), outside the IP:", ""]
+    L += md_table(["Part", "Value"], [
+        ("RF source", "50 ohm, available power P sets the EMF, sqrt(8 x 50 ohm x P)"),
+        ("Lg (RF port to RFIN)", f"{brd['lg_nh']:g} nH, series loss for Q = 10 at 403 MHz"),
+        ("Ls (SRC to ground)", f"{brd['ls_nh']:g} nH, series loss for Q = 10 at 403 MHz"),
+        ("LO", f"complementary pulses 0 to vdd, {brd['flo'] / 1e6:g} MHz, {brd['tedge']:g} ps edges, "
+               f"{brd['rlo']:g} ohm each, 50 % at mid-swing"),
+        ("Bias reference", f"{brd['ibias']:g} uA into IBIAS, {brd['rbias']:g} Mohm in parallel"),
+        ("Next stage (load)", f"{brd['cload']:g} pF from each IF output to ground, "
+                              f"{brd['rload']:g} kohm between them"),
+    ])
+
+    L += ["", "## Results: every row", "",
+          f"Each row's limit, worst, where, least, greatest and status as signoff judged them "
+          f"(spec/table.md of the run), with where the figure comes from. signoff calls a row 'on the "
+          f"schematic' when any block of its bench has no layout: here the LO buffers and the IF "
+          f"followers; the core is extracted. Rows of signoff/ramix.toml, {ramix.label}:", ""]
+    head = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status", "From"]
+    L += md_table(head, [[r[k] for k in head[:-1]] + [r["from"]] for r in rows_r])
+    L += ["", f"Rows of signoff/core.toml, {core.label}; drawn core {area:.0f} um2 "
+              "(ramix_core.area_um2):", ""]
+    L += md_table(head, [[r[k] for k in head[:-1]] + [r["from"]] for r in rows_c])
+
+    L += ["", "## Curves", ""]
+    captions = [
+        ("Gain and class-AB current against input power",
+         f"Lines: **model** at each corner (bench model, model_sweep.csv; triangles: row input_p1db). "
+         f"Circles: the transistor circuit with the **extracted core** at tt (bench model_p1db, "
+         f"p1db_compare.csv). Squares: row class_ab_current at -15 dBm, **extracted core**. {ramix.label}."),
+        ("Two-tone products and IIP3",
+         f"**Model** (bench model, model_twotone.csv), tones at 403 and 404 MHz; the 9 MHz product. "
+         f"Dashed: row iip3 at each corner. {ramix.label}."),
+        ("S11 from 380 to 420 MHz",
+         f"**{s11[names[0]][2]}** at each corner (bench s11, s11_sweep.wrdata), each switch state held. "
+         f"{ramix.label}."),
+        ("Blocker sweep",
+         f"Change of the desired tone's gain against the blocker's level: the sweep of "
+         f"`make blocker-sweep` (**{bl.mark}**, {bl.date}, commit {bl.commit}) at "
+         f"{' and '.join(bl.runs)}, and row blocker_gain_change at -22 dBm (**{marks['blocker']}**, "
+         f"{ramix.label})."),
+        ("IF spectrum at tt",
+         f"**{spec_mark}**: bench downconv at tt, -40 dBm at 403 MHz, differential IF output over "
+         f"the last 1 us (downconv.wrdata). IF {lvl['IF']:.1f} dBV, LO {lvl['LO']:.1f} dBV, RF "
+         f"{lvl['RF']:.1f} dBV (peak). {ramix.label}."),
+    ]
+    for k, (p, (title, cap)) in enumerate(zip(files, captions), 1):
+        L += [f"### {k}. {title}", "", f"![{title}]({rel(p)})", "", cap, ""]
+    lay_rel = Path(os.path.relpath(layout_png, out)).as_posix()
+    L += [f"### {len(files) + 1}. Layout", "", f"![ramix_core as drawn]({lay_rel})", "",
+          f"The drawn core, ramix_core (layout/core.py; doc/core_layout.png, `make layout-plot`): "
+          f"{area:.0f} um2 in {core.label}, with its DRC and LVS.", ""]
+
+    L += ["## Beside Fong's class-AB mixer", "",
+          f"ramix follows the class-AB driver stage of {FONG_S41} (a 900 MHz single-balanced bipolar "
+          "mixer). Each line names both definitions; ramix's figures say model or extracted core and "
+          "the run above, Fong's are the Measurements column of his Table 4.1 (Performance Summary) "
+          "unless the line says otherwise. The two differ in process, frequency, load and the kind of "
+          "gain, so the lines compare approaches, not parts.", ""]
+    L += md_table(["Quantity", "ramix", "Fong, 900 MHz class AB mixer"], fong_lines(ramix, rows_r, bl, marks))
+    L += ["", f"Fong's figures: {FONG_T41}, unless the line names the text of section 4.1.", ""]
+
+    md = out / "datasheet.md"
+    md.write_text("\n".join(L))
+    return [md, *files]
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m ramix.datasheet", description=__doc__.split("\n")[0])
+    ap.add_argument("--runs", type=Path, default=ROOT / "build/signoff",
+                    help="folder of the whole runs (default build/signoff)")
+    ap.add_argument("--blocker", type=Path, default=None,
+                    help="folder of make blocker-sweep (default RUNS/ramix.sim.blocker)")
+    ap.add_argument("--out", type=Path, default=ROOT / "doc", help="writes OUT/datasheet.md, OUT/datasheet/")
+    ap.add_argument("--layout", type=Path, default=ROOT / "doc/core_layout.png")
+    a = ap.parse_args(argv)
+    try:
+        files = generate(a.runs, a.out, a.blocker or a.runs / "ramix.sim.blocker", a.layout)
+    except (DatasheetError, sweep.SweepError) as err:
+        print(f"datasheet: error: {err}", file=sys.stderr)
+        return 1
+    for f in files:
+        print(f"datasheet: wrote {f} ({f.stat().st_size} bytes)")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
