@@ -211,6 +211,7 @@ def test_a_missing_run_file_is_named(tree, rel):
     with pytest.raises(ds.DatasheetError, match=rel.replace(".", r"\.")):
         generate(tree)
     assert not (tree / "doc/datasheet.md").exists()
+    assert not (tree / "doc/datasheet").exists() and not (tree / "doc/datasheet.new").exists()
 
 
 @pytest.mark.parametrize("case,msg", [("header", "header"), ("nan", "NaN"), ("order", "ascending"),
@@ -278,3 +279,17 @@ def test_command_fails_naming_what_is_missing(tree, capsys):
     rc = ds.main(["--runs", str(tree / "signoff"), "--out", str(tree / "doc")])
     assert rc == 1
     assert "model/tt/model_sweep.csv" in capsys.readouterr().err
+
+
+def test_a_failed_run_keeps_the_old_datasheet(tree):
+    generate(tree)
+    md = (tree / "doc/datasheet.md").read_text()
+    (tree / "doc/datasheet/stale.png").write_bytes(b"x")
+    generate(tree)
+    assert not (tree / "doc/datasheet/stale.png").exists()
+    (tree / "signoff/ramix/spec/s11/tt/s11_sweep.wrdata").unlink()
+    with pytest.raises(ds.DatasheetError):
+        generate(tree)
+    assert (tree / "doc/datasheet.md").read_text() == md
+    assert len(list((tree / "doc/datasheet").glob("*.png"))) == 5
+    assert not (tree / "doc/datasheet.new").exists()

@@ -30,3 +30,28 @@ def test_unsorted_or_short_is_an_error():
         p1db([-30, -40, -20], [20, 20, 18])
     with pytest.raises(SweepError):
         p1db([-40, -20], [20, 18])
+
+
+def test_blocker_sweep_records_commit_and_date_of_its_runs(tmp_path):
+    import os
+    import subprocess
+    from pathlib import Path
+    from ramix.sweep import record_run
+    root = Path(__file__).resolve().parent.parent
+    d = tmp_path / "spec/blocker/tt_pblk_-22"
+    d.mkdir(parents=True)
+    (d / "post.log").write_text("gain_change_db = 0.1\n")
+    os.utime(d / "post.log", (1767323040, 1767323040))
+    record_run(tmp_path, root)
+    rec = dict(ln.split(" = ") for ln in (tmp_path / "made.txt").read_text().splitlines())
+    head = subprocess.run(["git", "-C", str(root), "rev-parse", "HEAD"], capture_output=True,
+                          text=True).stdout.strip()
+    assert rec["commit"] == head
+    assert rec["date"] == "2026-01-02 03:04 UTC"
+    assert rec["local_changes"] in ("yes", "no")
+
+
+def test_blocker_sweep_record_needs_runs(tmp_path):
+    from ramix.sweep import record_run
+    with pytest.raises(SweepError):
+        record_run(tmp_path)
