@@ -592,7 +592,7 @@ def plot_s11(run: Run, corners, sweeps_, out: Path) -> Path:
         ax.plot(f / 1e6, cols[:, 0], color=COLOURS.get(c), lw=1.4, label=f"{c}, LOP high")
         ax.plot(f / 1e6, cols[:, 1], color=COLOURS.get(c), lw=1.0, ls="--", label=f"{c}, LON high")
     ax.axhline(-8, color="0.4", ls=":", lw=1)
-    ax.text(380.5, -8, "limit -8 dB (400 to 406 MHz)", va="bottom", fontsize=7, color="0.3")
+    ax.text(400.3, -8, "limit -8 dB,\n400 to 406 MHz", va="top", fontsize=7, color="0.3")
     ax.set_xlim(380, 420)
     ax.set_xlabel("frequency (MHz)")
     ax.set_ylabel("S11 at the RF port (dB)")
