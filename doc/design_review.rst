@@ -5,7 +5,9 @@ The project's one review table. Findings DR-1 to DR-9 are those of "ramix
 design review of the plan" (2026-12-23), found by reading and hand
 arithmetic; DR-10 is a case of a second reading of the plan, about the
 switch pair and the model's commutator; DR-11 was found by a run, the study
-of the blocker's second-order product over mismatch. For each: the failing case, its
+of the blocker's second-order product over mismatch. DR-12 to DR-16 are
+those of the design review's second round (2026-12-24), on the system
+model and the datasheet, and on the drawn core's extraction. For each: the failing case, its
 severity, the fix or the reason for none, the test or run that covers it,
 and its state.
 
@@ -21,7 +23,11 @@ write doc/p1db.md and doc/blocker_sweep.md; ``make crossings`` writes
 doc/crossings.md. In the whole run the core is simulated from its
 extracted layout and the LO buffers and IF followers are transistor
 schematics ("extracted" below); "schematic" marks figures of an all-schematic
-run. No model is built yet.
+run; "model" marks figures of the system model (model/ramix.va,
+ramix/model.py: benches model and model_p1db of the whole run). Model
+figures below are from ``signoff sim signoff/ramix.toml model`` at the four
+corners and ``model_p1db`` at tt on the code of commit ad3dd15 (the whole
+run's figures are the README's table).
 
 .. list-table::
    :header-rows: 1
@@ -79,18 +85,30 @@ run. No model is built yet.
      - A fitted I-V into an ideal commutator finds no 1 dB point, or one
        ~10 dB off: input_p1db and model_p1db_agreement fail.
      - high
-     - The model's drain current gets a VDS factor, the commutator a
-       compliance (DR-10), the follower a clipping.
-     - The model bench and a transistor power sweep at tt (``make p1db``
-       has the transistor side).
-     - **Not built** (signoff/pending: model, ramix:spec:input_p1db,
-       ramix:spec:model_p1db_agreement).
+     - Every device of the model, the switch pair and the followers
+       included, is the forward-minus-reverse EKV equation (its own triode
+       and saturation, DR-14) in the extracted core's network, so the model
+       compresses where the transistors do: through the IF nodes' drop, the
+       switch pair's D and the followers' headroom.
+     - Bench model_p1db at tt (the model and the transistor circuit with
+       the core extracted on the same 17 levels, p1db_compare.csv); bench
+       model (p1db_dbm, if_cm_15_v) at the four corners; tests/test_sweep.py
+       (P1dB finder on a curve that expands, then compresses).
+     - Holds: P1dB -11.60 dBm model against -11.92 dBm transistors at tt
+       (error 0.31 dB, limit 1.5); the class-AB ratio at -15 dBm 2.25
+       model, 2.25 transistors on that sweep. Model P1dB -13.70 (ss_cold)
+       to -10.66 dBm (ff_cold).
    * - DR-5 the model compared without the IF followers
      - 0.8 to 1.1 dB of offset against a 1 dB limit.
      - high
-     - A follower fitted per corner; both sides compared at IFOUTP - IFOUTN.
-     - The model bench at the four corners.
-     - **Not built** (signoff/pending: model, ramix:spec:model_gain_agreement).
+     - The followers are fitted devices of the model (role follower,
+       VSB stepped); both sides are compared at IFOUTP - IFOUTN into the
+       next stage.
+     - Bench model at the four corners: gain_error_db;
+       follower_gain_error_db and follower_dc_error_mv against the
+       ramix_ifbuf pair into the next stage (DR-12).
+     - Holds: gain error 0.03 to 0.25 dB (ss_cold worst, limit 1);
+       follower gain within 0.05 dB and its output DC within 7.3 mV.
    * - DR-6 headroom budget without the IF swing
      - At -15 dBm the IF nodes drop by r IQ RL/2 plus the IF swing, under
        the followers' VGS,SF + VDSsat,sink; a 40 uA sink caps each output.
@@ -148,9 +166,82 @@ run. No model is built yet.
        switch-pair run; a transistor P1dB sweep at ss_cold is recorded.
      - ``python -m ramix.gmid size`` (D = 0.84 V at tt, 0.62 V at ss_cold
        at 200 uA); benches/class_ab.sp (vds_gm_min_v); ``make p1db`` at
-       ss_cold (doc/p1db.md).
-     - The case holds on transistors (design-notes 5); the model is **not
-       built** (signoff/pending: model).
+       ss_cold (doc/p1db.md); bench model: d_error_iq_mv, d_error_6iq_mv
+       (the drawn switch instances, kit against model, LO held, IQ and
+       6 IQ drawn out of D), vds_gm_min_v; ``make model-sweeps`` (the
+       model's P1dB at ss_cold against the transistor sweep there).
+     - Holds: D within 7.1 mV at IQ and 13.4 mV at 6 IQ at every corner
+       (transistor D at 6 IQ 0.40 V at ss_cold); the model's P1dB at
+       ss_cold -13.70 dBm against -13.7 dBm for the transistors (make
+       p1db, doc/p1db.md).
+   * - DR-12 the device equation had no body terminal
+     - An iD(vGS, vDS) equation gives the follower ~0.93 of gain where the
+       kit gives ~0.76 (+1.5 dB at every corner), clips it ~2 dB late and
+       puts the switch's VGS(iD) at VSB = D ~0.2 V low.
+     - high
+     - One bulk-referenced EKV equation (model/ramix.va) with a body
+       factor gamma in the pinch-off voltage, fitted with VSB stepped 0 to
+       0.9 V for the switch and the follower; a constant slope factor left
+       errors up to 90 % and was replaced (design-notes 17).
+     - Bench model at the four corners: follower_gain_error_db,
+       follower_dc_error_mv (the ramix_ifbuf pair into the next stage,
+       aim 0.1 dB, 20 mV), d_error_iq_mv, d_error_6iq_mv (aim 20 mV);
+       planted fault model_source_referred (the equation referred to the
+       source) caught by model_gain_agreement; tests/test_model.py (the
+       compiled Verilog-A against the Python equation, nfet and pfet with
+       the body below the source).
+     - Holds: follower gain -0.05 to -0.03 dB, DC +5.1 to +7.3 mV; D
+       -7.1 to +13.4 mV. The planted fault: gain error 1.45 dB at
+       ss_cold, 1.60 dB at ff_cold.
+   * - DR-13 the model's network was the schematic's
+     - The schematic's Cc, Cex and Cgs leave out the drawn ~0.2 pF on Ct
+       and 125 fF on RFIN; with wire capacitance that does not follow the
+       MIM's corners, three corners would miss the gain agreement with a
+       perfect device fit.
+     - high
+     - The model's network is the run's extracted netlist: every MIM and
+       res_high_po an ideal C or R valued by a run of that kit device at the
+       corner (its parasitic C to the body split between its ends), every
+       wiring capacitor copied by net pair, each device's Cgs, Cgd, Cgb,
+       Cdb, Csb from the kit at its operating point (the mean of the two
+       switch states).
+     - Bench model at the four corners: swing_error_db and zin_error_ohm
+       (switches held in each state, .ac at 403 MHz, model against
+       extracted core; aim 0.1 dB and 2 ohm), then gain_error_db.
+     - Holds for Zin (0.66 to 1.31 ohm) and the gain; the gate swing
+       differs by 0.05 to 0.19 dB, **over the 0.1 dB aim** at ss_cold
+       (0.19) and ff_cold (0.10), with the gain error still 0.25 and
+       0.10 dB there.
+   * - DR-14 one saturation voltage for every gate voltage
+     - tanh(vDS/vsat) puts the knee at one vDS: at ss_cold, -15 dBm,
+       Mgm's VDS reaches its VDSsat and carries nearly full current, which
+       a current-weighted vsat passes at 41 %.
+     - high
+     - The forward-minus-reverse form: VDSsat follows the overdrive, DIBL
+       in the pinch-off voltage, no tanh or lambda; Mgm's fit has VDS
+       0.05 to 1.2 V.
+     - Bench model: knee_error_pct (model against kit iD at VGS,Q + 0.3 V,
+       VDS 0.1 to 0.3 V), vds_gm_min_v at -15 dBm beside class_ab's
+       vds_gm_min_v of the same whole run.
+     - The knee reads 19 to 27 % high (the kit's series resistance and
+       velocity saturation, design-notes 17); the compression it could
+       misplace agrees: P1dB within 0.31 dB at tt, 0.0 dB at ss_cold
+       against make p1db.
+   * - DR-15 a fit judged on current misses gm/ID at IQ
+     - IQ is ~4 % of the current at vGS = 1.4 V: a least-squares fit on
+       current allows ~12 % of gm/ID error at IQ, the whole 1 dB.
+     - high
+     - ln iD over VGS,Q +- 0.45 V for Mgm's kind, gm/ID at the operating
+       point as a constraint (from a 1 mV sweep of the kit's unit there),
+       Ut from the corner's temperature ($vt in the Verilog-A).
+     - Bench model: gmid_error_pct (aim 3 %), curve_ratio_kit and
+       curve_ratio_model (the class-AB ratio of the kit's and the fitted
+       curve), current_ratio (the model's Ls branch at -15 dBm) beside
+       class_ab.current_ratio of the same whole run (aim 5 %).
+     - Holds: gm/ID error -0.9 to -1.0 %; fitted curve's class-AB ratio
+       within 2.2 % of the kit's (2.12 against 2.07 at ss_hot the worst);
+       the model's Ls-branch ratio 2.25 against the transistors' 2.25 at
+       tt on the model_p1db sweep.
    * - DR-11 several copies of the mixer in one bench under mismatch
      - The blocker bench ran the tone alone and the blocker at 0 and 180
        degrees on three copies, the class_ab bench idle and -15 dBm on two.

@@ -3,7 +3,9 @@
 Each design failure met while building ramix, with its cause and fix. Figures
 name the run that made them. Notes 1 to 13 are from transistor schematics,
 made before the core was drawn; notes 14 and 15 say which figures come from
-the extracted core. No model is built yet.
+the extracted core; note 17 is the system model's (model/ramix.va,
+ramix/model.py), whose figures are of the model beside the transistor circuit
+with the core extracted.
 
 ## 1. The IF followers moved the desired gain under the blocker
 
@@ -338,3 +340,56 @@ as a differential IF, and an RL or CL imbalance turns the common mode into
 a differential signal; the two add as vectors, so each sample has its own
 leader. Not fixed: no limit applies (a datasheet figure); larger first
 inverters and larger RL would lower it, at LO power and area.
+
+## 17. The system model: what failed on the way to its four rows
+
+Built: model/ramix.va, one bulk-referenced EKV device for every MOS of the
+mixer, and ramix/model.py, which fits it per device kind at each corner from
+the kit (one unit of each schematic block's device, VSB stepped for the
+switch and the follower) and carries the extracted core's network as ideal
+R and C (architecture.md, Model). Runs: `signoff sim signoff/ramix.toml
+model --corner tt` and `model_p1db --corner tt` while building, then the
+whole run (README, results).
+
+- **A constant slope factor could not hold the follower and the switch.**
+  Seen in the first fit (vP = (vGB - VT0 + sigma vDB)/n, ln iD over the
+  whole sweep, tt): rms errors of 32 % on currents above 100 nA for the
+  switch and the follower, up to +166 % for the switch near threshold at
+  VDS = 1 V and -90 % for the follower at VSB = 0.9 V. Cause: with one n
+  the threshold moves linearly with VSB, the kit's as a square root, and
+  the subthreshold tail of short devices pulled the fit. Fix: EKV's
+  pinch-off voltage with a body factor gamma (model/ramix.va's header),
+  and for every kind but Mgm's the fit takes only currents above 5 % of the
+  kind's operating current (ramix/model.py, FIT_FLOOR); Mgm's kind keeps
+  VGS,Q +- 0.45 V as DR-15 asks. The follower then fits within about
+  +-10 % over VSB 0 to 0.9 V where it carries current, and the model's
+  follower gain is within 0.05 dB of ramix_ifbuf's at each corner.
+- **The extraction names either side the drain.** The first operating
+  points of the pfet mirror came out with VGS = 0.10 V: Magic wrote the
+  device as VDD xmir_pd irep, drain on VDD. Fix: ramix.model.orient takes
+  the lower terminal (nfet) or the higher (pfet) as the source; the
+  equation itself is symmetric.
+- **A fit of the extracted sizes could not see a schematic slip.** The
+  first model took its device kinds from the extracted netlist, so a slip
+  in a block's schematic moved nothing. Now each extracted device is
+  matched by its nets to its schematic device, whose sizes give the kind
+  that the fit sweeps: the devices are the schematic blocks', the network
+  the layout's. The planted fault replica_length (the replica written at
+  0.15 um) moved the model's gain error at tt from 0.09 to 1.52 dB, with
+  Mgm's model current at 125 uA against 197 uA.
+- **The first planted model fault was too weak to keep.** A thermal
+  voltage written as 25.852 mV instead of $vt moved the gain error to
+  1.05 dB at ss_cold and 0.95 dB at ss_hot (`signoff sim` on a patched
+  copy): past the limit at one corner by 0.05 dB. It was not kept; the
+  kept model fault refers the device to its source instead of its bulk
+  (DR-12's slip): gain error 1.45 dB at ss_cold and 1.60 dB at ff_cold,
+  0.09 dB at tt, where the followers' +1.1 dB is offset by the switch
+  pair's D, 161 mV higher.
+- **Knee of Mgm (DR-14).** The fitted equation overestimates iD at
+  VGS,Q + 0.3 V for VDS 0.1 to 0.3 V by 19 to 27 % (knee_error_pct): the
+  kit's device has series resistance and velocity saturation that the
+  long-channel form lacks. Left: the P1dB that this knee could misplace
+  agrees with the transistors within 0.31 dB at tt (model_p1db run of
+  commit ad3dd15: -11.60 dBm model, -11.92 dBm transistors with the core
+  extracted) and the model's Mgm lowest VDS at -15 dBm is printed beside
+  class_ab's.
