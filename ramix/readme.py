@@ -54,7 +54,10 @@ def source(about, status):
     """Where a row's figures come from, from its words and its status."""
     if status.startswith("not measured"):
         return "not measured"
-    if "model" in about.lower() and "core" not in about.lower():
+    words = about.lower()
+    if words.startswith("model") and ("core" in words or "transistors" in words):
+        return "model against the transistor circuit, core extracted from its layout"
+    if "model" in words:
         return "model"
     return "core extracted from its layout; LO buffers and IF followers schematic"
 
@@ -81,7 +84,8 @@ def main():
         if name == "ramix":
             head += (" signoff marks a row 'on the schematic' when any block of its bench has no layout:"
                      " here the LO buffers and the IF followers, which stay transistor schematics; the"
-                     " core is simulated from its extracted layout (C only). No model is built yet.")
+                     " core is simulated from its extracted layout (C only). The model rows are of the"
+                     " system model (model/ramix.va), fitted at each corner within the same run.")
         else:
             figs = report.get("figures") or {}
             area, wiring = figs.get("ramix_core.area_um2"), figs.get("ramix_core.wiring_fF")

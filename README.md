@@ -95,6 +95,23 @@ the IF node. RFIN and SRC on the west side, LOPI and LONI on the south, IFP
 and IFN on the east, VDD, VSS, IBIAS and NB on the north. Its area is the
 core run's ramix_core.area_um2 above.
 
+## The system model
+
+model/ramix.va (Verilog-A, compiled by OpenVAF with `make model` into
+build/model/ramix.osdi) is one bulk-referenced EKV device equation that
+stands for every MOS device of the mixer. ramix/model.py fits it at each
+corner, inside the sign-off run, from the kit: one unit of each schematic
+block's device swept in DC (VSB stepped for the switch pair and the IF
+followers), gm/ID at each kind's operating point held as a constraint. The
+network around the devices is the extracted core's (every MIM and
+res_high_po an ideal C or R valued at the corner, every wiring capacitor by
+net pair), and the LO buffers are pulse sources with the edges that the
+transistor buffers show. The fit writes a parameter file per corner, which
+runs with ngspice and the OSDI alone, without the kit. The model carries the
+compression and two-tone rows (input_p1db, iip3) and is held to the
+transistor circuit with the core extracted: conversion gain at every corner
+(model_gain_agreement) and the compression point at tt (model_p1db_agreement).
+
 Rows not met, and parts not built yet, are listed in signoff/pending, which
 CI prints after the sign-off. Longer records, made by make targets and
 committed with the figures they found, failures too: the crossings of
@@ -111,7 +128,8 @@ doc/design-notes.md.
 
 ## Set-up and use
 
-Needs, on the machine: ngspice, Magic (the kit's device generators), the
+Needs, on the machine: ngspice, Magic (the kit's device generators),
+OpenVAF (the system model), netgen and KLayout (LVS and DRC), the
 sky130A kit under PDK_ROOT (default /opt/pdk), python3 with venv, make, and
 **signoff**, the project's sign-off
 tool, which judges every row of the specification. Its last line is the
@@ -119,7 +137,7 @@ verdict: only `SIGNOFF PASS` is signed off (`SIGNOFF OPEN` means that all
 that failed is on the pending list).
 
     make          # the main job: downconversion at typical, prints the IF tone and the gain
-    make test     # gm/ID tables, pytest, the drawn core, the whole sign-off of both configurations, then signoff/pending
+    make test     # gm/ID tables, the compiled model, pytest, the drawn core, the whole sign-off of both configurations, then signoff/pending
 
 Both set up the Python environment (.venv, from requirements.txt) first. CI
 runs `.ci/run`, which installs what is missing and calls `make test`.
@@ -127,7 +145,8 @@ runs `.ci/run`, which installs what is missing and calls `make test`.
 Other targets: `make tables` (gm/ID tables into build/gmid), `make mgm` (the
 transconductor's class-AB ratio and gate-referred IIP3 from the kit's DC
 curves, per corner), `make size` (the sizing figures the block comments
-cite), `make lobuf` (LO edges at the switch gates, DR-7), `make layout`
+cite), `make lobuf` (LO edges at the switch gates, DR-7), `make model` (the
+compiled system model), `make layout`
 (build/layout/ramix_core.gds), `make layout-plot`, `make p1db`,
 `make blocker-sweep`, `make crossings`, `make im2-study`, `make readme`
 (this page's results tables from the latest whole runs), `make datasheet`
@@ -145,13 +164,15 @@ designing, one bench at one corner:
   shares around the IP: supply, bench LO, one mixer on its bench).
 - layout/: core.py, the drawn core (gdstk, placing and wiring the kit's
   Magic-generated device cells).
+- model/: ramix.va, the system model's device equation (Verilog-A).
 - crossings/: the configuration of the crossings of corners (outside CI).
 - ramix/: Python product code: gmid.py (gm/ID tables and sizing),
   spectrum.py (tone fits, FFT lines, power), post.py (the benches' figures),
   noise.py (the noise estimate), sweep.py (the power and blocker sweeps),
   crossings.py (the crossings record), im2_study.py (a study tool),
   layout_plot.py, readme.py (the results tables above), datasheet.py (the
-  generated datasheet).
+  generated datasheet), model.py (the system model's fit, netlist and
+  benches).
 - signoff/: ramix.toml (kind models: every row, with the core extracted from
   its layout), core.toml (kind analog: the drawn core's DRC, LVS and its one
   row), their locked limits (equal copies), pending.
