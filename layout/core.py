@@ -10,6 +10,7 @@ Floorplan (architecture.md, Layout), pins on four sides as in Fong's 900 MHz
 mixer (section 4.1): RFIN and SRC west, LOPI and LONI south, IFP and IFN east,
 VDD, VSS, IBIAS and NB north. Units are um; x east, y north.
 """
+import datetime
 import os
 import subprocess
 import sys
@@ -517,7 +518,9 @@ def main():
     cells = generate(os.path.join(OUT, "cells"))
     lib = build(cells)
     path = os.path.join(OUT, "ramix_core.gds")
-    lib.write_gds(path)
+    # a fixed timestamp: the same sources give the same GDS, byte for byte,
+    # so a run's record of its inputs still holds after a rebuild
+    lib.write_gds(path, timestamp=datetime.datetime(2026, 1, 1))
     print("layout: wrote", path)
 
 
