@@ -530,8 +530,8 @@ def plot_twotone(run: Run, corners, tones, out: Path) -> Path:
         s = tones[c]
         p = s["prf_dbm"]
         iip3 = run.value("iip3", c)
-        ax.plot(p, s["fund_dbv"], "o-", color="tab:blue", ms=3, lw=1, label="10 MHz fundamental")
-        ax.plot(p, s["im3_dbv"], "s-", color="tab:red", ms=3, lw=1, label="9 MHz third-order product")
+        ax.plot(p, s["fund_dbv"], "o-", color="tab:blue", ms=3, lw=1, label="fundamentals (mean of 10 and 11 MHz)")
+        ax.plot(p, s["im3_dbv"], "s-", color="tab:red", ms=3, lw=1, label="third-order product (larger of 9 and 12 MHz)")
         px = np.array([p[0], max(p[-1], iip3, intercept(p, s["fund_dbv"], s["im3_dbv"])) + 3])
         ax.plot(px, s["fund_dbv"][0] + (px - p[0]), ":", color="tab:blue", lw=0.9)
         ax.plot(px, s["im3_dbv"][0] + 3 * (px - p[0]), ":", color="tab:red", lw=0.9)
@@ -875,7 +875,7 @@ def compose(runs: Path, out: Path, plots: Path, blocker: Path, layout_png: Path,
          f"Circles: the transistor circuit with the **extracted core** at tt (bench model_p1db, "
          f"p1db_compare.csv). Squares: row class_ab_current at -15 dBm, **extracted core**. {ramix.label}."),
         ("Two-tone products and IIP3",
-         f"**Model** (bench model, model_twotone.csv), tones at 403 and 404 MHz; the 9 MHz product. "
+         f"**Model** (bench model, model_twotone.csv), tones at 403 and 404 MHz; the larger third-order product, 9 or 12 MHz. "
          f"Dashed: row iip3 at each corner. {ramix.label}."),
         ("S11 from 380 to 420 MHz",
          f"**{s11[names[0]][2]}** at each corner (bench s11, s11_sweep.wrdata), each switch state held. "

@@ -56,6 +56,7 @@ IQ = 200e-6                   # Mgm's quiescent current (ip/ramix_gm.spice)
 P_CLASS_AB = -15.0            # class_ab bench level, dBm
 P_GAIN = -40.0                # downconv bench level, dBm
 SWEEP_DBM = [-40, -30, -25, -22, -20, -18, -17, -16, -15, -14, -13, -12, -11, -10, -9, -8, -7]
+TWOTONE_UNDER_DB = (25, 20, 15, 10)   # two-tone levels under P1dB (>= 10 dB, architecture.md)
 TRAN = ".tran 25p 2.5u 1.5u 25p"    # as benches/p1db.sp: window 1 us after 1.5 us (> 4 tau, DR-1)
 TRAN_GAIN = ".tran 25p 1.5u 0.5u 25p"  # as benches/downconv.sp
 KB_Q = 8.617333262e-5          # Boltzmann constant over the electron charge, V/K
@@ -487,6 +488,10 @@ def sweep_deck(c, kind, role, q):
     lines.append(f"alter vb dc = {-s * vsb_q:.6g}\nalter vd dc = {s * vds_q:.6g}\n"
                  f"dc vg {s * (vgs_q - 0.02):.6g} {s * (vgs_q + 0.02):.6g} {s * 0.001:g}\n"
                  f"wrdata sweep_{kind}_q.wrdata {-s}*i(vd)\n")
+    # and its output conductance there: VDS,Q +- 50 mV at VGS,Q
+    lines.append(f"alter vg dc = {s * vgs_q:.6g}\n"
+                 f"dc vd {s * (vds_q - 0.05):.6g} {s * (vds_q + 0.05):.6g} {s * 0.005:g}\n"
+                 f"wrdata sweep_{kind}_qd.wrdata {-s}*i(vd)\n")
     lines.append(".endc\n.end\n")
     return "".join(lines), files
 
@@ -507,7 +512,12 @@ def sweep_run(c, kind, role, q):
     if len(v) < 30 or np.any(i <= 0):
         raise ModelError(f"sweep_{kind}_q: no usable sweep at the operating point")
     p = np.polyfit(v - q[0], np.log(i), 2)
-    return np.array(pts), float(p[1]), float(math.exp(p[2]))
+    vds, cols = sp.read_wrdata(c["dir"] / f"sweep_{kind}_qd.wrdata")
+    vds, idd = s * vds, cols[:, 0]
+    if len(vds) < 15 or np.any(idd <= 0):
+        raise ModelError(f"sweep_{kind}_qd: no usable sweep at the operating point")
+    pd = np.polyfit(vds - q[1], np.log(idd), 2)
+    return np.array(pts), float(p[1]), float(math.exp(p[2])), float(pd[1])
 
 
 def op_deck(c, design, ops):
@@ -615,14 +625,17 @@ def ekv(p, vg, vd, vs, vb, ut):
 
 
 def fit_kind(role, pts, q, ut, i_min=1e-10):
+    """k, vt0, gamma, phi, sigma, theta of one unit from the kit's sweeps
+    (rows of VGS, VDS, VSB, iD), on ln iD, with gm/ID at the operating point
+    q = (VGS, VDS, VSB, gm/ID, iD[, gds/ID]) as a constraint (DR-15), and
+    gds/ID there as a lighter one where it is given (the mirror's output
+    and the followers' load rest on it). Mgm's kind takes the whole VGS,Q
+    +- 0.45 V; the others only currents above a share of their operating
+    current (FIT_FLOOR): their subthreshold tail never carries signal, and
+    its slope pulled the fit off where they work."""
     if role in FIT_FLOOR:
         i_min = max(i_min, FIT_FLOOR[role] * q[4])
-    """k, vt0, n, sigma, theta of one unit from the kit's sweeps (rows of
-    VGS, VDS, VSB, iD), on ln iD, with gm/ID at the operating point q
-    (VGS, VDS, VSB, gm/ID, iD) as a constraint (DR-15). Mgm's kind takes
-    the whole VGS,Q +- 0.45 V; the others only currents above a share of
-    their operating current (FIT_FLOOR): their subthreshold tail never
-    carries signal, and its slope pulled the fit off where they work."""
+    gds_id = q[5] if len(q) > 5 else None
     vg, vd, vsb, i = pts.T
     keep = i > i_min
     vg, vd, vsb, i = vg[keep], vd[keep], vsb[keep], i[keep]
@@ -642,18 +655,28 @@ def fit_kind(role, pts, q, ut, i_min=1e-10):
         b = model_i(x, q[0] - h, q[1], 0.0, -q[2])
         return float(np.log(max(a, 1e-300)) - np.log(max(b, 1e-300))) / (2 * h)
 
+    def gdsid(x):
+        h = 1e-3
+        a = model_i(x, q[0], q[1] + h, 0.0, -q[2])
+        b = model_i(x, q[0], q[1] - h, 0.0, -q[2])
+        return float(np.log(max(a, 1e-300)) - np.log(max(b, 1e-300))) / (2 * h)
+
     def res(x):
         m = model_i(x, vg, vd, vs, vb)
         r = wt * (np.log(np.maximum(m, 1e-30)) - li)
-        return np.append(r, wc * (gmid(x) / q[3] - 1))
+        r = np.append(r, wc * (gmid(x) / q[3] - 1))
+        if gds_id is not None:
+            r = np.append(r, wc / 3 * (gdsid(x) / gds_id - 1))
+        return r
 
     x0 = [math.log(np.max(i) / 10), 0.5, 0.5, 0.8, 0.02, 0.3]
     sol = least_squares(res, x0, bounds=([math.log(1e-12), -0.5, 0.0, 0.3, 0.0, 0.0],
                                          [math.log(1e-1), 1.5, 3.0, 1.5, 0.3, 5.0]), x_scale="jac")
     x = sol.x
-    r = (res(x)[:-1]) / wt
+    r = res(x)[:len(i)] / wt
     return {"k": math.exp(x[0]), "vt0": x[1], "gamma": x[2], "phi": x[3], "sigma": x[4], "theta": x[5],
             "rms_ln": float(np.sqrt(np.mean(r ** 2))), "gmid_err_pct": 100 * (gmid(x) / q[3] - 1),
+            "gdsid_err_pct": 100 * (gdsid(x) / gds_id - 1) if gds_id else float("nan"),
             "pts": int(len(i))}
 
 
@@ -890,8 +913,8 @@ def build(c, tag="model"):
     index = {path: k for k, (path, *_r) in enumerate(mos)}
     fits = {}
     for kind in kinds:
-        pts, gmid_kit, i_q = sweeps[kind]
-        fits[kind] = fit_kind(role[kind], pts, (*vq[kind], gmid_kit, i_q), ut)
+        pts, gmid_kit, i_q, gdsid_kit = sweeps[kind]
+        fits[kind] = fit_kind(role[kind], pts, (*vq[kind], gmid_kit, i_q, gdsid_kit), ut)
         fits[kind]["q"] = vq[kind]
         fits[kind]["gmid_kit"] = gmid_kit
     sweeps = {k: v[0] for k, v in sweeps.items()}
@@ -1015,6 +1038,7 @@ def bench_model():
     emit("curve_ratio_model", class_ab_curve(b["sweeps"][mk], f["q"], a, kind_params(f), b["ut"]))
     for kind, fk in sorted(b["fits"].items()):
         emit(f"fit_rms_ln_{card_name(kind)[6:]}", fk["rms_ln"])
+        emit(f"fit_gdsid_error_pct_{card_name(kind)[6:]}", fk["gdsid_err_pct"])
     # power sweep: compression point, class-AB ratio, IF common mode
     idle, rows = sweep_runs(mdl, "md_p", SWEEP_DBM)
     write_csv(c["dir"] / "model_sweep.csv", ["prf_dbm", "gain_db", "current_ratio", "if_cm_v"],
@@ -1027,8 +1051,10 @@ def bench_model():
     d = sp.window(at15["run"]["t"], at15["run"]["d"] - at15["run"]["src"], t0, t1)[1]
     emit("vds_gm_min_v", float(d.min()))
     emit("if_cm_15_v", at15["if_cm"])
-    # two tones at 403 and 404 MHz, 20 and 10 dB under the compression point
-    levels = [math.floor(p1) - 20, math.floor(p1) - 10]
+    # two tones at 403 and 404 MHz, each 25 to 10 dB under the compression
+    # point: the intercept at each level, the lowest taken; the IM3 slope
+    # from a straight line through the products (3 for a cubic term)
+    levels = [math.floor(p1) - d for d in TWOTONE_UNDER_DB]
     runs = parallel([(lambda p=p, i=i: tran_run(mdl, f"md_2t_{i}", p, p2dbm=p, f2=404e6), ())
                      for i, p in enumerate(levels)])
     tt = []
@@ -1037,8 +1063,8 @@ def bench_model():
         tt.append((p, 20 * math.log10(fund), 20 * math.log10(im3)))
     write_csv(c["dir"] / "model_twotone.csv", ["prf_dbm", "fund_dbv", "im3_dbv"], tt)
     iip3 = [p + (fd - im) / 2 for p, fd, im in tt]
-    emit("im3_slope", (tt[1][2] - tt[0][2]) / (tt[1][0] - tt[0][0]))
-    emit("iip3_high_dbm", iip3[1])
+    emit("im3_slope", float(np.polyfit([x[0] for x in tt], [x[2] for x in tt], 1)[0]))
+    emit("iip3_high_dbm", iip3[-1])
     emit("iip3_dbm", min(iip3))
 
 
