@@ -86,6 +86,24 @@ blocker-sweep: venv layout
 	signoff sim signoff/ramix.toml blocker --corner tt,ff_cold --at pblk=-28,-25,-22
 	$(PYTHON) -m ramix.sweep blocker
 
+# The system model at the four locked corners and its integrator's view,
+# outside CI: the model bench at each corner and the model_p1db bench at
+# ss_cold (model P1dB against the transistor sweep there, DR-10) into
+# build/model_sweeps, then ramix/model_views.py: the standalone decks
+# model/views/ramix_model_CORNER.sp with their parameter files (generated),
+# each run without the kit and its gain checked against the bench's, a
+# two-tone sweep (-40 to -15 dBm a tone) with them, and the record
+# doc/model_sweeps.md (generated). Two ngspice runs at once (RAMIX_JOBS);
+# about 20 minutes. The record is written first, failures too; a failed or
+# missing run then fails the target.
+SWEEPS_OUT := build/model_sweeps
+model-sweeps: venv layout model
+	st=0; \
+	RAMIX_JOBS=2 signoff sim signoff/ramix.toml model --corner tt,ss_cold,ss_hot,ff_cold --out $(SWEEPS_OUT)/model -j 1 || st=1; \
+	RAMIX_JOBS=2 signoff sim signoff/ramix.toml model_p1db --corner ss_cold --out $(SWEEPS_OUT)/model_p1db -j 1 || st=1; \
+	$(PYTHON) -m ramix.model_views || st=1; \
+	exit $$st
+
 # the README's test command: build from source, test, sign off, print pending
 test: tables mgm pytest lobuf layout model signoff pending
 

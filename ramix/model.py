@@ -1045,7 +1045,7 @@ def bench_model():
 def bench_model_p1db():
     c = corner_env()
     b = build(c)
-    n = max(jobs(), 4)
+    n = jobs() if "RAMIX_JOBS" in os.environ else 4   # transistor runs at once; RAMIX_JOBS sets it
     m_idle, m_rows = sweep_runs(b["model"], "md_p", SWEEP_DBM)
     old = os.environ.get("RAMIX_JOBS")
     os.environ["RAMIX_JOBS"] = str(n)

@@ -129,7 +129,9 @@ transconductor's class-AB ratio and gate-referred IIP3 from the kit's DC
 curves, per corner), `make size` (the sizing figures the block comments
 cite), `make lobuf` (LO edges at the switch gates, DR-7), `make layout`
 (build/layout/ramix_core.gds), `make layout-plot`, `make p1db`,
-`make blocker-sweep`, `make crossings`, `make im2-study`, `make readme`
+`make blocker-sweep`, `make crossings`, `make im2-study`,
+`make model-sweeps` (the system model at the four corners, its standalone
+decks model/views/ramix_model_CORNER.sp and doc/model_sweeps.md), `make readme`
 (this page's results tables from the latest whole runs), `make datasheet`
 (doc/datasheet.md and its plots from the latest whole runs, the model
 benches' sweeps and `make blocker-sweep`). While
@@ -149,7 +151,9 @@ designing, one bench at one corner:
 - ramix/: Python product code: gmid.py (gm/ID tables and sizing),
   spectrum.py (tone fits, FFT lines, power), post.py (the benches' figures),
   noise.py (the noise estimate), sweep.py (the power and blocker sweeps),
-  crossings.py (the crossings record), im2_study.py (a study tool),
+  crossings.py (the crossings record), model.py (the system model's fit and
+  benches), model_views.py (its standalone views and sweep record),
+  im2_study.py (a study tool),
   layout_plot.py, readme.py (the results tables above), datasheet.py (the
   generated datasheet).
 - signoff/: ramix.toml (kind models: every row, with the core extracted from
