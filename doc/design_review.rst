@@ -25,9 +25,9 @@ extracted layout and the LO buffers and IF followers are transistor
 schematics ("extracted" below); "schematic" marks figures of an all-schematic
 run; "model" marks figures of the system model (model/ramix.va,
 ramix/model.py: benches model and model_p1db of the whole run). Model
-figures below are from ``signoff sim signoff/ramix.toml model`` at the four
-corners and ``model_p1db`` at tt on the code of commit ad3dd15 (the whole
-run's figures are the README's table).
+figures below are from the whole run of commit 565cbc4 (build/signoff/ramix,
+each corner's model/CORNER/command.log), beside that run's transistor
+figures; the planted faults' figures from ``signoff sim`` on patched copies.
 
 .. list-table::
    :header-rows: 1
@@ -94,10 +94,10 @@ run's figures are the README's table).
        the core extracted on the same 17 levels, p1db_compare.csv); bench
        model (p1db_dbm, if_cm_15_v) at the four corners; tests/test_sweep.py
        (P1dB finder on a curve that expands, then compresses).
-     - Holds: P1dB -11.60 dBm model against -11.92 dBm transistors at tt
-       (error 0.31 dB, limit 1.5); the class-AB ratio at -15 dBm 2.25
-       model, 2.25 transistors on that sweep. Model P1dB -13.70 (ss_cold)
-       to -10.66 dBm (ff_cold).
+     - Holds: P1dB -11.61 dBm model against -11.91 dBm transistors at tt
+       (error 0.30 dB, limit 1.5); model P1dB -13.49 (ss_cold) to -10.46 dBm
+       (ff_cold); at ss_cold -13.54 dBm model against -13.60 dBm
+       transistors (``make model-sweeps``, doc/model_sweeps.md).
    * - DR-5 the model compared without the IF followers
      - 0.8 to 1.1 dB of offset against a 1 dB limit.
      - high
@@ -107,8 +107,8 @@ run's figures are the README's table).
      - Bench model at the four corners: gain_error_db;
        follower_gain_error_db and follower_dc_error_mv against the
        ramix_ifbuf pair into the next stage (DR-12).
-     - Holds: gain error 0.03 to 0.25 dB (ss_cold worst, limit 1);
-       follower gain within 0.05 dB and its output DC within 7.3 mV.
+     - Holds: gain error 0.003 (ff_cold) to 0.085 dB (tt), limit 1;
+       follower gain within 0.05 dB and its output DC within 6.0 mV.
    * - DR-6 headroom budget without the IF swing
      - At -15 dBm the IF nodes drop by r IQ RL/2 plus the IF swing, under
        the followers' VGS,SF + VDSsat,sink; a 40 uA sink caps each output.
@@ -170,10 +170,10 @@ run's figures are the README's table).
        (the drawn switch instances, kit against model, LO held, IQ and
        6 IQ drawn out of D), vds_gm_min_v; ``make model-sweeps`` (the
        model's P1dB at ss_cold against the transistor sweep there).
-     - Holds: D within 7.1 mV at IQ and 13.4 mV at 6 IQ at every corner
-       (transistor D at 6 IQ 0.40 V at ss_cold); the model's P1dB at
-       ss_cold -13.70 dBm against -13.7 dBm for the transistors (make
-       p1db, doc/p1db.md).
+     - Holds: D within 4.6 mV at IQ and 11.0 mV at 6 IQ at every corner
+       (transistor D at 6 IQ 0.37 V at ss_hot, 0.40 V at ss_cold); the
+       model's P1dB at ss_cold -13.54 dBm against -13.60 dBm for the
+       transistors with the core extracted (doc/model_sweeps.md).
    * - DR-12 the device equation had no body terminal
      - An iD(vGS, vDS) equation gives the follower ~0.93 of gain where the
        kit gives ~0.76 (+1.5 dB at every corner), clips it ~2 dB late and
@@ -190,9 +190,9 @@ run's figures are the README's table).
        source) caught by model_gain_agreement; tests/test_model.py (the
        compiled Verilog-A against the Python equation, nfet and pfet with
        the body below the source).
-     - Holds: follower gain -0.05 to -0.03 dB, DC +5.1 to +7.3 mV; D
-       -7.1 to +13.4 mV. The planted fault: gain error 1.45 dB at
-       ss_cold, 1.60 dB at ff_cold.
+     - Holds: follower gain -0.05 to -0.03 dB, DC +4.0 to +6.0 mV; D
+       -4.6 to +11.0 mV. The planted fault: gain error 1.66 dB at
+       ss_cold, 1.69 dB at ff_cold (0.09 dB at tt).
    * - DR-13 the model's network was the schematic's
      - The schematic's Cc, Cex and Cgs leave out the drawn ~0.2 pF on Ct
        and 125 fF on RFIN; with wire capacitance that does not follow the
@@ -208,10 +208,11 @@ run's figures are the README's table).
      - Bench model at the four corners: swing_error_db and zin_error_ohm
        (switches held in each state, .ac at 403 MHz, model against
        extracted core; aim 0.1 dB and 2 ohm), then gain_error_db.
-     - Holds for Zin (0.66 to 1.31 ohm) and the gain; the gate swing
-       differs by 0.05 to 0.19 dB, **over the 0.1 dB aim** at ss_cold
-       (0.19) and ff_cold (0.10), with the gain error still 0.25 and
-       0.10 dB there.
+     - Holds for Zin (0.42 to 1.24 ohm) and the gain; the gate swing
+       differs by 0.03 to 0.14 dB, **over the 0.1 dB aim** at ss_hot
+       (0.142 dB), with the gain error 0.07 dB there. The first fit,
+       without gds/ID as a constraint, was 0.19 dB over at ss_cold: the
+       pfet mirror's output set IQ 2 % high (design-notes 17).
    * - DR-14 one saturation voltage for every gate voltage
      - tanh(vDS/vsat) puts the knee at one vDS: at ss_cold, -15 dBm,
        Mgm's VDS reaches its VDSsat and carries nearly full current, which
@@ -223,10 +224,12 @@ run's figures are the README's table).
      - Bench model: knee_error_pct (model against kit iD at VGS,Q + 0.3 V,
        VDS 0.1 to 0.3 V), vds_gm_min_v at -15 dBm beside class_ab's
        vds_gm_min_v of the same whole run.
-     - The knee reads 19 to 27 % high (the kit's series resistance and
-       velocity saturation, design-notes 17); the compression it could
-       misplace agrees: P1dB within 0.31 dB at tt, 0.0 dB at ss_cold
-       against make p1db.
+     - The knee reads 19 to 24 % high (the kit's series resistance and
+       velocity saturation, design-notes 17), and the model's Mgm reaches
+       a VDS 56 to 64 mV lower than class_ab's at -15 dBm (0.279 against
+       0.342 V at tt, 0.162 against 0.219 V at ss_cold); the compression
+       that both could misplace agrees: P1dB within 0.30 dB at tt and
+       0.06 dB at ss_cold.
    * - DR-15 a fit judged on current misses gm/ID at IQ
      - IQ is ~4 % of the current at vGS = 1.4 V: a least-squares fit on
        current allows ~12 % of gm/ID error at IQ, the whole 1 dB.
@@ -238,10 +241,11 @@ run's figures are the README's table).
        curve_ratio_model (the class-AB ratio of the kit's and the fitted
        curve), current_ratio (the model's Ls branch at -15 dBm) beside
        class_ab.current_ratio of the same whole run (aim 5 %).
-     - Holds: gm/ID error -0.9 to -1.0 %; fitted curve's class-AB ratio
-       within 2.2 % of the kit's (2.12 against 2.07 at ss_hot the worst);
-       the model's Ls-branch ratio 2.25 against the transistors' 2.25 at
-       tt on the model_p1db sweep.
+     - Holds: gm/ID error -0.94 to -1.00 %; the fitted curve's class-AB
+       ratio within 3.5 % of the kit's (2.143 against 2.071 at ss_hot, the
+       worst); the model's Ls-branch ratio at -15 dBm within 2.2 % of
+       class_ab.current_ratio (2.256 against 2.247 at tt, 2.184 against
+       2.136 at ss_hot).
    * - DR-11 several copies of the mixer in one bench under mismatch
      - The blocker bench ran the tone alone and the blocker at 0 and 180
        degrees on three copies, the class_ab bench idle and -15 dBm on two.

@@ -375,21 +375,29 @@ whole run (README, results).
   matched by its nets to its schematic device, whose sizes give the kind
   that the fit sweeps: the devices are the schematic blocks', the network
   the layout's. The planted fault replica_length (the replica written at
-  0.15 um) moved the model's gain error at tt from 0.09 to 1.52 dB, with
-  Mgm's model current at 125 uA against 197 uA.
+  0.15 um) moved the model's gain error at tt from 0.09 to 1.44 dB (1.29 dB
+  at ss_hot), with Mgm's model current at 125 uA against 197 uA.
 - **The first planted model fault was too weak to keep.** A thermal
   voltage written as 25.852 mV instead of $vt moved the gain error to
   1.05 dB at ss_cold and 0.95 dB at ss_hot (`signoff sim` on a patched
   copy): past the limit at one corner by 0.05 dB. It was not kept; the
   kept model fault refers the device to its source instead of its bulk
-  (DR-12's slip): gain error 1.45 dB at ss_cold and 1.60 dB at ff_cold,
+  (DR-12's slip): gain error 1.66 dB at ss_cold and 1.69 dB at ff_cold,
   0.09 dB at tt, where the followers' +1.1 dB is offset by the switch
   pair's D, 161 mV higher.
+- **The pfet mirror's output conductance set IQ.** With ln iD and gm/ID
+  alone, the fitted pfet had almost no DIBL, so the model's mirror gave the
+  replica its full 10 uA where the kit's gives 9.4 uA at ss_cold (its
+  output's VSD is 0.4 V under the diode's): Mgm's model IQ 186 uA against
+  182 uA, the gate swing 0.19 dB over the transistors'. Fix: gds/ID at each
+  kind's operating point as a second, lighter constraint (a 50 mV VDS
+  sweep of the kit's unit there): IQ 184 uA, swing error 0.10 dB, gain
+  error 0.04 dB at ss_cold.
 - **Knee of Mgm (DR-14).** The fitted equation overestimates iD at
   VGS,Q + 0.3 V for VDS 0.1 to 0.3 V by 19 to 27 % (knee_error_pct): the
   kit's device has series resistance and velocity saturation that the
   long-channel form lacks. Left: the P1dB that this knee could misplace
-  agrees with the transistors within 0.31 dB at tt (model_p1db run of
-  commit ad3dd15: -11.60 dBm model, -11.92 dBm transistors with the core
-  extracted) and the model's Mgm lowest VDS at -15 dBm is printed beside
-  class_ab's.
+  agrees with the transistors within 0.30 dB at tt (whole run of commit
+  565cbc4: -11.61 dBm model, -11.91 dBm transistors with the core
+  extracted). The model's Mgm reaches a VDS 56 to 64 mV lower than
+  class_ab's at -15 dBm at every corner; it is printed beside class_ab's.
