@@ -108,9 +108,10 @@ failures met, with cause and fix, in doc/design-notes.md.
 
 ## Set-up and use
 
-Needs, on the machine: ngspice, Magic (the kit's device generators), the
-sky130A kit under PDK_ROOT (default /opt/pdk), python3 with venv, make, and
-**signoff**, the project's sign-off
+Needs, on the machine: ngspice, Magic (the kit's device generators), netgen
+and KLayout (signoff's LVS and DRC), OpenVAF (it compiles the Verilog-A
+model), the sky130A kit under PDK_ROOT (default /opt/pdk), python3 with
+venv, make, and **signoff**, the project's sign-off
 tool, which judges every row of the specification. Its last line is the
 verdict: only `SIGNOFF PASS` is signed off (`SIGNOFF OPEN` means that all
 that failed is on the pending list).
@@ -119,7 +120,9 @@ that failed is on the pending list).
     make test     # gm/ID tables, pytest, the drawn core, the whole sign-off of both configurations, then signoff/pending
 
 Both set up the Python environment (.venv, from requirements.txt) first. CI
-runs `.ci/run`, which installs what is missing and calls `make test`.
+runs `.ci/run`, which installs ngspice, make, netgen (Debian's netgen-lvs) and
+KLayout from Debian when missing, fails when Magic, OpenVAF, signoff or the
+kit is missing, and calls `make test`.
 
 Other targets: `make tables` (gm/ID tables into build/gmid), `make mgm` (the
 transconductor's class-AB ratio and gate-referred IIP3 from the kit's DC
