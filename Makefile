@@ -89,15 +89,14 @@ readme: venv
 	$(PYTHON) -m ramix.readme
 
 # Crossings of corners beyond the four locked ones (crossings/crossings.toml,
-# outside CI): gm/ID tables at its corners, each block's shortest bench at
-# every corner of it, the blocker's second-order product over 8 mismatch
-# samples at tt and ss_hot; doc/crossings.md (generated). 26 minutes on 4
-# cores with the drawn core (while `make im2-study` ran on 2 more). Fails when a figure is missing or misses a specification limit
-# (the record is written first).
+# outside CI): each block's shortest bench at every corner of it, the
+# blocker's second-order product over 8 mismatch samples at tt and ss_hot;
+# doc/crossings.md (generated). 26 minutes on 4 cores with the drawn core
+# (while `make im2-study` ran on 2 more). Fails when a figure is missing or
+# misses a specification limit (the record is written first).
 CROSS_CONFIG := crossings/crossings.toml
 CROSS_J ?= 4
 crossings: venv layout
-	$(PYTHON) -m ramix.gmid tables --config $(CROSS_CONFIG)
 	$(PYTHON) -m ramix.crossings run build/crossings -- signoff sim $(CROSS_CONFIG) power lobuf s11 class_ab downconv --corner $$($(PYTHON) -m ramix.crossings corners) --samples 0 --out build/crossings -j $(CROSS_J)
 	$(PYTHON) -m ramix.crossings run build/crossings_im2 -- signoff sim $(CROSS_CONFIG) blocker --corner tt,ss_hot --samples 8 --out build/crossings_im2 -j $(CROSS_J)
 	$(PYTHON) -m ramix.crossings

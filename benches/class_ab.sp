@@ -9,13 +9,16 @@
 * the drift of the gate's average over the window (DR-1), the lowest IF node
 * and follower output, the lowest VDS of Mgm and of VDS - VDSsat, and the IF
 * headroom line VGS,SF + VDSsat,sink of the idle run with the IF minimum's
-* margin over it (DR-6). Only nets are probed, so the deck runs unchanged on
-* the extracted core: VDSsat of Mgm and of the follower sink come from the
-* gm/ID tables of the run's corner (build/gmid/CORNER, `make tables`), Mgm's
-* at each instant's v(G) - v(SRC) (L = 0.5 um table, VSB = 0: SRC sits within
-* a few mV of ground, so the body effect is left out), the sink's at v(NB)
-* (L = 1 um table). The tables are of nominal devices: under mismatch these
-* two headroom figures are estimates, the current ratio is not.
+* margin over it (DR-6). Only nets of the mixer are probed, so the deck runs
+* unchanged on the extracted core: VDSsat of Mgm and of the follower sink
+* come from this run's own DC sweep of two nominal kit devices beside the
+* mixer, after the two transients: Mgm's unit (one finger of 2.4 / 0.5 um)
+* and the sink as drawn in ip/ramix_ifbuf.spice (12 / 1 um, 12 fingers),
+* VDS = vdd/2, VSB = 0, VGS 0 to 2 V, written with their ID and the kit's
+* BSIM4 vdsat (a device probe: these two are the deck's own instances, not
+* extracted). The post step reads Mgm's at each instant's v(G) - v(SRC)
+* (SRC sits within a few mV of ground, so the body effect is left out), the
+* sink's at v(NB).
 .include $ROOT/ip/ramix_core.spice
 .include $ROOT/ip/ramix.spice
 .include $ROOT/benches/harness.spice
@@ -23,7 +26,23 @@
 * -15 dBm
 .param prf=-300
 xb P OP ON LOP LON VDD REF ramix_bench pdbm={prf}
+* The two nominal devices for VDSsat, on their own nets. mult=1e12 on the
+* kit's instance divides only its mismatch sigma (the kit's subckt uses mult
+* in the sigma and in nothing else): under a mismatch run they stay nominal
+* devices and draw no sample of their own. Under mismatch the two headroom
+* figures are therefore estimates from nominal devices; the current ratio is
+* not. Junctions as drawn: Mgm's unit as the extraction gives each of its 20
+* units (0.29 um diffusions, the kit's default nrd, nrs), the sink as in
+* ip/ramix_ifbuf.spice
+vqg QG 0 0
+vqd QD 0 {vdd/2}
+xqgm QD QG 0 0 sky130_fd_pr__nfet_01v8 w=2.4 l=0.5 nf=1 mult=1e12
++ ad=0.696 as=0.696 pd=5.38 ps=5.38
+xqsk QD QG 0 0 sky130_fd_pr__nfet_01v8 w=12 l=1 nf=12 mult=1e12
++ ad=1.74 as=2.03 pd=15.48 ps=18.06 nrd=0.024 nrs=0.024
 .save i(v.xb.xbd.vls) v(xb.xd.xcore.G) v(xb.xd.IFP) v(xb.xd.IFN) v(OP) v(ON) v(xb.xd.xcore.D) v(xb.SRC) v(xb.xd.NB)
+.save v(QG) @m.xqgm.msky130_fd_pr__nfet_01v8[id] @m.xqgm.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xqsk.msky130_fd_pr__nfet_01v8[id] @m.xqsk.msky130_fd_pr__nfet_01v8[vdsat]
 .control
 set num_threads=1
 * idle: the RF source's EMF is 0 (-300 dBm), its 50 ohm stays
@@ -36,5 +55,8 @@ reset
 tran 25p 2.5u 1.5u 25p
 linearize i(v.xb.xbd.vls) v(xb.xd.xcore.G) v(xb.xd.IFP) v(xb.xd.IFN) v(OP) v(ON) v(xb.xd.xcore.D) v(xb.SRC)
 wrdata class_ab_loaded.wrdata i(v.xb.xbd.vls) v(xb.xd.xcore.G) v(xb.xd.IFP) v(xb.xd.IFN) v(OP) v(ON) v(xb.xd.xcore.D) v(xb.SRC)
+* VDSsat: VGS of the two nominal devices 0 to 2 V (past the highest vdd), 5 mV
+dc vqg 0 2 5m
+wrdata class_ab_vdsat.wrdata v(QG) @m.xqgm.msky130_fd_pr__nfet_01v8[id] @m.xqgm.msky130_fd_pr__nfet_01v8[vdsat] @m.xqsk.msky130_fd_pr__nfet_01v8[id] @m.xqsk.msky130_fd_pr__nfet_01v8[vdsat]
 .endc
 .end

@@ -99,9 +99,11 @@ run. No model is built yet.
        gain and noise in a receiver with no LNA ahead (design-notes 10).
        The compression it stands for is measured directly.
      - benches/class_ab.sp at -15 dBm: if_min_v, if_line_v, if_margin_v,
-       vds_margin_gm_min_v, VDSsat from the corner's gm/ID tables so that
-       the deck runs on the extracted core (whole run); ``make p1db`` at
-       ss_cold and tt (doc/p1db.md).
+       vds_margin_gm_min_v, VDSsat from the deck's own DC sweep of nominal
+       kit devices (Mgm's unit, the follower sink) in the same run, so that
+       the deck runs on the extracted core and reads no result from outside
+       it (whole run; design-notes 17); ``make p1db`` at ss_cold and tt
+       (doc/p1db.md).
      - P1dB -13.7 dBm at ss_cold (>= -16, schematic, doc/p1db.md): holds.
        The IF-minimum line is **missed**: margin -0.29 V at ss_cold, -0.14 V
        at ss_hot, -0.11 V at tt, +0.04 V at ff_cold (extracted), listed

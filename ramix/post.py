@@ -12,7 +12,6 @@ import sys
 
 import numpy as np
 
-from ramix import gmid
 from ramix import spectrum as sp
 
 F_RF, F_LO, F_BLK, F_IF = 403e6, 393e6, 413e6, 10e6
@@ -108,30 +107,46 @@ def blocker():
     emit("gain_change_if_db", sp.gain_change_db(gi[0], gi[1:]))
 
 
-def table_vdsat(dev_l):
-    """VDSsat against VGS from the gm/ID table of the run's corner
-    (build/gmid/CORNER, `make tables`), nfet of length dev_l at the VDS
-    nearest vdd/2, VSB = 0. A missing table or corner is an error."""
-    name = os.environ.get("SIGNOFF_CORNER")
-    vdd = os.environ.get("SIGNOFF_VDD")
-    if not name or not vdd:
-        raise sp.SpectrumError("SIGNOFF_CORNER or SIGNOFF_VDD is not set: run through signoff")
-    path = gmid.table_path(name, "nfet", dev_l)
-    if not path.exists():
-        raise sp.SpectrumError(f"no gm/ID table {path}: run `make tables` for corner {name}")
-    t = gmid.read_csv(path)
-    vds = np.unique(t["vds"])
-    keep = np.abs(t["vds"] - vds[np.argmin(np.abs(vds - float(vdd) / 2))]) < 1e-6
-    return t["vgs"][keep], t["vdsat"][keep]
+def bench_vdsat():
+    """The class_ab deck's own DC sweep of two nominal kit devices (VDS =
+    vdd/2, VSB = 0): Mgm's unit and the follower sink. Columns: v(QG), then
+    ID and the kit's vdsat of each. Returns {"gm": (vgs, vdsat), "sink":
+    (vgs, vdsat)}. A sweep that is not whole, or a device that does not
+    conduct, is an error."""
+    vgs, c = load("class_ab_vdsat.wrdata")
+    if c.shape[1] != 5 or np.max(np.abs(c[:, 0] - vgs)) > 1e-9:
+        raise sp.SpectrumError("class_ab_vdsat.wrdata: not the columns v(QG), id, vdsat, id, vdsat")
+    if vgs[0] != 0:
+        raise sp.SpectrumError(f"class_ab_vdsat.wrdata: the sweep starts at {vgs[0]:.4g} V, not 0")
+    out = {}
+    for k, name in enumerate(("gm", "sink")):
+        i_d, vdsat = c[:, 1 + 2 * k], c[:, 2 + 2 * k]
+        if not (i_d[-1] > 0 and np.all(vdsat > 0)):
+            raise sp.SpectrumError(f"class_ab_vdsat.wrdata: the {name} device does not conduct, or a vdsat <= 0")
+        out[name] = (vgs, vdsat)
+    return out
+
+
+def vdsat_at(x, curve, what):
+    """VDSsat at gate voltages x from one of bench_vdsat's curves; a voltage
+    outside the sweep is an error, never a clamped value."""
+    vgs, vdsat = curve
+    x = np.asarray(x, dtype=float)
+    if x.min() < vgs[0] or x.max() > vgs[-1]:
+        raise sp.SpectrumError(f"{what}: VGS {x.min():.4g} to {x.max():.4g} V lies outside the "
+                               f"deck's sweep {vgs[0]:.4g} to {vgs[-1]:.4g} V")
+    return np.interp(x, vgs, vdsat)
 
 
 def class_ab():
     """One copy of the mixer, two runs. Idle: Ls branch current, IFP, IFOUTP,
     NB. At -15 dBm: Ls branch current, v(G), IF nodes, IF outputs, D, SRC.
-    VDSsat of Mgm and of the follower sink from the corner's gm/ID tables
-    (nets only: the deck runs on the extracted core)."""
+    VDSsat of Mgm and of the follower sink from the deck's own DC sweep of
+    nominal kit devices at the run's corner (bench_vdsat; the mixer is probed
+    at nets only, so the deck runs on the extracted core)."""
     ti, ci = load("class_ab_idle.wrdata")
     t, c = load("class_ab_loaded.wrdata")
+    curves = bench_vdsat()
     i0, i1 = last_window(ti, 1)
     t0, t1 = last_window(t, 1)
     _, xi = sp.window(ti, ci[:, 0], i0, i1)
@@ -150,8 +165,7 @@ def class_ab():
     emit("ifout_min_v", min(outp.min(), outn.min()))
     _, vd = sp.window(t, c[:, 6], t0, t1)
     _, vs = sp.window(t, c[:, 7], t0, t1)
-    vgs_t, vdsat_t = table_vdsat(0.5)
-    vdsat = np.interp(g - vs, vgs_t, vdsat_t)
+    vdsat = vdsat_at(g - vs, curves["gm"], "Mgm")
     emit("vds_gm_min_v", (vd - vs).min())
     emit("vds_margin_gm_min_v", (vd - vs - vdsat).min())
     # headroom line of DR-6 from the idle run: the follower's VGS plus its
@@ -160,8 +174,7 @@ def class_ab():
     _, ifp_idle = sp.window(ti, ci[:, 1], i0, i1)
     _, outp_idle = sp.window(ti, ci[:, 2], i0, i1)
     _, nb = sp.window(ti, ci[:, 3], i0, i1)
-    vgs_s, vdsat_s = table_vdsat(1.0)
-    line = (ifp_idle - outp_idle).mean() + float(np.interp(nb.mean(), vgs_s, vdsat_s))
+    line = (ifp_idle - outp_idle).mean() + float(vdsat_at(nb.mean(), curves["sink"], "follower sink"))
     emit("if_line_v", line)
     emit("if_margin_v", min(ifp.min(), ifn.min()) - line)
 

@@ -2,10 +2,13 @@
 gain and current written as ngspice's wrdata would, with a clean or a failed
 ngspice log beside them."""
 
+import shutil
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from ramix import gmid, post
+from ramix import post
 
 DT = 25e-12
 
@@ -42,19 +45,7 @@ def test_downconv_gain_and_if(tmp_path, monkeypatch, capsys):
     assert f["gain_db"] == pytest.approx(18.0, abs=1e-4)
 
 
-def gmid_tables(root, corner):
-    """Two gm/ID tables in ramix.gmid's format for one corner: L = 0.5 um with
-    VDSsat = (VGS - 0.5 V) / 2, L = 1 um with VDSsat = 0.2 V, each at two VDS
-    values (0.9 V is vdd/2 of the test's 1.8 V)."""
-    vgs = np.arange(0, 1.8001, 0.01)
-    for l, vdsat in ((0.5, 0.5 * (vgs - 0.5)), (1.0, 0.2 + 0 * vgs)):
-        d = {k: np.zeros(2 * vgs.size) for k in gmid.COLUMNS}
-        d["vgs"] = np.concatenate([vgs, vgs])
-        d["vds"] = np.repeat([0.9, 1.8], vgs.size)
-        d["vdsat"] = np.concatenate([vdsat, vdsat + 1.0])
-        path = root / corner / f"nfet_l{l:g}.csv"
-        path.parent.mkdir(parents=True, exist_ok=True)
-        gmid.write_csv(path, d, "test table", "tables")
+CASES = Path(__file__).parent / "cases"
 
 
 def class_ab_record(tmp_path):
@@ -70,35 +61,56 @@ def class_ab_record(tmp_path):
           ifp - 0.7, 0.8 + 0 * t, 0 * t)
 
 
-def run_class_ab(tmp_path, monkeypatch, corner):
-    """The class_ab post step on the synthetic record, with tables for
-    corner_a only, as run at `corner`; its exit code."""
+def run_class_ab(tmp_path, monkeypatch, vdsat=CASES / "class_ab_vdsat.wrdata"):
+    """The class_ab post step on the synthetic record, with the deck's VDSsat
+    sweep from `vdsat` (a file, or None for none); its exit code."""
     class_ab_record(tmp_path)
-    gmid_tables(tmp_path / "gmid", "corner_a")
-    monkeypatch.setattr(gmid, "BUILD", tmp_path / "gmid")
+    if vdsat is not None:
+        shutil.copy(vdsat, tmp_path / "class_ab_vdsat.wrdata")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_CORNER", corner)
-    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     return post.main(["class_ab"])
 
 
 def test_class_ab_ratio_from_ls_current(tmp_path, monkeypatch, capsys):
-    assert run_class_ab(tmp_path, monkeypatch, "corner_a") == 0
+    assert run_class_ab(tmp_path, monkeypatch) == 0
     f = figures(capsys)
     assert f["current_ratio"] == pytest.approx(2.25, rel=1e-4)
     assert f["idle_ua"] == pytest.approx(200, rel=1e-4)
     assert f["gate_drift_mv"] == pytest.approx(0, abs=1e-6)
     assert f["if_min_v"] == pytest.approx(1.3, abs=1e-4)
-    # VDSsat at VGS = 0.74 V from the table at VDS = 0.9 V: 0.12 V
-    assert f["vds_margin_gm_min_v"] == pytest.approx(0.68, abs=1e-6)
+    # Mgm's VDSsat at VGS = 0.74 V from the case's sweep: 0.05 + 0.074 V
+    assert f["vds_gm_min_v"] == pytest.approx(0.8, abs=1e-6)
+    assert f["vds_margin_gm_min_v"] == pytest.approx(0.676, abs=1e-6)
     # 1.5 - 0.8 V of follower VGS plus the sink's 0.2 V at NB = 0.8 V
     assert f["if_line_v"] == pytest.approx(0.9, abs=1e-6)
     assert f["if_margin_v"] == pytest.approx(0.4, abs=1e-4)
 
 
-def test_class_ab_without_the_corners_table_is_an_error(tmp_path, monkeypatch, capsys):
-    assert run_class_ab(tmp_path, monkeypatch, "corner_b") == 1
-    assert "vds_margin_gm_min_v" not in capsys.readouterr().out
+def test_class_ab_without_the_decks_vdsat_sweep_is_an_error(tmp_path, monkeypatch, capsys):
+    assert run_class_ab(tmp_path, monkeypatch, None) == 1
+    out, err = capsys.readouterr()
+    assert "=" not in out and "class_ab_vdsat.wrdata: no such file" in err
+
+
+def test_vdsat_beyond_the_sweep_is_an_error():
+    # a gate voltage past either end of the deck's sweep is refused, not clamped
+    vgs = np.arange(0, 0.5001, 0.05)
+    curve = (vgs, 0.05 + 0.1 * vgs)
+    assert post.vdsat_at([0.1, 0.35], curve, "Mgm") == pytest.approx([0.06, 0.085])
+    for x in ([0.2, 0.74], [-0.01]):
+        with pytest.raises(post.sp.SpectrumError, match="outside the deck's sweep"):
+            post.vdsat_at(x, curve, "Mgm")
+
+
+def test_class_ab_device_that_does_not_conduct_is_an_error(tmp_path, monkeypatch, capsys):
+    rows = [line.split() for line in (CASES / "class_ab_vdsat.wrdata").read_text().splitlines()]
+    for r in rows:
+        r[7] = "0"      # the sink's ID
+    bad = tmp_path / "bad.wrdata"
+    bad.write_text("".join(" ".join(r) + "\n" for r in rows))
+    assert run_class_ab(tmp_path, monkeypatch, bad) == 1
+    out, err = capsys.readouterr()
+    assert "=" not in out and "sink device does not conduct" in err
 
 
 def test_failed_operating_point_voids_the_run(tmp_path, monkeypatch, capsys):

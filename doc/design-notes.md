@@ -338,3 +338,39 @@ as a differential IF, and an RL or CL imbalance turns the common mode into
 a differential signal; the two add as vectors, so each sample has its own
 leader. Not fixed: no limit applies (a datasheet figure); larger first
 inverters and larger RL would lower it, at LO power and area.
+
+## 17. The class_ab headroom figures read tables from outside the bench (DR-6)
+
+Seen: ramix/post.py took the VDSsat of Mgm and of the follower sink for
+vds_margin_gm_min_v and if_line_v from the gm/ID tables that `make tables`
+had written into build/gmid before the run. That is a result from outside
+the bench: without the tables the class_ab figures went unmeasured, and a
+stale table would have been read as this run's.
+
+Fix: benches/class_ab.sp sweeps two nominal kit devices of its own after
+its two transients, Mgm's unit (2.4 / 0.5 um, one finger, as the extraction
+gives each of the 20) and the sink as drawn (12 / 1 um, 12 fingers), at
+VDS = vdd/2, VSB = 0, VGS 0 to 2 V, and writes their ID and the kit's
+vdsat (class_ab_vdsat.wrdata in its run folder); the post step reads that
+and refuses a gate voltage outside the sweep. `mult=1e12` on the two kit
+instances divides only their mismatch sigma (the kit's subckt uses mult
+nowhere else), so under mismatch they stay nominal: a hand run at tt with
+the mismatch switch on gave the same vdsat to 1e-7 with mult=1e12 and 3.6 %
+higher at VGS = 0.745 V with mult=1.
+
+Check: `signoff sim signoff/ramix.toml class_ab --corner tt -j 2` (core
+extracted, LO buffers and followers schematic), once before the change
+with the tables and once after it with no build/gmid:
+
+| Figure (V) | Tables | The deck's own sweep |
+|---|---|---|
+| vds_gm_min_v | 0.34188 | 0.34188 |
+| vds_margin_gm_min_v | 0.082517 | 0.082517 |
+| if_line_v | 1.00189 | 1.00154 |
+| if_margin_v | -0.10787 | -0.10752 |
+
+Mgm's figures agree exactly (the table was drawn with the same 2.4 um
+finger); the sink's line moves 0.35 mV, the table's sink being 10 / 1 um
+in 10 fingers. The 8 mismatch samples of the same command gave the same
+current ratio in every sample (2.1525 to 2.5468) before and after: the two
+extra devices do not move the mixer's own draws.
