@@ -65,17 +65,21 @@ pending:
 lobuf: venv layout
 	signoff sim signoff/ramix.toml lobuf --corner ss_cold,tt
 
-# transistor power sweep at tt and ss_cold, input 1 dB compression point,
-# recorded in doc/p1db.md (generated) (DR-4, DR-6, DR-10)
+# transistor power sweep at tt and ss_cold (core extracted, LO buffers and
+# IF followers schematic), input 1 dB compression point, recorded in
+# doc/p1db.md (generated) (DR-4, DR-6, DR-10)
+# SIM_J: parallel simulations of p1db and blocker-sweep
+SIM_J ?= 2
 P1DB_LEVELS ?= -40,-30,-24,-21,-19,-17,-15,-13,-11
 p1db: venv layout
-	signoff sim signoff/ramix.toml p1db --corner ss_cold,tt --at prf=$(P1DB_LEVELS)
+	signoff sim signoff/ramix.toml p1db --corner ss_cold,tt --at prf=$(P1DB_LEVELS) -j $(SIM_J)
 	$(PYTHON) -m ramix.sweep p1db
 
-# blocker sweep at tt and ff_cold: the change of the desired gain against
-# the blocker's level, recorded in doc/blocker_sweep.md (generated) (DR-2)
+# blocker sweep at tt and ff_cold (core extracted, LO buffers and IF
+# followers schematic): the change of the desired gain against the
+# blocker's level, recorded in doc/blocker_sweep.md (generated) (DR-2)
 blocker-sweep: venv layout
-	signoff sim signoff/ramix.toml blocker --corner tt,ff_cold --at pblk=-28,-25,-22
+	signoff sim signoff/ramix.toml blocker --corner tt,ff_cold --at pblk=-28,-25,-22 -j $(SIM_J)
 	$(PYTHON) -m ramix.sweep blocker
 
 # the README's test command: build from source, test, sign off, print pending

@@ -4,11 +4,21 @@
 benches/p1db.sp per corner and power, `signoff sim ... --at prf=...`, each
 with a post.log of "name = number" lines), finds each corner's input 1 dB
 compression point and writes doc/p1db.md (generated; the record of the
-sweep, failures too). A missing run, an unparsed line or a sweep that never
-falls 1 dB is reported as such, never as a figure.
+sweep, failures too). `python -m ramix.sweep blocker` does the same for
+`make blocker-sweep` (doc/blocker_sweep.md). A missing run, an unparsed line
+or a sweep that never falls 1 dB is reported as such, never as a figure.
+
+Each record says what its runs simulated, read from the cells file that
+signoff wrote into every run folder (cells.spice: a cell extracted from its
+layout is headed "NAME, extracted by Magic"), and names the runs: the
+command, the time the last run finished and the commit the record was
+written on. Runs that simulated different netlists, or a run folder without
+its cells file, are an error.
 """
+import datetime
 import pathlib
 import re
+import subprocess
 import sys
 
 import numpy as np
@@ -68,18 +78,91 @@ def read_runs(root=RUNS, param="prf"):
     return {c: sorted(v, key=lambda r: r[0]) for c, v in out.items()}
 
 
+def cell_kinds(text):
+    """((cell, how), ...) from a signoff cells file, in its order: how is
+    "extracted, C only", "extracted, R and C" or "schematic". Each cell is a
+    comment line "* NAME" or "* NAME, extracted by Magic" over its .subckt."""
+    out, name, how, lines = [], None, None, text.splitlines()
+    for prev, line in zip([""] + lines, lines):
+        words = line.split()
+        if words[:1] == [".subckt"]:
+            m = re.fullmatch(r"\*\s*(\S+?)(, extracted by Magic)?\s*", prev)
+            if not m or m.group(1) != words[1]:
+                raise SweepError(f"cells file: .subckt {words[1]} has no heading that says what it is")
+            name, how = words[1], "extracted" if m.group(2) else "schematic"
+            wiring_r = False
+        elif words[:1] == [".ends"] and name:
+            if how == "extracted":
+                how += ", R and C" if wiring_r else ", C only"
+            out.append((name, how))
+            name = None
+        elif name and words and words[0][0] in "Rr":
+            wiring_r = True
+    if not out or name:
+        raise SweepError("cells file: no whole .subckt in it")
+    return tuple(out)
+
+
+def simulated(root):
+    """What the runs under root simulated, as words for a record."""
+    kinds = set()
+    for d in sorted(root.iterdir()):
+        cells = d / "cells.spice"
+        if not cells.exists():
+            raise SweepError(f"{d}: no cells.spice: what the run simulated is unknown")
+        kinds.add(cell_kinds(cells.read_text()))
+    if len(kinds) != 1:
+        raise SweepError(f"the runs in {root} simulated different netlists: {sorted(kinds)}")
+    cells = kinds.pop()
+    drawn = [c for c, how in cells if how.startswith("extracted")]
+    rest = [c for c, how in cells if how == "schematic"]
+    if not drawn:
+        return f"on transistor schematics alone ({', '.join(rest)})"
+    parasitics = {"extracted, C only": "wiring capacitance only", "extracted, R and C": "wiring R and C"}
+    words = "; ".join(f"{c} extracted from its layout by Magic ({parasitics[how]})"
+                      for c, how in cells if how.startswith("extracted"))
+    return words + (f"; {', '.join(rest)} transistor schematics" if rest else "")
+
+
+def stamp(root, command):
+    """The line that names the runs: command, when the last finished, commit."""
+    logs = list(root.glob("*/post.log"))
+    if not logs:
+        raise SweepError(f"no post.log under {root}")
+    done = datetime.datetime.fromtimestamp(max(p.stat().st_mtime for p in logs), datetime.timezone.utc)
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
+                                text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+                               capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError) as err:
+        raise SweepError(f"cannot read the commit: {err}") from err
+    state = "with uncommitted changes" if dirty else "clean"
+    return (f"Runs: {command}, {len(logs)} runs, the last finished "
+            f"{done:%Y-%m-%d %H:%M} UTC; record written on commit {commit} (worktree {state}).")
+
+
+def levels(runs):
+    """The levels of a sweep, with commas."""
+    return ", ".join(f"{x:g}" for x in sorted({lvl for rows in runs.values() for lvl, _ in rows}))
+
+
 def blocker_sweep():
     """doc/blocker_sweep.md from `make blocker-sweep` (design review DR-2): the
     change of the desired gain against the blocker's level; a third-order
     cause grows 2 x (6 dB) for each 3 dB of blocker."""
     runs = read_runs(BLOCKER_RUNS, "pblk")
+    what = simulated(BLOCKER_RUNS)
+    command = (f"`make blocker-sweep` (`signoff sim signoff/ramix.toml blocker`, corners "
+               f"{', '.join(sorted(runs))}, pblk = {levels(runs)} dBm)")
     lines = ["# ramix: blocker sweep (generated)", "",
              "Generated by `make blocker-sweep` (ramix/sweep.py) from runs of",
-             "benches/blocker.sp through `signoff sim`, on transistor schematics:",
-             "the desired -40 dBm tone at 403 MHz, the blocker at 413 MHz at each",
+             f"benches/blocker.sp through `signoff sim`: {what}.",
+             "The desired -40 dBm tone at 403 MHz, the blocker at 413 MHz at each",
              "level, the change of the desired gain (magnitude, averaged over",
              "blocker phases 0 and 180 degrees) at the IF output and at the",
-             "core's IF nodes. Design review DR-2 aims at <= 0.5 dB at -22 dBm.", ""]
+             "core's IF nodes. Design review DR-2 aims at <= 0.5 dB at -22 dBm.", "",
+             stamp(BLOCKER_RUNS, command), ""]
     for corner, rows in runs.items():
         lines += [f"## {corner}", "",
                   "| blocker (dBm) | change at IF output (dB) | at IF nodes (dB) | IM2 (dBc) |",
@@ -108,14 +191,18 @@ def main(argv):
         return 2
     try:
         runs = read_runs()
+        what = simulated(RUNS)
+        command = (f"`make p1db` (`signoff sim signoff/ramix.toml p1db`, corners "
+                   f"{', '.join(sorted(runs))}, prf = {levels(runs)} dBm)")
+        ran = stamp(RUNS, command)
     except (SweepError, ValueError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 1
     lines = ["# ramix: transistor power sweep (generated)", "",
              "Generated by `make p1db` (ramix/sweep.py) from runs of benches/p1db.sp",
-             "through `signoff sim`, on transistor schematics. Gain from the RF port",
+             f"through `signoff sim`: {what}. Gain from the RF port",
              "voltage to the differential IF output; IF common mode at the core's IF",
-             "nodes; lowest follower output. Records failures too.", ""]
+             "nodes; lowest follower output. Records failures too.", "", ran, ""]
     status = 0
     for corner, rows in runs.items():
         p = [r[0] for r in rows]

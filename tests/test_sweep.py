@@ -3,7 +3,7 @@ stage expands before it compresses)."""
 import numpy as np
 import pytest
 
-from ramix.sweep import SweepError, p1db
+from ramix.sweep import SweepError, cell_kinds, p1db, simulated
 
 
 def test_plain_compression():
@@ -30,3 +30,41 @@ def test_unsorted_or_short_is_an_error():
         p1db([-30, -40, -20], [20, 20, 18])
     with pytest.raises(SweepError):
         p1db([-40, -20], [20, 18])
+
+
+CELLS = """* The cells of bench p1db
+* ramix_core, extracted by Magic
+.subckt ramix_core A B
+X0 A B sky130_fd_pr__cap_mim_m3_1 l=10 w=10
+Cw0 A B 1e-15
+.ends ramix_core
+
+* ramix_ifbuf
+.subckt ramix_ifbuf A B
+X0 A B B B sky130_fd_pr__nfet_01v8 w=1 l=1
+.ends ramix_ifbuf
+"""
+
+
+def test_cells_file_says_what_was_simulated(tmp_path):
+    assert cell_kinds(CELLS) == (("ramix_core", "extracted, C only"), ("ramix_ifbuf", "schematic"))
+    assert cell_kinds(CELLS.replace("Cw0 A B 1e-15", "Rw0 A B 10")) == (
+        ("ramix_core", "extracted, R and C"), ("ramix_ifbuf", "schematic"))
+    for run in ("tt_prf_-40", "tt_prf_-30"):
+        (tmp_path / run).mkdir()
+        (tmp_path / run / "cells.spice").write_text(CELLS)
+    assert simulated(tmp_path) == ("ramix_core extracted from its layout by Magic (wiring capacitance "
+                                   "only); ramix_ifbuf transistor schematics")
+
+
+def test_runs_on_different_netlists_or_none_are_an_error(tmp_path):
+    (tmp_path / "tt_prf_-40").mkdir()
+    (tmp_path / "tt_prf_-40" / "cells.spice").write_text(CELLS)
+    (tmp_path / "tt_prf_-30").mkdir()
+    with pytest.raises(SweepError, match="no cells.spice"):
+        simulated(tmp_path)
+    (tmp_path / "tt_prf_-30" / "cells.spice").write_text(CELLS.replace(", extracted by Magic", ""))
+    with pytest.raises(SweepError, match="different netlists"):
+        simulated(tmp_path)
+    with pytest.raises(SweepError, match="no heading"):
+        cell_kinds(CELLS.replace("* ramix_ifbuf", "* something else"))
