@@ -11,7 +11,7 @@ PYTHON := $(VENV)/bin/python
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-.PHONY: all downconv venv tables mgm size pytest lobuf p1db blocker-sweep layout layout-plot signoff test pending readme clean crossings im2-study
+.PHONY: all downconv venv tables mgm size pytest lobuf p1db blocker-sweep layout layout-plot signoff test pending readme clean crossings im2-study mim-check
 
 all: downconv
 
@@ -115,3 +115,14 @@ IM2_CORNERS ?= tt
 im2-study: venv
 	$(PYTHON) -m ramix.im2_study --corner $(IM2_CORNERS) -j 2
 	$(PYTHON) -m ramix.crossings
+
+# Design review DR-16's own check (outside CI, ramix/mim_check.py): the MIM
+# top plates' metal4-over-metal3 overlap taken out of signoff's extraction of
+# the core; core_s11 and downconv at the four corners on both netlists, the
+# corrected one through a scratch configuration in build/mim_check (not
+# committed); doc/mim_check.md (generated). Fails when S11 misses -8 dB on
+# either netlist, a figure is missing or a Cw would go negative. MIM_J:
+# parallel simulations.
+MIM_J ?= 2
+mim-check: venv layout
+	MIM_J=$(MIM_J) $(PYTHON) -m ramix.mim_check

@@ -102,7 +102,9 @@ corners beyond the four locked ones and the blocker's second-order product
 over mismatch (`make crossings`, `make im2-study`, doc/crossings.md); the
 power sweep and input 1 dB compression point at tt and ss_cold (`make p1db`,
 doc/p1db.md); the blocker sweep at tt and ff_cold (`make blocker-sweep`,
-doc/blocker_sweep.md). The design review's findings, with the test or run
+doc/blocker_sweep.md), both on the extracted core; the match and gain with
+the MIM plates' overlap taken out of the extraction (`make mim-check`,
+doc/mim_check.md, design review DR-16). The design review's findings, with the test or run
 that covers each and its state, are in doc/design_review.rst; design
 failures met, with cause and fix, in doc/design-notes.md.
 
@@ -129,7 +131,8 @@ transconductor's class-AB ratio and gate-referred IIP3 from the kit's DC
 curves, per corner), `make size` (the sizing figures the block comments
 cite), `make lobuf` (LO edges at the switch gates, DR-7), `make layout`
 (build/layout/ramix_core.gds), `make layout-plot`, `make p1db`,
-`make blocker-sweep`, `make crossings`, `make im2-study`, `make readme`
+`make blocker-sweep`, `make crossings`, `make im2-study`, `make mim-check`,
+`make readme`
 (this page's results tables from the latest whole runs). While
 designing, one bench at one corner:
 `signoff sim signoff/ramix.toml BENCH --corner tt`.
@@ -148,6 +151,7 @@ designing, one bench at one corner:
   spectrum.py (tone fits, FFT lines, power), post.py (the benches' figures),
   noise.py (the noise estimate), sweep.py (the power and blocker sweeps),
   crossings.py (the crossings record), im2_study.py (a study tool),
+  mim_check.py (DR-16's own check of the extraction),
   layout_plot.py, readme.py (the results tables above).
 - signoff/: ramix.toml (kind models: every row, with the core extracted from
   its layout), core.toml (kind analog: the drawn core's DRC, LVS and its one
@@ -156,4 +160,5 @@ designing, one bench at one corner:
   files from elsewhere, faults/ the planted faults).
 - doc/: design-notes.md (design failures met, with cause and fix),
   design_review.rst (the one review table), the generated records
-  (crossings.md, p1db.md, blocker_sweep.md) and core_layout.png.
+  (crossings.md, p1db.md, blocker_sweep.md, mim_check.md) and
+  core_layout.png.
