@@ -104,7 +104,7 @@ run. No model is built yet.
        the deck runs on the extracted core and reads no result from outside
        it (whole run; design-notes 17); ``make p1db`` at ss_cold and tt
        (doc/p1db.md).
-     - P1dB -13.7 dBm at ss_cold (>= -16, schematic, doc/p1db.md): holds.
+     - P1dB -13.8 dBm at ss_cold (>= -16, extracted, doc/p1db.md): holds.
        The IF-minimum line is **missed**: margin -0.29 V at ss_cold, -0.14 V
        at ss_hot, -0.11 V at tt, +0.04 V at ff_cold (extracted), listed
        (signoff/pending: dr6_if_headroom).
