@@ -77,9 +77,11 @@ p1db: venv layout
 
 # blocker sweep at tt and ff_cold (core extracted, LO buffers and IF
 # followers schematic): the change of the desired gain against the
-# blocker's level, recorded in doc/blocker_sweep.md (generated) (DR-2)
+# blocker's level, recorded in doc/blocker_sweep.md (generated) (DR-2).
+# --samples 0: the nominal circuit only (the bench's mismatch row would run
+# 8 samples at each corner and level)
 blocker-sweep: venv layout
-	signoff sim signoff/ramix.toml blocker --corner tt,ff_cold --at pblk=-28,-25,-22 -j $(SIM_J)
+	signoff sim signoff/ramix.toml blocker --corner tt,ff_cold --at pblk=-28,-25,-22 --samples 0 -j $(SIM_J)
 	$(PYTHON) -m ramix.sweep blocker
 
 # the README's test command: build from source, test, sign off, print pending

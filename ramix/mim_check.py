@@ -33,10 +33,13 @@
    `netlist = "build/mim_check/{corner}/ramix_core.sp"`, which signoff
    includes as it is; its benches are core_s11 and downconv, with the decks
    and post steps of signoff/core.toml and signoff/ramix.toml, read from
-   them. `signoff sim` of that configuration at the four corners
-   (build/mim_check/corrected). The same configuration with the
+   them. `signoff sim` of that configuration, one call a corner
+   (build/mim_check/corrected/CORNER): with the netlist key and no
+   schematic, signoff 1.6c refuses several corners in one call ("the
+   schematic of ramix_core has no .subckt ramix_mirror, which ramix_core
+   uses") and runs one corner a call. The same configuration with the
    uncorrected copy (ramix_core.extracted.sp) runs both benches at tt
-   (build/mim_check/same): its figures must equal those of step 1, which
+   (build/mim_check/same/tt): its figures must equal those of step 1, which
    shows that the route through the netlist key changes nothing but the
    netlist.
 4. The record, doc/mim_check.md (generated): what was taken out, and S11
@@ -309,11 +312,11 @@ def results():
         for bench, fig, _ in WANT:
             ext = figures(EXT_CORE if bench == "core_s11" else EXT_DC, bench, c)
             got[("extracted", c, fig)] = ext.get(fig)
-            got[("corrected", c, fig)] = figures(CORRECTED, bench, c).get(fig)
+            got[("corrected", c, fig)] = figures(CORRECTED / c, bench, c).get(fig)
     same = []
     for bench, fig, _ in WANT:
         a = got[("extracted", "tt", fig)]
-        b = figures(SAME, bench, "tt").get(fig)
+        b = figures(SAME / "tt", bench, "tt").get(fig)
         ok = a is not None and b is not None and abs(a - b) <= SAME_TOL[fig]
         same.append((fig, a, b, ok))
     return got, same
@@ -339,7 +342,7 @@ def write_record(table, said):
              "its Cw elements. In both the LO buffers and the IF followers are transistor schematics "
              "(downconv); core_s11 has the core alone with the IF followers as its load.", "",
              "## Runs", ""]
-    for out in (EXT_CORE, EXT_DC, CORRECTED, SAME):
+    for out in (EXT_CORE, EXT_DC, *(CORRECTED / c for c in corner_names()), SAME / "tt"):
         s = crossings.stamp_of(out)
         if s is None:
             problems.append(f"{out}: not run")
@@ -407,10 +410,11 @@ def everything():
                            "--samples", "0", "--out", str(EXT_DC), "-j", jobs()])
     table, said = netlists()
     print_table(table, said)
-    status |= run(CORRECTED, ["signoff", "sim", str(CONFIG), "core_s11", "downconv", "--corner", cs,
-                              "--samples", "0", "--out", str(CORRECTED), "-j", jobs()])
-    status |= run(SAME, ["signoff", "sim", str(SAME_CONFIG), "core_s11", "downconv", "--corner", "tt",
-                         "--samples", "0", "--out", str(SAME), "-j", jobs()])
+    for c in corner_names():
+        status |= run(CORRECTED / c, ["signoff", "sim", str(CONFIG), "core_s11", "downconv", "--corner", c,
+                                      "--samples", "0", "--out", str(CORRECTED / c), "-j", jobs()])
+    status |= run(SAME / "tt", ["signoff", "sim", str(SAME_CONFIG), "core_s11", "downconv", "--corner", "tt",
+                                "--samples", "0", "--out", str(SAME / "tt"), "-j", jobs()])
     return write_record(table, said) or (1 if status else 0)
 
 
