@@ -5,9 +5,10 @@ The project's one review table. Findings DR-1 to DR-9 are those of "ramix
 design review of the plan" (2026-12-23), found by reading and hand
 arithmetic; DR-10 is a case of a second reading of the plan, about the
 switch pair and the model's commutator; DR-11 was found by a run, the study
-of the blocker's second-order product over mismatch. For each: the failing case, its
-severity, the fix or the reason for none, the test or run that covers it,
-and its state.
+of the blocker's second-order product over mismatch; DR-16 was found at the
+review of the drawn core ("ramix design review of the plan", second round).
+For each: the failing case, its severity, the fix or the reason for none,
+the test or run that covers it, and its state.
 
 Severity: **high**, a row of the specification would fail; **medium**, a
 budget of the architecture would be missed and a row's margin with it;
@@ -18,7 +19,7 @@ Runs named below: "whole run" is ``signoff run signoff/ramix.toml`` as
 commit); "core run" is ``signoff run signoff/core.toml``; "mgm" is ``make
 mgm``; "lobuf" is ``make lobuf``; ``make p1db`` and ``make blocker-sweep``
 write doc/p1db.md and doc/blocker_sweep.md; ``make crossings`` writes
-doc/crossings.md. In the whole run the core is simulated from its
+doc/crossings.md; ``make mim-check`` writes doc/mim_check.md. In the whole run the core is simulated from its
 extracted layout and the LO buffers and IF followers are transistor
 schematics ("extracted" below); "schematic" marks figures of an all-schematic
 run. No model is built yet.
@@ -168,3 +169,22 @@ run. No model is built yet.
        im2-study`` takes one group's mismatch away at a time.
      - Fixed: blocker change over mismatch 0.08 to 0.24 dB at ss_hot
        (extracted).
+   * - DR-16 MIM plates likely counted twice by the extraction
+     - Magic's extraction with the kit's rules adds metal4-over-metal3
+       area capacitance (84.03 aF/um2) under every MIM top plate, which
+       the MIM model already holds: RFIN-G 683 fF (623 fF of it plate
+       overlap), G-SRC 79 fF (65 fF), IFP-VDD and IFN-VDD 183 fF (161 fF).
+       Cex was centred on this extraction, so without it the loop
+       resonates higher and S11 moves at the low-C corners.
+     - medium
+     - None to the design: the sign-off stays on signoff's extraction, and
+       the design is checked to hold both ways. Cex is not re-sized, since
+       which netlist silicon follows is open (design-notes 18).
+     - ``make mim-check`` (ramix/mim_check.py, outside CI): the overlap
+       taken out of the Cw elements, core_s11 and downconv at the four
+       corners on both netlists (doc/mim_check.md);
+       tests/test_mim_check.py.
+     - Holds: S11 worst -11.78 dB on the extraction (ss_cold), -9.56 dB
+       on the corrected one (ss_hot), limit -8 dB; the resonance 6 to
+       8.4 MHz higher; gain 17.76 dB or more on both (LO buffers and IF
+       followers schematic in both).

@@ -375,3 +375,40 @@ finger); the sink's line moves 0.35 mV, the table's sink being 10 / 1 um
 in 10 fingers. The 8 mismatch samples of the same command gave the same
 current ratio in every sample (2.1525 to 2.5468) before and after: the two
 extra devices do not move the mixer's own draws.
+
+## 18. The MIM plates' overlap on the extraction: the match holds both ways (DR-16)
+
+Seen: signoff's extraction of the drawn core (Magic, the kit's rules) holds
+metal4-over-metal3 area capacitance, 84.03 aF/um2, under every MIM top
+plate: 622.9 of the 683.4 fF between RFIN and G (nine Cc units of 69.2 fF),
+64.9 of the 79.3 fF between G and SRC (Cex), 161.2 of the 182.9 and
+181.8 fF between each IF node and VDD. The capm plate lies between the two
+metals and the MIM model already holds the plates' capacitance, so this is
+likely counted twice (design review DR-16). Cex was re-centred on this
+extraction (note 14), so on silicon the loop would sit higher.
+
+Check: `make mim-check` (ramix/mim_check.py; doc/mim_check.md has the runs,
+commit 4071234, 2026-12-24) takes the overlap out of the Cw elements and
+runs core_s11 and downconv at the four corners on both netlists, the
+corrected one through a scratch configuration whose ramix_core is the
+corrected netlist file (the same route with the uncorrected copy repeats
+the sign-off's figures at tt exactly). Core extracted, LO buffers and IF
+followers schematic:
+
+| Corner | S11 worst (dB), extracted / corrected | f_res (MHz) | Gain (dB) |
+|---|---|---|---|
+| tt | -25.49 / -20.48 | 401.3 / 408.4 | 20.18 / 20.34 |
+| ss_cold | -11.78 / -14.26 | 382.2 / 388.3 | 19.41 / 20.06 |
+| ss_hot | -12.11 / -9.56 | 421.9 / 430.3 | 18.25 / 17.76 |
+| ff_cold | -12.29 / -9.84 | 422.5 / 430.9 | 19.57 / 19.20 |
+
+Result: the loop resonates 6 to 8.4 MHz higher without the overlap, as
+DR-16 estimated (~ 8 MHz). S11 holds its -8 dB on both netlists at every
+corner, but on the corrected one the low-C corners keep only 1.6 dB
+(ss_hot) and 1.8 dB (ff_cold) of margin, against 3.7 dB on the extraction;
+ss_cold, which sat lowest, moves towards the band and gains. The gain moves
+-0.49 to +0.65 dB, far from its 10 dB limit. Not re-sized: the sign-off
+stays on signoff's extraction, and which of the two holds on silicon is
+open until the kit's MIM model and extraction rules are settled; a re-size
+of Cex for the corrected netlist would cost the extracted netlist's margin
+at ss_cold.
