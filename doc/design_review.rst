@@ -60,8 +60,8 @@ run. No model is built yet.
        (whole run); ``make blocker-sweep`` at -28, -25, -22 dBm.
      - Holds: 0.733 V at ff_cold (lowest, mgm); blocker change 0.04 to
        0.20 dB at the four corners and 0.08 to 0.24 dB over 8 samples at
-       ss_hot (extracted); its growth per 3 dB in doc/blocker_sweep.md
-       (schematic).
+       ss_hot (extracted); in doc/blocker_sweep.md (extracted) 0.03, 0.07,
+       0.12 dB at -28, -25, -22 dBm at tt, 1.8 to 2.1 x per 3 dB.
    * - DR-3 sign of the blocker figure; second-order product on the IF bin
      - A signed "loss" hides a rise (the stage expands at cold corners); the
        desired x blocker product lands on 10 MHz through any imbalance.
