@@ -11,7 +11,7 @@ PYTHON := $(VENV)/bin/python
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-.PHONY: all downconv venv tables mgm size pytest lobuf p1db blocker-sweep layout layout-plot model model-sweeps signoff test pending readme datasheet clean crossings im2-study
+.PHONY: all downconv venv tables mgm size pytest lobuf p1db blocker-sweep layout layout-plot model model-sweeps signoff test pending readme datasheet clean crossings im2-study mim-check
 
 all: downconv
 
@@ -73,17 +73,23 @@ pending:
 lobuf: venv layout
 	signoff sim signoff/ramix.toml lobuf --corner ss_cold,tt
 
-# transistor power sweep at tt and ss_cold, input 1 dB compression point,
-# recorded in doc/p1db.md (generated) (DR-4, DR-6, DR-10)
+# transistor power sweep at tt and ss_cold (core extracted, LO buffers and
+# IF followers schematic), input 1 dB compression point, recorded in
+# doc/p1db.md (generated) (DR-4, DR-6, DR-10)
+# SIM_J: parallel simulations of p1db and blocker-sweep
+SIM_J ?= 2
 P1DB_LEVELS ?= -40,-30,-24,-21,-19,-17,-15,-13,-11
 p1db: venv layout
-	signoff sim signoff/ramix.toml p1db --corner ss_cold,tt --at prf=$(P1DB_LEVELS)
+	signoff sim signoff/ramix.toml p1db --corner ss_cold,tt --at prf=$(P1DB_LEVELS) -j $(SIM_J)
 	$(PYTHON) -m ramix.sweep p1db
 
-# blocker sweep at tt and ff_cold: the change of the desired gain against
-# the blocker's level, recorded in doc/blocker_sweep.md (generated) (DR-2)
+# blocker sweep at tt and ff_cold (core extracted, LO buffers and IF
+# followers schematic): the change of the desired gain against the
+# blocker's level, recorded in doc/blocker_sweep.md (generated) (DR-2).
+# --samples 0: the nominal circuit only (the bench's mismatch row would run
+# 8 samples at each corner and level)
 blocker-sweep: venv layout
-	signoff sim signoff/ramix.toml blocker --corner tt,ff_cold --at pblk=-28,-25,-22
+	signoff sim signoff/ramix.toml blocker --corner tt,ff_cold --at pblk=-28,-25,-22 --samples 0 -j $(SIM_J)
 	$(PYTHON) -m ramix.sweep blocker
 
 # The system model at the four locked corners and its integrator's view,
@@ -123,15 +129,14 @@ datasheet: venv
 	$(PYTHON) -m ramix.datasheet
 
 # Crossings of corners beyond the four locked ones (crossings/crossings.toml,
-# outside CI): gm/ID tables at its corners, each block's shortest bench at
-# every corner of it, the blocker's second-order product over 8 mismatch
-# samples at tt and ss_hot; doc/crossings.md (generated). 26 minutes on 4
-# cores with the drawn core (while `make im2-study` ran on 2 more). Fails when a figure is missing or misses a specification limit
-# (the record is written first).
+# outside CI): each block's shortest bench at every corner of it, the
+# blocker's second-order product over 8 mismatch samples at tt and ss_hot;
+# doc/crossings.md (generated). 26 minutes on 4 cores with the drawn core
+# (while `make im2-study` ran on 2 more). Fails when a figure is missing or
+# misses a specification limit (the record is written first).
 CROSS_CONFIG := crossings/crossings.toml
 CROSS_J ?= 4
 crossings: venv layout
-	$(PYTHON) -m ramix.gmid tables --config $(CROSS_CONFIG)
 	$(PYTHON) -m ramix.crossings run build/crossings -- signoff sim $(CROSS_CONFIG) power lobuf s11 class_ab downconv --corner $$($(PYTHON) -m ramix.crossings corners) --samples 0 --out build/crossings -j $(CROSS_J)
 	$(PYTHON) -m ramix.crossings run build/crossings_im2 -- signoff sim $(CROSS_CONFIG) blocker --corner tt,ss_hot --samples 8 --out build/crossings_im2 -j $(CROSS_J)
 	$(PYTHON) -m ramix.crossings
@@ -146,3 +151,14 @@ IM2_CORNERS ?= tt
 im2-study: venv
 	$(PYTHON) -m ramix.im2_study --corner $(IM2_CORNERS) -j 2
 	$(PYTHON) -m ramix.crossings
+
+# Design review DR-16's own check (outside CI, ramix/mim_check.py): the MIM
+# top plates' metal4-over-metal3 overlap taken out of signoff's extraction of
+# the core; core_s11 and downconv at the four corners on both netlists, the
+# corrected one through a scratch configuration in build/mim_check (not
+# committed); doc/mim_check.md (generated). Fails when S11 misses -8 dB on
+# either netlist, a figure is missing or a Cw would go negative. MIM_J:
+# parallel simulations.
+MIM_J ?= 2
+mim-check: venv layout
+	MIM_J=$(MIM_J) $(PYTHON) -m ramix.mim_check

@@ -20,7 +20,7 @@ Runs named below: "whole run" is ``signoff run signoff/ramix.toml`` as
 commit); "core run" is ``signoff run signoff/core.toml``; "mgm" is ``make
 mgm``; "lobuf" is ``make lobuf``; ``make p1db`` and ``make blocker-sweep``
 write doc/p1db.md and doc/blocker_sweep.md; ``make crossings`` writes
-doc/crossings.md. In the whole run the core is simulated from its
+doc/crossings.md; ``make mim-check`` writes doc/mim_check.md. In the whole run the core is simulated from its
 extracted layout and the LO buffers and IF followers are transistor
 schematics ("extracted" below); "schematic" marks figures of an all-schematic
 run; "model" marks figures of the system model (model/ramix.va,
@@ -65,8 +65,8 @@ figures; the planted faults' figures from ``signoff sim`` on patched copies.
        (whole run); ``make blocker-sweep`` at -28, -25, -22 dBm.
      - Holds: 0.733 V at ff_cold (lowest, mgm); blocker change 0.04 to
        0.20 dB at the four corners and 0.08 to 0.24 dB over 8 samples at
-       ss_hot (extracted); its growth per 3 dB in doc/blocker_sweep.md
-       (schematic).
+       ss_hot (extracted); in doc/blocker_sweep.md (extracted) 0.03, 0.07,
+       0.12 dB at -28, -25, -22 dBm at tt, 1.8 to 2.1 x per 3 dB.
    * - DR-3 sign of the blocker figure; second-order product on the IF bin
      - A signed "loss" hides a rise (the stage expands at cold corners); the
        desired x blocker product lands on 10 MHz through any imbalance.
@@ -117,10 +117,12 @@ figures; the planted faults' figures from ``signoff sim`` on patched copies.
        gain and noise in a receiver with no LNA ahead (design-notes 10).
        The compression it stands for is measured directly.
      - benches/class_ab.sp at -15 dBm: if_min_v, if_line_v, if_margin_v,
-       vds_margin_gm_min_v, VDSsat from the corner's gm/ID tables so that
-       the deck runs on the extracted core (whole run); ``make p1db`` at
-       ss_cold and tt (doc/p1db.md).
-     - P1dB -13.7 dBm at ss_cold (>= -16, schematic, doc/p1db.md): holds.
+       vds_margin_gm_min_v, VDSsat from the deck's own DC sweep of nominal
+       kit devices (Mgm's unit, the follower sink) in the same run, so that
+       the deck runs on the extracted core and reads no result from outside
+       it (whole run; design-notes 17); ``make p1db`` at ss_cold and tt
+       (doc/p1db.md).
+     - P1dB -13.8 dBm at ss_cold (>= -16, extracted, doc/p1db.md): holds.
        The IF-minimum line is **missed**: margin -0.29 V at ss_cold, -0.14 V
        at ss_hot, -0.11 V at tt, +0.04 V at ff_cold (extracted), listed
        (signoff/pending: dr6_if_headroom).
@@ -174,6 +176,21 @@ figures; the planted faults' figures from ``signoff sim`` on patched copies.
        (transistor D at 6 IQ 0.37 V at ss_hot, 0.40 V at ss_cold); the
        model's P1dB at ss_cold -13.54 dBm against -13.60 dBm for the
        transistors with the core extracted (doc/model_sweeps.md).
+   * - DR-11 several copies of the mixer in one bench under mismatch
+     - The blocker bench ran the tone alone and the blocker at 0 and 180
+       degrees on three copies, the class_ab bench idle and -15 dBm on two.
+       Under mismatch each copy draws its own devices, so the figures
+       compared different circuits: copy-to-copy gain read as a blocker
+       gain change (0.02 to 0.38 dB at tt) and as a second-order product
+       (im2 up to -32.6 dBc), and the class-AB ratio took two replicas.
+     - medium
+     - One copy in each bench, its stimuli run in turn (alterparam and
+       reset keep a run's mismatch sample) (design-notes 12).
+     - tests/test_post.py (three runs of one copy); benches/blocker.sp and
+       benches/class_ab.sp over 8 samples at ss_hot (whole run); ``make
+       im2-study`` takes one group's mismatch away at a time.
+     - Fixed: blocker change over mismatch 0.08 to 0.24 dB at ss_hot
+       (extracted).
    * - DR-12 the device equation had no body terminal
      - An iD(vGS, vDS) equation gives the follower ~0.93 of gain where the
        kit gives ~0.76 (+1.5 dB at every corner), clips it ~2 dB late and
@@ -182,7 +199,7 @@ figures; the planted faults' figures from ``signoff sim`` on patched copies.
      - One bulk-referenced EKV equation (model/ramix.va) with a body
        factor gamma in the pinch-off voltage, fitted with VSB stepped 0 to
        0.9 V for the switch and the follower; a constant slope factor left
-       errors up to 90 % and was replaced (design-notes 17).
+       errors up to 90 % and was replaced (design-notes 19).
      - Bench model at the four corners: follower_gain_error_db,
        follower_dc_error_mv (the ramix_ifbuf pair into the next stage,
        aim 0.1 dB, 20 mV), d_error_iq_mv, d_error_6iq_mv (aim 20 mV);
@@ -212,7 +229,7 @@ figures; the planted faults' figures from ``signoff sim`` on patched copies.
        differs by 0.03 to 0.14 dB, **over the 0.1 dB aim** at ss_hot
        (0.142 dB), with the gain error 0.07 dB there. The first fit,
        without gds/ID as a constraint, was 0.19 dB over at ss_cold: the
-       pfet mirror's output set IQ 2 % high (design-notes 17).
+       pfet mirror's output set IQ 2 % high (design-notes 19).
    * - DR-14 one saturation voltage for every gate voltage
      - tanh(vDS/vsat) puts the knee at one vDS: at ss_cold, -15 dBm,
        Mgm's VDS reaches its VDSsat and carries nearly full current, which
@@ -225,7 +242,7 @@ figures; the planted faults' figures from ``signoff sim`` on patched copies.
        VDS 0.1 to 0.3 V), vds_gm_min_v at -15 dBm beside class_ab's
        vds_gm_min_v of the same whole run.
      - The knee reads 19 to 24 % high (the kit's series resistance and
-       velocity saturation, design-notes 17), and the model's Mgm reaches
+       velocity saturation, design-notes 19), and the model's Mgm reaches
        a VDS 56 to 64 mV lower than class_ab's at -15 dBm (0.279 against
        0.342 V at tt, 0.162 against 0.219 V at ss_cold); the compression
        that both could misplace agrees: P1dB within 0.30 dB at tt and
@@ -246,21 +263,25 @@ figures; the planted faults' figures from ``signoff sim`` on patched copies.
        worst); the model's Ls-branch ratio at -15 dBm within 2.2 % of
        class_ab.current_ratio (2.256 against 2.247 at tt, 2.184 against
        2.136 at ss_hot).
-   * - DR-11 several copies of the mixer in one bench under mismatch
-     - The blocker bench ran the tone alone and the blocker at 0 and 180
-       degrees on three copies, the class_ab bench idle and -15 dBm on two.
-       Under mismatch each copy draws its own devices, so the figures
-       compared different circuits: copy-to-copy gain read as a blocker
-       gain change (0.02 to 0.38 dB at tt) and as a second-order product
-       (im2 up to -32.6 dBc), and the class-AB ratio took two replicas.
+   * - DR-16 MIM plates likely counted twice by the extraction
+     - Magic's extraction with the kit's rules adds metal4-over-metal3
+       area capacitance (84.03 aF/um2) under every MIM top plate, which
+       the MIM model already holds: RFIN-G 683 fF (623 fF of it plate
+       overlap), G-SRC 79 fF (65 fF), IFP-VDD and IFN-VDD 183 fF (161 fF).
+       Cex was centred on this extraction, so without it the loop
+       resonates higher and S11 moves at the low-C corners.
      - medium
-     - One copy in each bench, its stimuli run in turn (alterparam and
-       reset keep a run's mismatch sample) (design-notes 12).
-     - tests/test_post.py (three runs of one copy); benches/blocker.sp and
-       benches/class_ab.sp over 8 samples at ss_hot (whole run); ``make
-       im2-study`` takes one group's mismatch away at a time.
-     - Fixed: blocker change over mismatch 0.08 to 0.24 dB at ss_hot
-       (extracted).
+     - None to the design: the sign-off stays on signoff's extraction, and
+       the design is checked to hold both ways. Cex is not re-sized, since
+       which netlist silicon follows is open (design-notes 18).
+     - ``make mim-check`` (ramix/mim_check.py, outside CI): the overlap
+       taken out of the Cw elements, core_s11 and downconv at the four
+       corners on both netlists (doc/mim_check.md);
+       tests/test_mim_check.py.
+     - Holds: S11 worst -11.78 dB on the extraction (ss_cold), -9.56 dB
+       on the corrected one (ss_hot), limit -8 dB; the resonance 6 to
+       8.4 MHz higher; gain 17.76 dB or more on both (LO buffers and IF
+       followers schematic in both).
    * - Second round, datasheet: definitions beside Fong's mixer
      - The side-by-side with Fong's 900 MHz class AB mixer (section 4.1,
        Table 4.1) would set ramix's voltage gain (RF port to differential

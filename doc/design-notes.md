@@ -3,7 +3,7 @@
 Each design failure met while building ramix, with its cause and fix. Figures
 name the run that made them. Notes 1 to 13 are from transistor schematics,
 made before the core was drawn; notes 14 and 15 say which figures come from
-the extracted core; note 17 is the system model's (model/ramix.va,
+the extracted core; note 19 is the system model's (model/ramix.va,
 ramix/model.py), whose figures are of the model beside the transistor circuit
 with the core extracted.
 
@@ -176,8 +176,9 @@ Not fixed: what meets the line is RL down to ~ 1.5 kohm, 3 dB of gain. ramix
 is the receiver's first stage (no LNA ahead of it), so that gain is noise
 figure, and the noise estimate at ss_hot (10.3 dB) would approach its 12 dB
 stretch limit. The compression that the line stands for is measured
-directly: `make p1db` gives -13.7 dBm at ss_cold and -12.0 dBm at tt,
-inside DR-6's -16 dBm and the specification's -18 dBm. Listed in
+directly: `make p1db` gives -13.8 dBm at ss_cold and -12.2 dBm at tt on
+the extracted core (doc/p1db.md; -13.7 and -12.0 dBm on the transistor
+schematics before the core was drawn), inside DR-6's -16 dBm and the specification's -18 dBm. Listed in
 signoff/pending (dr6_if_headroom).
 
 ## 11. The followers' flicker noise dominated the IF side
@@ -341,7 +342,80 @@ a differential signal; the two add as vectors, so each sample has its own
 leader. Not fixed: no limit applies (a datasheet figure); larger first
 inverters and larger RL would lower it, at LO power and area.
 
-## 17. The system model: what failed on the way to its four rows
+## 17. The class_ab headroom figures read tables from outside the bench (DR-6)
+
+Seen: ramix/post.py took the VDSsat of Mgm and of the follower sink for
+vds_margin_gm_min_v and if_line_v from the gm/ID tables that `make tables`
+had written into build/gmid before the run. That is a result from outside
+the bench: without the tables the class_ab figures went unmeasured, and a
+stale table would have been read as this run's.
+
+Fix: benches/class_ab.sp sweeps two nominal kit devices of its own after
+its two transients, Mgm's unit (2.4 / 0.5 um, one finger, as the extraction
+gives each of the 20) and the sink as drawn (12 / 1 um, 12 fingers), at
+VDS = vdd/2, VSB = 0, VGS 0 to 2 V, and writes their ID and the kit's
+vdsat (class_ab_vdsat.wrdata in its run folder); the post step reads that
+and refuses a gate voltage outside the sweep. `mult=1e12` on the two kit
+instances divides only their mismatch sigma (the kit's subckt uses mult
+nowhere else), so under mismatch they stay nominal: a hand run at tt with
+the mismatch switch on gave the same vdsat to 1e-7 with mult=1e12 and 3.6 %
+higher at VGS = 0.745 V with mult=1.
+
+Check: `signoff sim signoff/ramix.toml class_ab --corner tt -j 2` (core
+extracted, LO buffers and followers schematic), once before the change
+with the tables and once after it with no build/gmid:
+
+| Figure (V) | Tables | The deck's own sweep |
+|---|---|---|
+| vds_gm_min_v | 0.34188 | 0.34188 |
+| vds_margin_gm_min_v | 0.082517 | 0.082517 |
+| if_line_v | 1.00189 | 1.00154 |
+| if_margin_v | -0.10787 | -0.10752 |
+
+Mgm's figures agree exactly (the table was drawn with the same 2.4 um
+finger); the sink's line moves 0.35 mV, the table's sink being 10 / 1 um
+in 10 fingers. The 8 mismatch samples of the same command gave the same
+current ratio in every sample (2.1525 to 2.5468) before and after: the two
+extra devices do not move the mixer's own draws.
+
+## 18. The MIM plates' overlap on the extraction: the match holds both ways (DR-16)
+
+Seen: signoff's extraction of the drawn core (Magic, the kit's rules) holds
+metal4-over-metal3 area capacitance, 84.03 aF/um2, under every MIM top
+plate: 622.9 of the 683.4 fF between RFIN and G (nine Cc units of 69.2 fF),
+64.9 of the 79.3 fF between G and SRC (Cex), 161.2 of the 182.9 and
+181.8 fF between each IF node and VDD. The capm plate lies between the two
+metals and the MIM model already holds the plates' capacitance, so this is
+likely counted twice (design review DR-16). Cex was re-centred on this
+extraction (note 14), so on silicon the loop would sit higher.
+
+Check: `make mim-check` (ramix/mim_check.py; doc/mim_check.md has the runs,
+commit 4071234, 2026-12-24) takes the overlap out of the Cw elements and
+runs core_s11 and downconv at the four corners on both netlists, the
+corrected one through a scratch configuration whose ramix_core is the
+corrected netlist file (the same route with the uncorrected copy repeats
+the sign-off's figures at tt exactly). Core extracted, LO buffers and IF
+followers schematic:
+
+| Corner | S11 worst (dB), extracted / corrected | f_res (MHz) | Gain (dB) |
+|---|---|---|---|
+| tt | -25.49 / -20.48 | 401.3 / 408.4 | 20.18 / 20.34 |
+| ss_cold | -11.78 / -14.26 | 382.2 / 388.3 | 19.41 / 20.06 |
+| ss_hot | -12.11 / -9.56 | 421.9 / 430.3 | 18.25 / 17.76 |
+| ff_cold | -12.29 / -9.84 | 422.5 / 430.9 | 19.57 / 19.20 |
+
+Result: the loop resonates 6 to 8.4 MHz higher without the overlap, as
+DR-16 estimated (~ 8 MHz). S11 holds its -8 dB on both netlists at every
+corner, but on the corrected one the low-C corners keep only 1.6 dB
+(ss_hot) and 1.8 dB (ff_cold) of margin, against 3.7 dB on the extraction;
+ss_cold, which sat lowest, moves towards the band and gains. The gain moves
+-0.49 to +0.65 dB, far from its 10 dB limit. Not re-sized: the sign-off
+stays on signoff's extraction, and which of the two holds on silicon is
+open until the kit's MIM model and extraction rules are settled; a re-size
+of Cex for the corrected netlist would cost the extracted netlist's margin
+at ss_cold.
+
+## 19. The system model: what failed on the way to its four rows
 
 Built: model/ramix.va, one bulk-referenced EKV device for every MOS of the
 mixer, and ramix/model.py, which fits it per device kind at each corner from
