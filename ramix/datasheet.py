@@ -65,7 +65,9 @@ EXTRACTED_MARK = "* ramix_core, extracted by Magic"
 MAX_PNG = 200_000          # bytes, each plot
 MAX_PLOTS = 8
 DPI = 100
-SOURCES = ("ip", "benches", "signoff", "ramix", "layout", "model", "Makefile")
+# what a run is made from: its local changes make a run "with local changes"
+# (model/views holds generated records, not sources)
+SOURCES = ("ip", "benches", "signoff", "ramix", "layout", "model/ramix.va", "Makefile")
 F_IF, F_LO, F_RF = 10e6, 393e6, 403e6
 
 # The pins of the whole mixer (ip/ramix.spice), in its port order: direction
