@@ -399,11 +399,8 @@ def source_state():
     return commit, dirty
 
 
-def run(argv):
-    """run OUT -- CMD...: the command, then its output in OUT/sim.log and its stamp."""
-    if len(argv) < 3 or argv[1] != "--":
-        raise CrossError("usage: python -m ramix.crossings run OUT -- CMD ...")
-    out, cmd = Path(argv[0]), argv[2:]
+def run_stamped(out, cmd):
+    """The command, then its output in OUT/sim.log and its stamp; its exit code."""
     commit, dirty = source_state()
     started = f"{datetime.datetime.now(datetime.timezone.utc):%Y-%m-%d %H:%M} UTC"
     print("$ " + " ".join(cmd), flush=True)
@@ -412,6 +409,14 @@ def run(argv):
     (ROOT / out).mkdir(parents=True, exist_ok=True)
     (ROOT / out / "sim.log").write_text(done.stdout + done.stderr)
     stamp(out, " ".join(cmd), done.returncode, started, commit, dirty)
+    return done.returncode
+
+
+def run(argv):
+    """run OUT -- CMD...: the command, then its output in OUT/sim.log and its stamp."""
+    if len(argv) < 3 or argv[1] != "--":
+        raise CrossError("usage: python -m ramix.crossings run OUT -- CMD ...")
+    run_stamped(Path(argv[0]), argv[2:])
     return 0
 
 

@@ -53,14 +53,13 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402  (after the backend is chosen)
 
 from ramix import gmid  # noqa: E402
+from ramix import model  # noqa: E402
 from ramix import spectrum as sp  # noqa: E402
 from ramix import sweep  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIGS = ("ramix", "core")
-MODEL_SWEEP = ("prf_dbm", "gain_db", "current_ratio", "if_cm_v")
-MODEL_TWOTONE = ("prf_dbm", "fund_dbv", "im3_dbv")
-P1DB_COMPARE = ("prf_dbm", "gain_model_db", "gain_tr_db", "ratio_model", "ratio_tr")
+MODEL_SWEEP, MODEL_TWOTONE, P1DB_COMPARE = model.MODEL_SWEEP, model.MODEL_TWOTONE, model.P1DB_COMPARE
 EXTRACTED_MARK = "* ramix_core, extracted by Magic"
 MAX_PNG = 200_000          # bytes, each plot
 MAX_PLOTS = 8
@@ -106,34 +105,13 @@ def need(path: Path, how: str) -> Path:
 
 
 def read_table_csv(path: Path, header: tuple, how: str) -> dict:
-    """A CSV of floats with exactly this header, prf_dbm strictly ascending:
-    {column: array}. A missing file, another header, an unparsed or
-    non-finite value, or fewer than 3 lines is an error."""
+    """A model bench's CSV (ramix.model.read_csv), three lines or more:
+    {column: array}. A missing file names how to make it."""
     need(path, how)
-    lines = [ln for ln in path.read_text().splitlines() if ln.strip()]
-    if not lines:
-        raise DatasheetError(f"{path}: empty file")
-    got = tuple(w.strip() for w in lines[0].split(","))
-    if got != header:
-        raise DatasheetError(f"{path}: header {','.join(got)!r}, expected {','.join(header)!r}")
-    rows = []
-    for n, ln in enumerate(lines[1:], 2):
-        words = ln.split(",")
-        if len(words) != len(header):
-            raise DatasheetError(f"{path}: line {n} has {len(words)} fields, expected {len(header)}")
-        try:
-            vals = [float(w) for w in words]
-        except ValueError:
-            raise DatasheetError(f"{path}: line {n} is not numeric: {ln[:60]!r}") from None
-        if not all(math.isfinite(v) for v in vals):
-            raise DatasheetError(f"{path}: line {n} holds NaN or inf")
-        rows.append(vals)
-    if len(rows) < 3:
-        raise DatasheetError(f"{path}: {len(rows)} data lines, need 3 or more")
-    a = np.array(rows)
-    if np.any(np.diff(a[:, 0]) <= 0):
-        raise DatasheetError(f"{path}: {header[0]} is not strictly ascending")
-    return {h: a[:, k] for k, h in enumerate(header)}
+    try:
+        return model.read_csv(path, header, min_rows=3)
+    except model.ModelError as err:
+        raise DatasheetError(str(err)) from None
 
 
 def read_values(path: Path) -> list[dict]:

@@ -55,7 +55,6 @@ import csv
 import datetime
 import os
 import re
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -269,16 +268,8 @@ def repr_str(s):
 # ---- runs --------------------------------------------------------------------
 
 def run(out, cmd):
-    """One signoff sim into out, with its log and stamp (as ramix.crossings run)."""
-    commit, dirty = crossings.source_state()
-    started = f"{datetime.datetime.now(datetime.timezone.utc):%Y-%m-%d %H:%M} UTC"
-    print("$ " + " ".join(cmd), flush=True)
-    done = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
-    print(done.stdout + done.stderr, end="", flush=True)
-    (ROOT / out).mkdir(parents=True, exist_ok=True)
-    (ROOT / out / "sim.log").write_text(done.stdout + done.stderr)
-    crossings.stamp(out, " ".join(cmd), done.returncode, started, commit, dirty)
-    return done.returncode
+    """One signoff sim into out, with its log and stamp (ramix.crossings)."""
+    return crossings.run_stamped(out, cmd)
 
 
 def figures(out, bench, corner):

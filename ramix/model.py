@@ -983,6 +983,45 @@ def sweep_runs(side, prefix, levels):
     return idle, rows
 
 
+# the files that the benches write into their run folders, by their headers
+MODEL_SWEEP = ("prf_dbm", "gain_db", "current_ratio", "if_cm_v")
+MODEL_TWOTONE = ("prf_dbm", "fund_dbv", "im3_dbv")
+P1DB_COMPARE = ("prf_dbm", "gain_model_db", "gain_tr_db", "ratio_model", "ratio_tr")
+
+
+def read_csv(path, header, min_rows=2):
+    """One of those files: floats under exactly this header, prf_dbm
+    strictly ascending, min_rows lines or more: {column: array}. Anything
+    else is a ModelError that says what."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path}: missing")
+    lines = [ln for ln in path.read_text().splitlines() if ln.strip()]
+    if not lines:
+        raise ModelError(f"{path}: empty file")
+    got = tuple(w.strip() for w in lines[0].split(","))
+    if got != tuple(header):
+        raise ModelError(f"{path}: header {','.join(got)!r}, expected {','.join(header)!r}")
+    rows = []
+    for n, ln in enumerate(lines[1:], 2):
+        words = ln.split(",")
+        if len(words) != len(header):
+            raise ModelError(f"{path}: line {n} has {len(words)} fields, expected {len(header)}")
+        try:
+            vals = [float(w) for w in words]
+        except ValueError:
+            raise ModelError(f"{path}: line {n} is not numeric: {ln[:60]!r}") from None
+        if not all(math.isfinite(v) for v in vals):
+            raise ModelError(f"{path}: line {n} holds NaN or inf")
+        rows.append(vals)
+    if len(rows) < min_rows:
+        raise ModelError(f"{path}: {len(rows)} data lines, need {min_rows} or more")
+    a = np.array(rows)
+    if np.any(np.diff(a[:, 0]) <= 0):
+        raise ModelError(f"{path}: {header[0]} is not strictly ascending")
+    return {h: a[:, k] for k, h in enumerate(header)}
+
+
 def write_csv(path, header, rows):
     with open(path, "w") as fh:
         fh.write(",".join(header) + "\n")
@@ -1041,7 +1080,7 @@ def bench_model():
         emit(f"fit_gdsid_error_pct_{card_name(kind)[6:]}", fk["gdsid_err_pct"])
     # power sweep: compression point, class-AB ratio, IF common mode
     idle, rows = sweep_runs(mdl, "md_p", SWEEP_DBM)
-    write_csv(c["dir"] / "model_sweep.csv", ["prf_dbm", "gain_db", "current_ratio", "if_cm_v"],
+    write_csv(c["dir"] / "model_sweep.csv", MODEL_SWEEP,
               [(r["prf"], r["gain"], r["ratio"], r["if_cm"]) for r in rows])
     p1 = sw.p1db([r["prf"] for r in rows], [r["gain"] for r in rows])
     emit("p1db_dbm", p1)
@@ -1061,7 +1100,7 @@ def bench_model():
     for p, r in zip(levels, runs):
         fund, im3 = twotone(r)
         tt.append((p, 20 * math.log10(fund), 20 * math.log10(im3)))
-    write_csv(c["dir"] / "model_twotone.csv", ["prf_dbm", "fund_dbv", "im3_dbv"], tt)
+    write_csv(c["dir"] / "model_twotone.csv", MODEL_TWOTONE, tt)
     iip3 = [p + (fd - im) / 2 for p, fd, im in tt]
     emit("im3_slope", float(np.polyfit([x[0] for x in tt], [x[2] for x in tt], 1)[0]))
     emit("iip3_high_dbm", iip3[-1])
@@ -1082,7 +1121,7 @@ def bench_model_p1db():
             del os.environ["RAMIX_JOBS"]
         else:
             os.environ["RAMIX_JOBS"] = old
-    write_csv(c["dir"] / "p1db_compare.csv", ["prf_dbm", "gain_model_db", "gain_tr_db", "ratio_model", "ratio_tr"],
+    write_csv(c["dir"] / "p1db_compare.csv", P1DB_COMPARE,
               [(m["prf"], m["gain"], t["gain"], m["ratio"], t["ratio"]) for m, t in zip(m_rows, t_rows)])
     pm = sw.p1db([r["prf"] for r in m_rows], [r["gain"] for r in m_rows])
     pt = sw.p1db([r["prf"] for r in t_rows], [r["gain"] for r in t_rows])

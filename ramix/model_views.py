@@ -76,9 +76,7 @@ SIM_CMDS = (
     "RAMIX_JOBS=2 signoff sim signoff/ramix.toml model_p1db --corner ss_cold"
     " --out build/model_sweeps/model_p1db -j 1",
 )
-MODEL_SWEEP = ("prf_dbm", "gain_db", "current_ratio", "if_cm_v")
-MODEL_TWOTONE = ("prf_dbm", "fund_dbv", "im3_dbv")
-P1DB_COMPARE = ("prf_dbm", "gain_model_db", "gain_tr_db", "ratio_model", "ratio_tr")
+MODEL_SWEEP, MODEL_TWOTONE, P1DB_COMPARE = rm.MODEL_SWEEP, rm.MODEL_TWOTONE, rm.P1DB_COMPARE
 EXTRACTED_MARK = "* ramix_core, extracted by Magic"
 # words that would tie a standalone view to the kit
 KIT_WORDS = ("pdk", "sky130", ".lib ")
@@ -123,34 +121,11 @@ def need_figures(figs: dict, names, where: str) -> None:
 
 
 def read_csv(path: Path, header: tuple) -> dict:
-    """A CSV of floats with exactly this header and prf_dbm strictly
-    ascending, three lines or more: {column: array}."""
-    if not path.is_file():
-        raise ViewError(f"{path}: missing")
-    lines = [ln for ln in path.read_text().splitlines() if ln.strip()]
-    if not lines:
-        raise ViewError(f"{path}: empty")
-    got = tuple(w.strip() for w in lines[0].split(","))
-    if got != header:
-        raise ViewError(f"{path}: header {','.join(got)!r}, expected {','.join(header)!r}")
-    rows = []
-    for n, ln in enumerate(lines[1:], 2):
-        words = ln.split(",")
-        if len(words) != len(header):
-            raise ViewError(f"{path}: line {n} has {len(words)} fields, expected {len(header)}")
-        try:
-            vals = [float(w) for w in words]
-        except ValueError:
-            raise ViewError(f"{path}: line {n} is not numeric: {ln[:60]!r}") from None
-        if not all(math.isfinite(v) for v in vals):
-            raise ViewError(f"{path}: line {n} holds NaN or inf")
-        rows.append(vals)
-    if len(rows) < 2:
-        raise ViewError(f"{path}: {len(rows)} data lines, need 2 or more")
-    a = np.array(rows)
-    if np.any(np.diff(a[:, 0]) <= 0):
-        raise ViewError(f"{path}: {header[0]} is not strictly ascending")
-    return {h: a[:, k] for k, h in enumerate(header)}
+    """A model bench's CSV (ramix.model.read_csv), two lines or more."""
+    try:
+        return rm.read_csv(path, header, min_rows=2)
+    except rm.ModelError as err:
+        raise ViewError(str(err)) from None
 
 
 def netlist_mark(folder: Path) -> str:
