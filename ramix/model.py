@@ -522,8 +522,9 @@ def sweep_run(c, kind, role, q):
 
 def op_deck(c, design, ops):
     """Each MOS instance of the mixer on its own, its terminals held at the
-    operating point of both held states (A, B): the kit's capacitances, gm
-    and iD there. Each instance is the nominal device (mult = 1e12: the
+    operating point of both held states (A, B): the kit's capacitances
+    there (BSIM4's intrinsic gate capacitances plus its overlaps, and the
+    junctions). Each instance is the nominal device (mult = 1e12: the
     kit's mult divides only the mismatch sigma)."""
     lines = [f"* devices at their operating points\n.include {c['header']}\n"]
     nets = {}
@@ -545,7 +546,7 @@ def op_deck(c, design, ops):
         lines.append(f"v{key} {key} 0 {v:.6g}\n")
     lines.append(".control\nset num_threads=1\nop\n")
     for st, k, name, dev in probes:
-        for q in ("cgs", "cgd", "cgb", "cgso", "cgdo", "cgbo", "capbd", "capbs", "gm", "id"):
+        for q in ("cgs", "cgd", "cgb", "cgso", "cgdo", "cgbo", "capbd", "capbs"):
             lines.append(f"echo \"fig {st}_{k}_{q} = $&@m.{name}.msky130_fd_pr__{dev}[{q}]\"\n")
     lines.append(".endc\n.end\n")
     return "".join(lines)
@@ -559,8 +560,7 @@ def op_run(c, design, ops):
         for st in "ab":
             g = lambda q: figs[f"{st}_{k}_{q}"]
             caps.append({"cgs": max(0.0, -g("cgs")) + g("cgso"), "cgd": max(0.0, -g("cgd")) + g("cgdo"),
-                         "cgb": max(0.0, -g("cgb")) + g("cgbo"), "cdb": g("capbd"), "csb": g("capbs"),
-                         "gm": g("gm"), "id": g("id")})
+                         "cgb": max(0.0, -g("cgb")) + g("cgbo"), "cdb": g("capbd"), "csb": g("capbs")})
         out.append({q: 0.5 * (caps[0][q] + caps[1][q]) for q in ("cgs", "cgd", "cgb", "cdb", "csb")}
                    | {"a": caps[0], "b": caps[1]})
     return out
@@ -880,7 +880,7 @@ def switch_deck(side, design, title, vif, vlo_hi):
 
 # ------------------------------------------------------------- the fit
 
-def build(c, tag="model"):
+def build(c):
     """Kit runs, fit and the parameter file; returns what the benches use."""
     design = Design(pathlib.Path(c["netlist"]).read_text(), (ROOT / "ip/ramix.spice").read_text(), schematic_text())
     kit = Kit(c, design)
@@ -895,6 +895,7 @@ def build(c, tag="model"):
         k = d["kind"]
         if k not in q_inst or (d["sch"] in Q_FIRST and q_inst[k][1]["sch"] not in Q_FIRST):
             q_inst[k] = (path, d, nets)
+
     def bias(nets, st="a"):
         return [0.0 if n == "0" else ops[st][n] for n in nets]
 
@@ -909,8 +910,6 @@ def build(c, tag="model"):
     tr, caps, passives = out[0], out[1], out[2]
     sweeps = dict(zip(kinds, out[3:]))
     ut = KB_Q * (c["temp"] + 273.15)
-    mos = design.mos()
-    index = {path: k for k, (path, *_r) in enumerate(mos)}
     fits = {}
     for kind in kinds:
         pts, gmid_kit, i_q, gdsid_kit = sweeps[kind]

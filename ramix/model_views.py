@@ -455,9 +455,10 @@ def twotone_section(c: dict) -> list[str]:
     out = []
     figs = c.get("figs", {})
     if "iip3_dbm" in figs:
-        out.append(f"The model bench's own two tones (model_twotone.csv, two levels under P1dB): "
-                   f"iip3_dbm = **{figs['iip3_dbm']:.2f} dBm** (the lower intercept), "
-                   f"im3_slope = {figs['im3_slope']:.2f}.")
+        levels = ", ".join(f"{d} dB" for d in rm.TWOTONE_UNDER_DB)
+        out.append(f"The model bench's own two tones (model_twotone.csv, at {levels} under its P1dB): "
+                   f"iip3_dbm = **{figs['iip3_dbm']:.2f} dBm** (the lowest intercept), "
+                   f"im3_slope = {figs['im3_slope']:.2f} (a straight line through the products).")
         out.append("")
     if "twotone_error" in c:
         return out + [f"Two-tone sweep with the standalone view: **missing**: {c['twotone_error']}", ""]

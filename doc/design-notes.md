@@ -467,6 +467,16 @@ whole run (README, results).
   kind's operating point as a second, lighter constraint (a 50 mV VDS
   sweep of the kit's unit there): IQ 184 uA, swing error 0.10 dB, gain
   error 0.04 dB at ss_cold.
+- **The intercept depends on the level.** The model's third-order
+  products do not rise at a slope of 3 throughout: `make model-sweeps`
+  (doc/model_sweeps.md, commit 178ad1c) finds IM3 slopes of 3.1 to 3.8
+  from -40 to -25 dBm a tone and 4.1 to 4.9 towards -15 dBm, where the
+  class-AB rise and the headroom compression both act, so the intercept
+  computed at each level falls as the level rises (tt: +1.9 dBm at -40,
+  -1.2 at -25, -7.0 at -15 dBm). The bench therefore takes two tones at four
+  levels, 25 to 10 dB under its own P1dB, and reports the lowest intercept
+  (iip3_dbm, -3.5 dBm at ss_hot, the worst corner) with the slope of a
+  straight line through the products (im3_slope, 3.19 to 3.41).
 - **Knee of Mgm (DR-14).** The fitted equation overestimates iD at
   VGS,Q + 0.3 V for VDS 0.1 to 0.3 V by 19 to 27 % (knee_error_pct): the
   kit's device has series resistance and velocity saturation that the
