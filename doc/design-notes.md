@@ -469,8 +469,9 @@ whole run (README, results).
   error 0.04 dB at ss_cold.
 - **The intercept depends on the level.** The model's third-order
   products do not rise at a slope of 3 throughout: `make model-sweeps`
-  (doc/model_sweeps.md, commit 178ad1c) finds IM3 slopes of 3.1 to 3.8
-  from -40 to -25 dBm a tone and 4.1 to 4.9 towards -15 dBm, where the
+  (doc/model_sweeps.md, commit d48363c) finds IM3 slopes of 2.5 to 4.0
+  between 5 dB steps from -40 to -20 dBm a tone (3.2 to 3.6 at tt and
+  ss_cold) and 4.1 to 5.0 in the step to -15 dBm, where the
   class-AB rise and the headroom compression both act, so the intercept
   computed at each level falls as the level rises (tt: +1.9 dBm at -40,
   -1.2 at -25, -7.0 at -15 dBm). The bench therefore takes two tones at four
