@@ -137,22 +137,22 @@ datasheet: venv
 CROSS_CONFIG := crossings/crossings.toml
 CROSS_J ?= 4
 crossings: venv layout
-	$(PYTHON) -m ramix.crossings run build/crossings -- signoff sim $(CROSS_CONFIG) power lobuf s11 class_ab downconv --corner $$($(PYTHON) -m ramix.crossings corners) --samples 0 --out build/crossings -j $(CROSS_J)
-	$(PYTHON) -m ramix.crossings run build/crossings_im2 -- signoff sim $(CROSS_CONFIG) blocker --corner tt,ss_hot --samples 8 --out build/crossings_im2 -j $(CROSS_J)
-	$(PYTHON) -m ramix.crossings
+	$(PYTHON) -m studies.crossings run build/crossings -- signoff sim $(CROSS_CONFIG) power lobuf s11 class_ab downconv --corner $$($(PYTHON) -m studies.crossings corners) --samples 0 --out build/crossings -j $(CROSS_J)
+	$(PYTHON) -m studies.crossings run build/crossings_im2 -- signoff sim $(CROSS_CONFIG) blocker --corner tt,ss_hot --samples 8 --out build/crossings_im2 -j $(CROSS_J)
+	$(PYTHON) -m studies.crossings
 
 # Study, not product: the blocker's second-order product with the mismatch of
 # one group (IF loads, switch pair, LO buffers, followers) taken away at a
 # time, same seeds, on the leaf blocks' transistor schematics
-# (ramix/im2_study.py; build/im2_study). Six variants of 8 samples: about
+# (studies/im2_study.py; build/im2_study). Six variants of 8 samples: about
 # half an hour on 2 cores at tt. Then
-# `python -m ramix.crossings` adds it to doc/crossings.md.
+# `python -m studies.crossings` adds it to doc/crossings.md.
 IM2_CORNERS ?= tt
 im2-study: venv
-	$(PYTHON) -m ramix.im2_study --corner $(IM2_CORNERS) -j 2
-	$(PYTHON) -m ramix.crossings
+	$(PYTHON) -m studies.im2_study --corner $(IM2_CORNERS) -j 2
+	$(PYTHON) -m studies.crossings
 
-# Design review DR-16's own check (outside CI, ramix/mim_check.py): the MIM
+# Design review DR-16's own check (outside CI, studies/mim_check.py): the MIM
 # top plates' metal4-over-metal3 overlap taken out of signoff's extraction of
 # the core; core_s11 and downconv at the four corners on both netlists, the
 # corrected one through a scratch configuration in build/mim_check (not
@@ -161,4 +161,4 @@ im2-study: venv
 # parallel simulations.
 MIM_J ?= 2
 mim-check: venv layout
-	MIM_J=$(MIM_J) $(PYTHON) -m ramix.mim_check
+	MIM_J=$(MIM_J) $(PYTHON) -m studies.mim_check

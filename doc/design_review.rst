@@ -276,7 +276,7 @@ are from ``signoff sim`` on patched copies.
      - None to the design: the sign-off stays on signoff's extraction, and
        the design is checked to hold both ways. Cex is not re-sized, since
        which netlist silicon follows is open (design-notes 18).
-     - ``make mim-check`` (ramix/mim_check.py, outside CI): the overlap
+     - ``make mim-check`` (studies/mim_check.py, outside CI): the overlap
        taken out of the Cw elements, core_s11 and downconv at the four
        corners on both netlists (doc/mim_check.md);
        tests/test_mim_check.py.

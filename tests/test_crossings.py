@@ -7,7 +7,8 @@ from pathlib import Path
 
 import pytest
 
-from ramix import crossings, gmid, im2_study
+from ramix import gmid
+from studies import crossings, im2_study
 
 CASES = Path(__file__).parent / "cases" / "crossings"
 
@@ -120,12 +121,12 @@ def test_study_section(project):
     study = project / "runs" / "study"
     study.mkdir(parents=True)
     shutil.copy(CASES / "study_summary.csv", study / "summary.csv")
-    crossings.stamp("runs/study/none", "python -m ramix.im2_study --corner tt", 0, "2026-12-24 00:00 UTC", "abc1234", False)
-    crossings.stamp("runs/study/ifload", "python -m ramix.im2_study --corner tt", 1, "2026-12-24 00:00 UTC", "abc1234", False)
+    crossings.stamp("runs/study/none", "python -m studies.im2_study --corner tt", 0, "2026-12-24 00:00 UTC", "abc1234", False)
+    crossings.stamp("runs/study/ifload", "python -m studies.im2_study --corner tt", 1, "2026-12-24 00:00 UTC", "abc1234", False)
     crossings.write()
     text = (project / "doc" / "crossings.md").read_text()
     assert "| nothing (the product as it is) | none | tt | -32.6 S (sample 2) | +10.6 S |" in text
     # worst of the samples that ran; the missing one is printed and opens a problem
     assert "| ifload | tt | -32.5 S (sample 7) | +10.5 S | -35.9, -33.0, -41.9, missing," in text
     assert "im2 study ifload at tt: 1 samples missing" in text
-    assert "variants none: `python -m ramix.im2_study --corner tt`" in text
+    assert "variants none: `python -m studies.im2_study --corner tt`" in text

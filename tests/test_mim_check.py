@@ -1,8 +1,8 @@
-"""Cases for ramix.mim_check, DR-16's own check: the MIM top plates' metal4
+"""Cases for studies.mim_check, DR-16's own check: the MIM top plates' metal4
 over metal3 overlap taken out of the Cw elements of a synthetic extraction."""
 import pytest
 
-from ramix import mim_check as mc
+from studies import mim_check as mc
 
 # two MIM units of 10 x 10 um between t and b (2 x 100 um2 x 84.03 aF/um2 =
 # 16.806 fF), one of 5 x 4 um with m=2 between u and VSS (3.3612 fF)

@@ -1,0 +1,1 @@
+"""studies: one-off studies and own checks of ramix, outside the product package and CI."""

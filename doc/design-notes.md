@@ -389,7 +389,7 @@ metals and the MIM model already holds the plates' capacitance, so this is
 likely counted twice (design review DR-16). Cex was re-centred on this
 extraction (note 14), so on silicon the loop would sit higher.
 
-Check: `make mim-check` (ramix/mim_check.py; doc/mim_check.md has the runs,
+Check: `make mim-check` (studies/mim_check.py; doc/mim_check.md has the runs,
 commit 4071234, 2026-12-24) takes the overlap out of the Cw elements and
 runs core_s11 and downconv at the four corners on both netlists, the
 corrected one through a scratch configuration whose ramix_core is the
