@@ -42,9 +42,14 @@ pytest: venv model
 	$(PYTHON) -m pytest -q tests
 
 # the drawn core: device cells from the kit's Magic generators, placed and
-# wired by layout/core.py (gdstk) into build/layout/ramix_core.gds
+# wired by layout/core.py (gdstk) into build/layout/ramix_core.gds; the LO
+# buffer and the IF follower by layout/lobuf.py and layout/ifbuf.py (shared
+# helpers in layout/cells.py) into build/layout/ramix_lobuf.gds and
+# build/layout/ramix_ifbuf.gds
 layout: venv
 	$(PYTHON) layout/core.py build/layout
+	$(PYTHON) layout/lobuf.py build/layout
+	$(PYTHON) layout/ifbuf.py build/layout
 
 # plot of the drawn core from the built GDS, doc/core_layout.png (generated)
 layout-plot: layout
@@ -61,7 +66,7 @@ model:
 # simulates the extracted core, so the layout is built first, and the
 # system model's benches load the compiled model)
 signoff: venv layout model
-	st=0; for c in signoff/ramix.toml signoff/core.toml; do \
+	st=0; for c in signoff/ramix.toml signoff/core.toml signoff/mixer.toml; do \
 	  signoff run $$c || st=1; done; exit $$st
 
 pending:

@@ -302,3 +302,27 @@ are from ``signoff sim`` on patched copies.
        datasheet`` from the whole runs of commit d48363c (CI's clean
        clone, 2026-12-24 06:50 UTC) and ``make blocker-sweep`` of the same
        commit; every line names both definitions and its mark.
+   * - DR-17 the whole mixer as one leaf breaks the model and loses a fault
+     - With ramix the one listed leaf, the model's netlist reader finds no
+       ramix_core, ramix_ifbuf or ramix_lobuf subcircuit and the four model
+       rows go unmeasured; lo_phase_copy patches only the top schematic.
+     - high
+     - Not yet built: the top is not drawn (signoff/mixer.toml lists ramix
+       with no layout), so signoff/ramix.toml keeps its leaves and the
+       model reads them as before. The fix (the flat net names, faults in
+       schematic and layout script alike) comes with the drawn top.
+     - To come: a whole run of signoff/ramix.toml with the top drawn.
+     - Open: signoff/pending (mixer_top, mixer:spec:mixer_gain). The LO
+       buffer and IF follower cells are drawn, DRC and LVS clean in
+       ``signoff run signoff/mixer.toml`` (design-notes 20).
+   * - The mixer's symbol shadows its subcircuit
+     - ip/ramix.sym with no schematic beside it netlists as an empty
+       ``.subckt ramix``, which shadows the real one in an integrator's
+       deck (found by tests/test_symbol.py on its first run).
+     - medium
+     - spice_sym_def includes the nine block files found beside the
+       symbol (design-notes 21).
+     - tests/test_symbol.py (xschem in batch on
+       tests/cases/symbol/place_ramix.sch; pytest in ``make test``).
+     - Holds: pin order, no missing symbol, no empty subcircuit; the
+       test fails with the fix taken out (tried).

@@ -135,18 +135,18 @@ doc/design-notes.md.
 
 Needs, on the machine: ngspice, Magic (the kit's device generators), netgen
 and KLayout (signoff's LVS and DRC), OpenVAF (it compiles the Verilog-A
-model), the sky130A kit under PDK_ROOT (default /opt/pdk), python3 with
-venv, make, and **signoff**, the project's sign-off
+model), xschem (the symbol's test), the sky130A kit under PDK_ROOT
+(default /opt/pdk), python3 with venv, make, and **signoff**, the project's sign-off
 tool, which judges every row of the specification. Its last line is the
 verdict: only `SIGNOFF PASS` is signed off (`SIGNOFF OPEN` means that all
 that failed is on the pending list).
 
     make          # the main job: downconversion at typical, prints the IF tone and the gain
-    make test     # gm/ID tables, the compiled model, pytest, the drawn core, the whole sign-off of both configurations, then signoff/pending
+    make test     # gm/ID tables, the compiled model, pytest, the drawn cells, the whole sign-off of the three configurations, then signoff/pending
 
 Both set up the Python environment (.venv, from requirements.txt) first. CI
-runs `.ci/run`, which installs ngspice, make, netgen (Debian's netgen-lvs) and
-KLayout from Debian when missing, fails when Magic, OpenVAF, signoff or the
+runs `.ci/run`, which installs ngspice, make, netgen (Debian's netgen-lvs),
+KLayout and xschem from Debian when missing, fails when Magic, OpenVAF, signoff or the
 kit is missing, and calls `make test`.
 
 Other targets: `make tables` (gm/ID tables into build/gmid), `make mgm` (the
@@ -172,20 +172,32 @@ designing, one bench at one corner:
   board's parts and the bench sources) and harness.spice (what every deck
   shares around the IP: supply, bench LO, one mixer on its bench).
 - layout/: core.py, the drawn core (gdstk, placing and wiring the kit's
-  Magic-generated device cells).
+  Magic-generated device cells); lobuf.py and ifbuf.py, the LO buffer and
+  the IF follower drawn as cells the same way (shared helpers in cells.py),
+  DRC and LVS clean in mixer.toml's run; the top that places them with the
+  core is not drawn yet (signoff/pending: mixer_top).
 - model/: ramix.va, the system model's device equation (Verilog-A).
 - crossings/: the configuration of the crossings of corners (outside CI).
 - ramix/: Python product code: gmid.py (gm/ID tables and sizing),
   spectrum.py (tone fits, FFT lines, power), post.py (the benches' figures),
   noise.py (the noise estimate), sweep.py (the power and blocker sweeps),
-  crossings.py (the crossings record), model.py (the system model's fit,
-  netlist and benches), model_views.py (its standalone views and sweep
-  record), im2_study.py (a study tool), mim_check.py (DR-16's own check of
-  the extraction), layout_plot.py, readme.py (the results tables above),
-  datasheet.py (the generated datasheet).
+  model.py (the system model's fit, netlist and benches), model_views.py
+  (its standalone views and sweep record), layout_plot.py, readme.py (the
+  results tables above), datasheet.py (the generated datasheet).
+- studies/: one-off studies and own checks, outside CI and the product
+  package: crossings.py (the crossings record, `make crossings`),
+  im2_study.py (the blocker's second-order product by device group,
+  `make im2-study`), mim_check.py (DR-16's own check of the extraction,
+  `make mim-check`).
 - signoff/: ramix.toml (kind models: every row, with the core extracted from
   its layout), core.toml (kind analog: the drawn core's DRC, LVS and its one
-  row), their locked limits (equal copies), pending.
+  row), mixer.toml (kind analog: the whole mixer drawn, its one row
+  mixer_gain; until the top is drawn, the DRC and LVS of the drawn LO
+  buffer and IF follower cells, and mixer_gain open on the pending list),
+  their locked limits (equal copies), pending.
+- ip/ramix.sym: the xschem symbol of the whole mixer, pins in the order of
+  `.subckt ramix`; its spice_sym_def includes the block files found beside
+  it (tests/test_symbol.py netlists a schematic that places it).
 - tests/: pytest cases (cases/ holds inputs the project writes, fixtures/
   files from elsewhere, faults/ the planted faults).
 - doc/: design-notes.md (design failures met, with cause and fix),

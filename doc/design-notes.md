@@ -486,3 +486,46 @@ whole run (README, results).
   565cbc4: -11.61 dBm model, -11.91 dBm transistors with the core
   extracted). The model's Mgm reaches a VDS 56 to 64 mV lower than
   class_ab's at -15 dBm at every corner; it is printed beside class_ab's.
+
+## 20. Drawing the LO buffer and the IF follower: what failed on the way to DRC and LVS clean
+
+layout/lobuf.py and layout/ifbuf.py place the kit's Magic-generated devices
+(helpers shared in layout/cells.py, which reuses layout/core.py's drawing
+code). Sizes are the schematics' (ip/ramix_lobuf.spice, ip/ramix_ifbuf.spice);
+the generator's `w` is per finger, so the 6 um pfet of the LO buffer is
+`w 2 nf 3` and the follower `w 5 nf 8`. Checked by `signoff run
+signoff/mixer.toml`: KLayout and Magic DRC zero and LVS match for both cells
+(ramix_lobuf 4 devices and 4 ports, 38.7 um2; ramix_ifbuf 2 devices and 5
+ports, 179.3 um2). Failures met on the way, each with its fix:
+
+- Metal1 minimum area: the gate contact pads the generator draws are too
+  small alone once no wire lands on them. Fix: each used pad is grown.
+- Metal1 notches at the ring corners: the 80 % contact coverage on a
+  ring's side (design-notes 14) left steps where the sides meet. Fix: the
+  sides' metal1 closed to full height.
+- psdm spacing between the follower's and the sink's rings. Fix: 0.4 um
+  between the rings, the two joined in metal1.
+- Metal1 step at the IN and NB vias on the gate bars. Fix: gate bars
+  0.35 um tall.
+- The kit staggers the gate contacts of 0.15 um fingers north and south; a
+  poly bar joins the n2 and p2 fingers, so each gate is wired from the side
+  between the rows only.
+
+Not yet done: the top script that places these cells with ramix_core (the
+LO buffers mirrored under the switch pair, the followers beside the IF
+nodes), its LEF, and the rows on the whole mixer extracted; until then the
+rows of signoff/ramix.toml still simulate the LO buffers and the IF
+followers as schematics (signoff/pending: mixer_top, mixer:spec:mixer_gain).
+
+## 21. The mixer's xschem symbol netlisted as an empty subcircuit
+
+ip/ramix.sym, the symbol an integrator places, first netlisted (xschem 3.4.7,
+batch) as an empty `.subckt ramix ... .ends` that shadows the real one: a
+subcircuit symbol with no schematic beside it is netlisted so. Fix: the
+symbol's spice_sym_def includes the nine block files by absolute paths found
+beside the symbol (ip/ramix.spice alone has no .include of its children).
+tests/test_symbol.py netlists a schematic that places the symbol
+(tests/cases/symbol/place_ramix.sch) and checks the instance's pin order
+against `.subckt ramix`, that no symbol is missing, that no empty
+`.subckt ramix` is written and that every block used is defined; with
+`spice_sym_def` removed, or two pin boxes swapped, the test fails (tried).
