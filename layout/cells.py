@@ -1,49 +1,25 @@
 """Shared helpers for the small drawn cells (layout/lobuf.py, layout/ifbuf.py).
 
-The drawing primitives, layers and via rules are layout/core.py's, imported
-as they are; this module adds what the small cells need besides: the kit's
-generators run on a cell's own device list, a device cell's parts read back
-from its geometry, and a poly bar that joins a multi-finger gate.
+The drawing primitives, layers, via rules and the kit's generators' run
+(generate(), on a cell's own device list) are layout/core.py's, imported as
+they are; this module adds what the small cells need besides: a device
+cell's parts read back from its geometry, and a poly bar that joins a
+multi-finger gate.
 
 The kit's generator takes `w` per finger: a schematic device w=W nf=N is
 drawn as `w W/N nf N` (in core.py, Mgm's w=48 nf=20 is 20 units of w 2.4).
 """
 import datetime
 import os
-import subprocess
 import sys
 
 import gdstk
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import core  # noqa: E402  (core.py builds nothing on import)
-from core import Drawing, LAY, snap  # noqa: E402,F401
+from core import Drawing, LAY, generate, snap  # noqa: E402,F401
 
 DIFF, POLY, LI = (65, 20), (66, 20), (67, 20)
-
-
-def generate(cdir, cells):
-    """Run the kit's Magic generators in batch, as core.generate() does, on
-    this cell's own list {name: "device param value ..."}."""
-    os.makedirs(cdir, exist_ok=True)
-    tcl = core.GEN_TCL % os.path.abspath(cdir)
-    for name, spec in cells.items():
-        dev, args = spec.split(" ", 1)
-        tcl += "mk %s %s %s\n" % (name, dev, args)
-    tcl += "quit -noprompt\n"
-    path = os.path.join(cdir, "gen.tcl")
-    with open(path, "w") as f:
-        f.write(tcl)
-    rc = os.path.join(core.PDK_ROOT, "sky130A/libs.tech/magic/sky130A.magicrc")
-    subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", rc,
-                    os.path.abspath(path)],
-                   cwd=cdir, check=True, stdout=subprocess.DEVNULL,
-                   stderr=subprocess.DEVNULL, timeout=600)
-    out = {}
-    for name in cells:
-        lib = gdstk.read_gds(os.path.join(cdir, name + ".gds"))
-        out[name] = [c for c in lib.cells if c.name == name][0]
-    return out
 
 
 def boxes(cell, layer):

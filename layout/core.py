@@ -69,11 +69,12 @@ proc mk {name dev args} {
 """
 
 
-def generate(cdir):
-    """Run the kit's Magic generators in batch; one GDS per device cell."""
+def generate(cdir, cells=CELLS):
+    """Run the kit's Magic generators in batch; one GDS per device cell of
+    cells ({name: "device param value ..."}, the core's by default)."""
     os.makedirs(cdir, exist_ok=True)
     tcl = GEN_TCL % os.path.abspath(cdir)
-    for name, spec in CELLS.items():
+    for name, spec in cells.items():
         dev, args = spec.split(" ", 1)
         tcl += "mk %s %s %s\n" % (name, dev, args)
     tcl += "quit -noprompt\n"
@@ -85,11 +86,11 @@ def generate(cdir):
                     os.path.abspath(path)],
                    cwd=cdir, check=True, stdout=subprocess.DEVNULL,
                    stderr=subprocess.DEVNULL, timeout=600)
-    cells = {}
-    for name in CELLS:
+    out = {}
+    for name in cells:
         lib = gdstk.read_gds(os.path.join(cdir, name + ".gds"))
-        cells[name] = [c for c in lib.cells if c.name == name][0]
-    return cells
+        out[name] = [c for c in lib.cells if c.name == name][0]
+    return out
 
 
 # --- drawing helpers ---------------------------------------------------------
