@@ -62,12 +62,7 @@ def build(cells):
     yd = (sk.stripes[1][1] + sk.stripes[1][3]) / 2
     xs = [stripe_cuts(sk, ys, k, yd) for k in range(1, len(sk.stripes), 2)]
     d.rect("m2", xs[0] - 0.145, ys + yd - 0.35, xs[-1] + 0.145, ys + yd + 0.35)
-    p0, p1 = sk.top_pads[0], sk.top_pads[-1]
-    d.rect("m1", p0[0], ys + p0[1], p1[2], ys + p0[1] + 0.35)
-    xnb, ynb = (p0[0] + p0[2]) / 2, ys + p0[1] + 0.175
-    d.via1_pad(xnb, ynb)
-    d.rect("m2", xl, ynb - 0.175, xnb, ynb + 0.175)
-    d.label("m2", "NB", xl + 0.25, ynb, (xl, ynb - 0.175, xl + 0.5, ynb + 0.175))
+    gate_pin(d, sk, ys, xl, "NB")
 
     # --- the rings joined: the follower's south rail to the sink's north ----
     rn, rf = rail(sk, True), rail(fo, False)
@@ -84,12 +79,7 @@ def build(cells):
     # OUT: the sink's drain bus up to the follower's source bus
     xj = xs[len(xs) // 2]
     d.rect("m2", xj - 0.145, ys + yd, xj + 0.145, yf - 1.5)
-    q0, q1 = fo.top_pads[0], fo.top_pads[-1]
-    d.rect("m1", q0[0], yf + q0[1], q1[2], yf + q0[1] + 0.35)
-    xin, yin = (q0[0] + q0[2]) / 2, yf + q0[1] + 0.175
-    d.via1_pad(xin, yin)
-    d.rect("m2", xl, yin - 0.175, xin, yin + 0.175)
-    d.label("m2", "IN", xl + 0.25, yin, (xl, yin - 0.175, xl + 0.5, yin + 0.175))
+    gate_pin(d, fo, yf, xl, "IN")
     # VDD strap (metal2) over the follower's north rail, fed by two columns
     rt = rail(fo, True)
     vdd = (xl, yf + rt[1], xr, yf + rt[3] + 0.37)
@@ -98,6 +88,17 @@ def build(cells):
     for x in xv[-2:]:
         d.rect("m2", x - 0.145, yf + 1.5, x + 0.145, vdd[1])
     return lib
+
+
+def gate_pin(d, dev, y, xl, name):
+    """A device's gates on a metal1 bar over its north pads, 0.35 um tall (no
+    metal1 step at the via), led west on metal2 to the pin NAME at x = xl."""
+    p0, p1 = dev.top_pads[0], dev.top_pads[-1]
+    d.rect("m1", p0[0], y + p0[1], p1[2], y + p0[1] + 0.35)
+    xp, yp = (p0[0] + p0[2]) / 2, y + p0[1] + 0.175
+    d.via1_pad(xp, yp)
+    d.rect("m2", xl, yp - 0.175, xp, yp + 0.175)
+    d.label("m2", name, xl + 0.25, yp, (xl, yp - 0.175, xl + 0.5, yp + 0.175))
 
 
 def main():
