@@ -45,15 +45,20 @@ pytest: venv model
 # wired by layout/core.py (gdstk) into build/layout/ramix_core.gds; the LO
 # buffer and the IF follower by layout/lobuf.py and layout/ifbuf.py (shared
 # helpers in layout/cells.py) into build/layout/ramix_lobuf.gds and
-# build/layout/ramix_ifbuf.gds
+# build/layout/ramix_ifbuf.gds; the whole mixer by layout/top.py, which
+# places the three and wires them (build/layout/ramix.gds) and has Magic
+# write its LEF (build/layout/ramix.lef)
 layout: venv
 	$(PYTHON) layout/core.py build/layout
 	$(PYTHON) layout/lobuf.py build/layout
 	$(PYTHON) layout/ifbuf.py build/layout
+	$(PYTHON) layout/top.py build/layout
 
-# plot of the drawn core from the built GDS, doc/core_layout.png (generated)
+# plots of the drawn core and the whole mixer from the built GDS,
+# doc/core_layout.png and doc/ramix_layout.png (generated)
 layout-plot: layout
 	$(PYTHON) -m ramix.layout_plot build/layout/ramix_core.gds doc/core_layout.png
+	$(PYTHON) -m ramix.layout_plot build/layout/ramix.gds doc/ramix_layout.png
 
 # the system model: model/ramix.va compiled by OpenVAF into
 # build/model/ramix.osdi (the model and model_p1db benches load it; always

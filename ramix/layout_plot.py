@@ -1,6 +1,9 @@
-"""Plot of the drawn core from the built GDS (make layout-plot).
+"""Plot of a drawn cell from the built GDS (make layout-plot): the core, and
+the whole mixer.
 
     python -m ramix.layout_plot [build/layout/ramix_core.gds] [doc/core_layout.png]
+
+The GDS's top cell is plotted, with the labels of its own ports.
 """
 import sys
 
@@ -11,8 +14,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 from matplotlib.collections import PolyCollection  # noqa: E402
 
-CAPTION = ("ramix_core layout (drawn), generated from "
-           "build/layout/ramix_core.gds by ramix/layout_plot.py (make layout-plot)")
+CAPTION = ("%s layout (drawn), generated from "
+           "%s by ramix/layout_plot.py (make layout-plot)")
 
 # layer: (name, colour, alpha), drawn in this order
 LAYERS = [((64, 20), "nwell", "#c8c8c8", 0.5),
@@ -31,7 +34,10 @@ def main():
     gds = sys.argv[1] if len(sys.argv) > 1 else "build/layout/ramix_core.gds"
     png = sys.argv[2] if len(sys.argv) > 2 else "doc/core_layout.png"
     lib = gdstk.read_gds(gds)
-    top = [c for c in lib.top_level() if c.name == "ramix_core"][0]
+    tops = lib.top_level()
+    if len(tops) != 1:
+        raise SystemExit(f"layout_plot: {gds} has {len(tops)} top cells, not one")
+    top = tops[0]
     polys = top.get_polygons()
     (x0, y0), (x1, y1) = top.bounding_box()
     fig, ax = plt.subplots(figsize=(8, 8 * (y1 - y0) / (x1 - x0) + 0.6))
@@ -41,7 +47,7 @@ def main():
             ax.add_collection(PolyCollection(pts, facecolors=colour,
                                              edgecolors="none", alpha=alpha,
                                              label=name))
-    for lab in top.get_labels():
+    for lab in top.get_labels(depth=0):
         if (lab.layer, lab.texttype) in PINS:
             x, y = lab.origin
             edge = y < y0 + 2 or y > y1 - 2     # pins of the north and south
@@ -54,10 +60,10 @@ def main():
     ax.set_aspect("equal")
     ax.set_xlabel("x (um)")
     ax.set_ylabel("y (um)")
-    ax.set_title("ramix_core, %.0f x %.0f um" % (x1 - x0, y1 - y0), fontsize=10,
+    ax.set_title("%s, %.0f x %.0f um" % (top.name, x1 - x0, y1 - y0), fontsize=10,
                  pad=24)
     ax.legend(loc="upper left", bbox_to_anchor=(1.0, 1.0), fontsize=7)
-    fig.text(0.01, 0.005, CAPTION, fontsize=6)
+    fig.text(0.01, 0.005, CAPTION % (top.name, gds), fontsize=6)
     fig.tight_layout()
     fig.savefig(png, dpi=110)
     print("layout_plot: wrote", png)
