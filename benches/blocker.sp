@@ -14,8 +14,6 @@
 * set by the control section: the blocker off (-300 dB on its level) or on,
 * and its phase in degrees
 .param pbon=-300 phblk=0
-.include $ROOT/ip/ramix_core.spice
-.include $ROOT/ip/ramix.spice
 .include $ROOT/benches/harness.spice
 xb P OP ON LOP LON VDD REF ramix_bench pdbm=-40 p2dbm={pblk+pbon} f2=413e6 ph2={phblk}
 .save v(P) v(OP) v(ON) v(xb.xd.IFP) v(xb.xd.IFN)

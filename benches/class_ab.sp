@@ -19,8 +19,6 @@
 * extracted). The post step reads Mgm's at each instant's v(G) - v(SRC)
 * (SRC sits within a few mV of ground, so the body effect is left out), the
 * sink's at v(NB).
-.include $ROOT/ip/ramix_core.spice
-.include $ROOT/ip/ramix.spice
 .include $ROOT/benches/harness.spice
 * available power at 403 MHz, dBm; the control section sets it: idle, then
 * -15 dBm
@@ -40,7 +38,7 @@ xqgm QD QG 0 0 sky130_fd_pr__nfet_01v8 w=2.4 l=0.5 nf=1 mult=1e12
 + ad=0.696 as=0.696 pd=5.38 ps=5.38
 xqsk QD QG 0 0 sky130_fd_pr__nfet_01v8 w=12 l=1 nf=12 mult=1e12
 + ad=1.74 as=2.03 pd=15.48 ps=18.06 nrd=0.024 nrs=0.024
-.save i(v.xb.xbd.vls) v(xb.xd.xcore.G) v(xb.xd.IFP) v(xb.xd.IFN) v(OP) v(ON) v(xb.xd.xcore.D) v(xb.SRC) v(xb.xd.NB)
+.save i(v.xb.xbd.vls) v(xb.xd.xcore_G) v(xb.xd.IFP) v(xb.xd.IFN) v(OP) v(ON) v(xb.xd.xcore_D) v(xb.SRC) v(xb.xd.NB)
 .save v(QG) @m.xqgm.msky130_fd_pr__nfet_01v8[id] @m.xqgm.msky130_fd_pr__nfet_01v8[vdsat]
 .save @m.xqsk.msky130_fd_pr__nfet_01v8[id] @m.xqsk.msky130_fd_pr__nfet_01v8[vdsat]
 .control
@@ -53,8 +51,8 @@ wrdata class_ab_idle.wrdata i(v.xb.xbd.vls) v(xb.xd.IFP) v(OP) v(xb.xd.NB)
 alterparam prf=-15
 reset
 tran 25p 2.5u 1.5u 25p
-linearize i(v.xb.xbd.vls) v(xb.xd.xcore.G) v(xb.xd.IFP) v(xb.xd.IFN) v(OP) v(ON) v(xb.xd.xcore.D) v(xb.SRC)
-wrdata class_ab_loaded.wrdata i(v.xb.xbd.vls) v(xb.xd.xcore.G) v(xb.xd.IFP) v(xb.xd.IFN) v(OP) v(ON) v(xb.xd.xcore.D) v(xb.SRC)
+linearize i(v.xb.xbd.vls) v(xb.xd.xcore_G) v(xb.xd.IFP) v(xb.xd.IFN) v(OP) v(ON) v(xb.xd.xcore_D) v(xb.SRC)
+wrdata class_ab_loaded.wrdata i(v.xb.xbd.vls) v(xb.xd.xcore_G) v(xb.xd.IFP) v(xb.xd.IFN) v(OP) v(ON) v(xb.xd.xcore_D) v(xb.SRC)
 * VDSsat: VGS of the two nominal devices 0 to 2 V (past the highest vdd), 5 mV
 dc vqg 0 2 5m
 wrdata class_ab_vdsat.wrdata v(QG) @m.xqgm.msky130_fd_pr__nfet_01v8[id] @m.xqgm.msky130_fd_pr__nfet_01v8[vdsat] @m.xqsk.msky130_fd_pr__nfet_01v8[id] @m.xqsk.msky130_fd_pr__nfet_01v8[vdsat]

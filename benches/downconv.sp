@@ -1,7 +1,5 @@
 * ramix downconv: the whole mixer on transistors downconverts a -40 dBm 403 MHz
 * tone with the 393 MHz LO; the post step prints if_mhz and gain_db
-.include $ROOT/ip/ramix_core.spice
-.include $ROOT/ip/ramix.spice
 .include $ROOT/benches/harness.spice
 xb RFPORT IFOUTP IFOUTN LOP LON VDD REF ramix_bench pdbm=-40
 .save v(RFPORT) v(IFOUTP) v(IFOUTN)

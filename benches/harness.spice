@@ -1,8 +1,8 @@
 * ramix bench harness: what every deck of benches/ shares around the IP, so a
-* change of the bench reaches all of them. Each deck .includes
-* ip/ramix_core.spice and ip/ramix.spice itself (the sign-off drops a listed
-* cell's own copy from the deck), then this file, which brings in the board
-* (benches/board.spice) and adds:
+* change of the bench reaches all of them. The sign-off supplies the mixer,
+* ramix, extracted flat from its drawn layout (signoff/ramix.toml and
+* mixer.toml list it as their leaf); each deck .includes this file, which
+* brings in the board (benches/board.spice) and adds:
 * - the IP's supply VDD and the bench's own reference supply REF, both at the
 *   corner's vdd;
 * - the bench LO, LOP and LON (ramix_lo, 393 MHz, 100 ps edges, 100 ohm);
@@ -15,7 +15,8 @@
 *   the reverse (lo=0); its RF port P is the deck's, so that the deck owns
 *   the AC source and its 50 ohm.
 * Probes: in a copy xb, v(xb.OP) and v(xb.ON) are the IF outputs,
-* v(xb.xd.IFP) the core's IF node, v(xb.xd.xcore.G) the gate, v(xb.SRC) the
+* v(xb.xd.IFP) the core's IF node, v(xb.xd.xcore_G) the gate (a net inside
+* the core, named by its instance path in the flat extraction), v(xb.SRC) the
 * source pin, i(v.xb.xbd.vls) the board's Ls branch current.
 .include $ROOT/benches/board.spice
 

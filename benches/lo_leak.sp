@@ -1,7 +1,5 @@
 * ramix lo_leak: LO power at the RF port, 393 MHz into the 50 ohm source with
 * its EMF at 0, whole mixer on transistors, LO running (stretch row).
-.include $ROOT/ip/ramix_core.spice
-.include $ROOT/ip/ramix.spice
 .include $ROOT/benches/harness.spice
 * no RF: the source's EMF is 0 (-300 dBm), its 50 ohm stays
 xb P OP ON LOP LON VDD REF ramix_bench pdbm=-300

@@ -46,8 +46,6 @@
 * in state A, and poly_noise_ratio (a res_high_po's noise over 4 k T R, from
 * the kit).
 * KLU breaks .noise: the default solver stays.
-.include $ROOT/ip/ramix_core.spice
-.include $ROOT/ip/ramix.spice
 .include $ROOT/benches/harness.spice
 
 * state A: LOP high, LON low. The source resistor is noiseless: the source's
@@ -91,8 +89,8 @@ let c_id[1] = i(v.xhb.xbd.vls)
 let c_rpoly = 2k*(v(chk) - v(nchk))/v(nchk)
 let ida = c_id[0]
 let idb = c_id[1]
-echo "* op state A: Mgm drain (Ls branch) $&ida A, G $&v(xha.xd.xcore.g) V, D $&v(xha.xd.xcore.d) V, IFP $&v(xha.xd.ifp) V, IFN $&v(xha.xd.ifn) V"
-echo "* op state B: Mgm drain (Ls branch) $&idb A, G $&v(xhb.xd.xcore.g) V, D $&v(xhb.xd.xcore.d) V, IFP $&v(xhb.xd.ifp) V, IFN $&v(xhb.xd.ifn) V"
+echo "* op state A: Mgm drain (Ls branch) $&ida A, G $&v(xha.xd.xcore_g) V, D $&v(xha.xd.xcore_d) V, IFP $&v(xha.xd.ifp) V, IFN $&v(xha.xd.ifn) V"
+echo "* op state B: Mgm drain (Ls branch) $&idb A, G $&v(xhb.xd.xcore_g) V, D $&v(xhb.xd.xcore_d) V, IFP $&v(xhb.xd.ifp) V, IFN $&v(xhb.xd.ifn) V"
 if (c_id[0] < 100u) | (c_id[0] > 400u) | (c_id[1] < 100u) | (c_id[1] > 400u)
   echo "noise: operating point out of range (Mgm drain current), abort"
   quit 1
@@ -151,7 +149,7 @@ foreach st a b
     echo "noise: the 10 MHz .ac of state $st failed, abort"
     quit 1
   end
-  write ac_if_{$st}.raw v(ifoutp{$st}) v(ifoutn{$st}) v(xh{$st}.xd.xcore.g) v(xh{$st}.src)
+  write ac_if_{$st}.raw v(ifoutp{$st}) v(ifoutn{$st}) v(xh{$st}.xd.xcore_g) v(xh{$st}.src)
 
   * RF part: three bands, harmonic n = 1, 3, 5, lower and upper sideband at
   * points 0 and 2 (point 1, n 393 MHz, is not used)
@@ -162,7 +160,7 @@ foreach st a b
     set fl = "$&fl"
     set fu = "$&fu"
     let c_ok = 0
-    noise v(xh{$st}.xd.xcore.d) vrf{$st} lin 3 $fl $fu 1
+    noise v(xh{$st}.xd.xcore_d) vrf{$st} lin 3 $fl $fu 1
     setplot previous
     if length(frequency) = 3
       if abs(frequency[0] - c_fstart[$m]) < 1
@@ -187,7 +185,7 @@ foreach st a b
         echo "noise: the RF .ac of state $st failed, abort"
         quit 1
       end
-      write ac_rf_{$st}.raw v(xh{$st}.xd.xcore.g) v(xh{$st}.src) v(xh{$st}.xd.xcore.d) v(port{$st})
+      write ac_rf_{$st}.raw v(xh{$st}.xd.xcore_g) v(xh{$st}.src) v(xh{$st}.xd.xcore_d) v(port{$st})
     end
     if $m = 0
       set m = 1

@@ -6,8 +6,6 @@
 * and the lowest follower output (DR-4, DR-6); ramix/sweep.py finds the
 * 1 dB compression point from the runs.
 .param prf=-40
-.include $ROOT/ip/ramix_core.spice
-.include $ROOT/ip/ramix.spice
 .include $ROOT/benches/harness.spice
 xb RFPORT IFOUTP IFOUTN LOP LON VDD REF ramix_bench pdbm={prf}
 .save v(RFPORT) v(IFOUTP) v(IFOUTN) v(xb.xd.IFP) v(xb.xd.IFN)

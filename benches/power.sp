@@ -3,8 +3,6 @@
 * a transient one: the post step reads the log). The IP's supply VDD feeds
 * everything of the IP, LO buffers included; the bias reference and the LO
 * come from the bench's own sources. The locked row draws 8 mismatch samples.
-.include $ROOT/ip/ramix_core.spice
-.include $ROOT/ip/ramix.spice
 .include $ROOT/benches/harness.spice
 * no RF: the source's EMF is 0 (-300 dBm), its 50 ohm stays
 xb P OP ON LOP LON VDD REF ramix_bench pdbm=-300

@@ -11,8 +11,6 @@
 * 50 + Re Zin, X = Im Zin) and f_res_mhz (Im Zin = 0 in 300 to 500 MHz).
 * Writes s11_sweep.wrdata, S11 of both states from 380 to 420 MHz, for the
 * datasheet (ramix/datasheet.py); no figure is taken from it.
-.include $ROOT/ip/ramix_core.spice
-.include $ROOT/ip/ramix.spice
 .include $ROOT/benches/harness.spice
 
 * state A: LOP high, LON low; switch on the IFP side
@@ -36,8 +34,8 @@ let idb = 0
 op
 let ida = i(v.xha.xbd.vls)
 let idb = i(v.xhb.xbd.vls)
-echo "* op state A: Mgm drain (Ls branch) $&ida A, G $&v(xha.xd.xcore.g) V, D $&v(xha.xd.xcore.d) V, IFP $&v(xha.xd.ifp) V, IFN $&v(xha.xd.ifn) V"
-echo "* op state B: Mgm drain (Ls branch) $&idb A, G $&v(xhb.xd.xcore.g) V, D $&v(xhb.xd.xcore.d) V, IFP $&v(xhb.xd.ifp) V, IFN $&v(xhb.xd.ifn) V"
+echo "* op state A: Mgm drain (Ls branch) $&ida A, G $&v(xha.xd.xcore_g) V, D $&v(xha.xd.xcore_d) V, IFP $&v(xha.xd.ifp) V, IFN $&v(xha.xd.ifn) V"
+echo "* op state B: Mgm drain (Ls branch) $&idb A, G $&v(xhb.xd.xcore_g) V, D $&v(xhb.xd.xcore_d) V, IFP $&v(xhb.xd.ifp) V, IFN $&v(xhb.xd.ifn) V"
 if (ida < 100u) | (ida > 400u) | (idb < 100u) | (idb > 400u)
   echo "s11: operating point out of range (Mgm drain current), abort"
   quit 1
@@ -69,8 +67,8 @@ let zina = 50*v(porta)/(1 - v(porta))
 let zinb = 50*v(portb)/(1 - v(portb))
 let s11a_db = db(2*v(porta) - 1)
 let s11b_db = db(2*v(portb) - 1)
-let swa = mag(v(xha.xd.xcore.g) - v(xha.src))/mag(v(porta))
-let swb = mag(v(xhb.xd.xcore.g) - v(xhb.src))/mag(v(portb))
+let swa = mag(v(xha.xd.xcore_g) - v(xha.src))/mag(v(porta))
+let swb = mag(v(xhb.xd.xcore_g) - v(xhb.src))/mag(v(portb))
 let sa = s11a_db[1]
 let sb = s11b_db[1]
 let ga = swa[1]

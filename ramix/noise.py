@@ -16,7 +16,12 @@ every device's noise into one of three parts by where the device sits:
 
 The sorting reads the nets of each device from the run's netlist (the deck
 with its cells), so it is the same on the transistor schematic and on the
-extracted core, whose devices have other names. Any file, vector or device
+extracted mixer, whose devices have other names. The whole mixer drawn is
+extracted flat (one subckt ramix, a block's inner net named by its instance
+path, xlbp_mid): there a device is of the IF side when it touches IFP, IFN,
+LOPI, LONI, the ports LOP, LON, IFOUTP, IFOUTN or a net inside a LO buffer or
+a follower, of Mgm when it touches SRC, and ahead of the pair otherwise: the
+same parts as on the schematic. Any file, vector or device
 that cannot be read or placed is an error, never a zero.
 """
 import math
@@ -29,6 +34,10 @@ K_B, T0, R_SRC = 1.380649e-23, 290.0, 50.0
 F_LO = 393e6
 HARMONICS = (1, 3, 5)
 IF_PORTS = ("ifp", "ifn", "lopi", "loni")
+# the flat extracted mixer (subckt ramix with no block inside): the nets and
+# the instance prefixes of its IF side
+FLAT_IF_NETS = IF_PORTS + ("lop", "lon", "ifoutp", "ifoutn")
+FLAT_IF_BLOCKS = ("xlbp_", "xlbn_", "xbp_", "xbn_")
 
 
 class NoiseError(ValueError):
@@ -113,11 +122,13 @@ def element(tok):
 
 def place(path, top, subs, core="ramix_core"):
     """Where the device at `path` (an ngspice instance path such as
-    xha.xd.xcore.xgm.xmgm.msky130_fd_pr__nfet_01v8) sits: (its nets as full
+    xha.xd.x12.msky130_fd_pr__nfet_01v8) sits: (its nets as full
     names, the full names of the core's ports in the core instance it sits
-    in or None, the path of the element under the top level)."""
+    in or None, the path of the element under the top level, and its nets
+    as the innermost subckt of the deck names them with that subckt)."""
     parts = path.lower().split(".")
     elems, nets, prefix, core_ports, trail = top, {}, "", None, []
+    cell = None
     for k, part in enumerate(parts):
         hit = next((e for e in elems if e[0] == part), None)
         if hit is None:
@@ -130,17 +141,22 @@ def place(path, top, subs, core="ramix_core"):
             if len(ports) != len(full):
                 raise NoiseError(f"{name}: {len(full)} nodes for the {len(ports)} ports of {model}")
             nets, prefix, elems = dict(zip(ports, full)), prefix + name + ".", inner
+            cell = model
             if model == core:
                 core_ports = dict(nets)
             continue
-        return full, core_ports, trail
+        return full, core_ports, trail, ([n.lower() for n in nodes], cell)
     raise NoiseError(f"noise source {path}: ends inside a subcircuit")
 
 
 def part_of(path, top, subs):
     """'ahead', 'next' or 'if' for the device at path; 'mgm' and 'ind' mark
     Mgm and the board's inductor losses within 'ahead'."""
-    nets, core_ports, trail = place(path, top, subs)
+    nets, core_ports, trail, (local, cell) = place(path, top, subs)
+    if cell == "ramix" and core_ports is None:       # the flat extracted mixer
+        if any(n in FLAT_IF_NETS or n.startswith(FLAT_IF_BLOCKS) for n in local):
+            return "if"
+        return "mgm" if "src" in local else "ahead"
     if core_ports is not None:
         if any(n in {core_ports[p] for p in IF_PORTS if p in core_ports} for n in nets):
             return "if"
@@ -221,7 +237,7 @@ def state(d, st, top, subs):
     nif = total - s["ahead"][1] - s["next"][1]
     if s["ahead"][1] <= 0 or nif <= 0:
         raise NoiseError(f"IF noise of state {st} not positive after the subtraction")
-    g, src = ac[f"v({held}xd.xcore.g)"], ac[f"v({held}src)"]
+    g, src = ac[f"v({held}xd.xcore_g)"], ac[f"v({held}src)"]
     kif = abs(ac[f"v(ifoutp{st})"][1] - ac[f"v(ifoutn{st})"][1]) / abs(g[1] - src[1])
 
     u = umgm = uind = 0.0
@@ -238,8 +254,8 @@ def state(d, st, top, subs):
             nsrc = 0 * nsrc
             ac = read_raw(os.path.join(d, f"ac_rf_{st}.raw"))
             check_freq(ac["frequency"].real, fl, fu, f"RF .ac of state {st}")
-            vgs = np.abs(ac[f"v({held}xd.xcore.g)"] - ac[f"v({held}src)"])
-            rvd = vgs / np.abs(ac[f"v({held}xd.xcore.d)"])
+            vgs = np.abs(ac[f"v({held}xd.xcore_g)"] - ac[f"v({held}src)"])
+            rvd = vgs / np.abs(ac[f"v({held}xd.xcore_d)"])
             ratio = (rvd[0], rvd[2])
             hv383, hv403 = vgs[0], vgs[2]
             vp403 = abs(ac[f"v(port{st})"][2])

@@ -68,6 +68,22 @@ def downconv():
                                   sp.tone(t, vif, F_IF, t0, t1)))
 
 
+def band_edges():
+    """The gain at each band edge, 400 and 406 MHz (IF 7 and 13 MHz): each
+    run's strongest IF line must be its own IF. Columns: v(RFPORT),
+    v(IFOUTP), v(IFOUTN)."""
+    for f_mhz in (400, 406):
+        t, c = load(f"band_{f_mhz}.wrdata")
+        t0, t1 = last_window(t, 1)
+        vif = c[:, 1] - c[:, 2]
+        f_if = f_mhz * 1e6 - F_LO
+        line = sp.strongest_line(t, vif, 1e6, 100e6, t0, t1)
+        if abs(line - f_if) > 0.1e6:
+            raise sp.SpectrumError(f"band edge {f_mhz} MHz: strongest IF line at {line / 1e6:.2f} MHz, not {f_if / 1e6:.0f}")
+        emit(f"gain_{f_mhz}_db", sp.gain_db(sp.tone(t, vif, f_if, t0, t1),
+                                           sp.tone(t, c[:, 0], f_mhz * 1e6, t0, t1)))
+
+
 def p1db():
     """One point of the power sweep. Columns: v(RFPORT), v(IFOUTP), v(IFOUTN),
     v(IFP), v(IFN)."""
@@ -216,7 +232,7 @@ def lobuf():
     check_log(run_dir())
 
 
-BENCHES = {f.__name__: f for f in (downconv, p1db, blocker, class_ab, power, lo_leak, lobuf, noise)}
+BENCHES = {f.__name__: f for f in (downconv, band_edges, p1db, blocker, class_ab, power, lo_leak, lobuf, noise)}
 
 
 def main(argv):

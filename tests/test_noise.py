@@ -31,6 +31,21 @@ def test_devices_sort_by_their_nets(net, path, part):
     assert nz.part_of(path, *net) == part
 
 
+@pytest.mark.parametrize("path, part", [
+    ("xha.xd.x0.msky130_fd_pr__nfet_01v8", "mgm"),      # Mgm: touches SRC
+    ("xha.xd.x1.msky130_fd_pr__nfet_01v8", "ahead"),    # mirror diode
+    ("xha.xd.x2.msky130_fd_pr__nfet_01v8", "if"),       # switch: lopi, ifp
+    ("xha.xd.x3.rbody", "if"),                          # the load on ifp
+    ("xha.xd.x4.msky130_fd_pr__nfet_01v8", "if"),       # follower's sink: IFOUTP
+    ("xha.xd.x5.msky130_fd_pr__nfet_01v8", "if"),       # LO buffer: LOP, xlbp_mid
+    ("xha.xbd.rlg", "ind"),
+    ("xha.xns.rd", "next"),
+])
+def test_devices_of_the_flat_extracted_mixer_sort_by_their_nets(path, part):
+    flat = nz.read_netlist(os.path.join(CASES, "noise_sort_flat.sp"))
+    assert nz.part_of(path, *flat) == part
+
+
 def test_a_path_that_is_not_in_the_netlist_is_an_error(net):
     with pytest.raises(nz.NoiseError):
         nz.part_of("xha.xd.xcore.xnone.msky130_fd_pr__nfet_01v8", *net)
