@@ -11,7 +11,7 @@ PYTHON := $(VENV)/bin/python
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-.PHONY: all downconv venv tables mgm size pytest lobuf p1db blocker-sweep layout layout-plot model model-sweeps signoff test pending readme datasheet clean crossings im2-study mim-check
+.PHONY: all downconv venv tables mgm size pytest lobuf p1db blocker-sweep layout layout-plot model model-sweeps signoff test pending readme datasheet clean crossings im2-study mim-check budgets
 
 all: downconv
 
@@ -172,3 +172,13 @@ im2-study: venv
 MIM_J ?= 2
 mim-check: venv layout
 	MIM_J=$(MIM_J) $(PYTHON) -m studies.mim_check
+
+# The drawn mixer against the architecture's budgets (outside CI,
+# studies/budgets.py): lobuf (ss_cold, tt), power and band_edges (tt) on the
+# whole mixer extracted and, for comparison, on its schematics; then
+# doc/budgets.md (generated) from those runs, the LEF and the last whole run
+# of signoff/ramix.toml (LO power at the RF port over mismatch), so run it
+# after `make test`. Fails when a run, figure or file is missing.
+budgets: venv layout
+	$(PYTHON) -m studies.budgets run
+	$(PYTHON) -m studies.budgets

@@ -395,7 +395,7 @@ def stamp(run, command, code, started, commit, dirty):
 
 def source_state():
     commit = git("rev-parse", "--short", "HEAD") or "unknown"
-    dirty = bool(git("status", "--porcelain", "--", "ip", "benches", "signoff", "crossings", "ramix", "studies", "Makefile"))
+    dirty = bool(git("status", "--porcelain", "--", "ip", "benches", "layout", "signoff", "crossings", "ramix", "studies", "Makefile"))
     return commit, dirty
 
 
