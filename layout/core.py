@@ -49,7 +49,9 @@ CELLS = {
     # IF loads: dummy, RLp, RLn, dummy over one nwell (n-tap ring on VDD)
     "rx_rl": "sky130_fd_pr__res_high_po_1p41 w 1.41 l 8 nx 4 n_guard 1 " + RING,
     "rx_cc": "sky130_fd_pr__cap_mim_m3_1 w 28.7 l 28.7",
-    "rx_cex": "sky130_fd_pr__cap_mim_m3_1 w 27.8 l 27.8",
+    # Cex: 28.14 um centres the loop between the two extractions (DR-16; the
+    # schematic ip/ramix_gm.spice gives the reason, design-notes 22)
+    "rx_cex": "sky130_fd_pr__cap_mim_m3_1 w 28.14 l 28.14",
     "rx_cl": "sky130_fd_pr__cap_mim_m3_1 w 21.9 l 21.9",
     "rx_cdec": "sky130_fd_pr__cap_mim_m3_1 w 25 l 25",
     "rx_cf": "sky130_fd_pr__cap_mim_m3_1 w 15.7 l 15.7",

@@ -23,8 +23,9 @@
    would go negative, or a MIM with no Cw between its nets, is an error.
    Before that, the extracted totals are checked against those that DR-16
    names (RFIN-g ~ 683 fF of which 9 units of ~ 69 fF are plate overlap;
-   SRC-g 79 fF; IFP-VDD and IFN-VDD 183 fF each, within 2 %): a layout that
-   no longer gives them fails, since the finding would be out of date.
+   SRC-g 81 fF with Cex at 28.14 um; IFP-VDD and IFN-VDD 183 fF each,
+   within 2 %): a layout that no longer gives them fails, since the finding
+   would be out of date.
 3. The runs on the corrected netlist. A scratch configuration,
    build/mim_check/mim_check.toml (generated, not committed), includes the
    locked limits (signoff/ramix.limits.toml: kind models, the corners),
@@ -78,7 +79,7 @@ MIM = "sky130_fd_pr__cap_mim_m3_1"
 M4_M3_AF_UM2 = 84.03          # aF/um2, sky130A.tech: defaultoverlap allm4 metal4 allm3 metal3
 S11_MAX_DB = -8.0              # the locked rows s11 and core_s11
 # DR-16's extracted totals, fF, by net pair; and Cc's plate overlap
-DR16_TOTALS = {("g", "rfin"): 683.0, ("g", "src"): 79.0, ("ifp", "vdd"): 183.0, ("ifn", "vdd"): 183.0}
+DR16_TOTALS = {("g", "rfin"): 683.0, ("g", "src"): 81.0, ("ifp", "vdd"): 183.0, ("ifn", "vdd"): 183.0}
 DR16_CC_UNITS, DR16_CC_UNIT_FF = 9, 69.0
 DR16_TOL = 0.02
 SAME_TOL = {"worst_db": 1e-3, "f_res_mhz": 1e-3, "gain_db": 1e-3}

@@ -57,11 +57,11 @@ def test_unparsed_lines_are_errors():
 def test_dr16_totals_are_checked():
     text = "\n".join(["* ramix_core, extracted by Magic", ".subckt ramix_core RFIN g SRC IFP IFN VDD"]
                      + [f"X{k} g RFIN sky130_fd_pr__cap_mim_m3_1 l=28.7 w=28.7" for k in range(9)]
-                     + ["Cw0 RFIN g 6.8339e-13", "Cw1 SRC g 7.92685e-14", "Cw2 IFP VDD 1.8286e-13",
+                     + ["Cw0 RFIN g 6.8339e-13", "Cw1 SRC g 8.09e-14", "Cw2 IFP VDD 1.8286e-13",
                         "Cw3 IFN VDD 1.8179e-13", ".ends ramix_core"])
     mims, cws = mc.parse(mc.core_subckt(text, "case"), "case")
     said = mc.check_dr16(mims, cws)
     assert any("9 units of 69.2 fF" in s for s in said)
-    mims, cws = mc.parse(mc.core_subckt(text.replace("7.92685e-14", "9e-14"), "case"), "case")
+    mims, cws = mc.parse(mc.core_subckt(text.replace("8.09e-14", "9e-14"), "case"), "case")
     with pytest.raises(mc.MimError, match="out of date"):
         mc.check_dr16(mims, cws)
