@@ -49,13 +49,17 @@ are from ``signoff sim`` on patched copies.
      - Cc ~ 8 Ct, loop Q ~ 2.3; large-signal windows open 1.5 us (4 tau)
        after the tone starts. The MIM spread (+-11.5 %) caps the swing at
        the high-C corners where S11 holds at every corner (design-notes 9).
+       Cex 28.14 um, centred between the two extractions of DR-16, lowers
+       the swing at ss_cold from 3.45 to 3.29 (design-notes 22).
      - benches/s11.sp at the four corners: gate_swing, loop_q, re_zin_ohm,
        worst_db (whole run); benches/class_ab.sp: gate_drift_mv.
-     - S11 holds (worst -11.78 dB at ss_cold, extracted) and the gate drift
-       (0.06 to 0.27 mV, extracted). Gate swing 4.06 at tt, 4.17 at ss_hot,
-       3.66 at ff_cold, 3.45 at ss_cold against 3.6: **missed** at ss_cold,
+     - S11 holds (worst -10.64 dB at ss_cold, extracted) and the gate drift
+       (0.04 to 0.25 mV, extracted). Gate swing 3.99 at tt, 4.26 at ss_hot,
+       3.72 at ff_cold, 3.29 at ss_cold against 3.6: **missed** at ss_cold,
        listed (signoff/pending: dr1_gate_swing); the class-AB ratio still
-       holds at every corner (2.14 or more, extracted).
+       holds at every corner (2.13 or more, extracted). Figures from
+       ``signoff sim`` of s11 and class_ab at each corner on the sizes of
+       commit 4912b2f (design-notes 22).
    * - DR-2 IIP3 budget against the blocker row
      - A gate-referred IIP3 of 320 mV lets a -22 dBm blocker move the gain
        by 1.9 dB.
@@ -124,10 +128,11 @@ are from ``signoff sim`` on patched copies.
        the deck runs on the extracted core and reads no result from outside
        it (whole run; design-notes 17); ``make p1db`` at ss_cold and tt
        (doc/p1db.md).
-     - P1dB -13.8 dBm at ss_cold (>= -16, extracted, doc/p1db.md): holds.
-       The IF-minimum line is **missed**: margin -0.29 V at ss_cold, -0.14 V
-       at ss_hot, -0.11 V at tt, +0.04 V at ff_cold (extracted), listed
-       (signoff/pending: dr6_if_headroom).
+     - P1dB -13.8 dBm at ss_cold (>= -16, extracted, doc/p1db.md, Cex
+       27.8 um): holds. The IF-minimum line is **missed**: margin -0.27 V
+       at ss_cold, -0.14 V at ss_hot, -0.09 V at tt, +0.05 V at ff_cold
+       (extracted; ``signoff sim`` of class_ab at each corner, Cex 28.14 um,
+       design-notes 22), listed (signoff/pending: dr6_if_headroom).
    * - DR-7 LO buffer power against the edge target
      - Driving an 8 um switch in 60 ps at 1.62 V cold takes 80 to 120 uA.
      - medium
@@ -269,21 +274,28 @@ are from ``signoff sim`` on patched copies.
      - Magic's extraction with the kit's rules adds metal4-over-metal3
        area capacitance (84.03 aF/um2) under every MIM top plate, which
        the MIM model already holds: RFIN-G 683 fF (623 fF of it plate
-       overlap), G-SRC 79 fF (65 fF), IFP-VDD and IFN-VDD 183 fF (161 fF).
-       Cex was centred on this extraction, so without it the loop
-       resonates higher and S11 moves at the low-C corners.
+       overlap), G-SRC 81 fF (67 fF; 79 and 65 fF with the first Cex of
+       27.8 um), IFP-VDD and IFN-VDD 183 fF (161 fF). Cex was first
+       centred on this extraction alone, so without the overlap the loop
+       resonated 6 to 8.4 MHz higher and S11 fell to -9.56 dB at ss_hot.
      - medium
-     - None to the design: the sign-off stays on signoff's extraction, and
-       the design is checked to hold both ways. Cex is not re-sized, since
-       which netlist silicon follows is open (design-notes 18).
+     - The sign-off stays on signoff's extraction, since which netlist
+       silicon follows is open. Cex from 27.8 to 28.14 um (Cc unchanged),
+       centred between the two netlists: the worst S11 of the one equals
+       the other's (design-notes 22). The aim of -11 dB on both is missed
+       by ~ 0.4 dB: the MIM corners' spread and the overlap both scale
+       with the MIM area, so no Cex or Cc narrows them (runs from 28.0 to
+       28.3 um, and Cc units of 28.4 and 29.0 um, in the note).
      - ``make mim-check`` (studies/mim_check.py, outside CI): the overlap
        taken out of the Cw elements, core_s11 and downconv at the four
-       corners on both netlists (doc/mim_check.md);
-       tests/test_mim_check.py.
-     - Holds: S11 worst -11.78 dB on the extraction (ss_cold), -9.56 dB
-       on the corrected one (ss_hot), limit -8 dB; the resonance 6 to
-       8.4 MHz higher; gain 17.76 dB or more on both (LO buffers and IF
-       followers schematic in both).
+       corners on both netlists (doc/mim_check.md, commit 4912b2f);
+       tests/test_mim_check.py; core run (core_s11).
+     - Holds against -8 dB: S11 worst -10.64 dB on the extraction
+       (ss_cold), -10.63 dB on the corrected one (ss_hot) (-11.78 and
+       -9.56 dB with 27.8 um); the -11 dB aim on both is **missed**,
+       listed (signoff/pending: dr16_s11_both); gain 18.43 dB or more extracted, 18.02 dB or more
+       corrected (ss_hot; LO buffers and IF followers schematic in both);
+       blocker gain change 0.193 dB at ss_hot (extracted, ``signoff sim``).
    * - Second round, datasheet: definitions beside Fong's mixer
      - The side-by-side with Fong's 900 MHz class AB mixer (section 4.1,
        Table 4.1) would set ramix's voltage gain (RF port to differential

@@ -413,7 +413,7 @@ ss_cold, which sat lowest, moves towards the band and gains. The gain moves
 stays on signoff's extraction, and which of the two holds on silicon is
 open until the kit's MIM model and extraction rules are settled; a re-size
 of Cex for the corrected netlist would cost the extracted netlist's margin
-at ss_cold.
+at ss_cold. (Since re-centred between the two netlists: note 22.)
 
 ## 19. The system model: what failed on the way to its four rows
 
@@ -529,3 +529,95 @@ tests/test_symbol.py netlists a schematic that places the symbol
 against `.subckt ramix`, that no symbol is missing, that no empty
 `.subckt ramix` is written and that every block used is defined; with
 `spice_sym_def` removed, or two pin boxes swapped, the test fails (tried).
+
+## 22. Re-centring the input loop between the two extractions (DR-16)
+
+Seen: doc/mim_check.md of commit 4071234 (Cex 27.8 um, Cc nine units of
+28.7 um): worst S11 from 400 to 406 MHz -11.78 dB at ss_cold on signoff's
+extraction, but -9.56 dB at ss_hot and -9.84 dB at ff_cold once the MIM
+plates' metal4-over-metal3 overlap is taken out (the corrected extraction,
+note 18); the resonance ran from 382.2 to 422.5 MHz on the one and from 388.3
+to 430.9 MHz on the other. The aim: S11 at most -11 dB on both netlists at
+the four locked corners.
+
+Analysis: Zin = jw(Lg + Ls) + 1/(jw Cc') + 1/(jw Ct) + gm Ls / Ct + the
+inductors' loss, so the loop resonates on Ceff = Cc' Ct / (Cc' + Ct), with
+Cc' ~ 15.7 pF (Cc and its wiring) and Ct ~ 1.95 pF (the gate swing 4.06 at
+tt is 1/(w Ct 50 ohm)). A relative change of Ct moves Ceff by
+Cc'/(Cc' + Ct) = 0.89 of it, one of Cc' by 0.11; Cex is ~ 0.8 of Ct, so a
+change of Cc moves the resonance about a sixth as much as the same fraction
+of Cex. Two things spread the resonance, and both scale with the MIM area:
+the kit's MIM corners (cap high at ss_cold, low at ss_hot and ff_cold), +-5 %
+on either netlist; and the plate overlap, 84 aF/um2 against the MIM's
+2 fF/um2, 4.2 % of each plate, which puts the corrected netlist 1.7 to 2 %
+higher (65 fF of Ct, 3.0 % of Ceff; 623 fF of Cc', 0.4 %). No split between
+Cex and Cc narrows them: the ratio of the highest-risk pair, ss_hot
+corrected over ss_cold extracted, stays 1.126 at every Cex tried. S11
+against the resonance, from the record: 0.41 dB/MHz at ss_cold (extracted)
+and 0.30 dB/MHz at ss_hot (corrected). Scaling every resonance by s, the two
+meet at s = 0.992 (-0.8 % in f, +1.6 % in Ceff, +34 fF of Ct); Cex's
+capacitance grows by 4.17 w + 0.76 fF/um (area, perimeter and plate
+overlap), 117 fF/um at 27.8 um, so Cex ~ 28.1 um, with both worst cases near
+-10.6 dB: -11 dB on both is out of reach by ~ 0.4 dB with Cex and Cc alone.
+
+Runs: for each size, layout/core.py and ip/ramix_gm.spice set alike, the
+core rebuilt, `signoff sim signoff/core.toml core_s11` at the four corners
+(extracted), and the same bench on that run's netlist with the overlap taken
+out as studies/mim_check.py does (corrected), through a configuration like
+the check's scratch one. Worst S11 from 400 to 406 MHz over the four corners,
+the resonance's span over the corners, and the gate swing at ss_cold:
+
+| Cex (um) | Cc units (um) | Worst, extracted (dB) | Worst, corrected (dB) | f_res extracted (MHz) | f_res corrected (MHz) | Worst of both (dB) | Gate swing ss_cold, extracted / corrected |
+|---|---|---|---|---|---|---|---|
+| 27.8 | 28.7 | -11.78 (ss_cold) | -9.56 (ss_hot) | 382.2 to 422.5 | 388.3 to 430.9 | -9.56 | 3.45 / 3.68 |
+| 28.0 | 28.7 | -11.09 (ss_cold) | -10.17 (ss_hot) | 380.1 to 420.2 | 386.2 to 428.6 | -10.17 | 3.36 / 3.60 |
+| 28.1 | 28.7 | -10.77 (ss_cold) | -10.50 (ss_hot) | 379.0 to 419.1 | 385.1 to 427.4 | -10.50 | 3.31 / 3.56 |
+| **28.14** | 28.7 | -10.64 (ss_cold) | -10.63 (ss_hot) | 378.6 to 418.6 | 384.7 to 427.0 | **-10.63** | 3.29 / 3.54 |
+| 28.15 | 28.7 | -10.61 (ss_cold) | -10.67 (ss_hot) | 378.5 to 418.5 | 384.6 to 426.8 | -10.61 | 3.29 / 3.54 |
+| 28.2 | 28.7 | -10.46 (ss_cold) | -10.84 (ss_hot) | 378.0 to 418.0 | 384.1 to 426.3 | -10.46 | 3.27 / 3.52 |
+| 28.3 | 28.7 | -10.17 (ss_cold) | -11.19 (ss_hot) | 376.9 to 416.8 | 383.0 to 425.1 | -10.17 | 3.22 / 3.47 |
+| 28.1 | 29.0 | -10.64 (ss_cold) | -10.67 (ss_hot) | 378.5 to 418.6 | 384.7 to 426.9 | -10.64 | 3.30 / 3.55 |
+| 28.2 | 28.4 | -10.58 (ss_cold) | -10.69 (ss_hot) | 378.4 to 418.4 | 384.5 to 426.7 | -10.58 | 3.28 / 3.53 |
+
+From these, ss_cold (extracted) reaches -11 dB at a resonance of 379.8 MHz
+or more, ss_hot (corrected) at 425.1 MHz or less: a ratio of 1.119 against
+the 1.126 that the two keep, 0.6 % short. The larger and smaller Cc units
+(re-centred with Cex) land on the same worst case within 0.05 dB, as the
+analysis says; their layouts were not drawn.
+
+Result: Cex 28.14 um (1.61 pF at tt), Cc unchanged, layout and schematic
+together; the core's outline (199 x 142 um) and its pins stay where they
+were (Cex grows away from its fixed corner). `signoff run
+signoff/core.toml` (commit 4912b2f): DRC, LVS and the planted fault pass,
+core_s11 -10.64 dB at ss_cold (limit -8 dB). doc/mim_check.md (`make
+mim-check`, commit 4912b2f): worst -10.64 dB (ss_cold) on signoff's
+extraction and -10.63 dB (ss_hot) on the corrected one, -20.45 and
+-25.63 dB at tt; conversion gain 18.43 dB or more extracted, 18.02 dB or
+more corrected (ss_hot). -11 dB on both is not met; the best centring holds
+-8 dB with 2.6 dB to spare on both, against 1.6 dB on the corrected netlist
+before.
+
+What else moved, extracted core, LO buffers and IF followers schematic,
+`signoff sim signoff/ramix.toml BENCH --corner C --samples 0` on 27.8 um (the
+layout of commit 1dd74f1) and on the sizes of commit 4912b2f:
+
+| Figure | 27.8 um | 28.14 um |
+|---|---|---|
+| Gate swing tt / ss_cold / ss_hot / ff_cold (s11; 27.8 um: the whole run's, DR-1) | 4.06 / 3.45 / 4.17 / 3.66 | 3.99 / 3.29 / 4.26 / 3.72 |
+| Conversion gain, ss_hot (downconv, dB) | 18.25 | 18.43 |
+| Blocker gain change at -22 dBm, ss_hot (blocker, dB) | 0.199 | 0.193 |
+| Class-AB ratio at -15 dBm, worst (class_ab) | 2.136 (ss_hot) | 2.128 (ss_hot) |
+| Class-AB ratio at -15 dBm, ss_cold (class_ab) | 2.279 | 2.234 |
+| IF margin under the follower line, ss_cold / ss_hot / tt / ff_cold (class_ab, V) | -0.288 / -0.140 / -0.108 / +0.044 | -0.268 / -0.136 / -0.094 / +0.048 |
+| DSB noise figure, ss_hot / ss_cold (noise, dB) | 10.21 / 8.21 | 10.21 / 8.37 |
+
+The cost is DR-1's gate swing at ss_cold, 3.29 against 3.6 (3.45 before;
+signoff/pending: dr1_gate_swing): the loop now sits lower on signoff's
+extraction, so at 403 MHz the high-C corner is further above its resonance.
+On the corrected netlist it is 3.54.
+
+Not tried: the spread itself. Reaching -11 dB on both takes ~ 0.6 % off the
+resonance's spread, e.g. part of Ct from a capacitance outside the MIM
+corners, or settling which of the two extractions silicon follows (DR-16),
+after which the centring serves one netlist: on either alone the corners'
+spread leaves -11.8 dB or better.
