@@ -293,8 +293,9 @@ are from ``signoff sim`` on patched copies.
      - Holds against -8 dB: S11 worst -10.64 dB on the extraction
        (ss_cold), -10.63 dB on the corrected one (ss_hot) (-11.78 and
        -9.56 dB with 27.8 um); the -11 dB aim on both is **missed**,
-       listed (signoff/pending: dr16_s11_both); gain 18.43 dB or more extracted, 18.02 dB or more
-       corrected (ss_hot; LO buffers and IF followers schematic in both);
+       listed (signoff/pending: dr16_s11_both); gain 18.43 dB or more
+       extracted, 18.02 dB or more corrected (ss_hot; LO buffers and IF
+       followers schematic in both);
        blocker gain change 0.193 dB at ss_hot (extracted, ``signoff sim``).
    * - Second round, datasheet: definitions beside Fong's mixer
      - The side-by-side with Fong's 900 MHz class AB mixer (section 4.1,
