@@ -17,7 +17,9 @@ inductors (Lg, Ls, Q = 10) are board parts outside the IP.
 ## Block diagram
 
 ```
- * inside ramix_core, the drawn core (layout/core.py).  Lg, Ls: board parts, lumped, Q = 10.
+ * inside ramix_core, the drawn core (layout/core.py); the whole mixer, the core with
+   the LO buffers and the IF followers, is drawn by layout/top.py.  Lg, Ls: board
+   parts, lumped, Q = 10.
 
  RF port (50 ohm) -- Lg -- RFIN -- Cc* ------+
                                              |
@@ -89,10 +91,28 @@ the bench LO (complementary CMOS-level pulses, 100 ps edges, 100 ohm), the
 | Conversion gain, differential IF voltage over RF port voltage, whole mixer drawn and extracted, -40 dBm at 403 MHz | at least 10 | 16.329 | dB | ss_hot | 16.329 | 20.538 | met on the schematic | whole mixer schematic: its top is not drawn yet |
 <!-- results end -->
 
+![ramix as drawn](doc/ramix_layout.png)
+
+The whole mixer as drawn (doc/ramix_layout.png, `make layout-plot` from the
+GDS that `make layout` builds; its area is the mixer run's ramix.area_um2
+above): the core at the origin; the two LO buffers under the switch pair,
+mirrored about its axis, each output led to its gate pin by an L of the
+same length; the two IF followers east of the IF pins, mirrored about the IF
+axis, NB split at that axis into two equal branches; LOP and LON enter at
+the south edge, IFOUTP and IFOUTN leave at the east edge, RFIN and SRC at
+the west edge, IBIAS at the north edge, VDD (metal4) and VSS (metal3) reach
+the south edge. The views an integrator places: build/layout/ramix.gds and
+build/layout/ramix.lef (Magic's `lef write` from that GDS), both built by
+`make layout`; ip/ramix.sym, the xschem symbol (pins in the order of
+`.subckt ramix`); ip/ramix.spice and its blocks; the system model's
+standalone decks (model/views). doc/budgets.md (`make budgets`) holds the
+drawn mixer against the architecture's budgets: area, LO edges and skew at
+the switch gates, quiescent power against the schematic, LO power at the RF
+port, gain at the band's edges.
+
 ![ramix_core as drawn](doc/core_layout.png)
 
-The drawn core (doc/core_layout.png, `make layout-plot` from the GDS that
-`make layout` builds): Mgm's 20 units and the replica's unit in one row with
+The drawn core (doc/core_layout.png): Mgm's 20 units and the replica's unit in one row with
 the replica at the centre and a dummy at each end; the switch pair
 interdigitated about D; the IF loads side by side between dummies; Cc as
 nine 28.7 um MIM units with its bottom plate on RFIN, Cex with its bottom
@@ -160,7 +180,11 @@ transconductor's class-AB ratio and gate-referred IIP3 from the kit's DC
 curves, per corner), `make size` (the sizing figures the block comments
 cite), `make lobuf` (LO edges at the switch gates, DR-7), `make model` (the
 compiled system model), `make layout`
-(build/layout/ramix_core.gds), `make layout-plot`, `make p1db`,
+(build/layout/ramix_core.gds, ramix_lobuf.gds, ramix_ifbuf.gds and the
+whole mixer, ramix.gds with its LEF ramix.lef), `make layout-plot`
+(doc/core_layout.png, doc/ramix_layout.png), `make budgets` (doc/budgets.md:
+the drawn mixer against the architecture's budgets; after `make test`),
+`make p1db`,
 `make blocker-sweep`, `make crossings`, `make im2-study`, `make mim-check`,
 `make model-sweeps` (the system model at the four corners, its standalone
 decks model/views/ramix_model_CORNER.sp and doc/model_sweeps.md), `make readme`
@@ -179,9 +203,9 @@ designing, one bench at one corner:
   shares around the IP: supply, bench LO, one mixer on its bench).
 - layout/: core.py, the drawn core (gdstk, placing and wiring the kit's
   Magic-generated device cells); lobuf.py and ifbuf.py, the LO buffer and
-  the IF follower drawn as cells the same way (shared helpers in cells.py),
-  DRC and LVS clean in mixer.toml's run; the top that places them with the
-  core is not drawn yet (signoff/pending: mixer_top).
+  the IF follower drawn as cells the same way (shared helpers in cells.py);
+  top.py, the whole mixer: places the core, the two LO buffers and the two
+  IF followers, wires them, and has Magic write its LEF.
 - model/: ramix.va, the system model's device equation (Verilog-A).
 - crossings/: the configuration of the crossings of corners (outside CI).
 - ramix/: Python product code: gmid.py (gm/ID tables and sizing),
@@ -194,13 +218,12 @@ designing, one bench at one corner:
   package: crossings.py (the crossings record, `make crossings`),
   im2_study.py (the blocker's second-order product by device group,
   `make im2-study`), mim_check.py (DR-16's own check of the extraction,
-  `make mim-check`).
-- signoff/: ramix.toml (kind models: every row, with the core extracted from
-  its layout), core.toml (kind analog: the drawn core's DRC, LVS and its one
-  row), mixer.toml (kind analog: the whole mixer drawn, its one row
-  mixer_gain; until the top is drawn, the DRC and LVS of the drawn LO
-  buffer and IF follower cells, and mixer_gain open on the pending list),
-  their locked limits (equal copies), pending.
+  `make mim-check`), budgets.py (the drawn mixer's budgets, `make budgets`).
+- signoff/: ramix.toml (kind models: every row, on the whole mixer
+  extracted flat from its layout, ramix its one leaf), core.toml (kind
+  analog: the drawn core's DRC, LVS and its one row), mixer.toml (kind
+  analog: the whole mixer drawn, its DRC, LVS, LEF and its one row
+  mixer_gain), their locked limits (equal copies), pending.
 - ip/ramix.sym: the xschem symbol of the whole mixer, pins in the order of
   `.subckt ramix`; its spice_sym_def includes the block files found beside
   it (tests/test_symbol.py netlists a schematic that places it).

@@ -621,3 +621,49 @@ resonance's spread, e.g. part of Ct from a capacitance outside the MIM
 corners, or settling which of the two extractions silicon follows (DR-16),
 after which the centring serves one netlist: on either alone the corners'
 spread leaves -11.8 dB or better.
+
+## 23. The whole mixer drawn: the top, its wires and what the extraction moved
+
+layout/top.py places ramix_core at the origin, the two LO buffers 2.55 um
+under its south edge, mirrored about the switch pair's axis (x = 61.23 um),
+and the two IF followers east of the IF pins, mirrored about the IF pair's
+axis (y = 49 um), and draws the wires between them at hand coordinates
+(architecture.md, "Drawn mixer"):
+
+- each buffer's output runs 1.5 um along and 4.5 um up to its gate pin: the
+  two L's have the same length; LOPI's pin is on metal1, so that path has one
+  via1 more than LONI's. The nearest RF net, SRC's plate, is over 20 um from
+  every LO wire.
+- each follower's IN is a straight line from its IF pin (one via2); NB
+  leaves the core's north edge on metal3 through the core's empty north-east
+  corner, comes down a metal4 column east of the core to the IF axis and
+  splits there into two equal metal2 branches.
+- VSS: a metal3 strap along the south edge joins the buffers' rails, the
+  followers' column and the core's metal3 trunk, which is led down on
+  metal4 because the core's IF lines cross under it on metal3 (y 11.4 and
+  17.4 um); VDD: the core's metal4 trunk led to the south edge, a metal3
+  strap over the buffers' rails, a metal4 column east of the followers fed
+  from the core's south VDD link.
+
+The first draw passed DRC (KLayout, Magic), LVS (39 devices, 20 nets) and
+the LEF check; `signoff run signoff/mixer.toml` then gave mixer_gain 18.23
+to 20.19 dB on the whole mixer extracted, the area 34,602 um2 (budget
+36,000). The planted layout fault nb_branch_open (the NB branch to IFN's
+follower left hanging) is caught by LVS; lo_phase_copy, now planted in
+ip/ramix.spice and layout/top.py alike, gives -39.8 dB at tt on the
+extraction (`signoff sim` on a patched copy).
+
+Failure met on the way: the first skew measure of benches/lobuf.sp took
+LONI's falling crossing less LOPI's rising one on the same bench LO edge and
+read +37 and -39 ps at tt, 20 times the 2 ps budget. Cause: that difference
+is each buffer's own rise-to-fall delay difference (137 and 175 ps through
+the two inverters), which both paths share, not a difference between the
+paths; the bench LO's two phases are exact complements. Fix: the skew is
+now each path's delay from its input's mid-swing crossing to its gate's,
+the N path's less the P path's for the same edge: -0.95 ps rising and
+-1.15 ps falling at tt; the crossing offset is printed apart (cross_rise_ps,
+cross_fall_ps), since it is what the switch pair sees (both on for ~ 38 ps
+around each crossing, which keeps D from being left open).
+
+The whole run's figures on the drawn mixer, and the budgets (`make
+budgets`, doc/budgets.md), are in the README and in doc/budgets.md.
