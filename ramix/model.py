@@ -135,123 +135,232 @@ def card_name(kind):
 
 
 # Each MOS device of the schematic blocks, by cell and instance, and the
-# role that sets its fit's sweep plan (SWEEPS)
+# role that sets its fit's sweep plan (SWEEPS); the LO buffers' devices are
+# not fitted: the model replaces them by pulse sources at their outputs
 ROLES = {
     ("ramix_gm", "xmgm"): "gm", ("ramix_replica", "xmr"): "gm",
     ("ramix_switch", "xmsp"): "switch", ("ramix_switch", "xmsn"): "switch",
     ("ramix_ifbuf", "xmsf"): "follower", ("ramix_ifbuf", "xmsk"): "bias",
     ("ramix_mirror", "xmd"): "bias", ("ramix_mirror", "xmn"): "bias",
     ("ramix_mirror", "xmpd"): "bias", ("ramix_mirror", "xmpo"): "bias",
+    ("ramix_lobuf", "xn1"): "lobuf", ("ramix_lobuf", "xp1"): "lobuf",
+    ("ramix_lobuf", "xn2"): "lobuf", ("ramix_lobuf", "xp2"): "lobuf",
 }
 # the device of each kind whose operating point the fit constrains: Mgm,
 # the switch that conducts in state A (LOP high), the follower, the diodes
 Q_FIRST = ("xmgm", "xmsp", "xmsf", "xmd", "xmpd")
+TOP = "ramix"
+LOBUF = "ramix_lobuf"
+IFBUF = "ramix_ifbuf"
+# the whole mixer's schematic, as the sources hold it (ip/)
+SCHEMATIC = ("ramix", "ramix_core", "ramix_mirror", "ramix_replica", "ramix_gm", "ramix_switch",
+             "ramix_ifload", "ramix_lobuf", "ramix_ifbuf")
 
 
-def schematic_devices(text, cell="ramix_core"):
-    """The MOS devices of a block's schematic, its children flattened, with
-    nets named as the extraction names them: the block's own nets as they
-    are, a child's inner net as CHILD_NET (xmir_pd). Each has its role,
-    kind (from the schematic's sizes) and unit width."""
+def device_class(model):
+    """'n', 'p' (MOS), 'mim' or 'res' from a kit device name, else None."""
+    if "nfet_01v8" in model:
+        return "n"
+    if "pfet_01v8" in model:
+        return "p"
+    if "cap_mim" in model:
+        return "mim"
+    if "res_high_po" in model:
+        return "res"
+    return None
+
+
+def flatten(text, top=TOP):
+    """The kit devices of a schematic, its hierarchy flattened with the
+    names that the flat extraction gives: a port keeps its parent's net, an
+    inner net of instance x1 of instance xcore is xcore_x1_n (the top's own
+    nets as they are). Each has its path (xcore/xgm/xmgm), top instance,
+    cell, schematic name and nets. Bare elements (C, R) are not devices of
+    the drawn mixer and are not kept."""
     cells = subckts(text)
-    if cell not in cells:
-        raise ModelError(f"no schematic of {cell}")
+    if top not in cells:
+        raise ModelError(f"the schematic has no subckt {top}")
     out = []
-    ports, body = cells[cell]
-    for line in body:
-        if not line.startswith("x"):
-            continue
-        xi = instance(line)
-        if xi["model"] not in cells:
-            raise ModelError(f"{cell}: no schematic of {xi['model']}")
-        cports, cbody = cells[xi["model"]]
-        net = dict(zip(cports, xi["nodes"]))
-        for bl in cbody:
-            d = instance(bl) if bl.startswith("x") else None
-            if d and mos_kind(d):
-                role = ROLES.get((xi["model"], d["name"]))
-                if role is None:
-                    raise ModelError(f"{xi['model']}.{d['name']}: no role for the model's fit")
-                out.append({"cell": xi["model"], "name": d["name"], "role": role, "kind": mos_kind(d),
-                            "unit_w": d["par"]["w"] / d["par"].get("nf", 1.0),
-                            "nets": [net.get(n, f"{xi['name']}_{n}") for n in d["nodes"]]})
-    return out
 
-
-class Design:
-    """The mixer as the run's netlist has it: ip/ramix.spice around the
-    cells that signoff wrote ($SIGNOFF_NETLIST: the extracted core, the LO
-    buffer and the IF follower schematics). Each MOS device of the
-    extracted core is matched by its nets to its device in the core's
-    schematic (ip/), whose sizes give its kind: the model's devices are
-    fitted from the schematic blocks, its network is the extraction's."""
-
-    def __init__(self, cells_text, top_text, schem_text):
-        self.cells = subckts(cells_text)
-        top = subckts(top_text)
-        if "ramix" not in top:
-            raise ModelError("ip/ramix.spice has no subckt ramix")
-        self.top_ports, self.top_lines = top["ramix"]
-        for need in ("ramix_core", "ramix_ifbuf", "ramix_lobuf"):
-            if need not in self.cells:
-                raise ModelError(f"the run's netlist has no subckt {need}")
-        schem = schematic_devices(schem_text)
-        self.devices = []      # (path, instance dict, top-level nets, cell)
-        for line in self.top_lines:
+    def walk(cell, netmap, prefix):
+        ports, body = cells[cell]
+        for line in body:
             if not line.startswith("x"):
                 continue
             xi = instance(line)
-            if xi["model"] == "ramix_lobuf":
+            nets = [netmap[n] if n in netmap else "_".join(prefix + [n]) for n in xi["nodes"]]
+            if xi["model"] in cells:
+                cports = cells[xi["model"]][0]
+                if len(cports) != len(nets):
+                    raise ModelError(f"{cell}.{xi['name']}: {len(nets)} nets for {xi['model']}'s {len(cports)} ports")
+                walk(xi["model"], dict(zip(cports, nets)), prefix + [xi["name"]])
+            elif device_class(xi["model"]):
+                out.append({"path": "/".join(prefix + [xi["name"]]), "top": (prefix or [xi["name"]])[0],
+                            "cell": cell, "name": xi["name"], "model": xi["model"], "par": xi["par"],
+                            "class": device_class(xi["model"]), "nets": nets})
+            else:
+                raise ModelError(f"{cell}.{xi['name']}: no schematic of {xi['model']}")
+
+    walk(top, {p: p for p in cells[top][0]}, [])
+    return cells[top][0], out
+
+
+def schematic_devices(text, top=TOP):
+    """The MOS devices of the whole mixer's schematic (flatten), each with
+    its role, kind (from the schematic's sizes) and unit width."""
+    ports, devs = flatten(text, top)
+    out = []
+    for d in devs:
+        if d["class"] in ("n", "p"):
+            role = ROLES.get((d["cell"], d["name"]))
+            if role is None:
+                raise ModelError(f"{d['cell']}.{d['name']}: no role for the model's fit")
+            d.update(role=role, kind=mos_kind(d), unit_w=d["par"]["w"] / d["par"].get("nf", 1.0))
+        out.append(d)
+    return ports, out
+
+
+class Design:
+    """The mixer as the run's netlist has it: one flat subckt ramix
+    ($SIGNOFF_NETLIST, the whole mixer extracted from its layout), nets
+    named by their paths (xcore_g). Each extracted device is matched by its
+    nets to its device in the whole mixer's schematic (ip/, flattened with
+    the same names, `flatten`), which gives its role, its kind (from the
+    schematic's sizes) and its block: the model's devices are fitted from
+    the schematic's kinds, its network is the extraction's. The LO
+    buffers' devices (instances of ramix_lobuf) are matched and then left
+    to the pulse sources that replace them at their outputs (LOPI, LONI).
+    An extracted device with no schematic counterpart is an error; a dummy
+    (every terminal on one net) carries nothing and is counted apart."""
+
+    def __init__(self, cells_text, schem_text):
+        cells = subckts(cells_text)
+        if TOP not in cells:
+            raise ModelError(f"the run's netlist has no subckt {TOP} (the whole mixer extracted)")
+        self.top_ports, body = cells[TOP]
+        sports, schem = schematic_devices(schem_text)
+        if sports != self.top_ports:
+            raise ModelError(f"ports of the extracted {TOP} ({' '.join(self.top_ports)}) are not "
+                             f"the schematic's ({' '.join(sports)})")
+        # the LO buffers, by their instances in the top: input, output
+        self.lobufs, self.ifbufs = {}, {}   # LO buffers and IF followers: their nets
+        for line in subckts(schem_text)[TOP][1]:
+            xi = instance(line) if line.startswith("x") else None
+            if xi and xi["model"] == LOBUF:
+                self.lobufs[xi["name"]] = {"in": xi["nodes"][0], "out": xi["nodes"][1], "vss": xi["nodes"][3]}
+            elif xi and xi["model"] == IFBUF:
+                self.ifbufs[xi["name"]] = {"in": xi["nodes"][0], "out": xi["nodes"][1], "nb": xi["nodes"][2]}
+        self.devices = []      # (path, device, bench nets, schematic cell)
+        self.lo_devices = []   # the LO buffers' devices, matched and replaced
+        self.dummies = []
+        self.wires = []        # (name, net a, net b, farads)
+        for line in body:
+            if line.startswith("c"):
+                tok = line.split()
+                if len(tok) != 4:
+                    raise ModelError(f"unparsed wiring capacitor: {line}")
+                try:
+                    self.wires.append((tok[0], tok[1], tok[2], float(tok[3])))
+                except ValueError as e:
+                    raise ModelError(f"unparsed wiring capacitor: {line}") from e
                 continue
-            ports, body = self.cells[xi["model"]]
-            netmap = {p: self.top_node(n) for p, n in zip(ports, xi["nodes"])}
-            for bl in body:
-                if not bl.startswith("x"):
-                    continue
-                d = instance(bl)
-                if mos_kind(d) and len(set(d["nodes"])) > 1:
-                    if xi["model"] == "ramix_core":
-                        self.match(d, schem)
-                    else:
-                        role = ROLES.get((xi["model"], d["name"]))
-                        if role is None:
-                            raise ModelError(f"{xi['model']}.{d['name']}: no role for the model's fit")
-                        d.update(role=role, kind=mos_kind(d), sch=d["name"], nunit=d["par"].get("nf", 1.0))
-                nets = [netmap.get(n, f"xd.{xi['name']}.{n}") for n in d["nodes"]]
-                self.devices.append((f"xd.{xi['name']}.{d['name']}", d, nets, xi["model"]))
+            if not line.startswith("x"):
+                raise ModelError(f"the extracted {TOP} holds an element that the model has no part for: {line}")
+            d = instance(line)
+            d["class"] = device_class(d["model"])
+            if d["class"] is None:
+                raise ModelError(f"extracted device {d['name']}: no model for {d['model']}")
+            if len(set(d["nodes"])) == 1:
+                self.dummies.append(d)
+                continue
+            m = self.match(d, schem)
+            d.update(sch=m["name"], sch_path=m["path"], block=m["top"], role=m.get("role"))
+            if d["class"] in ("n", "p"):
+                d.update(kind=m["kind"], nunit=d["par"]["w"] / m["unit_w"])
+            nets = [self.top_node(n) for n in d["nodes"]]
+            if m["cell"] == LOBUF:
+                self.lo_devices.append(d)
+            else:
+                self.devices.append((f"xd.{d['name']}", d, nets, m["cell"]))
+        if not self.lo_devices:
+            raise ModelError("no device of the LO buffers in the extraction")
 
     @staticmethod
     def match(d, schem):
-        """The schematic device with the same gate, bulk and channel nets
-        (either side may be the drain)."""
-        dn, g, sn, b = d["nodes"]
+        """The schematic device with the same nets: a MOS by gate, bulk and
+        channel nets (either side may be the drain) and polarity, a MIM by
+        its plates, a res_high_po by its ends and body."""
+        cl = device_class(d["model"])
         for m in schem:
-            md, mg, ms, mb = m["nets"]
-            if mg == g and mb == b and {md, ms} == {dn, sn} and m["kind"][0] == mos_kind(d)[0]:
-                d.update(role=m["role"], kind=m["kind"], sch=m["name"],
-                         nunit=d["par"]["w"] / m["unit_w"])
-                return
-        raise ModelError(f"extracted device {d['name']} ({' '.join(d['nodes'])}) has no counterpart in the core's schematic")
+            if m["class"] != cl:
+                continue
+            if cl in ("n", "p"):
+                dn, g, sn, b = d["nodes"]
+                md, mg, ms, mb = m["nets"]
+                if mg == g and mb == b and {md, ms} == {dn, sn}:
+                    return m
+            elif cl == "mim":
+                if set(m["nets"]) == set(d["nodes"]):
+                    return m
+            elif set(m["nets"][:2]) == set(d["nodes"][:2]) and m["nets"][2] == d["nodes"][2]:
+                return m
+        raise ModelError(f"extracted device {d['name']} ({d['model']} {' '.join(d['nodes'])}) "
+                         "has no counterpart in the mixer's schematic")
 
     def top_node(self, n):
-        """A net of ramix's body as the benches name it (xd is the mixer)."""
+        """A net of the flat ramix as the benches name it (xd is the mixer)."""
         if n in self.top_ports:
             return "0" if n == "vss" else n
         return f"xd.{n}"
 
     def mos(self):
-        """The MOS devices that the model carries (dummies, with every
-        terminal on one net, left out)."""
+        """The MOS devices that the model carries (the LO buffers' and the
+        dummies left out)."""
         return [(path, d, nets, cell) for path, d, nets, cell in self.devices if "kind" in d]
 
     def nodes(self):
         return sorted({n for _, _, nets, _ in self.devices for n in nets if n != "0"})
 
+    def lo_nets(self):
+        """{lopi, loni: (buffer output net, its VSS net)}, the flat names of
+        the nets that the pulse sources drive, keyed by the LO phase (the
+        buffer whose input is LOP drives LOPI)."""
+        out = {}
+        for name, io in sorted(self.lobufs.items()):
+            key = {"lop": "lopi", "lon": "loni"}.get(io["in"])
+            if key is None:
+                raise ModelError(f"LO buffer {name} is driven from {io['in']}, not LOP or LON")
+            out[key] = (io["out"], io["vss"])
+        if set(out) != {"lopi", "loni"}:
+            raise ModelError(f"LO buffers drive {sorted(out)}, not one each of LOPI and LONI")
+        return out
+
+    def wiring(self):
+        """The wiring capacitors that the model carries, by net pair, and
+        those it leaves with the LO buffers. A net that only the buffers'
+        devices touch (their inner nets, LOP, LON) is gone with them: a C
+        between it and a rail, a buffer output (driven by its pulse) or
+        another such net loads only the buffer, whose edges the pulses
+        take from the transistor run, and is left; a C between it and any
+        other net would couple the buffer into the mixer and is an error."""
+        kept = {n for _, d, _, _ in self.devices for n in d["nodes"]}
+        lo_nets = {n for d in self.lo_devices for n in d["nodes"]} - kept
+        driven = {o for o, _ in self.lo_nets().values()} | {"vdd", "vss"}
+        keep, left = [], []
+        for name, a, b, v in self.wires:
+            if a in kept and b in kept:
+                keep.append((name, a, b, v))
+            elif (a in lo_nets or a in driven) and (b in lo_nets or b in driven):
+                left.append((name, a, b, v))
+            else:
+                raise ModelError(f"wiring capacitor {name} ({a} {b}) joins a net that no modelled "
+                                 "device touches to the mixer")
+        return keep, left
+
 
 def schematic_text():
-    """The core's schematic blocks, as the sources hold them."""
-    return "\n".join((ROOT / "ip" / f"{c}.spice").read_text()
-                     for c in ("ramix_core", "ramix_mirror", "ramix_replica", "ramix_gm", "ramix_switch", "ramix_ifload"))
+    """The whole mixer's schematic, as the sources hold it."""
+    return "\n".join((ROOT / "ip" / f"{c}.spice").read_text() for c in SCHEMATIC)
 
 
 # ------------------------------------------------------------- simulation
@@ -322,8 +431,7 @@ class Kit:
 
     def head(self, title):
         c = self.c
-        return (f"* {title}\n.include {c['header']}\n.include {c['netlist']}\n"
-                f".include {ROOT / 'ip/ramix.spice'}\n")
+        return f"* {title}\n.include {c['header']}\n.include {c['netlist']}\n"
 
     mixer = "ramix"
 
@@ -360,7 +468,7 @@ def mixer_tran_deck(side, title, tag, pdbm, p2dbm=-300, f2=413e6, tran=TRAN, ext
     """The mixer on its bench with the bench LO, one or two tones, a
     transient whose window is written to TAG.wrdata."""
     saves = ["v(rfport)", "v(ifoutp)", "v(ifoutn)", "v(xd.ifp)", "v(xd.ifn)", "i(v.xbd.vls)",
-             "v(xd.xcore.d)", "v(src)", "v(lop)", "v(xd.lopi)", "v(xd.loni)"] + list(extra_save)
+             "v(xd.xcore_d)", "v(src)", "v(lop)", "v(xd.lopi)", "v(xd.loni)"] + list(extra_save)
     return (side.head(title) + BENCH.format(root=ROOT) +
             "xlo LOP LON ramix_lo vlo={vdd}\n"
             f"xrf RFPORT ramix_rfsrc2 pdbm={pdbm} f=403e6 ph=0 p2dbm={p2dbm} f2={f2:g} ph2=0\n"
@@ -434,7 +542,7 @@ def held_deck(side, title, want):
     ctl.append("ac lin 3 402meg 404meg")
     for st in "ab":
         ctl += [f"let z{st} = 50*v(port{st})/(1 - v(port{st}))",
-                f"let s{st} = mag(v(x{st}.xcore.g) - v(src{st}))/mag(v(port{st}))",
+                f"let s{st} = mag(v(x{st}.xcore_g) - v(src{st}))/mag(v(port{st}))",
                 f"let rz{st} = real(z{st}[1])", f"let iz{st} = imag(z{st}[1])", f"let sw{st} = s{st}[1]",
                 f"echo \"fig re_zin_{st} = $&rz{st}\"", f"echo \"fig im_zin_{st} = $&iz{st}\"",
                 f"echo \"fig swing_{st} = $&sw{st}\""]
@@ -554,15 +662,15 @@ def op_deck(c, design, ops):
 
 def op_run(c, design, ops):
     figs = figures(ngspice(c, "devices_op", op_deck(c, design, ops)))
-    out = []
-    for k, _ in enumerate(design.mos()):
+    out = {}
+    for k, (path, *_r) in enumerate(design.mos()):
         caps = []
         for st in "ab":
             g = lambda q: figs[f"{st}_{k}_{q}"]
             caps.append({"cgs": max(0.0, -g("cgs")) + g("cgso"), "cgd": max(0.0, -g("cgd")) + g("cgdo"),
                          "cgb": max(0.0, -g("cgb")) + g("cgbo"), "cdb": g("capbd"), "csb": g("capbs")})
-        out.append({q: 0.5 * (caps[0][q] + caps[1][q]) for q in ("cgs", "cgd", "cgb", "cdb", "csb")}
-                   | {"a": caps[0], "b": caps[1]})
+        out[path] = ({q: 0.5 * (caps[0][q] + caps[1][q]) for q in ("cgs", "cgd", "cgb", "cdb", "csb")}
+                     | {"a": caps[0], "b": caps[1]})
     return out
 
 
@@ -750,79 +858,61 @@ def pulse(s, rising_first):
     return f"pulse({s['hi']:.5g} {s['lo']:.5g} {td:.5g} {tf:.5g} {tr:.5g} {pw:.5g} {per:.8g})"
 
 
-def write_params(c, design, fits, caps, passives, lo, path):
-    """The corner's parameter file: the .model cards of the fit, the core
-    and the follower with their devices, passives and wiring capacitors,
-    and the whole mixer with its LO buffers as pulse sources."""
+def write_params(c, design, fits, caps, passives, lo, out_file):
+    """The corner's parameter file: the .model cards of the fit and the
+    whole mixer as one flat subckt with the extraction's nets: its MOS
+    devices (those on the same nets and of one kind as one instance), its
+    MIMs and res_high_po, its wiring capacitors, and the LO buffers as
+    pulse sources at their outputs (ramix_model), or held at the supply
+    and 0 (ramix_model_held)."""
+    mos = design.mos()
+    wires, left = design.wiring()
+    lo_nets = design.lo_nets()
     w = [f"* ramix system model, corner {c['name']} ({c['vdd']:g} V, {c['temp']:g} C): parameter file\n"
          f"* generated by `python -m ramix.model` (ramix/model.py) from kit runs at this corner\n"
-         "* and the run's netlist (core extracted from its layout); needs model/ramix.va\n"
-         "* compiled by OpenVAF (`pre_osdi build/model/ramix.osdi`), not the kit.\n"]
+         "* and the run's netlist (the whole mixer extracted from its layout); needs\n"
+         "* model/ramix.va compiled by OpenVAF (`pre_osdi build/model/ramix.osdi`), not the kit.\n"
+         f"* extracted: {len(mos)} MOS devices fitted, {len(design.lo_devices)} of the LO buffers "
+         f"replaced by pulses, {len(design.dummies)} dummies;\n"
+         f"* {len(wires)} wiring capacitors carried ({1e15 * sum(x[3] for x in wires):.1f} fF), "
+         f"{len(left)} left with the LO buffers ({1e15 * sum(x[3] for x in left):.1f} fF)\n"]
     for kind, f in sorted(fits.items()):
         typ = -1 if kind.startswith("p") else 1
         w.append(f"* {kind}: ln iD rms error {f['rms_ln']:.3f} over {f['pts']} kit points, "
                  f"gm/ID error at its operating point {f['gmid_err_pct']:+.2f} %\n"
                  f".model {card_name(kind)} ramix_mos type={typ} k={f['k']:.6g} vt0={f['vt0']:.6g} "
                  f"gamma={f['gamma']:.6g} phi={f['phi']:.6g} sigma={f['sigma']:.6g} theta={f['theta']:.6g}\n")
-    mos = design.mos()
-    index = {path: k for k, (path, *_r) in enumerate(mos)}
-    for cell, name in (("ramix_core", "ramix_core_model"), ("ramix_ifbuf", "ramix_ifbuf_model")):
-        ports, body = design.cells[cell]
-        w.append(f".subckt {name} {' '.join(ports)}\n")
-        groups = {}
-        for line in body:
-            if line.startswith("c"):
-                tok = line.split()
-                w.append(f"{tok[0]} {tok[1]} {tok[2]} {tok[3]}\n")
-                continue
-            d = instance(line)
-            paths = [p for p, dd, nets, cl in design.devices if cl == cell and dd["name"] == d["name"]]
-            if mos_kind(d):
-                if len(set(d["nodes"])) == 1:
-                    continue        # dummy: every terminal on one net
-                dm = [dd for p, dd, nets, cl in design.devices if cl == cell and dd["name"] == d["name"]][0]
-                key = (dm["kind"], tuple(d["nodes"]))
-                g = groups.setdefault(key, {"nunit": 0.0, "cgs": 0.0, "cgd": 0.0, "cgb": 0.0, "cdb": 0.0, "csb": 0.0})
-                g["nunit"] += dm["nunit"]
-                # the cell's instances in the mixer (two followers) share one
-                # subckt: their capacitances are averaged
-                cs = [caps[index[p]] for p in paths]
-                for q in ("cgs", "cgd", "cgb", "cdb", "csb"):
-                    g[q] += sum(x[q] for x in cs) / len(cs)
-            elif "cap_mim" in d["model"]:
-                w.append(f"c{d['name']} {d['nodes'][0]} {d['nodes'][1]} {passives[paths[0]][1]:.6g}\n")
-            elif "res_high_po" in d["model"]:
-                if len(set(d["nodes"])) == 1:
-                    continue
-                _, r, cp = passives[paths[0]]
-                a, b, body_n = d["nodes"]
-                w.append(f"r{d['name']} {a} {b} {r:.6g}\n"
-                         f"c{d['name']}a {a} {body_n} {cp / 2:.6g}\nc{d['name']}b {b} {body_n} {cp / 2:.6g}\n")
-            else:
-                raise ModelError(f"{cell}: no model for {line}")
-        for k, ((kind, nodes), g) in enumerate(sorted(groups.items())):
-            w.append(f"n{k} {' '.join(nodes)} {card_name(kind)} nunit={g['nunit']:g} "
-                     + " ".join(f"{q}={g[q]:.5g}" for q in ("cgs", "cgd", "cgb", "cdb", "csb")) + "\n")
-        w.append(f".ends {name}\n")
+    body = []
+    groups = {}
+    for dev, d, nets, cell in design.devices:
+        if d["class"] in ("n", "p"):
+            key = (d["kind"], tuple(d["nodes"]))
+            g = groups.setdefault(key, {"nunit": 0.0, "cgs": 0.0, "cgd": 0.0, "cgb": 0.0, "cdb": 0.0, "csb": 0.0})
+            g["nunit"] += d["nunit"]
+            for q in ("cgs", "cgd", "cgb", "cdb", "csb"):
+                g[q] += caps[dev][q]
+        elif d["class"] == "mim":
+            body.append(f"c{d['name']} {d['nodes'][0]} {d['nodes'][1]} {passives[dev][1]:.6g}\n")
+        else:
+            _, r, cp = passives[dev]
+            a, b, body_n = d["nodes"]
+            body.append(f"r{d['name']} {a} {b} {r:.6g}\n"
+                        f"c{d['name']}a {a} {body_n} {cp / 2:.6g}\nc{d['name']}b {b} {body_n} {cp / 2:.6g}\n")
+    for k, ((kind, nodes), g) in enumerate(sorted(groups.items())):
+        body.append(f"n{k} {' '.join(nodes)} {card_name(kind)} nunit={g['nunit']:g} "
+                    + " ".join(f"{q}={g[q]:.5g}" for q in ("cgs", "cgd", "cgb", "cdb", "csb")) + "\n")
+    for name, a, b, v in wires:
+        body.append(f"{name} {a} {b} {v:.6g}\n")
 
     def mixer(name, held):
-        out = [f".subckt {name} {' '.join(p for p in design.top_ports if not (held and p in ('lop', 'lon')))}"
-               + (" lo=1" if held else "") + "\n"]
-        for line in design.top_lines:
-            xi = instance(line) if line.startswith("x") else None
-            if xi and xi["model"] == "ramix_lobuf":
-                outn = xi["nodes"][1]
-                key = "lopi" if xi["nodes"][0] == "lop" else "loni"
-                if held:
-                    lvl = "{lo*vdd}" if key == "lopi" else "{(1-lo)*vdd}"
-                    out.append(f"v{xi['name']} {outn} {xi['nodes'][3]} {lvl}\n")
-                else:
-                    out.append(f"v{xi['name']} {outn} {xi['nodes'][3]} {pulse(lo[key], key == 'lopi')}\n")
-            elif xi:
-                sub = {"ramix_core": "ramix_core_model", "ramix_ifbuf": "ramix_ifbuf_model"}[xi["model"]]
-                out.append(line.rsplit(None, 1)[0] + f" {sub}\n")
+        ports = [p for p in design.top_ports if not (held and p in ("lop", "lon"))]
+        out = [f".subckt {name} {' '.join(ports)}" + (" lo=1" if held else "") + "\n"] + body
+        for key, (net, vss) in sorted(lo_nets.items()):
+            if held:
+                lvl = "{lo*vdd}" if key == "lopi" else "{(1-lo)*vdd}"
+                out.append(f"v{key} {net} {vss} {lvl}\n")
             else:
-                out.append(line + "\n")
+                out.append(f"v{key} {net} {vss} {pulse(lo[key], key == 'lopi')}\n")
         out.append(f".ends {name}\n")
         return "".join(out)
 
@@ -831,47 +921,61 @@ def write_params(c, design, fits, caps, passives, lo, path):
     w.append(mixer("ramix_model", False))
     w.append("* the mixer with the switches held: LOPI at vdd and LONI at 0 (lo=1), or the reverse\n")
     w.append(mixer("ramix_model_held", True))
-    path.write_text("".join(w))
+    out_file.write_text("".join(w))
 
 
 # --------------------------------------------------- block comparisons
 
-def follower_deck(side, title, vcm, vnb):
-    """The two IF followers (their subckt of the side) into the next stage,
-    inputs at vcm +- 0.5 V AC, sink gate at vnb: DC output and the 10 MHz
-    differential gain (DR-12)."""
-    sub = "ramix_ifbuf" if isinstance(side, Kit) else "ramix_ifbuf_model"
+def block_lines(side, design, select, node, caps, what):
+    """The instance lines of the mixer's devices that `select` picks, their
+    bench nets renamed by `node`: the extracted device on the kit side, its
+    fitted card with its own capacitances on the model side."""
+    lines = []
+    for k, (path, d, nets, cell) in enumerate(design.mos()):
+        if not select(d):
+            continue
+        try:
+            dn = [node[n] for n in nets]
+        except KeyError as e:
+            raise ModelError(f"{what}: instance {path} has a net {e} that the bench does not drive")
+        if isinstance(side, Kit):
+            par = " ".join(f"{p}={v:g}" if isinstance(v, float) else f"{p}={v}" for p, v in d["par"].items())
+            lines.append(f"x{k} {' '.join(dn)} {d['model']} {par}\n")
+        else:
+            cq = " ".join(f"{q}={caps[path][q]:.5g}" for q in ("cgs", "cgd", "cgb", "cdb", "csb"))
+            lines.append(f"n{k} {' '.join(dn)} {card_name(d['kind'])} nunit={d['nunit']:g} {cq}\n")
+    if not lines:
+        raise ModelError(f"{what}: no instance in the extracted mixer")
+    return "".join(lines)
+
+
+def follower_deck(side, design, caps, title, vcm, vnb):
+    """The two drawn IF followers (their devices as the mixer has them)
+    into the next stage, inputs at vcm +- 0.5 V AC, sink gate at vnb: DC
+    output and the 10 MHz differential gain (DR-12)."""
+    node = {"vdd": "VDD", "0": "0"}
+    for name, io in design.ifbufs.items():
+        side_pn = {"ifoutp": "P", "ifoutn": "N"}.get(io["out"])
+        if side_pn is None:
+            raise ModelError(f"IF follower {name} drives {io['out']}, not IFOUTP or IFOUTN")
+        node.update({design.top_node(io["in"]): f"IN{side_pn}", design.top_node(io["out"]): f"OUT{side_pn}",
+                     design.top_node(io["nb"]): "NB"})
+    devs = block_lines(side, design, lambda d: d["block"] in design.ifbufs, node, caps, "follower pair")
     return (side.head(title) + BENCH.format(root=ROOT) +
             f"vip INP 0 dc {vcm:.6g} ac 0.5\nvin INN 0 dc {vcm:.6g} ac 0.5 180\nvnb NB 0 {vnb:.6g}\n"
-            f"xbp INP OUTP NB VDD 0 {sub}\nxbn INN OUTN NB VDD 0 {sub}\nxns OUTP OUTN ramix_nextstage\n"
+            + devs + "xns OUTP OUTN ramix_nextstage\n"
             + control(side) + "op\necho \"fig out_dc = $&v(outp)\"\n"
             "ac lin 1 10meg 10meg\nlet g = db(mag(v(outp) - v(outn)))\necho \"fig gain_db = $&g\"\n"
             ".endc\n.end\n")
 
 
-def switch_deck(side, design, title, vif, vlo_hi):
-    """The drawn switch pair (its instances as the core has them) with the
+def switch_deck(side, design, caps, title, vif, vlo_hi):
+    """The drawn switch pair (its devices as the mixer has them) with the
     LO held (LOPI at the LO high level, LONI at 0), both IF nodes at vif,
     and a current of IQ, then 6 IQ, drawn out of D: D's voltage (DR-10,
     DR-12)."""
-    lines = [side.head(title)]
-    k = 0
-    for path, d, nets, cell in design.mos():
-        if d["role"] != "switch":
-            continue
-        node = {"xd.lopi": "LOPI", "xd.loni": "LONI", "xd.ifp": "IFX", "xd.ifn": "IFX", "xd.xcore.d": "D", "0": "0"}
-        try:
-            dn = [node[n] for n in nets]
-        except KeyError as e:
-            raise ModelError(f"switch instance {path} has a net {e} that the pair bench does not drive")
-        if isinstance(side, Kit):
-            par = " ".join(f"{p}={v:g}" for p, v in d["par"].items())
-            lines.append(f"xs{k} {' '.join(dn)} {d['model']} {par}\n")
-        else:
-            lines.append(f"ns{k} {' '.join(dn)} {card_name(d['kind'])} nunit={d['nunit']:g}\n")
-        k += 1
-    if k == 0:
-        raise ModelError("no switch instance in the core")
+    node = {"xd.lopi": "LOPI", "xd.loni": "LONI", "xd.ifp": "IFX", "xd.ifn": "IFX", "xd.xcore_d": "D", "0": "0"}
+    lines = [side.head(title), block_lines(side, design, lambda d: d["role"] == "switch", node, caps, "switch pair")]
     lines.append(f"vlp LOPI 0 {vlo_hi:.6g}\nvln LONI 0 0\nvif IFX 0 {vif:.6g}\nid D 0 {IQ:g}\n")
     lines.append(control(side) + "op\necho \"fig d_iq = $&v(d)\"\n"
                  f"alter id dc = {6 * IQ:g}\nop\necho \"fig d_6iq = $&v(d)\"\n.endc\n.end\n")
@@ -882,7 +986,7 @@ def switch_deck(side, design, title, vif, vlo_hi):
 
 def build(c):
     """Kit runs, fit and the parameter file; returns what the benches use."""
-    design = Design(pathlib.Path(c["netlist"]).read_text(), (ROOT / "ip/ramix.spice").read_text(), schematic_text())
+    design = Design(pathlib.Path(c["netlist"]).read_text(), schematic_text())
     kit = Kit(c, design)
     want = design.nodes()
     held = held_run(kit, "tr_held", want)
@@ -920,7 +1024,7 @@ def build(c):
     lo = lo_shape(tr, c["vdd"])
     params = c["dir"] / f"ramix_model_{c['name']}.spice"
     write_params(c, design, fits, caps, passives, lo, params)
-    return {"design": design, "kit": kit, "model": Model(c, params), "held": held, "ops": ops,
+    return {"design": design, "kit": kit, "model": Model(c, params), "held": held, "ops": ops, "caps": caps,
             "fits": fits, "sweeps": sweeps, "tr_gain": tr, "lo": lo, "ut": ut}
 
 
@@ -1031,7 +1135,7 @@ def write_csv(path, header, rows):
 def bench_model():
     c = corner_env()
     b = build(c)
-    kit, mdl, design = b["kit"], b["model"], b["design"]
+    kit, mdl, design, caps = b["kit"], b["model"], b["design"], b["caps"]
     tr = b["tr_gain"]
     vcm = 0.5 * (mean_of(tr, "ifp") + mean_of(tr, "ifn"))
     vnb = b["ops"]["a"]["xd.nb"]
@@ -1039,10 +1143,10 @@ def bench_model():
     # model runs and block comparisons, in parallel
     blocks = parallel([
         (lambda: held_run(mdl, "md_held", []), ()),
-        (lambda: figures(ngspice(c, "tr_follower", follower_deck(kit, "follower pair, kit", vcm, vnb))), ()),
-        (lambda: figures(ngspice(c, "md_follower", follower_deck(mdl, "follower pair, model", vcm, vnb))), ()),
-        (lambda: figures(ngspice(c, "tr_switch", switch_deck(kit, design, "switch pair, kit", vcm, vhi))), ()),
-        (lambda: figures(ngspice(c, "md_switch", switch_deck(mdl, design, "switch pair, model", vcm, vhi))), ()),
+        (lambda: figures(ngspice(c, "tr_follower", follower_deck(kit, design, caps, "follower pair, kit", vcm, vnb))), ()),
+        (lambda: figures(ngspice(c, "md_follower", follower_deck(mdl, design, caps, "follower pair, model", vcm, vnb))), ()),
+        (lambda: figures(ngspice(c, "tr_switch", switch_deck(kit, design, caps, "switch pair, kit", vcm, vhi))), ()),
+        (lambda: figures(ngspice(c, "md_switch", switch_deck(mdl, design, caps, "switch pair, model", vcm, vhi))), ()),
         (lambda: tran_run(mdl, "md_gain", P_GAIN, tran=TRAN_GAIN), ()),
     ])
     mheld, tfol, mfol, tsw, msw, mg = blocks

@@ -7,8 +7,8 @@ first runs, with `signoff sim ... --out`:
   ramix_model_CORNER.spice, model_sweep.csv, model_twotone.csv, and the
   bench's printed figures in command.log);
 - the model_p1db bench at ss_cold into build/model_sweeps/model_p1db (the
-  model's power sweep beside the transistor circuit's with the extracted
-  core, p1db_compare.csv; design review DR-10).
+  model's power sweep beside the transistor circuit's, the whole mixer
+  extracted, p1db_compare.csv; design review DR-10).
 
 This module then, from those runs alone:
 a. copies each corner's parameter file to model/views/ramix_model_CORNER.spice
@@ -28,7 +28,7 @@ c. runs a two-tone sweep with the standalone view at every corner: tones at
 d. writes the record doc/model_sweeps.md (generated): per corner the power
    sweep and P1dB, the two-tone sweep (fundamental, third-order product, IM3
    slope, IIP3 at each level) and the bench's iip3_dbm; at ss_cold the model
-   P1dB beside the transistor P1dB (extracted core); the standalone check.
+   P1dB beside the transistor P1dB (extracted mixer); the standalone check.
 
 Every figure is of the model except the transistor sweep of model_p1db. A
 missing run or file, a failed simulation, an unparsed line or a check that
@@ -78,6 +78,7 @@ SIM_CMDS = (
 )
 MODEL_SWEEP, MODEL_TWOTONE, P1DB_COMPARE = rm.MODEL_SWEEP, rm.MODEL_TWOTONE, rm.P1DB_COMPARE
 EXTRACTED_MARK = "* ramix_core, extracted by Magic"
+MIXER_MARK = "* ramix, extracted by Magic"       # the whole mixer, one flat subckt
 # words that would tie a standalone view to the kit
 KIT_WORDS = ("pdk", "sky130", ".lib ")
 NGSPICE_BAD = ("error", "transient op", "timestep too small", "source stepping failed", "singular matrix")
@@ -129,12 +130,15 @@ def read_csv(path: Path, header: tuple) -> dict:
 
 
 def netlist_mark(folder: Path) -> str:
-    """'extracted core' when the run's cells.spice holds ramix_core as Magic
-    extracted it, 'schematic' when it holds the core's schematic."""
+    """'extracted mixer' when the run's cells.spice holds the whole mixer
+    (ramix) as Magic extracted it, 'extracted core' when it holds
+    ramix_core so, 'schematic' when it holds the core's schematic."""
     cells = folder / "cells.spice"
     if not cells.is_file():
         raise ViewError(f"{cells}: missing (the run folder holds no netlist)")
     text = cells.read_text(errors="replace")
+    if MIXER_MARK in text:
+        return "extracted mixer"
     if EXTRACTED_MARK in text:
         return "extracted core"
     if ".subckt ramix_core" in text.lower():

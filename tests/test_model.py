@@ -1,7 +1,9 @@
-"""Cases of the system model's code (ramix/model.py): the netlist reader and
-the matching of extracted devices to the schematic, the device equation
-against the compiled Verilog-A, the fit on a curve of known parameters, the
-LO pulse taken from a waveform of known edges, and the two-tone reading."""
+"""Cases of the system model's code (ramix/model.py): the reader of the
+whole mixer's flat extraction, the flattening of its schematic and the
+matching of extracted devices to it, the model's flat netlist, the device
+equation against the compiled Verilog-A, the fit on a curve of known
+parameters, the LO pulse taken from a waveform of known edges, and the
+two-tone reading."""
 import math
 import pathlib
 import shutil
@@ -18,40 +20,142 @@ UT = M.KB_Q * 300.15
 P = (2e-7, 0.6, 0.5, 0.7, 0.02, 0.8)      # k, vt0, gamma, phi, sigma, theta
 
 
-def design():
-    return M.Design((CASES / "cells.spice").read_text(), (CASES / "top.spice").read_text(),
-                    (CASES / "schematic.spice").read_text())
+def flat_text():
+    return (CASES / "flat.spice").read_text()
+
+
+def schematic():
+    return (CASES / "schematic.spice").read_text()
+
+
+def design(flat=None, schem=None):
+    return M.Design(flat if flat is not None else flat_text(), schem if schem is not None else schematic())
 
 
 def test_netlist_continuations_and_subckts():
-    cells = M.subckts((CASES / "cells.spice").read_text())
-    assert set(cells) == {"ramix_core", "ramix_lobuf", "ramix_ifbuf"}
+    cells = M.subckts(schematic())
+    assert {"ramix", "ramix_core", "ramix_lobuf", "ramix_ifbuf"} <= set(cells)
     ports, body = cells["ramix_ifbuf"]
     assert ports == ["in", "out", "nb", "vdd", "vss"]
     d = M.instance(body[0])
     assert d["nodes"] == ["vdd", "in", "out", "vss"] and d["par"]["as"] == 7.25
 
 
+def test_schematic_flattened_with_the_extraction_names():
+    ports, devs = M.flatten(schematic())
+    assert ports == ["rfin", "src", "lop", "lon", "ifoutp", "ifoutn", "ibias", "vdd", "vss"]
+    by = {d["path"]: d for d in devs}
+    # a block's inner net is INSTANCE_NET, a port its parent's net
+    assert by["xcore/xgm/xmgm"]["nets"] == ["xcore_d", "xcore_g", "src", "vss"]
+    assert by["xcore/xrep/xmr"]["nets"] == ["xcore_irep"] * 2 + ["vss"] * 2
+    assert by["xlbn/xn1"]["nets"] == ["xlbn_mid", "lon", "vss", "vss"]
+    assert by["xbn/xmsf"]["nets"] == ["vdd", "ifn", "ifoutn", "vss"]
+    assert by["xbp/xmsf"]["top"] == "xbp" and by["xbp/xmsf"]["cell"] == "ramix_ifbuf"
+    # the top's bare C (an estimated wire load) is not a drawn device
+    assert not [d for d in devs if d["name"].startswith("c")]
+    assert len(devs) == 2 + 2 + 2 + 3 * 2 + 2 * 2
+
+
 def test_devices_matched_to_the_schematic():
-    mos = {d["name"]: (d, nets) for _, d, nets, _ in design().mos()}
-    # the dummy (every terminal on VSS) is left out
-    assert "x2" not in mos
+    dz = design()
+    mos = {d["name"]: (d, nets) for _, d, nets, _ in dz.mos()}
+    # the dummy (every terminal on VSS) is counted apart, not carried
+    assert "x2" not in mos and [d["name"] for d in dz.dummies] == ["x2"]
     # drain and source swapped in the extraction still match Mgm
     assert mos["x1"][0]["sch"] == "xmgm" and mos["x1"][0]["role"] == "gm"
     # kind and units from the schematic: Mgm's unit is 4.8 / 2 = 2.4 um
     assert mos["x0"][0]["kind"] == "n_2.4_0.5" and mos["x0"][0]["nunit"] == 1.0
-    assert mos["x3"][0]["sch"] == "xmr"
+    assert mos["x0"][1] == ["xd.xcore_d", "xd.xcore_g", "src", "0"]
+    assert mos["x3"][0]["sch_path"] == "xcore/xrep/xmr"
     assert mos["x5"][0]["sch"] == "xmsn" and mos["x5"][0]["role"] == "switch"
-    assert mos["x0"][1] == ["xd.xcore.d", "xd.xcore.g", "src", "0"]
-    # followers come from their own schematic, both copies
-    fol = [d for _, d, _, cell in design().mos() if cell == "ramix_ifbuf" and d["name"] == "xmsf"]
-    assert len(fol) == 2 and fol[0]["nunit"] == 8 and fol[0]["role"] == "follower"
+    # the followers: fingers of 5 um against the schematic's unit, each
+    # copy its own block; a 10 um device is two units
+    fol = {d["name"]: d for _, d, _, cell in dz.mos() if cell == "ramix_ifbuf"}
+    assert fol["x15"]["block"] == "xbp" and fol["x15"]["role"] == "follower" and fol["x15"]["nunit"] == 1
+    assert fol["x18"]["block"] == "xbn" and fol["x18"]["nunit"] == 2
+    assert fol["x19"]["sch"] == "xmsk" and fol["x19"]["nunit"] == 2
+    # passives matched too, by plates and by ends and body
+    pas = {d["name"]: d for _, d, _, _ in dz.devices if d["class"] in ("mim", "res")}
+    assert pas["x6"]["sch_path"] == "xcore/xgm/xcc" and pas["x7"]["sch_path"] == "xcore/xrep/xrb"
+
+
+def test_lo_buffers_matched_and_replaced():
+    dz = design()
+    assert sorted(d["sch_path"] for d in dz.lo_devices) == sorted(
+        ["xlbp/xn1", "xlbp/xp1", "xlbp/xn2", "xlbp/xn2", "xlbn/xn1", "xlbn/xp1", "xlbn/xn2"])
+    assert not [d for _, d, _, _ in dz.devices if d["block"] in ("xlbp", "xlbn")]
+    assert dz.lo_nets() == {"lopi": ("lopi", "vss"), "loni": ("loni", "vss")}
+    # the nets the model carries: no buffer-only net (LOP, xlbp_mid)
+    assert "xd.xlbp_mid" not in dz.nodes() and "lop" not in dz.nodes()
+    assert {"xd.lopi", "xd.loni", "xd.xcore_g", "xd.nb"} <= set(dz.nodes())
+
+
+def test_wiring_capacitors_by_net_pair():
+    keep, left = design().wiring()
+    assert [w[0] for w in keep] == ["cw0", "cw1", "cw2"]
+    assert keep[0] == ("cw0", "rfin", "xcore_g", 6.8e-13)
+    # onto the buffers' own nets: their input, inner net, output, the rails
+    assert [w[0] for w in left] == ["cw3", "cw4", "cw5", "cw6"]
+
+
+def test_buffer_net_coupled_into_the_mixer_is_an_error():
+    flat = flat_text().replace("Cw6 LON VDD 5.9e-16", "Cw6 xlbn_mid ifn 5.9e-16")
+    with pytest.raises(M.ModelError, match="cw6"):
+        design(flat=flat).wiring()
 
 
 def test_unmatched_device_is_an_error():
-    cells = (CASES / "cells.spice").read_text().replace("X4 IFP LOPI d VSS", "X4 IFP LONI d VSS")
-    with pytest.raises(M.ModelError, match="no counterpart"):
-        M.Design(cells, (CASES / "top.spice").read_text(), (CASES / "schematic.spice").read_text())
+    flat = flat_text().replace("X4 ifp lopi xcore_d VSS", "X4 ifp loni xcore_d VSS")
+    with pytest.raises(M.ModelError, match="x4 .*no counterpart"):
+        design(flat=flat)
+    # a buffer device on a net the schematic does not give it
+    flat = flat_text().replace("X10 lopi xlbp_mid VSS VSS", "X10 lopi xlbn_mid VSS VSS")
+    with pytest.raises(M.ModelError, match="x10 .*no counterpart"):
+        design(flat=flat)
+
+
+def test_unknown_element_is_an_error():
+    flat = flat_text().replace("Cw6 LON VDD 5.9e-16", "R9 LON VDD 50")
+    with pytest.raises(M.ModelError, match="no part for"):
+        design(flat=flat)
+
+
+def test_netlist_of_blocks_is_an_error():
+    blocks = ".subckt ramix_core RFIN SRC LOPI LONI IFP IFN IBIAS NB VDD VSS\n.ends ramix_core\n"
+    with pytest.raises(M.ModelError, match="no subckt ramix"):
+        design(flat=blocks)
+    swapped = flat_text().replace("IBIAS VDD VSS\n", "VDD IBIAS VSS\n", 1)
+    with pytest.raises(M.ModelError, match="ports"):
+        design(flat=swapped)
+
+
+def test_model_netlist_is_flat_with_pulses(tmp_path):
+    dz = design()
+    kinds = {d["kind"] for _, d, _, _ in dz.mos()}
+    fit = {"k": 1e-6, "vt0": 0.5, "gamma": 0.5, "phi": 0.8, "sigma": 0.02, "theta": 0.3,
+           "rms_ln": 0.01, "gmid_err_pct": 0.0, "pts": 10}
+    caps = {p: {q: 1e-15 for q in ("cgs", "cgd", "cgb", "cdb", "csb")} for p, *_r in dz.mos()}
+    passives = {"xd.x6": ("c", 1.6e-12), "xd.x7": ("r", 40e3, 2e-15)}
+    edge = {"hi": 1.8, "lo": 0.0, "rise": 80e-12, "fall": 80e-12, "t_rise50": 120e-12, "w50": 1.2e-9}
+    c = {"name": "tt", "vdd": 1.8, "temp": 27.0}
+    out = tmp_path / "p.spice"
+    M.write_params(c, dz, {k: fit for k in kinds}, caps, passives, {"lopi": edge, "loni": edge}, out)
+    cells = M.subckts(out.read_text())
+    assert set(cells) == {"ramix_model", "ramix_model_held"}
+    ports, body = cells["ramix_model"]
+    assert ports == dz.top_ports
+    assert cells["ramix_model_held"][0] == [p for p in ports if p not in ("lop", "lon")]
+    nets = {n for line in body for n in line.split()[1:3]}
+    assert not {"xlbp_mid", "xlbn_mid", "lop", "lon"} & nets
+    assert "vlopi lopi vss pulse(0 1.8 " in out.read_text()
+    assert "vloni loni vss {(1-lo)*vdd}" in out.read_text()
+    assert "cw2 lopi xcore_d 3.3e-16" in body
+    # Mgm's two fingers (one swapped) and the follower's fingers are the
+    # model's instances, none of the buffers'
+    n_lines = [line for line in body if line.startswith("n")]
+    assert sum(float(line.split("nunit=")[1].split()[0]) for line in n_lines) == pytest.approx(
+        sum(d["nunit"] for _, d, _, _ in dz.mos()))
+    assert "the whole mixer extracted" in out.read_text()
 
 
 def test_orient_takes_the_lower_terminal_as_source():

@@ -162,7 +162,10 @@ def test_p1db_compare_marks_the_netlist(tmp_path):
     assert cmp_["mark"] == "extracted core"
     assert cmp_["figs"]["error_db"] == 0.75
     assert cmp_["p1db_model"] == pytest.approx(-15 + 5 * 0.5 / 1.5)
-    (mv.run_folder("model_p1db", "ss_cold", sweeps) / "cells.spice").write_text("* nothing\n")
+    cells = mv.run_folder("model_p1db", "ss_cold", sweeps) / "cells.spice"
+    cells.write_text(f"* The cells of bench model_p1db\n{mv.MIXER_MARK}\n.subckt ramix RFIN SRC\n.ends\n")
+    assert mv.p1db_compare(sweeps)["mark"] == "extracted mixer"
+    cells.write_text("* nothing\n")
     with pytest.raises(mv.ViewError):
         mv.p1db_compare(sweeps)
 
