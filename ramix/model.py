@@ -1,32 +1,38 @@
 """The ramix system model: its fit, its netlist and its two benches.
 
-architecture.md, Model; design review DR-4, DR-5, DR-10, DR-12 to DR-15.
+architecture.md, Model and Drawn mixer; design review DR-4, DR-5, DR-10,
+DR-12 to DR-15, DR-17.
 
 Every MOS device of the mixer becomes one instance of model/ramix.va
 (ramix_mos, a bulk-referenced EKV equation), compiled by OpenVAF into
-build/model/ramix.osdi (`make model`). The network around the devices is the
-extracted core's: each MIM and res_high_po of the kit becomes an ideal C or R
-whose value a run of that kit device at the corner gives, and every wiring
-capacitor of the extracted netlist is copied by net pair. The LO buffers
-become pulse sources with the levels, edges and delay that the transistor
-buffers show in the transistor run of the same bench. The IF followers and
-the bias mirror are fitted devices like the rest (DR-5, DR-12).
+build/model/ramix.osdi (`make model`). The network around the devices is
+the whole mixer's flat extraction ($SIGNOFF_NETLIST, one subckt ramix, a
+block's nets named by their paths: xcore_g, xcore_xmir_pd): each extracted
+device is matched by its nets to its device in the whole mixer's schematic
+(ip/, flattened with the same names), which gives its role and kind; an
+extracted device with no counterpart is an error. Each MIM and res_high_po
+becomes an ideal C or R whose value a run of that kit device at the corner
+gives, and every wiring capacitor of the extraction is copied by net pair.
+The LO buffers' devices become pulse sources at their outputs (LOPI, LONI)
+with the levels, edges and delay that the extracted buffers show in the
+transistor run of the same bench. The IF followers and the bias mirror are
+fitted devices like the rest (DR-5, DR-12).
 
 `python -m ramix.model bench model` is the command bench `model` of
 signoff/ramix.toml and runs once a corner in $SIGNOFF_DIR:
 
-1. kit runs (the transistor circuit with the extracted core from
-   $SIGNOFF_NETLIST, the kit from $SIGNOFF_HEADER): the mixer with its
-   switches held (operating point and .ac at 403 MHz), the mixer at -40 dBm
-   (transient), DC sweeps of one unit of each device kind (VSB stepped for
-   the switch and the follower), each device at its operating point (its
-   capacitances, gm/ID), each MIM and res_high_po of the core at the corner,
-   the follower pair and the switch pair as blocks;
+1. kit runs (the whole mixer extracted, as $SIGNOFF_NETLIST holds it, on the
+   kit from $SIGNOFF_HEADER): the mixer with its switches held (operating
+   point and .ac at 403 MHz), the mixer at -40 dBm (transient), DC sweeps
+   of one unit of each device kind (VSB stepped for the switch and the
+   follower), each device at its operating point (its capacitances, gm/ID),
+   each MIM and res_high_po at the corner, the drawn follower pair and
+   switch pair as blocks;
 2. the fit (k, vt0, n, sigma, theta a device kind; ln iD over the kind's
    range, with gm/ID at the operating point as a constraint, DR-15), written
    as the corner's parameter file ramix_model_CORNER.spice in the run folder;
 3. model runs: the same blocks and the mixer held, the mixer at -40 dBm, a
-   power sweep and, 10 and 20 dB under its compression point, two tones.
+   power sweep and two tones 25 to 10 dB under its compression point.
 
 It prints the figures as "name = number" and writes model_sweep.csv and
 model_twotone.csv. `python -m ramix.model bench model_p1db` (tt) repeats the
@@ -675,11 +681,11 @@ def op_run(c, design, ops):
 
 
 def passive_deck(c, design):
-    """Each MIM and res_high_po of the core alone at the corner: C from an
+    """Each MIM and res_high_po of the mixer alone at the corner: C from an
     .ac at 100 MHz, R from the operating point with 0.2 V across (both
     ends to ground through the resistor's own body), its parasitic C from
     an .ac with both ends tied."""
-    lines = [f"* passives of the core at the corner\n.include {c['header']}\n"]
+    lines = [f"* passives of the mixer at the corner\n.include {c['header']}\n"]
     items = []
     for path, d, nets, cell in design.devices:
         m = d["model"]
