@@ -282,7 +282,12 @@ class Design:
             m = self.match(d, schem)
             d.update(sch=m["name"], sch_path=m["path"], block=m["top"], role=m.get("role"))
             if d["class"] in ("n", "p"):
-                d.update(kind=m["kind"], nunit=d["par"]["w"] / m["unit_w"])
+                # the extraction may name either side the drain: the model's
+                # instance takes the schematic's drain and source
+                swap = d["nodes"][0] != m["nets"][0]
+                dn, g, sn, b = d["nodes"]
+                d.update(kind=m["kind"], nunit=d["par"]["w"] / m["unit_w"], swapped=swap,
+                         model_nodes=[sn, g, dn, b] if swap else [dn, g, sn, b])
             nets = [self.top_node(n) for n in d["nodes"]]
             if m["cell"] == LOBUF:
                 self.lo_devices.append(d)
@@ -867,7 +872,8 @@ def pulse(s, rising_first):
 def write_params(c, design, fits, caps, passives, lo, out_file):
     """The corner's parameter file: the .model cards of the fit and the
     whole mixer as one flat subckt with the extraction's nets: its MOS
-    devices (those on the same nets and of one kind as one instance), its
+    devices (drain and source in the schematic's order; those on the same
+    nets and of one kind as one instance), its
     MIMs and res_high_po, its wiring capacitors, and the LO buffers as
     pulse sources at their outputs (ramix_model), or held at the supply
     and 0 (ramix_model_held)."""
@@ -892,11 +898,12 @@ def write_params(c, design, fits, caps, passives, lo, out_file):
     groups = {}
     for dev, d, nets, cell in design.devices:
         if d["class"] in ("n", "p"):
-            key = (d["kind"], tuple(d["nodes"]))
+            key = (d["kind"], tuple(d["model_nodes"]))
             g = groups.setdefault(key, {"nunit": 0.0, "cgs": 0.0, "cgd": 0.0, "cgb": 0.0, "cdb": 0.0, "csb": 0.0})
             g["nunit"] += d["nunit"]
+            cm = model_caps(d, caps[dev])
             for q in ("cgs", "cgd", "cgb", "cdb", "csb"):
-                g[q] += caps[dev][q]
+                g[q] += cm[q]
         elif d["class"] == "mim":
             body.append(f"c{d['name']} {d['nodes'][0]} {d['nodes'][1]} {passives[dev][1]:.6g}\n")
         else:
@@ -932,6 +939,14 @@ def write_params(c, design, fits, caps, passives, lo, out_file):
 
 # --------------------------------------------------- block comparisons
 
+def model_caps(d, c):
+    """A device's capacitances as its model instance takes them: with drain
+    and source in the schematic's order (model_nodes)."""
+    if not d["swapped"]:
+        return c
+    return dict(c, cgs=c["cgd"], cgd=c["cgs"], cdb=c["csb"], csb=c["cdb"])
+
+
 def block_lines(side, design, select, node, caps, what):
     """The instance lines of the mixer's devices that `select` picks, their
     bench nets renamed by `node`: the extracted device on the kit side, its
@@ -941,14 +956,16 @@ def block_lines(side, design, select, node, caps, what):
         if not select(d):
             continue
         try:
-            dn = [node[n] for n in nets]
+            dn = [node[n] for n in (nets if isinstance(side, Kit) else
+                                    [design.top_node(x) for x in d["model_nodes"]])]
         except KeyError as e:
             raise ModelError(f"{what}: instance {path} has a net {e} that the bench does not drive")
         if isinstance(side, Kit):
             par = " ".join(f"{p}={v:g}" if isinstance(v, float) else f"{p}={v}" for p, v in d["par"].items())
             lines.append(f"x{k} {' '.join(dn)} {d['model']} {par}\n")
         else:
-            cq = " ".join(f"{q}={caps[path][q]:.5g}" for q in ("cgs", "cgd", "cgb", "cdb", "csb"))
+            cm = model_caps(d, caps[path])
+            cq = " ".join(f"{q}={cm[q]:.5g}" for q in ("cgs", "cgd", "cgb", "cdb", "csb"))
             lines.append(f"n{k} {' '.join(dn)} {card_name(d['kind'])} nunit={d['nunit']:g} {cq}\n")
     if not lines:
         raise ModelError(f"{what}: no instance in the extracted mixer")

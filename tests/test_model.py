@@ -63,6 +63,9 @@ def test_devices_matched_to_the_schematic():
     assert "x2" not in mos and [d["name"] for d in dz.dummies] == ["x2"]
     # drain and source swapped in the extraction still match Mgm
     assert mos["x1"][0]["sch"] == "xmgm" and mos["x1"][0]["role"] == "gm"
+    # the model's instance takes the schematic's drain and source
+    assert mos["x1"][0]["swapped"] and mos["x1"][0]["model_nodes"] == ["xcore_d", "xcore_g", "src", "vss"]
+    assert not mos["x0"][0]["swapped"] and mos["x0"][0]["model_nodes"] == mos["x0"][0]["nodes"]
     # kind and units from the schematic: Mgm's unit is 4.8 / 2 = 2.4 um
     assert mos["x0"][0]["kind"] == "n_2.4_0.5" and mos["x0"][0]["nunit"] == 1.0
     assert mos["x0"][1] == ["xd.xcore_d", "xd.xcore_g", "src", "0"]
@@ -134,7 +137,7 @@ def test_model_netlist_is_flat_with_pulses(tmp_path):
     kinds = {d["kind"] for _, d, _, _ in dz.mos()}
     fit = {"k": 1e-6, "vt0": 0.5, "gamma": 0.5, "phi": 0.8, "sigma": 0.02, "theta": 0.3,
            "rms_ln": 0.01, "gmid_err_pct": 0.0, "pts": 10}
-    caps = {p: {q: 1e-15 for q in ("cgs", "cgd", "cgb", "cdb", "csb")} for p, *_r in dz.mos()}
+    caps = {p: {"cgs": 4e-15, "cgd": 1e-15, "cgb": 0.0, "cdb": 2e-15, "csb": 3e-15} for p, *_r in dz.mos()}
     passives = {"xd.x6": ("c", 1.6e-12), "xd.x7": ("r", 40e3, 2e-15)}
     edge = {"hi": 1.8, "lo": 0.0, "rise": 80e-12, "fall": 80e-12, "t_rise50": 120e-12, "w50": 1.2e-9}
     c = {"name": "tt", "vdd": 1.8, "temp": 27.0}
@@ -156,6 +159,12 @@ def test_model_netlist_is_flat_with_pulses(tmp_path):
     assert sum(float(line.split("nunit=")[1].split()[0]) for line in n_lines) == pytest.approx(
         sum(d["nunit"] for _, d, _, _ in dz.mos()))
     assert "the whole mixer extracted" in out.read_text()
+    # Mgm's fingers, one of them extracted with drain and source swapped,
+    # are one instance in the schematic's order, the swapped finger's
+    # capacitances swapped with it
+    mgm = [line for line in n_lines if line.split()[1:5] == ["xcore_d", "xcore_g", "src", "vss"]]
+    assert len(mgm) == 1 and "nunit=2 " in mgm[0]
+    assert "cgs=5e-15 cgd=5e-15" in mgm[0] and "cdb=5e-15 csb=5e-15" in mgm[0]
 
 
 def test_orient_takes_the_lower_terminal_as_source():
