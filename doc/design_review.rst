@@ -307,14 +307,27 @@ are from ``signoff sim`` on patched copies.
        ramix_core, ramix_ifbuf or ramix_lobuf subcircuit and the four model
        rows go unmeasured; lo_phase_copy patches only the top schematic.
      - high
-     - Not yet built: the top is not drawn (signoff/mixer.toml lists ramix
-       with no layout), so signoff/ramix.toml keeps its leaves and the
-       model reads them as before. The fix (the flat net names, faults in
-       schematic and layout script alike) comes with the drawn top.
-     - To come: a whole run of signoff/ramix.toml with the top drawn.
-     - Open: signoff/pending (mixer_top, mixer:spec:mixer_gain). The LO
-       buffer and IF follower cells are drawn, DRC and LVS clean in
-       ``signoff run signoff/mixer.toml`` (design-notes 20).
+     - The model part: signoff/ramix.toml lists ramix as its one leaf
+       (build/layout/ramix.gds) and the model benches cell = ["ramix"];
+       ramix/model.py reads the flat extraction by its flat names, matches
+       every extracted device to the whole mixer's schematic flattened with
+       the same names (no counterpart: an error), replaces the LO buffers'
+       devices by the fitted pulses at LOPI and LONI, takes every wiring C
+       by net pair and runs its transistor reference on the flat
+       extraction as it is (design-notes 22). Not in this change: the
+       circuit faults in the layout scripts, and the class_ab, s11 and
+       noise decks, which still probe hierarchical names (xd.xcore.g).
+     - tests/test_model.py (tests/cases/model/flat.spice, a hand-flattened
+       mixer); one whole ``signoff run signoff/ramix.toml`` on commit
+       86837f1; ``signoff sim`` of the model bench at the four corners on
+       a copy patched with each model fault.
+     - Partly fixed: the four model rows met at every corner on the
+       extracted mixer (gain error 0.024 to 0.108 dB, P1dB -13.55 dBm at
+       ss_cold, IIP3 -3.06 dBm at ss_hot, P1dB agreement 0.32 dB at tt);
+       replica_length caught (1.46 dB at tt). Open: model_source_referred
+       no longer caught (0.66 to 0.92 dB, design-notes 22); lo_phase_copy
+       and source_resistor missed; class_ab, s11 and noise rows give no
+       value on the flat netlist.
    * - The mixer's symbol shadows its subcircuit
      - ip/ramix.sym with no schematic beside it netlists as an empty
        ``.subckt ramix``, which shadows the real one in an integrator's

@@ -529,3 +529,54 @@ tests/test_symbol.py netlists a schematic that places the symbol
 against `.subckt ramix`, that no symbol is missing, that no empty
 `.subckt ramix` is written and that every block used is defined; with
 `spice_sym_def` removed, or two pin boxes swapped, the test fails (tried).
+
+## 22. The system model on the whole mixer drawn (DR-17)
+
+Built: ramix/model.py reads the run's netlist as one flat extracted ramix
+(signoff/ramix.toml lists ramix as its one leaf, with build/layout/ramix.gds)
+and matches each extracted device by its nets to the whole mixer's
+schematic, flattened with the extraction's names (xcore_g, xcore_xmir_pd,
+xlbp_mid). Runs: `signoff extract signoff/ramix.toml ramix` for the names,
+`signoff sim signoff/ramix.toml model --corner tt` and `model_p1db --corner
+tt` while building, one whole `signoff run signoff/ramix.toml` (commit
+86837f1), then `signoff sim` of the model bench on a patched copy for the
+faults.
+
+- **Fingers and dummies.** The flat extraction writes each finger as a
+  device (Mgm's 20, each follower's 8 and its sink's 12), and four dummies
+  (two res_high_po and two nfets with every terminal on one rail). Each
+  finger is matched by gate, bulk and channel nets and counts W over its
+  schematic unit; the dummies are counted apart. 81 MOS devices are
+  fitted, 14 of the LO buffers are replaced by pulses.
+- **The LO buffers' nets.** 14 of the 71 wiring capacitors (11.5 fF) touch
+  only the buffers' own nets (LOP, LON, xlbp_mid, xlbn_mid) and the rails
+  or the buffer outputs: they load the buffers, whose edges the pulses
+  take from the extracted buffers in the same run, and are left with them.
+  A capacitor from a buffer-only net to any other net of the mixer stops
+  the run (tests/test_model.py), since it would couple the LO into the
+  mixer outside the pulses.
+- **The planted model fault errored instead of failing.** In the whole run
+  the model fault model_source_referred gave gain errors of 2.73 dB (tt),
+  3.26 dB (ss_hot) and 2.67 dB (ff_cold), and at ss_cold the model's gain
+  fell to 0.1 dB, its power sweep found no compression point up to -7 dBm
+  and the bench exited 1, so the row had no value there and the fault was
+  not counted. Cause: the model's instances took the drain and source as
+  Magic names them, either way round (half of each follower's fingers with
+  the drain on IFOUT and the source on VDD), and a source-referred equation
+  then refers those fingers to VDD. Fix: each model instance takes the
+  schematic's drain and source (the matched schematic device says which
+  extracted terminal is its drain), with its capacitances swapped alike.
+  The bulk-referenced equation is symmetric, so the unpatched model's
+  figures do not move (tt: gain error 0.1083 dB before and after).
+- **The source-referred slip, oriented as drawn, stays inside the row.**
+  With every instance in the schematic's order, model_source_referred
+  moves the follower gain by +1.04 to +1.23 dB and the switch pair's D by
+  +89 to +99 mV, which partly cancel: gain error 0.73 dB (tt), 0.66 dB
+  (ss_cold), 0.86 dB (ff_cold), 0.92 dB (ss_hot), against the 1 dB limit,
+  and the model's P1dB at tt -10.98 dBm against the transistors' -11.92 dBm
+  (0.94 dB, limit 1.5 dB) (`signoff sim` on a patched copy, commit
+  bdfe6e3). The earlier catches (1.66 dB at ss_cold, design note 19) were
+  on instances in the extraction's order, where fingers such as the switch
+  X8 (drain written on xcore_d) turn round under a source-referred
+  equation. The fault is not caught by any model row on the whole mixer;
+  the rows' limits are locked.
