@@ -529,3 +529,35 @@ tests/test_symbol.py netlists a schematic that places the symbol
 against `.subckt ramix`, that no symbol is missing, that no empty
 `.subckt ramix` is written and that every block used is defined; with
 `spice_sym_def` removed, or two pin boxes swapped, the test fails (tried).
+
+## 22. The planted source resistors did not reach the extracted core
+
+The fault source_resistor (tests/faults/source_resistor.patch) changed only
+ip/ramix_gm.spice and ip/ramix_replica.spice. Once ramix_core had its layout
+key, the class_ab row simulated the core extracted from
+build/layout/ramix_core.gds, which the patch left as it was: the class-AB
+ratio did not move, and the fault check missed the slip (it stood in
+signoff/pending). Fix: the patch draws the same devices in layout/core.py,
+and the fault's entry in signoff/ramix.toml rebuilds the layout (`build =
+"make layout"`):
+
+- Rs, res_high_po 1.41 x 4 um (1.20 kohm at tt from the kit's model; the
+  patch's first comment said ~1.1 kohm), west of the switch pair: the
+  row's source line (SRCR) leaves Cex's plate and reaches SRC through it;
+- Cs, six 28.7 um MIM units (10.0 pF), the same six units in the
+  schematic, 2 x 3 under the core: top plates on SRCR, bottom plates on
+  SRC through the line from Rs, so the patch holds whatever Cex's size (the
+  patched core is 199 x 204 um, the product's 199 x 142 um);
+- the replica's source off its ring to a resistor of Rb's size (22.2 kohm)
+  along the south edge.
+
+The patch's context leaves out the lines of Cex and Cc; it still applies
+(`patch -F0`) and stays DRC and LVS clean with Cex re-sized to 25.5 um in
+both files. On a patched copy after `make layout`: `signoff run
+signoff/core.toml --only drc,lvs` passes (LVS: 21 devices and 10 ports
+match) and the extracted netlist carries both resistors. `signoff run
+signoff/ramix.toml --only faults` (the fault's rerun of class_ab_current,
+extracted core, LO buffers and IF followers schematic): 1.357 at tt, 1.363
+at ss_hot, 1.304 at ss_cold, 1.456 at ff_cold against the limit of 1.5
+(2.14 to 2.49 without the patch), so the fault is caught. Without the patch
+the GDS is byte-identical (sha256 of build/layout/ramix_core.gds).
