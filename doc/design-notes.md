@@ -559,5 +559,10 @@ match) and the extracted netlist carries both resistors. `signoff run
 signoff/ramix.toml --only faults` (the fault's rerun of class_ab_current,
 extracted core, LO buffers and IF followers schematic): 1.357 at tt, 1.363
 at ss_hot, 1.304 at ss_cold, 1.456 at ff_cold against the limit of 1.5
-(2.14 to 2.49 without the patch), so the fault is caught. Without the patch
-the GDS is byte-identical (sha256 of build/layout/ramix_core.gds).
+(2.14 to 2.49 without the patch), so the fault is caught. That run, with
+-j 2 on a shared machine, ended in a time-out of the faults check: its
+clean copy's whole spec run had not finished after 60 minutes, so no
+fault got a verdict; each patched copy failed its own row (lo_phase_copy,
+replica_length and model_source_referred too). A whole run on all cores is
+to confirm the check. Without the patch the GDS is byte-identical (sha256
+of build/layout/ramix_core.gds).
