@@ -131,10 +131,12 @@ readme: venv
 	$(PYTHON) -m ramix.readme
 
 # The datasheet, doc/datasheet.md and its plots in doc/datasheet/ (generated,
-# ramix/datasheet.py): from the last whole runs of both configurations in
-# build/signoff (make test), the model benches' sweeps in them, the runs of
-# make blocker-sweep and doc/core_layout.png (make layout-plot). Simulates
-# nothing; fails naming any file, section or figure that is missing.
+# ramix/datasheet.py): from the last whole runs of the three configurations
+# in build/signoff (make test), the model benches' sweeps in them, the runs
+# of make blocker-sweep, the whole mixer's LEF and GDS that the mixer run
+# checked (make layout) and doc/ramix_layout.png and doc/core_layout.png
+# (make layout-plot). Simulates nothing; fails naming any file, section or
+# figure that is missing.
 datasheet: venv
 	$(PYTHON) -m ramix.datasheet
 

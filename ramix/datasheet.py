@@ -5,13 +5,15 @@ runs and writes the datasheet from them alone; it simulates nothing. Inputs,
 each required (a missing file, section or figure is an error that names it
 and the command that makes it; nothing is left out silently):
 
-- build/signoff/ramix/ and build/signoff/core/, left by `signoff run
-  signoff/ramix.toml` and `signoff run signoff/core.toml`: report.json (the
-  run's verdict, version and the sha256 of each input file; the run's date
-  is when signoff wrote it, and its commit the one whose files have those
-  hashes, since the report records neither), spec/table.md (each
-  row's limit, worst, where, least, greatest and status as signoff judged
-  them) and spec/values.csv (each row's figure at each corner and sample);
+- build/signoff/ramix/, build/signoff/core/ and build/signoff/mixer/, left
+  by `signoff run signoff/NAME.toml` for each of the three configurations:
+  report.json (the run's verdict, version, figures, checks and the sha256
+  of each input file; the run's date is when signoff wrote it, and its
+  commit the one whose files have those hashes, since the report records
+  neither), spec/table.md (each row's limit, worst, where, least, greatest
+  and status as signoff judged them) and spec/values.csv (each row's
+  figure at each corner and sample); of the two drawn runs, the DRC, LVS
+  and (mixer) LEF checks and the figures CELL.area_um2 and CELL.wiring_fF;
 - run folders of the ramix run (spec/BENCH/CORNER[_sample_N]/):
   model/CORNER/model_sweep.csv (prf_dbm,gain_db,current_ratio,if_cm_v) and
   model/CORNER/model_twotone.csv (prf_dbm,fund_dbv,im3_dbv) at every corner,
@@ -19,16 +21,29 @@ and the command that makes it; nothing is left out silently):
   (prf_dbm,gain_model_db,gain_tr_db,ratio_model,ratio_tr),
   s11/CORNER/s11_sweep.wrdata (frequency, S11 of each switch state in dB),
   downconv/tt/downconv.wrdata (v(RFPORT), v(IFOUTP), v(IFOUTN)),
-  power/tt_sample_N/post.log (supply_ua), and each bench's cells.spice, which
-  says whether ramix_core was simulated from its extracted layout;
+  power/tt_sample_N/post.log (supply_ua), and each bench's cells.spice,
+  which says what was simulated: the whole mixer extracted flat from its
+  layout (headed "* ramix, extracted by Magic"), or, in runs made before
+  the top was drawn, the core extracted (headed "* ramix_core, extracted
+  by Magic") or every block's schematic;
 - build/signoff/ramix.sim.blocker/, left by `make blocker-sweep` (read with
   ramix/sweep.py), with made.txt (the commit it ran on);
-- doc/core_layout.png (`make layout-plot`), referenced, not copied.
+- build/layout/ramix.lef (`make layout`, Magic's `lef write`), the LEF that
+  the mixer run checked (listed with its sha256 among the run's inputs):
+  the pin table (layer, rectangle and the cell edge each pin sits on); a
+  port of `.subckt ramix` with no pin, or a pin that is no port, is an
+  error;
+- doc/ramix_layout.png and doc/core_layout.png (`make layout-plot`),
+  referenced, not copied, each under 200 kB;
+- the views an integrator takes, listed and checked to exist: ip/ramix.sym
+  (its pins in the port order), ip/ramix.spice and the block files of the
+  mixer run's schematic, model/ramix.va and model/views at every corner.
 
-Every figure, table line and curve is marked model, schematic or extracted
-core, and names the run that made it (configuration, commit, date), taken
-from the run's report.json, never the time of this generator. A run whose
-inputs changed since it ran is refused, as `make readme` refuses it.
+Every figure, table line and curve is marked model, extracted mixer (or,
+for older runs, extracted core or schematic), and names the run that made
+it (configuration, commit, date), taken from the run's report.json, never
+the time of this generator. A run whose inputs changed since it ran is
+refused, as `make readme` refuses it.
 """
 from __future__ import annotations
 
@@ -58,9 +73,26 @@ from ramix import spectrum as sp  # noqa: E402
 from ramix import sweep  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-CONFIGS = ("ramix", "core")
+CONFIGS = ("ramix", "core", "mixer")
 MODEL_SWEEP, MODEL_TWOTONE, P1DB_COMPARE = model.MODEL_SWEEP, model.MODEL_TWOTONE, model.P1DB_COMPARE
-EXTRACTED_MARK = "* ramix_core, extracted by Magic"
+# the head line of a cells.spice that signoff extracted from a layout: the
+# whole mixer flat (every run since the top is drawn), or the core alone
+# (runs made while only the core was drawn)
+EXTRACTED_MIXER = "* ramix, extracted by Magic"
+EXTRACTED_CORE = "* ramix_core, extracted by Magic"
+# what each mark means, for the datasheet's legend
+MARKS = {
+    "model": "the Verilog-A model, model/ramix.va, fitted at each corner within the run",
+    "extracted mixer": "the whole mixer, with the core, LO buffers, IF followers and the wires "
+                       "between them, extracted flat from its drawn layout, C only",
+    "extracted mixer alone": "the same extraction in the mixer run, signoff/mixer.toml, the mixer "
+                             "on its own",
+    "extracted core alone": "ramix_core extracted from its layout, C only, in the core run "
+                            "(signoff/core.toml)",
+    "extracted core": "ramix_core extracted from its layout while the LO buffers and IF followers "
+                      "were transistor schematics (a run made before the top was drawn)",
+    "schematic": "every block from its transistor schematic",
+}
 MAX_PNG = 200_000          # bytes, each plot
 MAX_PLOTS = 8
 DPI = 100
@@ -175,16 +207,26 @@ def read_post_log(path: Path) -> dict:
 
 
 def netlist_mark(folder: Path) -> str:
-    """'extracted core' when the run's cells.spice holds ramix_core as Magic
-    extracted it (the LO buffers and IF followers then stay schematics),
-    'schematic' when it holds the core's schematic."""
+    """What a bench's run simulated, from its cells.spice: 'extracted mixer'
+    when it holds the subckt ramix as Magic extracted it, flat (every block
+    inside it); for runs made before the top was drawn, 'extracted core'
+    when it holds ramix_core extracted (the LO buffers and IF followers then
+    schematics) and 'schematic' when it holds the core's schematic."""
     cells = need(folder / "cells.spice", "the bench's run folder holds no netlist")
     text = cells.read_text(errors="replace")
-    if EXTRACTED_MARK in text:
+    heads = {ln.strip() for ln in text.splitlines() if ln.startswith("*")}
+    if EXTRACTED_MIXER in heads:
+        subckts = re.findall(r"^\.subckt\s+(\S+)", text, re.M | re.I)
+        if subckts != ["ramix"]:
+            raise DatasheetError(f"{cells}: headed {EXTRACTED_MIXER!r} but holds the subckts "
+                                 f"{' '.join(subckts) or 'none'}, not the one flat subckt ramix")
+        return "extracted mixer"
+    if EXTRACTED_CORE in heads:
         return "extracted core"
-    if re.search(r"^\*\s*ramix_core\s*$", text, re.M) or ".subckt ramix_core" in text.lower():
+    if re.search(r"^\.subckt\s+ramix_core\s", text, re.M | re.I):
         return "schematic"
-    raise DatasheetError(f"{cells}: holds no ramix_core, extracted or schematic")
+    raise DatasheetError(f"{cells}: holds no ramix extracted flat, no ramix_core extracted and "
+                         "no schematic of ramix_core")
 
 
 # ---- runs --------------------------------------------------------------------
@@ -201,6 +243,8 @@ class Run:
     values: list = field(default_factory=list)
     table: dict = field(default_factory=dict)
     figures: dict = field(default_factory=dict)
+    checks: dict = field(default_factory=dict)
+    inputs: dict = field(default_factory=dict)
 
     @property
     def label(self) -> str:
@@ -215,6 +259,41 @@ class Run:
 
     def values_of(self, row: str) -> list[dict]:
         return [v for v in self.values if v["row"] == row]
+
+    def figure(self, key: str) -> float:
+        """A figure of the run's report.json (such as ramix.area_um2)."""
+        v = self.figures.get(key)
+        if isinstance(v, dict):
+            v = v.get("value")
+        if not isinstance(v, (int, float)) or isinstance(v, bool) or not math.isfinite(v):
+            raise DatasheetError(f"{self.folder / 'report.json'}: no figure {key}; run "
+                                 f"`signoff run signoff/{self.name}.toml` (or `make test`)")
+        return float(v)
+
+    def check(self, name: str) -> tuple[str, str]:
+        """(status, what its items say) of a check of the run's report.json."""
+        c = self.checks.get(name)
+        if not isinstance(c, dict) or "status" not in c:
+            raise DatasheetError(f"{self.folder / 'report.json'}: no {name} check; run "
+                                 f"`signoff run signoff/{self.name}.toml` (or `make test`)")
+        items = c.get("items") or []
+        text = "; ".join(f"{i.get('name', '')}: {i.get('text', '')}" for i in items if isinstance(i, dict))
+        return str(c["status"]), text
+
+    def input_hash(self, path: Path, root: Path) -> str:
+        """The sha256 that the run lists for this file among its inputs (so
+        the file read is the one the run judged); not listed is an error."""
+        keys = {str(path), str(path.resolve())}
+        try:
+            keys.add(path.resolve().relative_to(root.resolve()).as_posix())
+        except ValueError:
+            pass
+        got = [h for k, h in self.inputs.items() if k in keys]
+        if not got:
+            raise DatasheetError(f"{path} is not among the inputs of the run {self.short}: the "
+                                 f"datasheet reads only what that run judged; run `make layout` and "
+                                 f"`signoff run signoff/{self.name}.toml`")
+        return got[0]
 
     def value(self, row: str, where: str) -> float:
         got = [v["value"] for v in self.values_of(row) if v["where"] == where]
@@ -285,7 +364,8 @@ def load_run(runs: Path, name: str, root: Path = ROOT) -> Run:
                commit=run_commit(inputs, root), date=run_date(rpath),
                values=read_values(folder / "spec/values.csv"),
                table=read_table_md(folder / "spec/table.md"),
-               figures=report.get("figures") or {})
+               figures=report.get("figures") or {}, checks=report.get("checks") or {},
+               inputs=inputs)
 
 
 @dataclass
@@ -360,7 +440,7 @@ def row_source(run: Run, row: dict) -> str:
     if len(marks) != 1:
         raise DatasheetError(f"bench {bench}: runs on different netlists ({', '.join(sorted(marks))})")
     mark = marks.pop()
-    if run.name == "core":
+    if run.name in ("core", "mixer"):
         mark += " alone"
     if bench in ("model", "model_p1db"):
         return f"model against the {mark}"
@@ -415,14 +495,189 @@ def board(root: Path = ROOT) -> dict:
     return out
 
 
-def check_pins(root: Path = ROOT) -> None:
+def subckt_ports(root: Path = ROOT) -> list[str]:
+    """The ports of `.subckt ramix` in ip/ramix.spice, in order."""
     p = need(root / "ip/ramix.spice", "the whole mixer's netlist")
     m = re.search(r"^\.subckt\s+ramix\s+(.*)$", p.read_text(), re.M | re.I)
     if not m:
         raise DatasheetError(f"{p}: no .subckt ramix line")
-    ports = m.group(1).split()
+    return m.group(1).split()
+
+
+def check_pins(root: Path = ROOT) -> list[str]:
+    ports = subckt_ports(root)
     if ports != [n for n, _, _ in PINS]:
-        raise DatasheetError(f"{p}: ports {' '.join(ports)} differ from the datasheet's pin table")
+        raise DatasheetError(f"{root / 'ip/ramix.spice'}: ports {' '.join(ports)} differ from the "
+                             "datasheet's pin table")
+    return ports
+
+
+# ---- the drawn mixer's LEF ----------------------------------------------------
+
+@dataclass
+class Lef:
+    """One MACRO of a LEF: its size, origin and each pin's shapes
+    [(layer, (x1, y1, x2, y2))] in the LEF's coordinates (those of the GDS)."""
+    path: Path
+    macro: str
+    size: tuple
+    origin: tuple
+    pins: dict
+
+    @property
+    def box(self) -> tuple:
+        """The cell's outline in the LEF's coordinates: ORIGIN moves the
+        lower-left corner to (0, 0), so the outline starts at -ORIGIN."""
+        x0, y0 = 0.0 - self.origin[0], 0.0 - self.origin[1]
+        return (x0, y0, x0 + self.size[0], y0 + self.size[1])
+
+    def edges(self, pin: str) -> list[str]:
+        """The cell edges that the pin's shapes reach (west, east, south, north)."""
+        x0, y0, x1, y1 = self.box
+        tol = 5e-4
+        out = []
+        for name, hit in (("west", lambda r: abs(r[0] - x0) < tol), ("east", lambda r: abs(r[2] - x1) < tol),
+                          ("south", lambda r: abs(r[1] - y0) < tol), ("north", lambda r: abs(r[3] - y1) < tol)):
+            if any(hit(r) for _, r in self.pins[pin]):
+                out.append(name)
+        return out
+
+
+LEF_HOW = "run `make layout` (layout/top.py has Magic write it)"
+
+
+def read_lef(path: Path, macro: str = "ramix") -> Lef:
+    """The MACRO of that name in a LEF: SIZE, ORIGIN and every PIN's
+    LAYER and RECT lines. Statements outside a PORT (CLASS, FOREIGN,
+    ANTENNA*, DIRECTION, USE, OBS ...) are passed over; inside a PORT a
+    line other than LAYER, RECT, CLASS or END is an error, as is a pin
+    without a rectangle or a MACRO without SIZE."""
+    need(path, LEF_HOW)
+    num = r"(-?[\d.]+(?:[eE][-+]?\d+)?)"
+    size = origin = None
+    pins: dict = {}
+    state = "out"            # out, macro, pin, port, obs
+    pin = layer = None
+    found = False
+    for n, raw in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        ln = raw.split("#", 1)[0].strip()
+        if not ln:
+            continue
+        words = ln.split()
+        where = f"{path}: line {n}"
+        if state == "out":
+            if words[0] == "MACRO" and len(words) == 2 and words[1] == macro:
+                if found:
+                    raise DatasheetError(f"{where}: a second MACRO {macro}")
+                state, found = "macro", True
+            elif words[0] == "MACRO":
+                state = "other"
+            continue
+        if state == "other":
+            if words[0] == "END" and len(words) == 2 and words[1] != "LIBRARY":
+                state = "out"
+            continue
+        if state == "macro":
+            if words[0] == "END":
+                if words[1:] != [macro]:
+                    raise DatasheetError(f"{where}: unparsed line {ln!r} in MACRO {macro}")
+                state = "done"
+            elif words[0] == "SIZE":
+                m = re.fullmatch(rf"SIZE\s+{num}\s+BY\s+{num}\s*;", ln)
+                if not m:
+                    raise DatasheetError(f"{where}: unparsed line {ln!r}")
+                size = (float(m.group(1)), float(m.group(2)))
+            elif words[0] == "ORIGIN":
+                m = re.fullmatch(rf"ORIGIN\s+{num}\s+{num}\s*;", ln)
+                if not m:
+                    raise DatasheetError(f"{where}: unparsed line {ln!r}")
+                origin = (float(m.group(1)), float(m.group(2)))
+            elif words[0] == "PIN" and len(words) == 2:
+                pin, state = words[1], "pin"
+                if pin in pins:
+                    raise DatasheetError(f"{where}: PIN {pin} a second time")
+                pins[pin] = []
+            elif words[0] == "OBS":
+                state = "obs"
+            elif not ln.endswith(";"):
+                raise DatasheetError(f"{where}: unparsed line {ln!r} in MACRO {macro}")
+            continue
+        if state == "obs":
+            if ln == "END":
+                state = "macro"
+            continue
+        if state == "pin":
+            if words[0] == "PORT" and len(words) == 1:
+                state, layer = "port", None
+            elif words[0] == "END":
+                if words[1:] != [pin]:
+                    raise DatasheetError(f"{where}: unparsed line {ln!r} in PIN {pin}")
+                state = "macro"
+            elif not ln.endswith(";"):
+                raise DatasheetError(f"{where}: unparsed line {ln!r} in PIN {pin}")
+            continue
+        if state == "port":
+            if ln == "END":
+                state = "pin"
+            elif words[0] == "LAYER":
+                m = re.fullmatch(r"LAYER\s+(\S+)\s*;", ln)
+                if not m:
+                    raise DatasheetError(f"{where}: unparsed line {ln!r}")
+                layer = m.group(1)
+            elif words[0] == "RECT":
+                m = re.fullmatch(rf"RECT\s+{num}\s+{num}\s+{num}\s+{num}\s*;", ln)
+                if not m or layer is None:
+                    raise DatasheetError(f"{where}: unparsed line {ln!r} in PIN {pin}")
+                x1, y1, x2, y2 = (float(g) for g in m.groups())
+                pins[pin].append((layer, (min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))))
+            elif words[0] == "CLASS" and ln.endswith(";"):
+                pass
+            else:
+                raise DatasheetError(f"{where}: unparsed line {ln!r} in PIN {pin}'s PORT "
+                                     "(the datasheet reads LAYER and RECT)")
+            continue
+    if not found:
+        raise DatasheetError(f"{path}: no MACRO {macro}; {LEF_HOW}")
+    if state != "done":
+        raise DatasheetError(f"{path}: MACRO {macro} does not end (END {macro})")
+    if size is None:
+        raise DatasheetError(f"{path}: MACRO {macro} has no SIZE")
+    for p, shapes in pins.items():
+        if not shapes:
+            raise DatasheetError(f"{path}: PIN {p} has no RECT")
+    return Lef(path=path, macro=macro, size=size, origin=origin or (0.0, 0.0), pins=pins)
+
+
+def check_lef_pins(lef: Lef, ports: list[str]) -> None:
+    """Every port of `.subckt ramix` is a pin of the LEF, and every pin a port."""
+    missing = [p for p in ports if p not in lef.pins]
+    extra = [p for p in lef.pins if p not in ports]
+    if missing:
+        raise DatasheetError(f"{lef.path}: no PIN for the port(s) {' '.join(missing)} of .subckt ramix "
+                             f"(ip/ramix.spice); {LEF_HOW}")
+    if extra:
+        raise DatasheetError(f"{lef.path}: PIN(s) {' '.join(extra)} are no port of .subckt ramix "
+                             "(ip/ramix.spice)")
+
+
+def pin_lines(lef: Lef, ports: list[str]) -> list[tuple]:
+    """(pin, direction, layer, rectangle, size, edge) for each port, in port order."""
+    direction = {n: d for n, d, _ in PINS}
+    out = []
+    for p in ports:
+        shapes = lef.pins[p]
+        layers = ", ".join(dict.fromkeys(layer for layer, _ in shapes))
+        rects = "; ".join(f"({r[0]:.3f}, {r[1]:.3f}) to ({r[2]:.3f}, {r[3]:.3f})" for _, r in shapes)
+        sizes = "; ".join(f"{r[2] - r[0]:.2f} x {r[3] - r[1]:.2f}" for _, r in shapes)
+        edge = ", ".join(lef.edges(p)) or "none (inside the cell)"
+        out.append((p, direction.get(p, ""), layers, rects, sizes, edge))
+    return out
+
+
+def symbol_pins(root: Path = ROOT) -> list[str]:
+    """The pin names of ip/ramix.sym in the order of its pin boxes (xschem's @pinlist)."""
+    p = need(root / "ip/ramix.sym", "the xschem symbol is part of the project")
+    return re.findall(r"^B\s+5\s.*\{[^}]*\bname=([^\s}]+)", p.read_text(), re.M)
 
 
 def corner_list(root: Path = ROOT) -> list[dict]:
@@ -744,16 +999,28 @@ def md_table(head, lines):
     return out
 
 
-def generate(runs: Path, out: Path, blocker: Path, layout_png: Path, root: Path = ROOT) -> list[Path]:
+@dataclass
+class Views:
+    """The drawn views the datasheet reads or lists: the two layout plots
+    (`make layout-plot`), the whole mixer's LEF and GDS (`make layout`)."""
+    mixer_png: Path = ROOT / "doc/ramix_layout.png"
+    core_png: Path = ROOT / "doc/core_layout.png"
+    lef: Path = ROOT / "build/layout/ramix.lef"
+    gds: Path = ROOT / "build/layout/ramix.gds"
+
+
+def generate(runs: Path, out: Path, blocker: Path, views: Views | None = None,
+             root: Path = ROOT) -> list[Path]:
     """Write OUT/datasheet.md and its plots in OUT/datasheet/; return the files.
     Everything is made in OUT/datasheet.new/ first: on any error the old
     datasheet stays as it was; on success OUT/datasheet/ holds only the new
     plots."""
+    views = views or Views()
     out.mkdir(parents=True, exist_ok=True)
     tmp = out / "datasheet.new"
     shutil.rmtree(tmp, ignore_errors=True)
     try:
-        text, names = compose(runs, out, tmp, blocker, layout_png, root)
+        text, names = compose(runs, out, tmp, blocker, views, root)
     except BaseException:
         shutil.rmtree(tmp, ignore_errors=True)
         raise
@@ -765,20 +1032,127 @@ def generate(runs: Path, out: Path, blocker: Path, layout_png: Path, root: Path 
     return [md, *(plots / n for n in names)]
 
 
-def compose(runs: Path, out: Path, plots: Path, blocker: Path, layout_png: Path, root: Path):
+def rel_to(p: Path, root: Path) -> str:
+    """A path as the project names it (from its root), else as given."""
+    try:
+        return p.resolve().relative_to(root.resolve()).as_posix()
+    except ValueError:
+        return str(p)
+
+
+def layout_plot(path: Path) -> Path:
+    """A layout plot that the datasheet references: there, and under MAX_PNG."""
+    need(path, "run `make layout-plot`")
+    size = path.stat().st_size
+    if size > MAX_PNG:
+        raise DatasheetError(f"{path}: {size} bytes, over the {MAX_PNG} of a datasheet plot")
+    return path
+
+
+def subckts_of(path: Path) -> list[str]:
+    return re.findall(r"^\.subckt\s+(\S+)", path.read_text(errors="replace"), re.M | re.I)
+
+
+def block_files(mixer: Run, root: Path) -> list[str]:
+    """The schematic files of the cell ramix in signoff/mixer.toml (the top
+    and its blocks), each among the mixer run's inputs."""
+    try:
+        cells = gmid.config_entries("signoff/mixer.toml", ("cell",), root=root)["cell"]
+    except gmid.ToolError as err:
+        raise DatasheetError(str(err)) from None
+    got = [c for c, _ in cells if c.get("name") == "ramix"]
+    if len(got) != 1:
+        raise DatasheetError("signoff/mixer.toml: no [[cell]] ramix")
+    files = got[0].get("schematic") or []
+    files = [files] if isinstance(files, str) else list(files)
+    if not files or files[0] != "ip/ramix.spice":
+        raise DatasheetError("signoff/mixer.toml: the cell ramix's schematic does not start with "
+                             "ip/ramix.spice")
+    for f in files:
+        need(root / f, "a block file of the IP")
+        mixer.input_hash(root / f, root)
+    return files
+
+
+def view_lines(mixer: Run, views: Views, lef: Lef, ports: list[str], corners: list[str],
+               root: Path, whole: bool) -> list[tuple]:
+    """(view, files, made by, what it is) for each view an integrator takes;
+    each file is checked: built ones against the mixer run's inputs,
+    committed ones for being there."""
+    def rel(p: Path) -> str:
+        return rel_to(p, root)
+
+    need(views.gds, "run `make layout`")
+    gds_hash = mixer.input_hash(views.gds, root)
+    lef_hash = mixer.input_hash(views.lef, root)
+    drc, _ = mixer.check("drc")
+    lvs, _ = mixer.check("lvs")
+    lefc, _ = mixer.check("lef")
+    sym = symbol_pins(root)
+    if sym != ports:
+        raise DatasheetError(f"{root / 'ip/ramix.sym'}: pins {' '.join(sym) or 'none'} differ from the "
+                             f"ports of .subckt ramix ({' '.join(ports)})")
+    blocks = block_files(mixer, root)
+    model_va = need(root / "model/ramix.va", "the system model is part of the project")
+    model_views = []
+    for c in corners:
+        for ext in ("sp", "spice"):
+            model_views.append(need(root / f"model/views/ramix_model_{c}.{ext}",
+                                    "run `make model-sweeps` (ramix/model_views.py writes model/views)"))
+    block_list = ", ".join(f"{f} ({', '.join(subckts_of(root / f)) or 'no subckt'})" for f in blocks)
+    return [
+        ("Layout (GDS)", f"{rel(views.gds)}, top cell ramix",
+         "`make layout` (layout/top.py places ramix_core, two ramix_lobuf and two ramix_ifbuf and "
+         "wires them; not committed)",
+         f"the whole mixer drawn; the GDS of the mixer run (sha256 {gds_hash[:16]}...): DRC {drc}, "
+         f"LVS {lvs}"),
+        ("Abstract (LEF)", rel(views.lef),
+         "`make layout` (Magic's `lef write -hide` from the GDS; not committed)",
+         f"MACRO {lef.macro}, CLASS BLOCK, SIZE {lef.size[0]:g} by {lef.size[1]:g} um, "
+         f"{len(lef.pins)} pins on metal (table above), the rest as obstruction; the LEF of the "
+         f"mixer run (sha256 {lef_hash[:16]}...): LEF check {lefc}"),
+        ("Schematic symbol", "ip/ramix.sym",
+         "committed (xschem)",
+         f"pins in the order of .subckt ramix ({' '.join(sym)}); its spice_sym_def includes the "
+         "block files found beside it"),
+        ("Transistor netlist", block_list,
+         "committed",
+         "the subckt ramix and its blocks, the LVS reference of the mixer run; SKY130 devices, "
+         "the kit's models (sky130.lib.spice) to be included by the deck"),
+        ("Extracted netlist", "build/extracted/ramix.spice",
+         "`signoff extract signoff/mixer.toml ramix` (not committed)",
+         "the whole mixer extracted flat from the GDS, C only, in the port order of .subckt ramix"
+         + (": the netlist that the transistor rows of signoff/ramix.toml and signoff/mixer.toml "
+            "above simulate (each run folder's cells.spice)" if whole else "")),
+        ("System model", f"{rel(model_va)}; "
+         + ", ".join(rel(p) for p in model_views),
+         "committed; `make model` compiles the Verilog-A (OpenVAF), `make model-sweeps` writes "
+         "model/views",
+         "the behavioural model (subckt ramix_model, same ports) with its fitted parameters at each "
+         "corner, standalone decks that run in ngspice without the kit"),
+    ]
+
+
+def compose(runs: Path, out: Path, plots: Path, blocker: Path, views: Views, root: Path):
     """(the datasheet's text, the plots' file names), the plots written in PLOTS."""
-    check_pins(root)
+    ports = check_pins(root)
     brd = board(root)
     corners = corner_list(root)
     names = [c["name"] for c in corners]
     ramix = load_run(runs, "ramix", root)
     core = load_run(runs, "core", root)
+    mixer = load_run(runs, "mixer", root)
     rows_r = row_lines(ramix, root)
     rows_c = row_lines(core, root)
-    need(layout_png, "run `make layout-plot`")
-    area = core.figures.get("ramix_core.area_um2")
-    if area is None:
-        raise DatasheetError(f"{core.folder / 'report.json'}: no figure ramix_core.area_um2")
+    rows_m = row_lines(mixer, root)
+    mixer_png = layout_plot(views.mixer_png)
+    core_png = layout_plot(views.core_png)
+    area_m, wiring_m = mixer.figure("ramix.area_um2"), mixer.figure("ramix.wiring_fF")
+    area_c, wiring_c = core.figure("ramix_core.area_um2"), core.figure("ramix_core.wiring_fF")
+    lef = read_lef(views.lef)
+    check_lef_pins(lef, ports)
+    checks = {(run.name, c): run.check(c) for run, cs in ((core, ("drc", "lvs")), (mixer, ("drc", "lvs", "lef")))
+              for c in cs}
     bl = load_blocker_sweep(blocker)
     sweeps, tones, cmp_ = model_files(ramix, names)
     s11 = s11_sweeps(ramix, names)
@@ -792,22 +1166,33 @@ def compose(runs: Path, out: Path, plots: Path, blocker: Path, layout_png: Path,
     if len(files) > MAX_PLOTS:
         raise DatasheetError(f"{len(files)} plots, over {MAX_PLOTS}")
     marks = {b: ", ".join(sorted({netlist_mark(d) for d in bench_folders(ramix, b)}))
-             for b in ("power", "downconv", "blocker", "noise", "lo_leak", "s11")}
+             for b in ("power", "downconv", "blocker", "noise", "lo_leak", "s11", "class_ab")}
+    tr_mark = netlist_mark(ramix.spec() / "model_p1db/tt")
+    used = {"model"} | {r["from"].replace("model against the ", "") for r in rows_r + rows_c + rows_m}
+    used |= {m for v in marks.values() for m in v.split(", ")} | {bl.mark, spec_mark, tr_mark}
+    used |= {m for _, _, m in s11.values()}
+    unknown = sorted(used - set(MARKS))
+    if unknown:
+        raise DatasheetError(f"marks with no meaning in the legend: {', '.join(unknown)}")
+    legend = "; ".join(f"**{m}** ({MARKS[m]})" for m in MARKS if m in used)
+    whole = {r["from"].replace("model against the ", "") for r in rows_r if r["from"] != "model"} \
+        == {"extracted mixer"}
+    view_list = view_lines(mixer, views, lef, ports, names, root, whole)
 
     rel = lambda p: f"datasheet/{p.name}"  # noqa: E731
+    up = lambda p: Path(os.path.relpath(p, out)).as_posix()  # noqa: E731
     L = ["# ramix datasheet (generated)", "",
          "<!-- generated by `make datasheet` (ramix/datasheet.py) from the sign-off runs named below;"
          " do not edit -->", "",
          f"Generated by `make datasheet` (ramix/datasheet.py) from {ramix.label} (signoff "
          f"{ramix.version}, verdict {ramix.verdict}), {core.label} (signoff {core.version}, verdict "
-         f"{core.verdict}) and `make blocker-sweep` of {bl.date} on commit {bl.commit}. signoff's "
+         f"{core.verdict}), {mixer.label} (signoff {mixer.version}, verdict {mixer.verdict}) and "
+         f"`make blocker-sweep` of {bl.date} on commit {bl.commit}. signoff's "
          "report.json records no date or commit: a run's date is when signoff wrote its report.json, "
          "its commit the one whose files have the sha256 that the report lists for the run's inputs; "
          "`make blocker-sweep` records both beside its runs (made.txt). Every figure "
-         "below says where it comes from: **model** (the Verilog-A model, model/ramix.va), "
-         "**extracted core** (ramix_core simulated from its extracted layout, C only, while the LO "
-         "buffers and IF followers stay transistor schematics), **extracted core alone** (the core "
-         "run) or **schematic** (every block from its transistor schematic).", "",
+         f"below says where it comes from: {legend}. The matching and degeneration inductors are "
+         "board parts in every case (benches/board.spice); Magic extracts no inductance.", "",
          "## What it is", "",
          "ramix is a single-balanced active downconversion mixer for SKY130 (sky130A). It converts a "
          "403 MHz carrier (MedRadio, 400 to 406 MHz) from a 50 ohm antenna match to a 10 MHz "
@@ -817,7 +1202,10 @@ def compose(runs: Path, out: Path, plots: Path, blocker: Path, layout_png: Path,
          "stage. A switching nfet pair, res_high_po IF loads, two CMOS inverter LO buffers and two "
          "source-follower IF buffers complete it. The matching and degeneration inductors are board "
          "parts. Devices: nfet_01v8, pfet_01v8, cap_mim_m3_1, res_high_po.", "",
-         "## Pins", "", "Ports of the subcircuit `ramix` (ip/ramix.spice), in order.", ""]
+         f"The whole mixer is drawn: {area_m:.0f} um2 ({lef.size[0]:g} by {lef.size[1]:g} um), "
+         f"delivered as GDS, LEF, xschem symbol, SPICE netlist and system model (see Views).", "",
+         "## Pins", "", "Ports of the subcircuit `ramix` (ip/ramix.spice), in order; where each sits "
+         "on the drawn cell is in the pin table under Layout.", ""]
     L += md_table(["Pin", "Direction", "Meaning"], PINS)
     L += ["", "## Operating conditions", "",
           "Supply 1.62 to 1.98 V, temperature -20 to 85 C. Every row is judged at these corners of "
@@ -837,23 +1225,42 @@ def compose(runs: Path, out: Path, plots: Path, blocker: Path, layout_png: Path,
                               f"{brd['rload']:g} kohm between them"),
     ])
 
+    if whole:
+        about_rows = ("Every transistor row of signoff/ramix.toml simulates the whole mixer extracted "
+                      "flat from its layout (its one leaf, ramix).")
+    else:
+        about_rows = ("signoff calls a row 'on the schematic' when any block of its bench has no "
+                      "layout; the From column says what each row's bench simulated.")
+    head = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status", "From"]
     L += ["", "## Results: every row", "",
           f"Each row's limit, worst, where, least, greatest and status as signoff judged them "
-          f"(spec/table.md of the run), with where the figure comes from. signoff calls a row 'on the "
-          f"schematic' when any block of its bench has no layout: here the LO buffers and the IF "
-          f"followers; the core is extracted. Rows of signoff/ramix.toml, {ramix.label}:", ""]
-    head = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status", "From"]
+          f"(spec/table.md of the run), with where the figure comes from. {about_rows} Rows of "
+          f"signoff/ramix.toml, {ramix.label}:", ""]
     L += md_table(head, [[r[k] for k in head[:-1]] + [r["from"]] for r in rows_r])
-    L += ["", f"Rows of signoff/core.toml, {core.label}; drawn core {area:.0f} um2 "
-              "(ramix_core.area_um2):", ""]
+    L += ["", f"Rows of signoff/mixer.toml (the drawn mixer alone), {mixer.label}, verdict "
+              f"{mixer.verdict}:", ""]
+    L += md_table(head, [[r[k] for k in head[:-1]] + [r["from"]] for r in rows_m])
+    L += ["", f"Rows of signoff/core.toml (the drawn core alone), {core.label}, verdict "
+              f"{core.verdict}:", ""]
     L += md_table(head, [[r[k] for k in head[:-1]] + [r["from"]] for r in rows_c])
+    L += ["", "The drawn cells' own checks, as those runs judged them (report.json):", ""]
+    L += md_table(["Cell", "Run", "DRC", "LVS", "LEF", "Area (um2)", "Extracted wiring (fF)"], [
+        ("ramix (whole mixer)", mixer.short, *(f"{checks['mixer', c][0]}: {checks['mixer', c][1]}"
+                                               for c in ("drc", "lvs", "lef")),
+         f"{area_m:.0f} (ramix.area_um2)", f"{wiring_m:.0f} (ramix.wiring_fF)"),
+        ("ramix_core (core)", core.short, *(f"{checks['core', c][0]}: {checks['core', c][1]}"
+                                            for c in ("drc", "lvs")),
+         "no LEF of the core alone (not a view)",
+         f"{area_c:.0f} (ramix_core.area_um2)", f"{wiring_c:.0f} (ramix_core.wiring_fF)"),
+    ])
 
     L += ["", "## Curves", ""]
     captions = [
         ("Gain and class-AB current against input power",
          f"Lines: **model** at each corner (bench model, model_sweep.csv; triangles: row input_p1db). "
-         f"Circles: the transistor circuit with the **extracted core** at tt (bench model_p1db, "
-         f"p1db_compare.csv). Squares: row class_ab_current at -15 dBm, **extracted core**. {ramix.label}."),
+         f"Circles: the transistor circuit, **{tr_mark}**, at tt (bench model_p1db, "
+         f"p1db_compare.csv). Squares: row class_ab_current at -15 dBm, **{marks['class_ab']}**. "
+         f"{ramix.label}."),
         ("Two-tone products and IIP3",
          f"**Model** (bench model, model_twotone.csv), tones at 403 and 404 MHz; the larger third-order product, 9 or 12 MHz. "
          f"Dashed: row iip3 at each corner. {ramix.label}."),
@@ -872,17 +1279,36 @@ def compose(runs: Path, out: Path, plots: Path, blocker: Path, layout_png: Path,
     ]
     for k, (p, (title, cap)) in enumerate(zip(files, captions), 1):
         L += [f"### {k}. {title}", "", f"![{title}]({rel(p)})", "", cap, ""]
-    lay_rel = Path(os.path.relpath(layout_png, out)).as_posix()
-    L += [f"### {len(files) + 1}. Layout", "", f"![ramix_core as drawn]({lay_rel})", "",
-          f"The drawn core, ramix_core (layout/core.py; doc/core_layout.png, `make layout-plot`): "
-          f"{area:.0f} um2 in {core.label}, with its DRC and LVS.", ""]
 
-    L += ["## Beside Fong's class-AB mixer", "",
+    x0, y0, x1, y1 = lef.box
+    L += ["## Layout", "",
+          f"The whole mixer as drawn (layout/top.py: ramix_core, the two LO buffers mirrored under "
+          f"the switch pair and the two IF followers mirrored about the IF axis, wired) beside the "
+          f"core alone (layout/core.py). Plots from the built GDS by `make layout-plot` "
+          f"({up(mixer_png)}, {up(core_png)}); areas as signoff measured them in the runs named.", ""]
+    L += md_table(["Whole mixer, ramix", "Core alone, ramix_core"], [
+        (f"![ramix as drawn]({up(mixer_png)})", f"![ramix_core as drawn]({up(core_png)})"),
+        (f"{area_m:.0f} um2 (ramix.area_um2), {mixer.short}",
+         f"{area_c:.0f} um2 (ramix_core.area_um2), {core.short}"),
+    ])
+    L += ["", f"Pins of the LEF ({rel_to(lef.path, root)}, "
+              f"MACRO {lef.macro}, SIZE {lef.size[0]:g} by {lef.size[1]:g} um, ORIGIN "
+              f"{lef.origin[0]:g} {lef.origin[1]:g}: the cell spans ({x0:g}, {y0:g}) to ({x1:g}, {y1:g}) "
+              f"in the coordinates of the LEF and the GDS, those of the plot above), as checked "
+              f"by the mixer run ({mixer.short}). Each pin's edge is the side of the cell that its rectangle "
+              "reaches.", ""]
+    L += md_table(["Pin", "Direction", "Layer", "Rectangle (um)", "Width x height (um)", "Edge"],
+                  pin_lines(lef, ports))
+
+    L += ["", "## Views", "", "What an integrator takes, and what makes each:", ""]
+    L += md_table(["View", "Files", "Made by", "What it is"], view_list)
+
+    L += ["", "## Beside Fong's class-AB mixer", "",
           f"ramix follows the class-AB driver stage of {FONG_S41} (a 900 MHz single-balanced bipolar "
-          "mixer). Each line names both definitions; ramix's figures say model or extracted core and "
-          "the run above, Fong's are the Measurements column of his Table 4.1 (Performance Summary) "
-          "unless the line says otherwise. The two differ in process, frequency, load and the kind of "
-          f"gain, so the lines compare approaches, not parts. ramix's figures: {ramix.label}.", ""]
+          "mixer). Each line names both definitions; ramix's figures say model or what was extracted "
+          "and name the run above, Fong's are the Measurements column of his Table 4.1 (Performance "
+          "Summary) unless the line says otherwise. The two differ in process, frequency, load and the "
+          f"kind of gain, so the lines compare approaches, not parts. ramix's figures: {ramix.label}.", ""]
     L += md_table(["Quantity", "ramix", "Fong, 900 MHz class AB mixer"], fong_lines(ramix, rows_r, bl, marks))
     L += ["", f"Fong's figures: {FONG_T41}, unless the line names the text of section 4.1.", ""]
 
@@ -896,10 +1322,15 @@ def main(argv=None) -> int:
     ap.add_argument("--blocker", type=Path, default=None,
                     help="folder of make blocker-sweep (default RUNS/ramix.sim.blocker)")
     ap.add_argument("--out", type=Path, default=ROOT / "doc", help="writes OUT/datasheet.md, OUT/datasheet/")
-    ap.add_argument("--layout", type=Path, default=ROOT / "doc/core_layout.png")
+    d = Views()
+    ap.add_argument("--layout", type=Path, default=d.mixer_png, help="the whole mixer's layout plot")
+    ap.add_argument("--core-layout", type=Path, default=d.core_png, help="the core's layout plot")
+    ap.add_argument("--lef", type=Path, default=d.lef, help="the whole mixer's LEF")
+    ap.add_argument("--gds", type=Path, default=d.gds, help="the whole mixer's GDS")
     a = ap.parse_args(argv)
     try:
-        files = generate(a.runs, a.out, a.blocker or a.runs / "ramix.sim.blocker", a.layout)
+        files = generate(a.runs, a.out, a.blocker or a.runs / "ramix.sim.blocker",
+                         Views(a.layout, a.core_layout, a.lef, a.gds))
     except (DatasheetError, sweep.SweepError) as err:
         print(f"datasheet: error: {err}", file=sys.stderr)
         return 1
