@@ -9,8 +9,8 @@
 * the drift of the gate's average over the window (DR-1), the lowest IF node
 * and follower output, the lowest VDS of Mgm and of VDS - VDSsat, and the IF
 * headroom line VGS,SF + VDSsat,sink of the idle run with the IF minimum's
-* margin over it (DR-6). Only nets of the mixer are probed, so the deck runs
-* unchanged on the extracted core: VDSsat of Mgm and of the follower sink
+* margin over it (DR-6). Only nets of the mixer are probed (the core's by
+* their flat names, xcore_G), so the deck runs on the extracted mixer: VDSsat of Mgm and of the follower sink
 * come from this run's own DC sweep of two nominal kit devices beside the
 * mixer, after the two transients: Mgm's unit (one finger of 2.4 / 0.5 um)
 * and the sink as drawn in ip/ramix_ifbuf.spice (12 / 1 um, 12 fingers),

@@ -8,7 +8,7 @@
 * where the device sits, from the run's netlist: a device of the core that
 * touches none of IFP, IFN, LOPI, LONI is ahead of the pair, as are the
 * board and the bias reference; so the estimate runs alike on the schematic
-* and on the extracted core.
+* and on the whole mixer extracted flat (ramix/noise.py says how).
 *
 * Method. The commutator multiplies the transconductor's drain current by a
 * +-1 square wave: noise and signal at n x 393 MHz +- 10 MHz (n odd) reach
