@@ -83,8 +83,8 @@ pending:
 lobuf: venv layout
 	signoff sim signoff/ramix.toml lobuf --corner ss_cold,tt
 
-# transistor power sweep at tt and ss_cold (core extracted, LO buffers and
-# IF followers schematic), input 1 dB compression point, recorded in
+# transistor power sweep at tt and ss_cold (the whole mixer extracted),
+# input 1 dB compression point, recorded in
 # doc/p1db.md (generated) (DR-4, DR-6, DR-10)
 # SIM_J: parallel simulations of p1db and blocker-sweep
 SIM_J ?= 2
@@ -93,8 +93,8 @@ p1db: venv layout
 	signoff sim signoff/ramix.toml p1db --corner ss_cold,tt --at prf=$(P1DB_LEVELS) -j $(SIM_J)
 	$(PYTHON) -m ramix.sweep p1db
 
-# blocker sweep at tt and ff_cold (core extracted, LO buffers and IF
-# followers schematic): the change of the desired gain against the
+# blocker sweep at tt and ff_cold (the whole mixer extracted): the change
+# of the desired gain against the
 # blocker's level, recorded in doc/blocker_sweep.md (generated) (DR-2).
 # --samples 0: the nominal circuit only (the bench's mismatch row would run
 # 8 samples at each corner and level)
