@@ -165,10 +165,11 @@ im2-study: venv
 	$(PYTHON) -m studies.crossings
 
 # Design review DR-16's own check (outside CI, studies/mim_check.py): the MIM
-# top plates' metal4-over-metal3 overlap taken out of signoff's extraction of
-# the core; core_s11 and downconv at the four corners on both netlists, the
-# corrected one through a scratch configuration in build/mim_check (not
-# committed); doc/mim_check.md (generated). Fails when S11 misses -8 dB on
+# top plates' metal4-over-metal3 overlap taken out of signoff's extractions
+# of the core (core_s11) and of the whole mixer, flat (downconv); both benches
+# at the four corners on both netlists, the corrected ones through a scratch
+# configuration in build/mim_check (not committed); doc/mim_check.md
+# (generated). Fails when S11 misses -8 dB on
 # either netlist, a figure is missing or a Cw would go negative. MIM_J:
 # parallel simulations.
 MIM_J ?= 2
