@@ -275,7 +275,8 @@ are from ``signoff sim`` on patched copies.
        area capacitance (84.03 aF/um2) under every MIM top plate, which
        the MIM model already holds: RFIN-G 683 fF (623 fF of it plate
        overlap), G-SRC 81 fF (67 fF; 79 and 65 fF with the first Cex of
-       27.8 um), IFP-VDD and IFN-VDD 183 fF (161 fF). Cex was first
+       27.8 um), IFP-VDD and IFN-VDD 183 fF (161 fF; 185 and 184 fF in
+       the whole mixer extracted flat, the top's wiring). Cex was first
        centred on this extraction alone, so without the overlap the loop
        resonated 6 to 8.4 MHz higher and S11 fell to -9.56 dB at ss_hot.
      - medium
@@ -287,15 +288,16 @@ are from ``signoff sim`` on patched copies.
        with the MIM area, so no Cex or Cc narrows them (runs from 28.0 to
        28.3 um, and Cc units of 28.4 and 29.0 um, in the note).
      - ``make mim-check`` (studies/mim_check.py, outside CI): the overlap
-       taken out of the Cw elements, core_s11 and downconv at the four
-       corners on both netlists (doc/mim_check.md, commit 4912b2f);
+       taken out of the Cw elements of the core's extraction (core_s11)
+       and of the whole mixer's flat one (downconv), each at the four
+       corners on both netlists (doc/mim_check.md, commit a342291);
        tests/test_mim_check.py; core run (core_s11).
      - Holds against -8 dB: S11 worst -10.64 dB on the extraction
        (ss_cold), -10.63 dB on the corrected one (ss_hot) (-11.78 and
        -9.56 dB with 27.8 um); the -11 dB aim on both is **missed**,
-       listed (signoff/pending: dr16_s11_both); gain 18.43 dB or more
-       extracted, 18.02 dB or more corrected (ss_hot; LO buffers and IF
-       followers schematic in both);
+       listed (signoff/pending: dr16_s11_both); gain 18.41 dB or more
+       extracted, 18.00 dB or more corrected (ss_hot; the whole mixer
+       extracted flat in both);
        blocker gain change 0.193 dB at ss_hot (extracted, ``signoff sim``).
    * - Second round, datasheet: definitions beside Fong's mixer
      - The side-by-side with Fong's 900 MHz class AB mixer (section 4.1,

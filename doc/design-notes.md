@@ -597,6 +597,22 @@ more corrected (ss_hot). -11 dB on both is not met; the best centring holds
 -8 dB with 2.6 dB to spare on both, against 1.6 dB on the corrected netlist
 before.
 
+Rerun on the whole mixer drawn. With ramix the one leaf of
+signoff/ramix.toml, downconv's run folders hold one flat extracted subckt
+ramix, and the check, which still looked for ramix_core there and listed
+the buffers' schematics in its scratch configuration, stopped. Fix: it
+takes the overlap out of each netlist it simulates, the core alone
+(core_s11) and the flat ramix (downconv, the core's gate as xcore_g), with
+DR-16's totals checked on both, and its scratch configuration lists both
+cells by their netlist files. doc/mim_check.md (`make mim-check`, commit
+a342291): S11 and f_res as above (the core is unchanged); the top's wiring
+adds 2.2 fF to each IF node's C to VDD (185.1 and 184.0 fF in the flat
+mixer, within 2 % of DR-16's 183 fF) and nothing to RFIN-G or SRC-G;
+conversion gain on the whole mixer extracted flat 18.41 dB or more
+(ss_hot), 18.00 dB or more corrected; the uncorrected copy through the
+netlist key repeats step 1 at tt exactly (S11 -20.4532 dB, gain
+20.0430 dB).
+
 What else moved, extracted core, LO buffers and IF followers schematic,
 `signoff sim signoff/ramix.toml BENCH --corner C --samples 0` on 27.8 um (the
 layout of commit 1dd74f1) and on the sizes of commit 4912b2f:
