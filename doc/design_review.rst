@@ -20,9 +20,11 @@ Runs named below: "whole run" is ``signoff run signoff/ramix.toml`` as
 commit); "core run" is ``signoff run signoff/core.toml``; "mgm" is ``make
 mgm``; "lobuf" is ``make lobuf``; ``make p1db`` and ``make blocker-sweep``
 write doc/p1db.md and doc/blocker_sweep.md; ``make crossings`` writes
-doc/crossings.md; ``make mim-check`` writes doc/mim_check.md. In the whole run the core is simulated from its
-extracted layout and the LO buffers and IF followers are transistor
-schematics ("extracted" below); "schematic" marks figures of an all-schematic
+doc/crossings.md; ``make mim-check`` writes doc/mim_check.md. Since the
+whole mixer is drawn (layout/top.py, DR-17) the whole run simulates the
+whole mixer extracted flat from its layout; rows older than that simulated
+the extracted core with the LO buffers and IF followers as transistor
+schematics ("extracted" below, each row says which); "schematic" marks figures of an all-schematic
 run; "model" marks figures of the system model (model/ramix.va,
 ramix/model.py: benches model and model_p1db of the whole run). Model
 figures below are from the whole run of commit 565cbc4 (build/signoff/ramix,
@@ -325,27 +327,38 @@ are from ``signoff sim`` on patched copies.
        ramix_core, ramix_ifbuf or ramix_lobuf subcircuit and the four model
        rows go unmeasured; lo_phase_copy patches only the top schematic.
      - high
-     - The model part: signoff/ramix.toml lists ramix as its one leaf
-       (build/layout/ramix.gds) and the model benches cell = ["ramix"];
-       ramix/model.py reads the flat extraction by its flat names, matches
-       every extracted device to the whole mixer's schematic flattened with
-       the same names (no counterpart: an error), replaces the LO buffers'
-       devices by the fitted pulses at LOPI and LONI, takes every wiring C
-       by net pair and runs its transistor reference on the flat
-       extraction as it is (design-notes 24). Not in this change: the
-       circuit faults in the layout scripts, and the class_ab, s11 and
-       noise decks, which still probe hierarchical names (xd.xcore.g).
-     - tests/test_model.py (tests/cases/model/flat.spice, a hand-flattened
-       mixer); one whole ``signoff run signoff/ramix.toml`` on commit
-       86837f1; ``signoff sim`` of the model bench at the four corners on
-       a copy patched with each model fault.
-     - Partly fixed: the four model rows met at every corner on the
-       extracted mixer (gain error 0.024 to 0.108 dB, P1dB -13.55 dBm at
-       ss_cold, IIP3 -3.06 dBm at ss_hot, P1dB agreement 0.32 dB at tt);
-       replica_length caught (1.46 dB at tt). Open: model_source_referred
-       no longer caught (0.66 to 0.92 dB, design-notes 24); lo_phase_copy
-       and source_resistor missed; class_ab, s11 and noise rows give no
-       value on the flat netlist.
+     - signoff/ramix.toml lists ramix as its one leaf
+       (build/layout/ramix.gds, layout/top.py) and the model benches
+       cell = ["ramix"]; ramix/model.py reads the flat extraction by its
+       flat names, matches every extracted device to the whole mixer's
+       schematic flattened with the same names (no counterpart: an error),
+       replaces the LO buffers' devices by the fitted pulses at LOPI and
+       LONI, takes every wiring C by net pair and runs its transistor
+       reference on the flat extraction (design-notes 24); the decks probe
+       the core's nets by their flat names (xcore_G); lo_phase_copy and
+       source_resistor are planted in the schematic and the layout scripts
+       alike (build = "make layout", design-notes 23, 25).
+     - tests/test_model.py (tests/cases/model/flat.spice); the whole run
+       of ``make test`` on commit 3af7861 (2026-12-24, 33 min on 8 cores; the README names de6b20a, with the same sign-off inputs).
+     - Partly fixed: the four model rows met at the four corners on the
+       extracted mixer (gain error 0.119 dB worst at tt, P1dB -13.31 dBm
+       at ss_cold, IIP3 -3.04 dBm at ss_hot, P1dB agreement 0.34 dB);
+       every transistor row met on the whole mixer extracted;
+       lo_phase_copy and replica_length caught. Open (signoff/pending):
+       model_source_referred no longer caught (0.66 to 0.92 dB,
+       design-notes 24); source_resistor's patched core collides with the
+       top's parts and can't be extracted (design-notes 25).
+   * - The first skew measure of the LO paths read the buffers' duty
+     - benches/lobuf.sp took LONI's fall less LOPI's rise on one bench LO
+       edge: +37 and -39 ps at tt against the 2 ps budget of the drawn
+       mixer, though the two paths are drawn alike.
+     - low
+     - The skew is each path's input-to-gate delay, N less P, for the same
+       edge; the gates' crossing, which each buffer's rise-fall delay
+       difference sets, is printed apart (design-notes 23).
+     - ``make budgets`` (doc/budgets.md): lobuf at tt and ss_cold on the
+       whole mixer extracted.
+     - Holds: -0.95 and -1.15 ps at tt (lobuf, 2026-12-24).
    * - The mixer's symbol shadows its subcircuit
      - ip/ramix.sym with no schematic beside it netlists as an empty
        ``.subckt ramix``, which shadows the real one in an integrator's

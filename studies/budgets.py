@@ -114,7 +114,7 @@ def lo_leak():
             corner = row["where"].split(" sample ")[0]
             v = float(row["value"])
             out[corner] = max(out.get(corner, v), v)
-            if "extracted" not in row["netlist"]:
+            if row["netlist"] == "schematic":   # signoff's word for a forced schematic run
                 raise BudgetError(f"{path}: lo_rf_leakage at {row['where']} ran on '{row['netlist']}'")
     if not out:
         raise BudgetError(f"{path}: no lo_rf_leakage row")

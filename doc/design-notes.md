@@ -771,3 +771,13 @@ fault got a verdict; each patched copy failed its own row (lo_phase_copy,
 replica_length and model_source_referred too). A whole run on all cores is
 to confirm the check. Without the patch the GDS is byte-identical (sha256
 of build/layout/ramix_core.gds).
+
+Then, on the whole mixer: in the whole run of `make test` on the drawn top
+(ramix the one leaf), the fault's patched mixer could not be extracted:
+signoff reported the ports SRC and VDD, and SRC and VSS, shorted through
+the substrate's net, and class_ab_current gave no value at any corner.
+Cause: the patch grows the core south by its Cs array, into the space
+under the core where layout/top.py places the LO buffers and the south VSS
+strap. Not fixed in this change: the Cs array has to move clear of the
+top's parts (west of the SRC pin, or the top's placement taken from the
+core's outline); the fault stays a listed miss (signoff/pending).
