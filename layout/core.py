@@ -196,6 +196,11 @@ UP = 1.93            # pitch of the unit row: neighbouring guard rings coincide
 X0, Y0 = 40.0, 24.0  # centre of the row's first unit
 XS, YS = X0 + 11 * UP, 15.0   # the switch pair, under the replica
 YTOP, XRIGHT = 142.0, 199.0
+# where the mixer's top (layout/top.py) meets the core besides its pins: the
+# foot of the VSS trunk (metal3), and the south VDD link (metal4, y0 to y1,
+# from the VDD trunk east to x1) that feeds the IF arrays' top plates
+VSS_FOOT = Y0 - 2.35
+VDD_LINK = (0.5, 1.5, 196.0)
 ROLE = ["dummy"] + ["mgm"] * 10 + ["replica"] + ["mgm"] * 10 + ["dummy"]
 
 
@@ -366,7 +371,7 @@ def build(cells):
 
     # --- VSS trunk (metal3) ----------------------------------------------------
     VS = (97.5, 98.7)
-    d.rect("m3", VS[0], Y0 - 2.35, VS[1], YTOP)
+    d.rect("m3", VS[0], VSS_FOOT, VS[1], YTOP)
     d.label("m3", "VSS", 98.1, YTOP - 0.5, (VS[0], YTOP - 1.0, VS[1], YTOP))
     for y in (-2.35, 1.87):   # the row's ring rails
         d.rect("m1", cx[-1] + 1.0, Y0 + y, VS[1], Y0 + y + 0.48)
@@ -399,7 +404,7 @@ def build(cells):
 
     # --- IF loads: RL pack and CL arrays; VDD trunk (metal4) ---------------------
     VD = (141.0, 144.0)
-    d.rect("m4", VD[0], 0.5, VD[1], YTOP)
+    d.rect("m4", VD[0], VDD_LINK[0], VD[1], YTOP)
     d.label("m4", "VDD", 142.5, YTOP - 0.5, (VD[0], YTOP - 1.0, VD[1], YTOP))
     # RLp and RLn side by side over one nwell, one orientation, between two
     # dummies: both see the same neighbours, etch and well, so the IF loads
@@ -434,8 +439,8 @@ def build(cells):
                            ((62.0, 85.5), (148.12, 50.85, 196.84, 96.65), 1)):
         top = mim_array(d, C["rx_cl"], 21.9,
                         [(x, y) for x in clx for y in cy], fill)
-        yj = (0.5, 1.5) if side < 0 else (98.0, 99.5)
-        d.rect("m4", VD[0], yj[0], 196.0, yj[1])
+        yj = VDD_LINK[:2] if side < 0 else (98.0, 99.5)
+        d.rect("m4", VD[0], yj[0], VDD_LINK[2], yj[1])
         for x in clx:
             if side < 0:
                 d.rect("m4", x - 8.0, yj[1], x + 6.0, cy[0] - top + 0.5)

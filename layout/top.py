@@ -32,7 +32,8 @@ import sys
 import gdstk
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from core import PDK_ROOT, XS, Drawing, snap  # noqa: E402
+from core import (PDK_ROOT, PIN, TXT, VDD_LINK, VSS_FOOT, XS,  # noqa: E402
+                  Drawing, snap)
 
 OUT = sys.argv[1] if len(sys.argv) > 1 else "build/layout"
 HALF_TURN = 3.141592653589793
@@ -56,6 +57,32 @@ def load(out, name):
     return lib, [c for c in lib.cells if c.name == name][0]
 
 
+def core_pins(cell):
+    """The core's pins as its GDS draws them: {name: (metal, box, label's
+    origin)}, each
+    label matched to the pin shape under it. The top takes every point where
+    it meets the core from here, so a change in core.py moves the top's
+    wires with it (or stops the build, below)."""
+    metal = {v: k for k, v in TXT.items()}
+    boxes = [(k, tuple(snap(v) for xy in p.bounding_box() for v in xy))
+             for p in cell.polygons for k, v in PIN.items()
+             if (p.layer, p.datatype) == v]
+    pins = {}
+    for lb in cell.labels:
+        m = metal.get((lb.layer, lb.texttype))
+        x, y = lb.origin
+        hit = [b for k, b in boxes if k == m and b[0] <= x <= b[2]
+               and b[1] <= y <= b[3]]
+        if m and hit:
+            pins[lb.text] = (m, hit[0], tuple(lb.origin))
+    need = {"RFIN", "SRC", "LOPI", "LONI", "IFP", "IFN", "VDD", "VSS",
+            "IBIAS", "NB"}
+    if not need <= set(pins):
+        raise SystemExit("layout: the core's GDS lacks the pins %s"
+                         % sorted(need - set(pins)))
+    return pins
+
+
 def build(out):
     lib = gdstk.Library("ramix", unit=1e-6, precision=5e-9)
     cells = {}
@@ -65,6 +92,11 @@ def build(out):
             lib.add(c)
     top = lib.new_cell("ramix")
     d = Drawing(top)
+    pins = core_pins(cells["ramix_core"])
+
+    def mid(name, axis):
+        b = pins[name][1]
+        return snap((b[axis] + b[axis + 2]) / 2)
 
     def ref(cell, x, y, mirror_x=False, mirror_y=False, name=None):
         """mirror_x: east-west (x -> -x); mirror_y: north-south (y -> -y)."""
@@ -88,7 +120,9 @@ def build(out):
     # buffer OUT (metal2) east 1.5 um, then north; LOPI's pin is metal1 (one
     # via1 under it), LONI's metal2: the two L's have the same length
     yo = YB + 5.235                             # OUT's centre line
-    xlp, xln = 58.08, 64.38                     # LOPI, LONI pin centres (core.py)
+    xlp, xln = mid("LOPI", 0), mid("LONI", 0)   # the core's LO pin centres
+    if pins["LOPI"][0] != "m1" or pins["LONI"][0] != "m2":
+        raise SystemExit("layout: the core's LO pins left metal1/metal2")
     d.rect("m2", XB + 3.135, yo - 0.175, xlp + 0.145, yo + 0.175)
     d.rect("m2", xlp - 0.145, yo - 0.175, xlp + 0.145, -1.2)
     d.via1_pad(xlp, -1.2)
@@ -110,20 +144,22 @@ def build(out):
     d.label("m3", "VSS", 110.0, YBOT + 0.5, (105.0, YBOT, 115.0, YBOT + 1.0))
     for x0 in (XB - 1.055, xn + 0.055):         # buffers' VSS rails (metal1)
         d.stack("m1", "m3", x0, YB - 0.3, x0 + 1.0, YB + 0.2)
-    # the core's VSS trunk (metal3, x 97.5 to 98.7, from y 21.65) down to the
-    # strap on metal4, across the core's IF lines (metal3, y 11.4 and 17.4)
-    d.stack("m3", "m4", 97.5, 22.2, 98.7, 23.2)
-    d.rect("m4", 97.5, YBOT, 98.7, 23.2)
-    d.stack("m3", "m4", 97.5, YBOT, 98.7, YBOT + 1.5)
+    # the core's VSS trunk (metal3, under its VSS pin, from y VSS_FOOT) down
+    # to the strap on metal4, across the core's IF lines (metal3)
+    vs0, vs1 = pins["VSS"][1][0], pins["VSS"][1][2]
+    d.stack("m3", "m4", vs0, VSS_FOOT + 0.55, vs1, VSS_FOOT + 1.55)
+    d.rect("m4", vs0, YBOT, vs1, VSS_FOOT + 1.55)
+    d.stack("m3", "m4", vs0, YBOT, vs1, YBOT + 1.5)
 
     # --- VDD --------------------------------------------------------------------
-    # the core's metal4 trunk (x 141 to 144) to the south edge; a metal3 strap
-    # over the buffers' VDD rails joins it
-    d.rect("m4", 141.0, YBOT, 144.0, 0.5)
-    d.label("m4", "VDD", 142.5, YBOT + 0.5, (141.0, YBOT, 144.0, YBOT + 1.0))
+    # the core's metal4 trunk (under its VDD pin, from its south link) to the
+    # south edge; a metal3 strap over the buffers' VDD rails joins it
+    vd0, vd1 = pins["VDD"][1][0], pins["VDD"][1][2]
+    d.rect("m4", vd0, YBOT, vd1, VDD_LINK[0])
+    d.label("m4", "VDD", mid("VDD", 0), YBOT + 0.5, (vd0, YBOT, vd1, YBOT + 1.0))
     yv = YB + 7.7                               # buffers' VDD rail centre
-    d.rect("m3", XB - 1.055, yv - 0.5, 144.0, yv + 0.5)
-    d.stack("m3", "m4", 141.0, yv - 0.5, 144.0, yv + 0.5)
+    d.rect("m3", XB - 1.055, yv - 0.5, vd1, yv + 0.5)
+    d.stack("m3", "m4", vd0, yv - 0.5, vd1, yv + 0.5)
     for x0 in (XB - 1.055, xn + 0.055):
         d.stack("m1", "m3", x0, yv - 0.25, x0 + 1.0, yv + 0.25)
 
@@ -131,10 +167,14 @@ def build(out):
     xw, xe = XF - 8.52, XF + 8.52               # the followers' west and east edges
     for ys in (1, -1):                          # +1: P (upright), -1: N (mirrored)
         yif = y_of(ys, 9.285)                          # IN, on the IF pin's centre line
-        ypin = 74.0 if ys > 0 else 24.0
-        assert abs(yif - ypin) < 1e-6, (yif, ypin)
+        pin = "IFP" if ys > 0 else "IFN"
+        ypin = mid(pin, 1)
+        if abs(yif - ypin) > 1e-6:
+            raise SystemExit("layout: %s at y = %g, the follower's IN at %g"
+                             % (pin, ypin, yif))
         # IN: the IF pin (metal3) east, one via2, metal2 into the follower
-        d.rect("m3", 196.84, ypin - 4.0, 200.4, ypin + 4.0)
+        b = pins[pin][1]
+        d.rect("m3", b[0], b[1], 200.4, b[3])
         d.cuts("via2", 199.4, ypin - 0.5, 200.4, ypin + 0.5)
         d.rect("m2", 199.4, yif - 0.175, xw + 0.5, yif + 0.175)
         # NB: the branch from the split at the axis
@@ -155,8 +195,9 @@ def build(out):
         d.stack("m2", "m4", xe + 2.0, yvd - 0.3, xe + 3.5, yvd + 0.3)
     # NB: the core's pin (metal2, north edge) east on metal3 inside the core's
     # empty north-east corner, down a metal4 column to the axis, split there
-    d.stack("m2", "m3", 146.445, 140.8, 147.445, 141.8)
-    d.rect("m3", 146.445, 140.8, 201.6, 141.8)
+    nb = pins["NB"][1]
+    d.stack("m2", "m3", nb[0], nb[1] - 0.2, nb[2], nb[3] - 0.2)
+    d.rect("m3", nb[0], nb[1] - 0.2, 201.6, nb[3] - 0.2)
     d.stack("m3", "m4", 200.6, 140.8, 201.6, 141.8)
     d.rect("m4", 200.6, AXIS_IF - 0.5, 201.6, 141.8)
     d.stack("m2", "m4", 200.6, AXIS_IF - 0.5, 201.6, AXIS_IF + 0.5)
@@ -167,14 +208,15 @@ def build(out):
     d.stack("m1", "m3", xe + 0.2, AXIS_IF - 0.5, xe + 1.5, AXIS_IF + 0.5)
     d.rect("m3", xe + 0.2, YBOT, xe + 1.5, AXIS_IF + 0.5)
     # the followers' VDD column (metal4) down to the core's south VDD link
-    # (metal4, y 0.5 to 1.5, from the trunk to x 196), led east to it
-    d.rect("m4", xe + 2.0, 0.5, xe + 3.5, y_vdd(1) + 0.3)
-    d.rect("m4", 196.0, 0.5, xe + 3.5, 1.5)
+    # (metal4, from the trunk east), led east to it
+    y0, y1, xj = VDD_LINK
+    d.rect("m4", xe + 2.0, y0, xe + 3.5, y_vdd(1) + 0.3)
+    d.rect("m4", xj, y0, xe + 3.5, y1)
 
     # --- the ports the core brings to the edge: labelled in the top cell ---------
-    d.label("m3", "RFIN", 1.0, 87.0, (0.0, 82.0, 2.5, 92.0))
-    d.label("m3", "SRC", 0.75, 17.0, (0.0, 12.0, 1.5, 22.0))
-    d.label("m2", "IBIAS", 100.95, 141.5, (100.45, 141.0, 101.45, 142.0))
+    for name in ("RFIN", "SRC", "IBIAS"):
+        m, b, (x, y) = pins[name]
+        d.label(m, name, x, y, b)
     return lib
 
 
