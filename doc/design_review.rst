@@ -344,10 +344,13 @@ are from ``signoff sim`` on patched copies.
        extracted mixer (gain error 0.119 dB worst at tt, P1dB -13.31 dBm
        at ss_cold, IIP3 -3.04 dBm at ss_hot, P1dB agreement 0.34 dB);
        every transistor row met on the whole mixer extracted;
-       lo_phase_copy and replica_length caught. Open (signoff/pending):
+       lo_phase_copy and replica_length caught. source_resistor: its Cs
+       array moved south of the top's LO buffers and VSS strap, the patched
+       mixer extracts and class_ab_current catches it (1.35 at tt on a
+       patched copy, ``signoff sim signoff/ramix.toml class_ab --corner
+       tt``; design-notes 25). Open (signoff/pending):
        model_source_referred no longer caught (0.66 to 0.92 dB,
-       design-notes 24); source_resistor's patched core collides with the
-       top's parts and can't be extracted (design-notes 25).
+       design-notes 24).
    * - The first skew measure of the LO paths read the buffers' duty
      - benches/lobuf.sp took LONI's fall less LOPI's rise on one bench LO
        edge: +37 and -39 ps at tt against the 2 ps budget of the drawn

@@ -114,10 +114,16 @@ def lo_leak():
             corner = row["where"].split(" sample ")[0]
             v = float(row["value"])
             out[corner] = max(out.get(corner, v), v)
-            if row["netlist"] == "schematic":   # signoff's word for a forced schematic run
+            if row["netlist"] != "configured":   # 'schematic': a block had no layout
                 raise BudgetError(f"{path}: lo_rf_leakage at {row['where']} ran on '{row['netlist']}'")
     if not out:
         raise BudgetError(f"{path}: no lo_rf_leakage row")
+    # 'configured' is the leaf as the configuration lists it: the budget is
+    # on the drawn mixer only where the run's netlist is Magic's extraction
+    ext = ROOT / WHOLE / "netlists" / "ramix.spice"
+    head = ext.read_text().splitlines()[:1] if ext.exists() else []
+    if head != ["* ramix, extracted by Magic"]:
+        raise BudgetError(f"{ext}: not the whole mixer extracted by Magic ({head or 'missing'})")
     return out
 
 

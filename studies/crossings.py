@@ -55,12 +55,12 @@ NETLIST = {"schematic": "S", "configured": "C"}   # values.csv's netlist column 
 
 
 def mark_of(run, net):
-    """The mark of a figure: signoff's values.csv says 'schematic' when any
-    block of the bench has no layout; where the run extracted the drawn core
-    (its netlists/ramix_core.spice), the figure is E: the core extracted,
-    the LO buffers and IF followers transistor schematics."""
-    if net == "schematic" and (ROOT / run / "netlists" / "ramix_core.spice").exists():
-        return "E"
+    """The mark of a figure: signoff's values.csv says 'configured' for a
+    run on the configuration's leaf; where that leaf is the drawn mixer
+    (the run's netlists/ramix.spice, Magic's extraction), the figure is X:
+    the whole mixer extracted. 'schematic' when any block has no layout."""
+    if net == "configured" and (ROOT / run / "netlists" / "ramix.spice").exists():
+        return "X"
     return NETLIST.get(net, net)
 
 
@@ -342,9 +342,8 @@ def write():
         out.append(f"- `{STUDY.parent}` (`make im2-study`, studies/im2_study.py), one run a variant:")
         out += ["  " + x for x in study_stamp]
     out += ["",
-            "Marks: E, a figure with the core extracted from its layout (C only) and the LO buffers and IF "
-            "followers as transistor schematics; S, a figure from transistor schematics alone; C, from the "
-            "configured netlist. **MISS** marks a figure outside its limit; "
+            "Marks: X, a figure on the whole mixer extracted from its layout (wiring C only); S, a figure "
+            "from transistor schematics alone; C, from the configured netlist. **MISS** marks a figure outside its limit; "
             "a figure that a run did not give says 'missing' and why. The crossings lie beyond the four "
             "locked corners, within the specification's ranges (1.62 to 1.98 V, -20 to 85 C, the kit's "
             "process and R/C corners); CI does not run them (crossings/crossings.toml).", "",

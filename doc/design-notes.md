@@ -778,6 +778,12 @@ signoff reported the ports SRC and VDD, and SRC and VSS, shorted through
 the substrate's net, and class_ab_current gave no value at any corner.
 Cause: the patch grows the core south by its Cs array, into the space
 under the core where layout/top.py places the LO buffers and the south VSS
-strap. Not fixed in this change: the Cs array has to move clear of the
-top's parts (west of the SRC pin, or the top's placement taken from the
-core's outline); the fault stays a listed miss (signoff/pending).
+strap. Fix: the Cs array moves 12 um further south, its top plate row now
+14.45 um under the core, below the strip (y -13 to 0) where the top draws
+the LO buffers and its VSS strap; the SRC line reaches it west of the strap
+(x 32 to 36.8; the strap starts at x 50.4) and the top plates' metal4 links
+cross the strip over the buffers' metal1 and metal2. On a patched copy
+after `make layout`, `signoff sim signoff/ramix.toml class_ab --corner tt`:
+the patched mixer extracts, and the class-AB ratio is 1.35 (1.32 to 1.36
+over 8 mismatch samples) against the limit of 1.5, so class_ab_current
+catches it; its pending row is gone.
