@@ -15,6 +15,7 @@ arg A the phase in radians at absolute time t = 0.
 
 from __future__ import annotations
 
+import cmath
 import math
 from pathlib import Path
 from typing import Sequence
@@ -272,6 +273,128 @@ def im2_dbc(if_with_blocker_phases: Sequence[complex]) -> float:
     if m == 0:
         raise SpectrumError("mean IF with blocker is zero")
     return 20.0 * math.log10(d / m) if d > 0 else -math.inf
+
+
+# ---- I/Q mode: image rejection (DR-21) ---------------------------------------
+#
+# The desired tone (403 MHz, IF +10 MHz) and the image (383 MHz, IF -10 MHz)
+# run in separate transients. From each run come the 10 MHz phasors of the
+# differential I and Q outputs. The ideal complex combination Y = I + j s Q,
+# with s = +1 or -1 chosen once from the desired run so that its tone adds,
+# passes the desired tone and cancels the image; with a gain ratio g = |Q/I|
+# and a phase error phi (the angle between I and Q less 90 degrees) the
+# rejection is
+#
+#     IRR = 10 log10[(1 + 2 g cos phi + g^2) / (1 - 2 g cos phi + g^2)].
+#
+# Each run is taken over its own I phasor, so the level of the tone that
+# reached the gate in each run drops out: the input loop's tilt between 383
+# and 403 MHz (vgs/vport differs by up to 1.4 dB at the corners) does not
+# enter the figure. The tilt and the port-referred ratio are separate figures.
+
+def iq_sign(i_d, q_d) -> int:
+    """s = +1 or -1: the sign in Y = I + j s Q under which the desired tone adds.
+
+    s = +1 when |1 + j q_d/i_d| > |1 - j q_d/i_d| (Q lags I by about 90
+    degrees), else -1. Raises on a zero or non-finite phasor, and when Q is
+    in phase or in antiphase with I (neither sign adds: no quadrature).
+    """
+    r = _ratio(q_d, i_d, "desired Q", "desired I")
+    _nonzero(q_d, "desired Q")
+    plus, minus = abs(1 + 1j * r), abs(1 - 1j * r)
+    if plus == minus:
+        raise SpectrumError("desired Q is in phase or antiphase with I: no quadrature,"
+                            " no sign under which the tone adds")
+    return 1 if plus > minus else -1
+
+
+def image_rejection_db(i_d, q_d, i_i, q_i) -> float:
+    """Image rejection in dB of the ideal I/Q combination (DR-21).
+
+    i_d, q_d: 10 MHz phasors of the differential I and Q outputs in the
+    desired-tone run; i_i, q_i: the same in the image run. With s from
+    iq_sign(i_d, q_d),
+
+        IRR = 20 log10(|1 + j s q_d/i_d| / |1 + j s q_i/i_i|),
+
+    each run over its own I phasor, which for gain ratio g and phase error
+    phi is 10 log10[(1 + 2 g cos phi + g^2) / (1 - 2 g cos phi + g^2)],
+    whatever the level of each run's tone at the gate. An image that cancels
+    exactly gives +inf. Raises on a zero or non-finite phasor and when the
+    desired run has no quadrature (see iq_sign).
+    """
+    s = iq_sign(i_d, q_d)
+    r_d = _ratio(q_d, i_d, "desired Q", "desired I")
+    r_i = _ratio(q_i, i_i, "image Q", "image I")
+    _nonzero(q_i, "image Q")
+    yd, yi = abs(1 + 1j * s * r_d), abs(1 + 1j * s * r_i)
+    return 20.0 * math.log10(yd / yi) if yi > 0 else math.inf
+
+
+def iq_error(i, q) -> tuple[float, float]:
+    """(gain_ratio_db, phase_error_deg) of one run's I and Q phasors.
+
+    gain_ratio_db = 20 log10 |q/i|; phase_error_deg = |arg(q/i)| - 90, the
+    departure of arg(q/i) (in -180 to 180 degrees) from +-90 degrees,
+    positive when I and Q lie more than 90 degrees apart.
+
+    With (g_d, phi_d) from the desired run and (g_i, phi_i) from the image
+    run (whose Q lies on the other side of I),
+
+        IRR = 10 log10[(1 + 2 g_d cos phi_d + g_d^2) / (1 - 2 g_i cos phi_i + g_i^2)],
+
+    the g, phi formula when both runs give the same g and |phi|. A phase
+    error of the LO reads the same in both runs (the image's q/i is the
+    conjugate of the desired one's); one of the IF paths (the same 10 MHz
+    in both runs) reverses its sign (q/i negated); cos phi takes either.
+    Raises on a zero or non-finite phasor.
+    """
+    r = _ratio(q, i, "Q", "I")
+    _nonzero(q, "Q")
+    return 20.0 * math.log10(abs(r)), abs(math.degrees(cmath.phase(r))) - 90.0
+
+
+def loop_tilt_db(g_d, p_d, g_i, p_i) -> float:
+    """Tilt of the input loop between the image and the desired tone, dB.
+
+    g_d, p_d: phasors of the gate (vgs) and of the RF port in the desired
+    run at its RF frequency (403 MHz); g_i, p_i: the same in the image run
+    at 383 MHz. tilt = 20 log10(|g_i/p_i| / |g_d/p_d|): positive when the
+    image reaches the gate stronger than the desired tone for the same
+    port voltage. Raises on a zero or non-finite phasor.
+    """
+    _nonzero(g_d, "desired gate")
+    _nonzero(g_i, "image gate")
+    return 20.0 * math.log10(abs(_ratio(g_i, p_i, "image gate", "image port"))
+                             / abs(_ratio(g_d, p_d, "desired gate", "desired port")))
+
+
+def port_referred_irr_db(y_d, p_d, y_i, p_i) -> float:
+    """Image rejection referred to the RF port, dB (a datasheet line, DR-21).
+
+    y_d, y_i: Y = I + j s Q of the desired and of the image run at 10 MHz (s
+    from iq_sign on the desired run); p_d, p_i: the RF port's phasor of each
+    run at its RF frequency. port IRR = 20 log10(|y_d/p_d| / |y_i/p_i|),
+    which is image_rejection_db less loop_tilt_db when the outputs follow
+    the gate. An image that cancels exactly gives +inf. Raises on a zero
+    desired output, a zero port phasor or a non-finite one.
+    """
+    a = abs(_ratio(y_d, p_d, "desired Y", "desired port"))
+    _nonzero(y_d, "desired Y")
+    b = abs(_ratio(y_i, p_i, "image Y", "image port"))
+    return 20.0 * math.log10(a / b) if b > 0 else math.inf
+
+
+def _ratio(num, den, what_num: str, what_den: str) -> complex:
+    """num / den as complex; raises on a non-finite phasor or a zero den."""
+    _mag(num, what_num)
+    _nonzero(den, what_den)
+    return complex(num) / complex(den)
+
+
+def _nonzero(z, what: str) -> None:
+    if _mag(z, what) == 0:
+        raise SpectrumError(f"{what} phasor is zero")
 
 
 def _phasors(seq) -> np.ndarray:

@@ -9,7 +9,9 @@ import pytest
 
 from ramix.spectrum import (SpectrumError, amplitude, check_uniform, dbm_into,
                             emf_from_dbm, gain_change_db, gain_db, im2_dbc,
-                            read_wrdata, strongest_line, tone, window)
+                            image_rejection_db, iq_error, iq_sign, loop_tilt_db,
+                            port_referred_irr_db, read_wrdata, strongest_line,
+                            tone, window)
 
 CASES = Path(__file__).parent / "cases"
 DT = 25e-12          # bench step
@@ -272,3 +274,162 @@ def test_lines_refuse_a_window_off_the_grid():
     x = sine(t, 0.2, 10e6, 1.0)
     with pytest.raises(SpectrumError):
         lines(t, x, 0.0, 1.5e-6)
+
+
+# ---- I/Q mode: image rejection (DR-21) ---------------------------------------
+
+F_IF, F_LO, F_RF, F_IM = 10e6, 393e6, 403e6, 383e6
+
+
+def irr_formula_db(g, phi_deg):
+    """10 log[(1 + 2 g cos phi + g^2) / (1 - 2 g cos phi + g^2)]."""
+    c = 2 * g * math.cos(math.radians(phi_deg))
+    return 10 * math.log10((1 + c + g * g) / (1 - c + g * g))
+
+
+def iq_run(t, a_i, th_i, g, phi_deg, s, image):
+    """Sampled differential I and Q outputs of one run, with the LO line on both.
+
+    Q's 10 MHz tone is g times I's and lies (90 + phi) degrees from it, lagging
+    for s = +1 and leading for s = -1 (then Y = I + j s Q adds); the image run
+    (IF at -10 MHz) is the same with Q's sign flipped.
+    """
+    th_q = th_i - s * math.radians(90 + phi_deg) + (math.pi if image else 0.0)
+    i = sine(t, a_i, F_IF, th_i) + sine(t, 0.05, F_LO, 0.2)
+    q = sine(t, g * a_i, F_IF, th_q) + sine(t, 0.05, F_LO, 0.2 - math.pi / 2)
+    return tone(t, i, F_IF), tone(t, q, F_IF)
+
+
+def combine(i, q, s):
+    return i + 1j * s * q
+
+
+@pytest.mark.parametrize("s", [1, -1])
+@pytest.mark.parametrize("g_db, phi_deg", [(0.3, 0.0), (0.0, 3.0), (0.3, 3.0), (-0.5, -2.0),
+                                           (1.0, 10.0), (-2.0, 25.0), (0.05, 0.5)])
+def test_irr_on_synthetic_iq_tones_follows_the_g_phi_formula(s, g_db, phi_deg):
+    t = grid()
+    g = 10 ** (g_db / 20)
+    # each run at its own level and phase: the figure takes each over its own I
+    i_d, q_d = iq_run(t, 0.21, 0.7, g, phi_deg, s, image=False)
+    i_i, q_i = iq_run(t, 0.013, -2.2, g, phi_deg, s, image=True)
+    assert iq_sign(i_d, q_d) == s
+    assert image_rejection_db(i_d, q_d, i_i, q_i) == pytest.approx(irr_formula_db(g, phi_deg),
+                                                                   abs=1e-6)
+    # Q negated in the image run (an IF-path error): the angle between I and
+    # Q there is 90 - phi, so the image run reads -phi; cos phi takes either
+    for (i, q), sign in (((i_d, q_d), 1), ((i_i, q_i), -1)):
+        gr, pe = iq_error(i, q)
+        assert gr == pytest.approx(g_db, abs=1e-6)
+        assert pe == pytest.approx(sign * phi_deg, abs=1e-5)
+
+
+def test_irr_with_an_lo_phase_error():
+    # a quadrature LO with Q's phase off by phi: the image run's Q/I is the
+    # conjugate of the desired run's, the same g and phi, the same figure
+    t = grid()
+    g, phi = 10 ** (0.2 / 20), math.radians(2.5)
+    i_d = tone(t, sine(t, 0.1, F_IF, 0.0), F_IF)
+    q_d = tone(t, sine(t, 0.1 * g, F_IF, math.pi / 2 - phi), F_IF)
+    i_i = tone(t, sine(t, 0.1, F_IF, 0.0), F_IF)
+    q_i = tone(t, sine(t, 0.1 * g, F_IF, -math.pi / 2 + phi), F_IF)
+    assert iq_sign(i_d, q_d) == -1
+    assert image_rejection_db(i_d, q_d, i_i, q_i) == pytest.approx(irr_formula_db(g, 2.5),
+                                                                   abs=1e-6)
+    assert iq_error(i_d, q_d) == pytest.approx(iq_error(i_i, q_i), abs=1e-6)
+
+
+def test_irr_budget_point_of_the_architecture():
+    # 0.3 dB and 3 degrees give 30 dB (architecture, I/Q mode budget)
+    assert irr_formula_db(10 ** (0.3 / 20), 3.0) == pytest.approx(30.07, abs=0.01)
+    g = 10 ** (0.3 / 20) * np.exp(-1j * np.radians(93.0))
+    assert image_rejection_db(1.0, g, 1.0, -g) == pytest.approx(30.07, abs=0.01)
+
+
+@pytest.mark.parametrize("tilt_db", [1.4, -1.4])
+def test_loop_tilt_moves_the_port_figure_not_the_irr(tilt_db):
+    # same port voltage in both runs; the loop passes the image tilt_db
+    # stronger (or weaker) to the gate, and the I/Q outputs follow the gate
+    t = grid()
+    g, phi, s = 10 ** (0.25 / 20), 2.0, 1
+    vgs_per_port = 4.0
+    p_d = tone(t, sine(t, 0.01, F_RF, 0.3), F_RF)
+    p_i = tone(t, sine(t, 0.01, F_IM, -0.5), F_IM)
+    g_d = tone(t, sine(t, 0.01 * vgs_per_port, F_RF, 1.1), F_RF)
+    outs = {}
+    for tilt in (0.0, tilt_db):
+        a_gate = 0.01 * vgs_per_port * 10 ** (tilt / 20)
+        g_i = tone(t, sine(t, a_gate, F_IM, 0.4), F_IM)
+        i_d, q_d = iq_run(t, 0.2, 0.9, g, phi, s, image=False)
+        i_i, q_i = iq_run(t, 0.2 * 10 ** (tilt / 20), -1.3, g, phi, s, image=True)
+        outs[tilt] = (loop_tilt_db(g_d, p_d, g_i, p_i),
+                      image_rejection_db(i_d, q_d, i_i, q_i),
+                      port_referred_irr_db(combine(i_d, q_d, s), p_d, combine(i_i, q_i, s), p_i))
+    tilt0, irr0, port0 = outs[0.0]
+    tilt1, irr1, port1 = outs[tilt_db]
+    assert tilt0 == pytest.approx(0.0, abs=1e-6)
+    assert tilt1 == pytest.approx(tilt_db, abs=1e-6)
+    assert irr0 == pytest.approx(irr_formula_db(g, phi), abs=1e-6)
+    assert irr1 == pytest.approx(irr0, abs=1e-6)              # the row does not move
+    assert port0 == pytest.approx(irr0, abs=1e-6)
+    assert port1 == pytest.approx(irr0 - tilt_db, abs=1e-6)   # the port figure does
+
+
+def test_irr_exact_cancellation_is_infinite():
+    assert image_rejection_db(1.0, -1j, 1.0, 1j) == math.inf
+    assert port_referred_irr_db(2.0, 1.0, 0.0, 1.0) == math.inf
+
+
+ZERO_CASES = [
+    (image_rejection_db, (0.0, 1j, 1.0, 1j)),
+    (image_rejection_db, (1.0, 0.0, 1.0, 1j)),
+    (image_rejection_db, (1.0, -1j, 0.0, 1j)),
+    (image_rejection_db, (1.0, -1j, 1.0, 0.0)),
+    (iq_error, (0.0, 1j)),
+    (iq_error, (1.0, 0.0)),
+    (iq_sign, (0.0, 1j)),
+    (loop_tilt_db, (0.0, 1.0, 1.0, 1.0)),
+    (loop_tilt_db, (1.0, 0.0, 1.0, 1.0)),
+    (loop_tilt_db, (1.0, 1.0, 0.0, 1.0)),
+    (loop_tilt_db, (1.0, 1.0, 1.0, 0.0)),
+    (port_referred_irr_db, (0.0, 1.0, 1.0, 1.0)),
+    (port_referred_irr_db, (1.0, 0.0, 1.0, 1.0)),
+    (port_referred_irr_db, (1.0, 1.0, 1.0, 0.0)),
+]
+
+
+@pytest.mark.parametrize("fn, args", ZERO_CASES)
+def test_iq_figures_raise_on_a_zero_phasor(fn, args):
+    with pytest.raises(SpectrumError, match="zero"):
+        fn(*args)
+
+
+@pytest.mark.parametrize("bad", [float("nan"), complex("inf"), complex(1, float("nan")), "x"])
+@pytest.mark.parametrize("fn, n", [(image_rejection_db, 4), (iq_error, 2),
+                                   (loop_tilt_db, 4), (port_referred_irr_db, 4)])
+def test_iq_figures_raise_on_a_non_finite_phasor(fn, n, bad):
+    good = [1.0, -1j, 1.0, 1j][:n]
+    for k in range(n):
+        args = list(good)
+        args[k] = bad
+        with pytest.raises(SpectrumError):
+            fn(*args)
+
+
+def test_irr_raises_without_quadrature():
+    with pytest.raises(SpectrumError, match="no quadrature"):
+        image_rejection_db(1.0, 0.5, 1.0, -0.5j)
+
+
+def test_irr_from_each_runs_own_pair_when_lo_and_if_errors_mix():
+    # LO phase error 2 degrees (same in both runs) and an IF-path phase error
+    # of 1 degree (reversed in the image run): phi 3 in one run, 1 in the other
+    g = 10 ** (0.1 / 20)
+    r_d = g * np.exp(-1j * np.radians(90 + 2 + 1))
+    r_i = g * np.exp(+1j * np.radians(90 + 2 - 1))
+    (gd, pd), (gi, pi) = iq_error(1.0, r_d), iq_error(1.0, r_i)
+    assert (pd, pi) == (pytest.approx(3.0), pytest.approx(1.0))
+    a, b = 10 ** (gd / 20), 10 ** (gi / 20)
+    want = 10 * math.log10((1 + 2 * a * math.cos(math.radians(pd)) + a * a)
+                           / (1 - 2 * b * math.cos(math.radians(pi)) + b * b))
+    assert image_rejection_db(1.0, r_d, 1.0, r_i) == pytest.approx(want, abs=1e-9)
