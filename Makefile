@@ -136,9 +136,20 @@ readme: venv
 # of make blocker-sweep, the whole mixer's LEF and GDS that the mixer run
 # checked (make layout) and doc/ramix_layout.png and doc/core_layout.png
 # (make layout-plot). Simulates nothing; fails naming any file, section or
-# figure that is missing.
+# figure that is missing. Its I/Q section (ramix/datasheet_iq.py) reads the
+# whole run of signoff/ramix_iq.toml and make iq-lo25's runs; without that
+# whole run the section says so, and a figure missing in it reads "missing".
 datasheet: venv
 	$(PYTHON) -m ramix.datasheet
+
+# The I/Q mode's 25 % LO pulses at the switch gates (bench lo25 of
+# signoff/ramix_iq.toml, no row) at the four corners, outside CI, into
+# build/signoff/ramix_iq.sim.lo25; made.txt there records the commit and
+# date, which the datasheet's I/Q section names beside the ss_cold widths.
+.PHONY: iq-lo25
+iq-lo25: venv
+	signoff sim signoff/ramix_iq.toml lo25 --corner tt,ss_cold,ss_hot,ff_cold -j $(SIM_J)
+	$(PYTHON) -c 'import sys; from ramix.sweep import record_run; record_run(sys.argv[1])' build/signoff/ramix_iq.sim.lo25
 
 # Crossings of corners beyond the four locked ones (crossings/crossings.toml,
 # outside CI): each block's shortest bench at every corner of it, the

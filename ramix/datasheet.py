@@ -38,6 +38,10 @@ and the command that makes it; nothing is left out silently):
 - the views an integrator takes, listed and checked to exist: ip/ramix.sym
   (its pins in the port order), ip/ramix.spice and the block files of the
   mixer run's schematic, model/ramix.va and model/views at every corner.
+- for the I/Q mode's section (ramix/datasheet_iq.py): the whole run of
+  signoff/ramix_iq.toml in build/signoff/ramix_iq/ and the lo25 bench's run
+  at ss_cold; when there is no such run the section says so and gives no
+  figure, and a figure missing within the run reads "missing" with why.
 
 Every figure, table line and curve is marked model, extracted mixer (or,
 for older runs, extracted core or schematic), and names the run that made
@@ -1010,8 +1014,9 @@ class Views:
 
 
 def generate(runs: Path, out: Path, blocker: Path, views: Views | None = None,
-             root: Path = ROOT) -> list[Path]:
+             root: Path = ROOT, iq_config: Path | None = None) -> list[Path]:
     """Write OUT/datasheet.md and its plots in OUT/datasheet/; return the files.
+    iq_config: the I/Q mode's configuration (default ROOT/signoff/ramix_iq.toml).
     Everything is made in OUT/datasheet.new/ first: on any error the old
     datasheet stays as it was; on success OUT/datasheet/ holds only the new
     plots."""
@@ -1020,7 +1025,7 @@ def generate(runs: Path, out: Path, blocker: Path, views: Views | None = None,
     tmp = out / "datasheet.new"
     shutil.rmtree(tmp, ignore_errors=True)
     try:
-        text, names = compose(runs, out, tmp, blocker, views, root)
+        text, names = compose(runs, out, tmp, blocker, views, root, iq_config)
     except BaseException:
         shutil.rmtree(tmp, ignore_errors=True)
         raise
@@ -1133,7 +1138,8 @@ def view_lines(mixer: Run, views: Views, lef: Lef, ports: list[str], corners: li
     ]
 
 
-def compose(runs: Path, out: Path, plots: Path, blocker: Path, views: Views, root: Path):
+def compose(runs: Path, out: Path, plots: Path, blocker: Path, views: Views, root: Path,
+            iq_config: Path | None = None):
     """(the datasheet's text, the plots' file names), the plots written in PLOTS."""
     ports = check_pins(root)
     brd = board(root)
@@ -1192,7 +1198,8 @@ def compose(runs: Path, out: Path, plots: Path, blocker: Path, views: Views, roo
          "its commit the one whose files have the sha256 that the report lists for the run's inputs; "
          "`make blocker-sweep` records both beside its runs (made.txt). Every figure "
          f"below says where it comes from: {legend}. The matching and degeneration inductors are "
-         "board parts in every case (benches/board.spice); Magic extracts no inductance.", "",
+         "board parts in every case (benches/board.spice); Magic extracts no inductance. The I/Q "
+         "mode's section, at the end, names its own runs.", "",
          "## What it is", "",
          "ramix is a single-balanced active downconversion mixer for SKY130 (sky130A). It converts a "
          "403 MHz carrier (MedRadio, 400 to 406 MHz) from a 50 ohm antenna match to a 10 MHz "
@@ -1311,6 +1318,9 @@ def compose(runs: Path, out: Path, plots: Path, blocker: Path, views: Views, roo
           f"kind of gain, so the lines compare approaches, not parts. ramix's figures: {ramix.label}.", ""]
     L += md_table(["Quantity", "ramix", "Fong, 900 MHz class AB mixer"], fong_lines(ramix, rows_r, bl, marks))
     L += ["", f"Fong's figures: {FONG_T41}, unless the line names the text of section 4.1.", ""]
+
+    from ramix import datasheet_iq  # noqa: E402  (it imports this module)
+    L += datasheet_iq.section(runs, root, iq_config)
 
     return "\n".join(L) + "\n", [p.name for p in files]
 
