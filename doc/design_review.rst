@@ -31,7 +31,10 @@ figures below are from the whole run of commit 565cbc4 (build/signoff/ramix,
 each corner's model/CORNER/command.log), beside that run's transistor
 figures; CI's runs of commits 178ad1c and d48363c printed the same figures but for
 speed_ratio (the README's table is the run of d48363c). The planted faults' figures
-are from ``signoff sim`` on patched copies.
+are from ``signoff sim`` on patched copies. DR-17 to DR-21 are those of the
+third round (2026-12-24), on the drawn mixer and the I/Q mode; "iq run" is
+``signoff run signoff/ramix_iq.toml`` (build/signoff/ramix_iq), whose every
+figure is schematic (the I/Q mode is not drawn).
 
 .. list-table::
    :header-rows: 1
@@ -348,6 +351,80 @@ are from ``signoff sim`` on patched copies.
        model_source_referred no longer caught (0.66 to 0.92 dB,
        design-notes 24); source_resistor's patched core collides with the
        top's parts and can't be extracted (design-notes 25).
+   * - DR-18 the I/Q front end as a bare schematic resonates too high
+     - Cex was cut for ~ 0.2 pF of drawn G and RFIN wiring, so the I/Q
+       top's loop as a bare schematic resonates at 423 MHz at tt (S11
+       -11.8 dB against -25.5 dB extracted) and near 445 MHz at ss_hot and
+       ff_cold: with the loop's reactance slope ~ 1.18 ohm/MHz, X(400 MHz)
+       ~ -53 ohm, S11 ~ -6.6 dB, gate swing ~ 2 dB down.
+     - high
+     - Until ramix_iq is drawn, ip/ramix_iq.spice carries the front end's C
+       from signoff's extraction of ramix_core as estimated wire loads,
+       each with its source beside it: G-SRC 79 fF, G-VSS 36 fF, RFIN-VSS
+       125 fF, RFIN-G 683 fF. When drawn, the front end (mirror, replica,
+       gm) becomes one drawn cell that both tops place.
+     - benches/iq_s11.sp at the four corners (iq run, row iq_s11):
+       f_res_mhz within 382 to 422 MHz, worst_db within 0.5 dB of
+       core_s11, gate_swing; the datasheet's I/Q section prints all three.
+     - Open: not yet run.
+   * - DR-19 halving CL makes the I/Q followers slew every LO cycle
+     - A 25 % IF node takes the whole IQ for a quarter period against an
+       IQ/4 mean, so it falls at (3/4) IQ / CL: 77 mV/ns at 1.95 pF, the
+       first cut's slope that moved the blocker gain 0.8 to 1.0 dB at
+       ff_cold; the sink would need ~ 80 uA into the next stage's 1 pF,
+       and four 120 uA followers put the supply near 1.5 mW.
+     - high
+     - ramix_ifload as it is (2.1 kohm, 3.9 pF: ~ 38 uA of slew into
+       1 pF), gain per path ~ 3 dB under ramix's, the IF drop halved
+       (IQ/4 of DC a node), four ramix_ifbuf followers at 60 uA.
+     - benches/iq_blocker.sp at the four corners and 8 samples at ss_hot
+       (iq run, rows iq_blocker_gain_change and
+       iq_blocker_gain_change_mismatch), printing fall_rate_ua (worst IF
+       fall rate x 1 pF) against sink_ua; benches/iq_power.sp at tt over
+       8 samples (row iq_quiescent_power).
+     - Open: not yet run.
+   * - DR-20 the NAND2 input order gives I and Q different duty
+     - With I phases on one NAND input and Q phases on the stacked one in
+       every gate, I pulses open through A and close through B and Q
+       pulses the reverse; B also charges the stack's inner node (+7 to
+       9 % on a ~ 50 ps edge at ss_cold), so I and Q windows differ by 6
+       to 10 ps: a systematic 0.07 to 0.11 dB gain error in every sample,
+       image rejection capped at 44 to 48 dB.
+     - medium
+     - ramix_lo25 puts the opening phase on the same input of every gate
+       and the closing one on the other: LO0 (LOIP, LOQN), LO90 (LOQP,
+       LOIP), LO180 (LOIN, LOQP), LO270 (LOQN, LOIN); the four phases
+       identical and placed alike.
+     - benches/lo25.sp at the four corners (``make iq-lo25``): the four
+       pulse widths at mid-swing, I pulses against Q pulses within 1 ps
+       (iq_width_diff_ps), the worst gap between adjacent pulses within
+       10 ps (gap_ps); the datasheet's I/Q section prints them at
+       ss_cold. The nominal image rejection at ss_cold (iq run, row
+       image_rejection).
+     - Open: not yet run.
+   * - DR-21 image rejection referred to the RF port folds in the loop's tilt
+     - abs(Yd/Pd) over abs(Yi/Pi) carries vgs/vport, which differs at 403
+       and 383 MHz: at ss_cold the loop sits at 382 MHz and the image gains
+       ~ 1.4 dB (the figure reads low); at ss_hot and ff_cold it sits at
+       422 MHz and the figure reads ~ 1.4 dB high, hiding I/Q error.
+       Synthetic-tone tests with equal levels cannot see it.
+     - low
+     - ramix/spectrum.py: image_rejection_db takes each run over its own I
+       phasor, IRR = 20 log10(abs(1 + j s Qd/Id) / abs(1 + j s Qi/Ii)),
+       which with gain ratio g and phase error phi is 10 log[(1 + 2 g cos
+       phi + g^2) / (1 - 2 g cos phi + g^2)]; loop_tilt_db gives the tilt
+       apart and port_referred_irr_db the port-referred ratio, a datasheet
+       line (I/Q section), not the row.
+     - tests/test_spectrum.py: sampled I/Q tones of known g and phi (seven
+       pairs, both signs of s, Q negated or conjugated in the image run)
+       against the formula; the image 1.4 dB stronger, and weaker, at the
+       gate than the desired tone for the same port voltage: the figure
+       unchanged, the port-referred figure 1.4 dB lower (higher), the
+       tilt 1.4 dB; zero and non-finite phasors raise. benches/irr.sp
+       prints irr_db, tilt_db and port_irr_db at the four corners (iq
+       run, rows image_rejection and image_rejection_mismatch).
+     - Partly: the pytest cases pass (``make pytest``); the irr bench not
+       yet run.
    * - The first skew measure of the LO paths read the buffers' duty
      - benches/lobuf.sp took LONI's fall less LOPI's rise on one bench LO
        edge: +37 and -39 ps at tt against the 2 ps budget of the drawn
