@@ -59,3 +59,22 @@ cp IFOUTP 0 1p
 cn IFOUTN 0 1p
 rd IFOUTP IFOUTN 20k
 .ends ramix_nextstage
+
+* Four-phase bench LO for the I/Q mode, 393 MHz (flo, tlo, tedge as
+* ramix_lo): CMOS-level pulses, 50 % at mid-swing (PW = tlo/2 - tedge),
+* 100 ps edges, 100 ohm each. LOIP rises at t = 0, LOQP tlo/4 later, LOIN
+* tlo/2 and LOQN 3 tlo/4 later. LOIN and LOQN are written as the
+* complements of LOIP and LOQP, the same waveforms as those delays in steady
+* state, so that at t = 0 every phase is at its steady-state level: LOIN and
+* LOQN high, and the one 25 % pulse LOQN.LOIN (LO270) conducts in the
+* operating point.
+.subckt ramix_lo4 LOIP LOQP LOIN LOQN vlo=1.8
+vloip EIP 0 pulse(0 {vlo} 0 {tedge} {tedge} {tlo/2-tedge} {tlo})
+vloqp EQP 0 pulse(0 {vlo} {tlo/4} {tedge} {tedge} {tlo/2-tedge} {tlo})
+vloin EIN 0 pulse({vlo} 0 0 {tedge} {tedge} {tlo/2-tedge} {tlo})
+vloqn EQN 0 pulse({vlo} 0 {tlo/4} {tedge} {tedge} {tlo/2-tedge} {tlo})
+rloip EIP LOIP 100
+rloqp EQP LOQP 100
+rloin EIN LOIN 100
+rloqn EQN LOQN 100
+.ends ramix_lo4
