@@ -13,36 +13,49 @@ xp270 LOQN LOIN LO270 VDD VSS ramix_lo25_phase
 .ends ramix_lo25
 
 * One phase: Y = A.B, A the opening phase, B the closing one. Minimum L for
-* speed; 2 um fingers, the gm/ID tables' finger at L = 0.15 (the kit bins
-* by finger width).
+* speed; fingers of 2 um (2.5 um for the inverter's pfet, the same bin of the
+* kit, 2 to 3 um), the gm/ID tables' finger at L = 0.15 (the kit bins by
+* finger width).
 * A on the inner nfet (drain on the NAND's output NY), B on the outer one
 * (source on VSS). The opening edge goes through the series stack and the
 * inverter's pfet, the slower path; with A inner, B has held the inner node X
 * at VSS for the quarter period before A rises, so the opening edge pays no
 * charge sharing. The closing edge (B falls: the NAND's pfet and the
-* inverter's nfet, the faster path) charges X through A's nfet, which
-* slows the faster path and so brings the two delays, and the pulse's width
-* at mid-swing, towards the quarter period.
+* inverter's nfet, the faster path) charges X through A's nfet, which slows
+* the faster path. A on the outer nfet (inverter pfet 4 um) made the opening
+* edge 8 to 16 ps slower (dead time of 6 to 24 ps between pulses,
+* benches/lo25.sp at the four corners) for ~ 6 uA less.
+* Each path has one nfet and one pfet stage, so the two delays follow the
+* corners together: the widths below set the closing delay to the opening
+* delay plus 1 to 7 ps at the four corners (lo25 bench), a little overlap
+* and no time with all four switches off (design-notes 26).
 .subckt ramix_lo25_phase A B Y VDD VSS
-* NAND2 nfets, 2 um each (one finger): at ss_cold 337 uA/um at VGS = vdd
-* (gm/ID table nfet L = 0.15), the stack ~ 0.3 mA into the NAND's output
-* (~ 14 fF: the inverter's input and the NAND's own drains)
+* NAND2 nfets, 2 um each (one finger): 337 uA/um at VGS = vdd at ss_cold
+* (gm/ID table nfet L = 0.15, python -m ramix.gmid lo25), the stack
+* ~ 0.34 mA into NY (~ 14 fF: the inverter's input and the NAND's own
+* drains). X is one shared diffusion when drawn; each side is given a whole
+* one here
 xna NY A X VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 xnb X B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-* NAND2 pfets, 2 um each (one finger): 88 uA/um at ss_cold (table pfet
-* L = 0.15), one alone pulls NY up on the closing edge
-xpa NY A VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-xpb NY B VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-* inverter into the switch gate (~ 20 fF with wire): as ramix_lobuf's
-* output stage, pfet 6 um (3 fingers) for the slow pfet at 1.62 V, -20 C
-* (a 4 um pfet gave ramix's buffer a 140 ps rise at ss_cold, design notes 4),
-* nfet 2 um (one finger)
+* NAND2 pfets, 4 um each (two fingers, NY in the middle): 88 uA/um at
+* ss_cold (table pfet L = 0.15), 0.35 mA, about the stack's pull-down;
+* one alone pulls NY up on the closing edge. At 2 um the closing edge lagged
+* the opening one by 43 to 75 ps (design-notes 26)
+xpa NY A VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2
++ ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0.0725 nrs=0.0725
+xpb NY B VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2
++ ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0.0725 nrs=0.0725
+* inverter into the switch gate (~ 20 fF of quad gate and wire, plus its own
+* drains): pfet 5 um (two fingers, Y in the middle), 0.44 mA at ss_cold,
+* 0.8 x 1.62 V x ~ 30 fF / 0.44 mA ~ 89 ps (python -m ramix.gmid lo25);
+* 85 ps rise at ss_cold on the lo25 bench against the 120 ps of DR-7. 6 um
+* opened faster: 10 to 15 ps of overlap at tt and ss_cold; 4 um up to 8 ps
+* of dead time (lo25 bench). nfet 2 um (one finger), 0.67 mA at ss_cold:
+* fall ~ 58 ps estimated, 51 ps on the bench
 xni Y NY VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-xpi Y NY VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=3
-+ ad=1.16 as=1.16 pd=9.16 ps=9.16 nrd=0.048 nrs=0.048
+xpi Y NY VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2
++ ad=0.725 as=1.45 pd=5.58 ps=11.16 nrd=0.058 nrs=0.058
 .ends ramix_lo25_phase

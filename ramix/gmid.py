@@ -5,6 +5,7 @@
                                   # the same at every corner of a configuration (its includes too)
     python -m ramix.gmid mgm      # Mgm at each corner: bias, class-AB ratio (DR-8), IIP3 (DR-2)
     python -m ramix.gmid size     # the sizing figures that the blocks' comments cite
+    python -m ramix.gmid lo25     # the I/Q mode's LO generator: L = 0.15 drive and gate C
 
 Each table is a VGS sweep of one device, W ~ 10 um, VSB = 0, at VDS = vdd/2 (nfet
 L = 0.5 um: also a set of VDS values, the output curves of the model), from
@@ -417,8 +418,32 @@ def size():
               f"{IQ * 1e6:g} uA, IF node {IF_DROP} V under vdd: D = {d:.3f} V (vgs = {vgs:.3f} V)")
 
 
+LO25_LOAD = 30e-15    # F, a phase's output: quad gate, 10 fF wire, own drains (ip/ramix_lo25.spice)
+
+
+def lo25():
+    """The LO generator's devices (ip/ramix_lo25.spice) at each corner: drive
+    per um at |VGS| = vdd (VDS = vdd/2) and gate C per um of the L = 0.15
+    tables, the NAND stack against one NAND pfet, and the inverter's 10-90 %
+    edges into LO25_LOAD at that drive."""
+    ensure_tables()
+    dev = {k: design_device("ramix_lo25", k) for k in ("xna", "xpa", "xni", "xpi")}
+    for c in corners():
+        name, vdd = c["name"], c["vdd"]
+        n, p = load(name, "nfet", 0.15), load(name, "pfet", 0.15)
+        i_n, i_p = (float(np.interp(vdd, t["vgs"], t["id_w"])) for t in (n, p))
+        c_n, c_p = (float(np.interp(vdd, t["vgs"], t["cgg"])) / (TABLES[(d, 0.15)][0] * TABLES[(d, 0.15)][1])
+                    for t, d in ((n, "nfet"), (p, "pfet")))
+        rise = 0.8 * vdd * LO25_LOAD / (i_p * dev["xpi"]["w"])
+        fall = 0.8 * vdd * LO25_LOAD / (i_n * dev["xni"]["w"])
+        print(f"{name}: L = 0.15 at |vgs| = {vdd} V: nfet {i_n * 1e6:.1f} uA/um, pfet {i_p * 1e6:.1f} uA/um, "
+              f"cgg nfet {c_n * 1e15:.2f} fF/um, pfet {c_p * 1e15:.2f} fF/um; NAND stack "
+              f"{i_n * dev['xna']['w'] / 2 * 1e6:.0f} uA, one NAND pfet {i_p * dev['xpa']['w'] * 1e6:.0f} uA; "
+              f"inverter into {LO25_LOAD * 1e15:g} fF: rise ~ {rise * 1e12:.0f} ps, fall ~ {fall * 1e12:.0f} ps")
+
+
 def main(argv):
-    commands = {"tables": build_tables, "mgm": mgm, "size": size}
+    commands = {"tables": build_tables, "mgm": mgm, "size": size, "lo25": lo25}
     args = []
     if len(argv) == 3 and argv[0] == "tables" and argv[1] == "--config":
         args = [argv[2]]
