@@ -781,3 +781,67 @@ under the core where layout/top.py places the LO buffers and the south VSS
 strap. Not fixed in this change: the Cs array has to move clear of the
 top's parts (west of the SRC pin, or the top's placement taken from the
 core's outline); the fault stays a listed miss (signoff/pending).
+
+## 26. The I/Q mode's 25 % pulses overlapped by 43 to 75 ps (first cut)
+
+Seen: `signoff sim build/lo25.toml lo25 --corner tt,ss_cold,ss_hot,ff_cold
+--samples 0` (a scratch configuration: ramix_lo25, ramix_quad and
+ramix_ifload on their schematics, benches/lo25.sp) on the first cut of
+ramix_lo25 (NAND2 nfets and pfets 2 um, inverter 2 / 6 um as ramix_lobuf's
+output stage): every pulse 679 to 711 ps wide at mid-swing against the
+quarter period of 636 ps, each one falling 50.6, 74.6, 63.3 and 43.3 ps
+(tt, ss_cold, ss_hot, ff_cold) after the next one rose. I and Q widths
+equal (DR-20's input order holds them within 0.002 ps).
+
+Cause: the closing edge (the closing phase falls: one NAND pfet pulls the
+NAND's output up, the inverter's nfet pulls the gate down) was the slow
+path: a 2 um pfet (0.18 mA at ss_cold, `python -m ramix.gmid lo25`)
+against a 2 um stack (0.34 mA), and the inverter's 6 / 2 ratio put its
+threshold high, so the rising NAND output reached it late and the falling
+one early.
+
+Fix: NAND pfets 4 um and inverter pfet 5 um: gap +5.1, +7.0, +1.3 and
++7.3 ps (a little overlap, never all four switches off), rise 62.6, 84.6,
+81.4, 51.5 ps and fall 43.3, 51.3, 59.8, 33.8 ps at the gates, the
+generator's supply 112.5, 100.4, 103.4, 122.3 uA. Tried on the way (same
+bench): inverter pfet 6 um, 10.5 and 14.8 ps of overlap at tt and ss_cold;
+4 um, -2.1, -3.7, -7.9, +1.2 ps (dead time) with a 101 ps rise at ss_cold;
+inverter nfet 4 um, -8 ps at 130 uA; the opening phase on the outer nfet
+(4 um inverter pfet), dead time of 6 to 24 ps: the opening edge then
+discharges the stack's inner node too.
+
+The gap depends on the gate's wire load: the bench carries 10 fF from
+each phase's output to its switch gate (ramix's estimate for its LO wires
+before the top was drawn). Without it the gap grows to +6.8, +12.2, +3.1 and
++9.0 ps and the supply falls to 82.8 uA at tt: a ramix_iq schematic
+without LO wire loads reads 2 to 5 ps more overlap than the drawn one
+will.
+
+A measurement slip met on the way, in the tests of ramix/pulses.py: the
+gap of the last fall of the record was paired with no rise (the next
+pulse lay past the record's end) and failed the run; the post step takes
+the falls of the window that lie a quarter period or more before its end,
+and requires half a period of record before the window.
+
+## 27. I against Q pulse widths under mismatch: 4.4 ps against the 1 ps aim
+
+Seen: `signoff sim build/lo25.toml lo25 --corner ss_cold --samples 8` on
+the sized ramix_lo25 (note 26): iq_width_diff_ps -2.37 to +4.38 (sigma
+2.13), each width 638.6 to 648.3 ps, gap +7.0 to +12.1 ps; at tt -1.54 to
++2.77 (sigma 1.35), gap +5.2 to +8.1 ps; at ss_hot -2.60 to +4.39 (sigma
+2.19), gap -1.8 to +6.0 ps (one sample with 1.8 ps of dead time). Nominal:
+within 0.002 ps at every corner. The gap's 10 ps aim is missed by 2.1 ps
+in one ss_cold sample.
+
+Cause: each width is the quarter period plus the closing delay less the
+opening one, four stage delays of 40 to 90 ps through 2 to 5 um devices at
+L = 0.15 um; the devices' own threshold and drive mismatch moves each edge
+by ~ 1 ps.
+
+Not fixed: a 1 ps I-Q spread over 8 samples would take ~ 20 to 40 times the
+device area, and the generator's current with it. A width difference dw
+changes the 25 % pulse train's fundamental by pi dw / T: 4.4 ps is 0.047
+dB of I/Q gain ratio, against the 0.3 dB of the image rejection budget
+(architecture, I/Q mode); the image rejection row with mismatch judges
+the whole. The 1 ps aim stands for the nominal widths, which DR-20's input
+order gives at every corner.
