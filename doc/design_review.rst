@@ -107,8 +107,9 @@ figure is schematic (the I/Q mode is not drawn).
        (P1dB finder on a curve that expands, then compresses).
      - Holds: P1dB -11.61 dBm model against -11.91 dBm transistors at tt
        (error 0.30 dB, limit 1.5); model P1dB -13.49 (ss_cold) to -10.46 dBm
-       (ff_cold); at ss_cold -13.49 dBm model against -13.60 dBm
-       transistors (``make model-sweeps``, doc/model_sweeps.md).
+       (ff_cold); at ss_cold -13.31 dBm model against -13.38 dBm
+       transistors, whole mixer extracted (``make model-sweeps`` on
+       b998340, doc/model_sweeps.md).
    * - DR-5 the model compared without the IF followers
      - 0.8 to 1.1 dB of offset against a 1 dB limit.
      - high
@@ -133,8 +134,8 @@ figure is schematic (the I/Q mode is not drawn).
        the deck runs on the extracted core and reads no result from outside
        it (whole run; design-notes 17); ``make p1db`` at ss_cold and tt
        (doc/p1db.md).
-     - P1dB -13.8 dBm at ss_cold (>= -16, extracted, doc/p1db.md, Cex
-       27.8 um): holds. The IF-minimum line is **missed**: margin -0.27 V
+     - P1dB -13.5 dBm at ss_cold (>= -16, whole mixer extracted,
+       ``make p1db`` on b998340, doc/p1db.md): holds. The IF-minimum line is **missed**: margin -0.27 V
        at ss_cold, -0.14 V at ss_hot, -0.09 V at tt, +0.05 V at ff_cold
        (extracted; ``signoff sim`` of class_ab at each corner, Cex 28.14 um,
        design-notes 22), listed (signoff/pending: dr6_if_headroom).
@@ -186,8 +187,8 @@ figure is schematic (the I/Q mode is not drawn).
        model's P1dB at ss_cold against the transistor sweep there).
      - Holds: D within 4.6 mV at IQ and 11.0 mV at 6 IQ at every corner
        (transistor D at 6 IQ 0.37 V at ss_hot, 0.40 V at ss_cold); the
-       model's P1dB at ss_cold -13.49 dBm against -13.60 dBm for the
-       transistors with the core extracted (doc/model_sweeps.md).
+       model's P1dB at ss_cold -13.31 dBm against -13.38 dBm for the
+       transistors with the whole mixer extracted (doc/model_sweeps.md).
    * - DR-11 several copies of the mixer in one bench under mismatch
      - The blocker bench ran the tone alone and the blocker at 0 and 180
        degrees on three copies, the class_ab bench idle and -15 dBm on two.

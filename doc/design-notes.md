@@ -176,9 +176,10 @@ Not fixed: what meets the line is RL down to ~ 1.5 kohm, 3 dB of gain. ramix
 is the receiver's first stage (no LNA ahead of it), so that gain is noise
 figure, and the noise estimate at ss_hot (10.3 dB) would approach its 12 dB
 stretch limit. The compression that the line stands for is measured
-directly: `make p1db` gives -13.8 dBm at ss_cold and -12.2 dBm at tt on
-the extracted core (doc/p1db.md; -13.7 and -12.0 dBm on the transistor
-schematics before the core was drawn), inside DR-6's -16 dBm and the specification's -18 dBm. Listed in
+directly: `make p1db` gives -13.5 dBm at ss_cold and -12.0 dBm at tt on
+the whole mixer extracted (doc/p1db.md; -13.8 and -12.2 dBm with the core
+alone extracted, -13.7 and -12.0 dBm on the transistor schematics before
+the core was drawn), inside DR-6's -16 dBm and the specification's -18 dBm. Listed in
 signoff/pending (dr6_if_headroom).
 
 ## 11. The followers' flicker noise dominated the IF side
