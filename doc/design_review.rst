@@ -105,8 +105,9 @@ figure is schematic (the I/Q mode is not drawn).
        the core extracted on the same 17 levels, p1db_compare.csv); bench
        model (p1db_dbm, if_cm_15_v) at the four corners; tests/test_sweep.py
        (P1dB finder on a curve that expands, then compresses).
-     - Holds: P1dB -11.61 dBm model against -11.91 dBm transistors at tt
-       (error 0.30 dB, limit 1.5); model P1dB -13.49 (ss_cold) to -10.46 dBm
+     - Holds: P1dB -11.44 dBm model against -11.77 dBm transistors at tt
+       (error 0.34 dB, limit 1.5; CI's whole run of 0a063c2 on the whole
+       mixer extracted); model P1dB -13.31 (ss_cold) to -10.48 dBm
        (ff_cold); at ss_cold -13.31 dBm model against -13.38 dBm
        transistors, whole mixer extracted (``make model-sweeps`` on
        b998340, doc/model_sweeps.md).
