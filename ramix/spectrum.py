@@ -308,27 +308,42 @@ def iq_sign(i_d, q_d) -> int:
     return 1 if plus > minus else -1
 
 
-def image_rejection_db(i_d, q_d, i_i, q_i) -> float:
+def image_rejection_db(i_d, q_d, i_i, q_i, s=None) -> float:
     """Image rejection in dB of the ideal I/Q combination (DR-21).
 
     i_d, q_d: 10 MHz phasors of the differential I and Q outputs in the
-    desired-tone run; i_i, q_i: the same in the image run. With s from
-    iq_sign(i_d, q_d),
+    desired-tone run; i_i, q_i: the same in the image run. s (+1 or -1) is
+    the sign in Y = I + j s Q; given, it is the combination that a receiver
+    builds from the pins' convention, fixed beforehand; None takes it from
+    iq_sign(i_d, q_d), the combination under which this desired tone adds.
 
         IRR = 20 log10(|1 + j s q_d/i_d| / |1 + j s q_i/i_i|),
 
     each run over its own I phasor, which for gain ratio g and phase error
     phi is 10 log10[(1 + 2 g cos phi + g^2) / (1 - 2 g cos phi + g^2)],
-    whatever the level of each run's tone at the gate. An image that cancels
-    exactly gives +inf. Raises on a zero or non-finite phasor and when the
-    desired run has no quadrature (see iq_sign).
+    whatever the level of each run's tone at the gate. With a fixed s, an
+    output whose quadrature sense is reversed (Q inverted) gives the same
+    figure negated: the combination selects the image. An image that
+    cancels exactly gives +inf, a desired tone that cancels exactly -inf.
+    Raises on a zero or non-finite phasor, on an s other than +-1, and, with
+    s None, when the desired run has no quadrature (see iq_sign).
     """
-    s = iq_sign(i_d, q_d)
+    if s is None:
+        s = iq_sign(i_d, q_d)
+    elif s not in (1, -1):
+        raise SpectrumError(f"sign s must be +1 or -1, not {s!r}")
     r_d = _ratio(q_d, i_d, "desired Q", "desired I")
     r_i = _ratio(q_i, i_i, "image Q", "image I")
+    _nonzero(q_d, "desired Q")
     _nonzero(q_i, "image Q")
     yd, yi = abs(1 + 1j * s * r_d), abs(1 + 1j * s * r_i)
-    return 20.0 * math.log10(yd / yi) if yi > 0 else math.inf
+    if yd == 0 and yi == 0:
+        raise SpectrumError("both the desired tone and the image cancel: no figure")
+    if yi == 0:
+        return math.inf
+    if yd == 0:
+        return -math.inf
+    return 20.0 * math.log10(yd / yi)
 
 
 def iq_error(i, q) -> tuple[float, float]:

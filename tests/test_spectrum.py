@@ -433,3 +433,27 @@ def test_irr_from_each_runs_own_pair_when_lo_and_if_errors_mix():
     want = 10 * math.log10((1 + 2 * a * math.cos(math.radians(pd)) + a * a)
                            / (1 - 2 * b * math.cos(math.radians(pi)) + b * b))
     assert image_rejection_db(1.0, r_d, 1.0, r_i) == pytest.approx(want, abs=1e-9)
+
+
+def test_irr_with_the_pins_sign_fixed():
+    # Q lags I by 93 degrees with 0.3 dB of gain ratio: s = +1 adds
+    g = 10 ** (0.3 / 20) * np.exp(-1j * np.radians(93.0))
+    auto = image_rejection_db(1.0, g, 1.0, -g)
+    assert image_rejection_db(1.0, g, 1.0, -g, s=1) == pytest.approx(auto)
+    # the same outputs combined with the other sign select the image
+    assert image_rejection_db(1.0, g, 1.0, -g, s=-1) == pytest.approx(-auto)
+    # Q inverted (its phases exchanged): the sign chosen from the desired
+    # run hides it, the pins' sign does not
+    assert image_rejection_db(1.0, -g, 1.0, g) == pytest.approx(auto)
+    assert image_rejection_db(1.0, -g, 1.0, g, s=1) == pytest.approx(-auto)
+
+
+def test_irr_desired_cancelling_under_the_pins_sign():
+    assert image_rejection_db(1.0, 1j, 1.0, -1j, s=1) == -math.inf
+    assert image_rejection_db(1.0, -1j, 1.0, 1j, s=1) == math.inf
+
+
+@pytest.mark.parametrize("s", [0, 2, -0.5, 1j])
+def test_irr_refuses_a_sign_other_than_plus_minus_one(s):
+    with pytest.raises(SpectrumError):
+        image_rejection_db(1.0, -1j, 1.0, 1j, s=s)
