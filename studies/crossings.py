@@ -374,8 +374,8 @@ def write():
             "`make im2-study` (studies/im2_study.py): the same seeds with the kit's mismatch taken away from "
             "one group of devices at a time (mult = 1e12 on each of its instances: in the kit's models mult "
             "only divides the mismatch sigma, and every other instance keeps its draw), on the leaf blocks' "
-            "transistor schematics. Variant none must repeat the bench's figures above where the core is "
-            "the schematic.", ""]
+            "transistor schematics, with the levels above them from ip/ and no wiring C: variant none is "
+            "the product on its schematics, so its figures differ from the drawn mixer's above.", ""]
     out += study
     out += ["", "## Open", ""] + ([f"- {p}" for p in problems] or ["- nothing: every figure is there and within its limit."])
     (ROOT / RECORD).write_text("\n".join(out) + "\n")

@@ -196,7 +196,7 @@ corners beyond the four locked ones and the blocker's second-order product
 over mismatch (`make crossings`, `make im2-study`, doc/crossings.md); the
 power sweep and input 1 dB compression point at tt and ss_cold (`make p1db`,
 doc/p1db.md); the blocker sweep at tt and ff_cold (`make blocker-sweep`,
-doc/blocker_sweep.md), both on the extracted core; the match and gain with
+doc/blocker_sweep.md), both on the whole mixer extracted; the match and gain with
 the MIM plates' overlap taken out of the extractions of the core and of
 the whole mixer (`make mim-check`, doc/mim_check.md, design review DR-16).
 The datasheet, doc/datasheet.md with

@@ -334,6 +334,14 @@ schematics, the same seeds, one group's mismatch taken away at a time
 | the IF followers and sinks | -40.5 | nothing |
 | all four | -103.9 | Mgm's, the replica's and the mirror's mismatch alone leave it at the nominal level |
 
+Rerun with the whole mixer drawn (`make crossings` and `make im2-study`,
+2026-12-24, doc/crossings.md): on the mixer extracted, -72 to -43 dBc at tt
+and -75 to -39 dBc at ss_hot (IIP2 +21.1 and +16.9 dBm in the worst
+samples); the study on the schematics (the leaves' levels from ip/, no
+wiring C) gives -41.7 dBc with all mismatch, -43.8 with the LO chains'
+taken away, -45.1 with the IF loads', -41.7 with the switches' or the
+followers', and -106 dBc with all four: the same two groups set it.
+
 Cause: Mgm's square law puts desired x blocker at 10 MHz on D; a
 balanced commutator with balanced loads keeps it common mode. A duty error
 of the LO (the two buffer chains' threshold mismatch moves their edges, and
