@@ -11,7 +11,7 @@ PYTHON := $(VENV)/bin/python
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-.PHONY: all downconv venv tables mgm size pytest lobuf p1db blocker-sweep layout layout-plot model model-sweeps signoff test pending readme datasheet clean crossings im2-study mim-check budgets
+.PHONY: all downconv venv tables mgm size pytest lobuf p1db blocker-sweep layout layout-plot model model-sweeps iq signoff test pending readme datasheet clean crossings im2-study mim-check budgets
 
 all: downconv
 
@@ -69,10 +69,17 @@ model:
 
 # the whole sign-off, each configuration in signoff/ (the models run
 # simulates the extracted core, so the layout is built first, and the
-# system model's benches load the compiled model)
+# system model's benches load the compiled model); ramix_iq.toml runs the
+# I/Q mode on its leaf blocks' schematics
 signoff: venv layout model
-	st=0; for c in signoff/ramix.toml signoff/core.toml signoff/mixer.toml; do \
+	st=0; for c in signoff/ramix.toml signoff/core.toml signoff/mixer.toml signoff/ramix_iq.toml; do \
 	  signoff run $$c || st=1; done; exit $$st
+
+# the I/Q mode's downconversion at typical (ramix_iq on its leaf blocks'
+# transistor schematics): -40 dBm at 403 MHz, four-phase LO at 393 MHz;
+# prints each path's IF tone and gain
+iq: venv
+	signoff sim signoff/ramix_iq.toml iq_downconv --corner tt
 
 pending:
 	@echo "== signoff/pending: rows, cells and faults not met or not built yet"

@@ -1,0 +1,44 @@
+* ramix_iq iq_blocker: gain change of the desired -40 dBm tone at 403 MHz
+* under a -22 dBm blocker at 413 MHz (design review DR-3), each path, on the
+* I/Q mixer's transistor schematics. One copy of the mixer, three transients
+* in one run, so that all three see the same devices (one mismatch draw):
+* the tone alone; with the blocker at phase 0; at phase 180 degrees. The
+* post step (python -m ramix.post_iq iq_blocker) averages the two
+* with-blocker IF phasors of each path (which cancels the 10 MHz
+* second-order product) and prints the larger change of the two paths
+* (gain_change_db), and, for DR-19, the steepest fall of any IF node over a
+* quarter LO period times the next stage's 1 pF with the tone alone
+* (fall_rate_ua; fall_rate_blk_ua under the blocker), against the least mean
+* drain current of the four follower sinks (sink_ua). The sinks'
+* currents are device probes of the schematic (the kit's id), so this deck
+* runs on the schematic only. Each window opens 1.5 us after the tones start:
+* > 4 x the bias time constant Rb (Cc + Ct) ~ 0.37 us (DR-1).
+.param pblk=-22
+* set by the control section: the blocker off (-300 dB on its level) or on,
+* and its phase in degrees
+.param pbon=-300 phblk=0
+.include $ROOT/benches/harness_iq.spice
+xb P OIP OIN OQP OQN LOIP LOQP LOIN LOQN VDD REF ramix_iq_bench pdbm=-40 p2dbm={pblk+pbon} f2=413e6 ph2={phblk}
+.save v(P) v(OIP) v(OIN) v(OQP) v(OQN) v(xb.xd.IFIP) v(xb.xd.IFIN) v(xb.xd.IFQP) v(xb.xd.IFQN)
+.save @m.xb.xd.xbip.xmsk.msky130_fd_pr__nfet_01v8[id] @m.xb.xd.xbin.xmsk.msky130_fd_pr__nfet_01v8[id]
+.save @m.xb.xd.xbqp.xmsk.msky130_fd_pr__nfet_01v8[id] @m.xb.xd.xbqn.xmsk.msky130_fd_pr__nfet_01v8[id]
+.control
+set num_threads=1
+* the desired tone alone
+tran 25p 2.5u 1.5u 25p
+linearize v(P) v(OIP) v(OIN) v(OQP) v(OQN) v(xb.xd.IFIP) v(xb.xd.IFIN) v(xb.xd.IFQP) v(xb.xd.IFQN) @m.xb.xd.xbip.xmsk.msky130_fd_pr__nfet_01v8[id] @m.xb.xd.xbin.xmsk.msky130_fd_pr__nfet_01v8[id] @m.xb.xd.xbqp.xmsk.msky130_fd_pr__nfet_01v8[id] @m.xb.xd.xbqn.xmsk.msky130_fd_pr__nfet_01v8[id]
+wrdata iq_blocker_alone.wrdata v(P) v(OIP) v(OIN) v(OQP) v(OQN) v(xb.xd.IFIP) v(xb.xd.IFIN) v(xb.xd.IFQP) v(xb.xd.IFQN) @m.xb.xd.xbip.xmsk.msky130_fd_pr__nfet_01v8[id] @m.xb.xd.xbin.xmsk.msky130_fd_pr__nfet_01v8[id] @m.xb.xd.xbqp.xmsk.msky130_fd_pr__nfet_01v8[id] @m.xb.xd.xbqn.xmsk.msky130_fd_pr__nfet_01v8[id]
+* with the blocker at phase 0
+alterparam pbon=0
+reset
+tran 25p 2.5u 1.5u 25p
+linearize v(P) v(OIP) v(OIN) v(OQP) v(OQN) v(xb.xd.IFIP) v(xb.xd.IFIN) v(xb.xd.IFQP) v(xb.xd.IFQN) @m.xb.xd.xbip.xmsk.msky130_fd_pr__nfet_01v8[id] @m.xb.xd.xbin.xmsk.msky130_fd_pr__nfet_01v8[id] @m.xb.xd.xbqp.xmsk.msky130_fd_pr__nfet_01v8[id] @m.xb.xd.xbqn.xmsk.msky130_fd_pr__nfet_01v8[id]
+wrdata iq_blocker_ph0.wrdata v(P) v(OIP) v(OIN) v(OQP) v(OQN) v(xb.xd.IFIP) v(xb.xd.IFIN) v(xb.xd.IFQP) v(xb.xd.IFQN) @m.xb.xd.xbip.xmsk.msky130_fd_pr__nfet_01v8[id] @m.xb.xd.xbin.xmsk.msky130_fd_pr__nfet_01v8[id] @m.xb.xd.xbqp.xmsk.msky130_fd_pr__nfet_01v8[id] @m.xb.xd.xbqn.xmsk.msky130_fd_pr__nfet_01v8[id]
+* with the blocker at phase 180 degrees
+alterparam phblk=180
+reset
+tran 25p 2.5u 1.5u 25p
+linearize v(P) v(OIP) v(OIN) v(OQP) v(OQN) v(xb.xd.IFIP) v(xb.xd.IFIN) v(xb.xd.IFQP) v(xb.xd.IFQN) @m.xb.xd.xbip.xmsk.msky130_fd_pr__nfet_01v8[id] @m.xb.xd.xbin.xmsk.msky130_fd_pr__nfet_01v8[id] @m.xb.xd.xbqp.xmsk.msky130_fd_pr__nfet_01v8[id] @m.xb.xd.xbqn.xmsk.msky130_fd_pr__nfet_01v8[id]
+wrdata iq_blocker_ph180.wrdata v(P) v(OIP) v(OIN) v(OQP) v(OQN) v(xb.xd.IFIP) v(xb.xd.IFIN) v(xb.xd.IFQP) v(xb.xd.IFQN) @m.xb.xd.xbip.xmsk.msky130_fd_pr__nfet_01v8[id] @m.xb.xd.xbin.xmsk.msky130_fd_pr__nfet_01v8[id] @m.xb.xd.xbqp.xmsk.msky130_fd_pr__nfet_01v8[id] @m.xb.xd.xbqn.xmsk.msky130_fd_pr__nfet_01v8[id]
+.endc
+.end
