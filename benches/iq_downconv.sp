@@ -3,9 +3,10 @@
 * (python -m ramix.post_iq iq_downconv) prints each path's IF tone (if_i_mhz,
 * if_q_mhz) and gain (gain_i_db, gain_q_db: the differential IF output over
 * the RF port voltage). Window: the last 1 us of 1.5 us. The small tone moves
-* no bias; what settles is the IF nodes from the operating point (LO low on
-* all four phases, every switch off) to their running level, RL CL ~ 8 ns,
-* and the NB filter, ~ 10 ns: 0.5 us is ample, as in benches/downconv.sp.
+* no bias; what settles is the IF nodes from the operating point (the bench
+* LO at its t = 0 levels: LO270's switch carries all of IQ) to their running
+* level, RL CL ~ 8 ns, and the NB filter, ~ 10 ns: 0.5 us is ample, as in
+* benches/downconv.sp.
 .include $ROOT/benches/harness_iq.spice
 xb P OIP OIN OQP OQN LOIP LOQP LOIN LOQN VDD REF ramix_iq_bench pdbm=-40
 .save v(P) v(OIP) v(OIN) v(OQP) v(OQN)
