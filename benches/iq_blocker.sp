@@ -11,8 +11,12 @@
 * (fall_rate_ua; fall_rate_blk_ua under the blocker), against the least mean
 * drain current of the four follower sinks (sink_ua). The sinks'
 * currents are device probes of the schematic (the kit's id), so this deck
-* runs on the schematic only. Each window opens 1.5 us after the tones start:
-* > 4 x the bias time constant Rb (Cc + Ct) ~ 0.37 us (DR-1).
+* runs on the schematic only. Each window is the last 1 us of its run (the
+* shortest coherent window on the 1 MHz grid). With the blocker the window
+* opens 1.5 us after the tones start: > 4 x the bias time constant
+* Rb (Cc + Ct) ~ 0.37 us (DR-1); the -40 dBm tone alone moves no bias and
+* its window opens after 0.5 us, as in iq_downconv (the IF nodes settle in
+* ~ 8 ns).
 .param pblk=-22
 * set by the control section: the blocker off (-300 dB on its level) or on,
 * and its phase in degrees
@@ -25,7 +29,7 @@ xb P OIP OIN OQP OQN LOIP LOQP LOIN LOQN VDD REF ramix_iq_bench pdbm=-40 p2dbm={
 .control
 set num_threads=1
 * the desired tone alone
-tran 25p 2.5u 1.5u 25p
+tran 25p 1.5u 0.5u 25p
 linearize v(P) v(OIP) v(OIN) v(OQP) v(OQN) v(xb.xd.IFIP) v(xb.xd.IFIN) v(xb.xd.IFQP) v(xb.xd.IFQN) @m.xb.xd.xbip.xmsk.msky130_fd_pr__nfet_01v8[id] @m.xb.xd.xbin.xmsk.msky130_fd_pr__nfet_01v8[id] @m.xb.xd.xbqp.xmsk.msky130_fd_pr__nfet_01v8[id] @m.xb.xd.xbqn.xmsk.msky130_fd_pr__nfet_01v8[id]
 wrdata iq_blocker_alone.wrdata v(P) v(OIP) v(OIN) v(OQP) v(OQN) v(xb.xd.IFIP) v(xb.xd.IFIN) v(xb.xd.IFQP) v(xb.xd.IFQN) @m.xb.xd.xbip.xmsk.msky130_fd_pr__nfet_01v8[id] @m.xb.xd.xbin.xmsk.msky130_fd_pr__nfet_01v8[id] @m.xb.xd.xbqp.xmsk.msky130_fd_pr__nfet_01v8[id] @m.xb.xd.xbqn.xmsk.msky130_fd_pr__nfet_01v8[id]
 * with the blocker at phase 0

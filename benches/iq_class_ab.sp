@@ -4,9 +4,11 @@
 * transistor schematics, two transients in one run, so that both see the
 * same devices (one mismatch draw: the sign-off keeps a run's mismatch
 * across alterparam and reset, and the ratio rests on the replica matching
-* Mgm): idle (no RF) and loaded (-15 dBm at 403 MHz). The loaded window opens
-* 1.5 us after the tone starts (> 4 Rb (Cc + Ct) ~ 0.37 us, DR-1), as in
-* benches/class_ab.sp; the post step (python -m ramix.post_iq iq_class_ab)
+* Mgm): idle (no RF) and loaded (-15 dBm at 403 MHz). Each window is the
+* last 1 us of its run. The loaded window opens 1.5 us after the tone
+* starts (> 4 Rb (Cc + Ct) ~ 0.37 us, DR-1), as in benches/class_ab.sp; the
+* idle one after 0.3 us, as in iq_power (no RF: only the IF nodes, ~ 8 ns,
+* and the NB filter, ~ 10 ns, settle from the operating point); the post step (python -m ramix.post_iq iq_class_ab)
 * prints current_ratio, the gate's drift over the window, the lowest IF node
 * and the lowest IF output.
 * available power at 403 MHz, dBm; the control section sets it: idle, then
@@ -18,7 +20,7 @@ xb P OIP OIN OQP OQN LOIP LOQP LOIN LOQN VDD REF ramix_iq_bench pdbm={prf}
 .control
 set num_threads=1
 * idle: the RF source's EMF is 0 (-300 dBm), its 50 ohm stays
-tran 25p 2.5u 1.5u 25p
+tran 25p 1.3u 0.3u 25p
 linearize i(v.xb.xbd.vls)
 wrdata iq_class_ab_idle.wrdata i(v.xb.xbd.vls)
 * loaded: -15 dBm

@@ -45,4 +45,13 @@ cwrv RFIN VSS 125f
 * RFIN to G: extraction of ramix_core, 683.4 fF (most of it metal4 over
 * metal3 under Cc's nine top plates, ~ 72 fF a unit, DR-16)
 cwrg RFIN G 683f
+* Estimated LO wires from each 25 % gate to its switch gate, ~ 50 um, 10 fF
+* each: the estimate ramix's top carried for its LO buffer wires before it
+* was drawn, and the load benches/lo25.sp sizes the gap between adjacent
+* pulses with (design notes 26: without it a pulse pair overlaps 2 to 5 ps
+* more)
+cwl0 LO0 VSS 10f
+cwl90 LO90 VSS 10f
+cwl180 LO180 VSS 10f
+cwl270 LO270 VSS 10f
 .ends ramix_iq

@@ -143,6 +143,7 @@ def iq_blocker():
         emit(f"gain_change_{name}_db", changes[name])
         emit(f"im2_{name}_dbc", sp.im2_dbc(g[1:]))
     emit("gain_change_db", max(changes.values()))
+    emit("gain_alone_i_db", sp.gain_db(ph["i"][0], port[0]))
     emit("fall_rate_ua", 1e6 * rates[0] * C_NEXT)
     emit("fall_rate_blk_ua", 1e6 * max(rates[1:]) * C_NEXT)
     emit("sink_ua", 1e6 * sink)
