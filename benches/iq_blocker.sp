@@ -7,8 +7,8 @@
 * with-blocker IF phasors of each path (which cancels the 10 MHz
 * second-order product) and prints the larger change of the two paths
 * (gain_change_db), and, for DR-19, the steepest fall of any IF node over a
-* quarter LO period times the next stage's 1 pF with the tone alone
-* (fall_rate_ua; fall_rate_blk_ua under the blocker), against the least mean
+* quarter LO period times the next stage's 1 pF, the worst of the three runs
+* (fall_rate_ua; fall_rate_alone_ua with the tone alone), against the least mean
 * drain current of the four follower sinks (sink_ua). The sinks'
 * currents are device probes of the schematic (the kit's id), so this deck
 * runs on the schematic only. Each window is the last 1 us of its run (the

@@ -118,12 +118,12 @@ def iq_blocker():
     follower sinks' drain currents (the kit's id, schematic device probes).
 
     DR-19's slope: the steepest fall of any IF node over one switch's
-    quarter period, times the next stage's 1 pF, in the run of the desired
-    tone alone (fall_rate_ua: the class-AB current at its small-signal level,
-    the case of the architecture's (3/4) IQ / CL budget), and apart the
-    same under the blocker (fall_rate_blk_ua, where the class-AB peaks
-    raise it); sink_ua, the least mean sink current of the four followers
-    over the three runs."""
+    quarter period, times the next stage's 1 pF: fall_rate_ua, the worst of
+    the three runs (under the blocker, whose class-AB peaks raise the
+    current), and apart fall_rate_alone_ua, in the run of the desired tone
+    alone (the current near its quiescent level, the case of the
+    architecture's (3/4) IQ / CL budget); sink_ua, the least mean sink
+    current of the four followers over the three runs."""
     runs = [load(f"iq_blocker_{k}.wrdata") for k in ("alone", "ph0", "ph180")]
     changes, rates, sink = {}, [], math.inf
     ph = {"i": [], "q": []}
@@ -144,8 +144,8 @@ def iq_blocker():
         emit(f"im2_{name}_dbc", sp.im2_dbc(g[1:]))
     emit("gain_change_db", max(changes.values()))
     emit("gain_alone_i_db", sp.gain_db(ph["i"][0], port[0]))
-    emit("fall_rate_ua", 1e6 * rates[0] * C_NEXT)
-    emit("fall_rate_blk_ua", 1e6 * max(rates[1:]) * C_NEXT)
+    emit("fall_rate_ua", 1e6 * max(rates) * C_NEXT)
+    emit("fall_rate_alone_ua", 1e6 * rates[0] * C_NEXT)
     emit("sink_ua", 1e6 * sink)
 
 
