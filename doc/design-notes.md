@@ -845,3 +845,66 @@ dB of I/Q gain ratio, against the 0.3 dB of the image rejection budget
 (architecture, I/Q mode); the image rejection row with mismatch judges
 the whole. The 1 ps aim stands for the nominal widths, which DR-20's input
 order gives at every corner.
+
+## 28. The I/Q top's input match on the schematics: DR-18's resonance window at ss_cold
+
+Seen: `signoff run signoff/ramix_iq.toml -j 4` (ramix_iq on its leaf
+blocks' transistor schematics, the front end's extracted C as estimated
+wire loads in ip/ramix_iq.spice): iq_s11 worst S11 -20.76, -10.78, -13.51,
+-13.67 dB and f_res 397.9, 379.0, 418.5, 418.9 MHz (tt, ss_cold, ss_hot,
+ff_cold), gate swing 4.02, 3.30, 4.24, 3.78. The core alone extracted
+(core_s11, doc/mim_check.md) gives -20.45, -10.64, -13.69, -13.78 dB and
+397.5, 378.6, 418.0, 418.6 MHz: the four wire loads reproduce the drawn
+front end within 0.34 dB and 0.5 MHz, as DR-18 asks (within 0.5 dB of
+core_s11). DR-18's resonance window, 382 to 422 MHz, is missed at ss_cold
+by 3 MHz, as the extracted core itself misses it (378.6 MHz,
+doc/mim_check.md). Not fixed here: the
+front end's blocks are ramix's, unchanged, and S11 holds -8 dB with 2.8 dB
+to spare there (signoff/pending, dr18_iq_f_res).
+
+The wire loads are the extraction's by net pair at this commit (`signoff
+extract signoff/core.toml ramix_core`): G-SRC 80.9 fF where DR-18 quotes
+79 fF; 81 fF is used.
+
+## 29. The I/Q IF nodes fall faster than DR-19's 40 uA budget
+
+Seen: iq_blocker in the same whole run prints the steepest fall of any IF
+node over one switch's quarter period (25 samples, 625 ps) times the next
+stage's 1 pF: with the desired tone alone 45.3, 38.5, 50.2, 52.3 uA (tt,
+ss_cold, ss_hot, ff_cold), 44.3 to 51.0 uA over the 8 samples at ss_hot;
+the worst of the three runs (under the -22 dBm blocker) 120.4, 101.0,
+130.4, 154.0 uA, 122.1 to 131.2 uA over the samples; the followers' sinks
+carry 57.9 to 62.0 uA. DR-19's budget is 40 uA against 60 uA at every
+corner. The gain rows hold: blocker gain change 0.065, 0.032, 0.186,
+0.072 dB, at most 0.195 dB over the samples (limit 1 dB).
+
+Cause: the budget is the quiescent slope (3/4) IQ / CL; the bench's tone
+rides on it. Per LO cycle the tone-alone fall rate has a median of 38.6 uA
+at tt (32.8 at ss_cold, 43.8 at ff_cold, where CL is at its low corner),
+the budget's figure, and the -40 dBm tone's own current moves it by about
++-17 % over the IF period. Under the blocker the class-AB current's
+peaks at the blocker's beat take the slope to 1.7 to 2.6 times the sink
+current, so the followers slew for part of some
+quarters; the 10 MHz gain moves by 0.2 dB at most.
+
+Not fixed: ramix_ifload and ramix_ifbuf are ramix's, unchanged by the I/Q
+mode's interfaces; holding 60 uA under the blocker would take CL near
+10 pF (3.9 pF x 154 / 60; the IF pole near 7.6 MHz) or sinks of ~ 155 uA
+(four of them, ~ 0.7 mW more at 1.8 V). The aim stays in signoff/pending (dr19_iq_fall_rate); the
+rows judge the gain change.
+
+## 30. The planted Q swap is invisible to the image rejection figure
+
+The fault iq_q_swapped (tests/faults/iq_q_swapped.patch) exchanges LO90 and
+LO270 where ramix_iq wires ramix_lo25 to the quad, so the differential Q
+output changes sign. On a patched copy, `signoff sim
+signoff/ramix_iq.toml irr iq_downconv --corner tt --samples 0`: irr_db
+110.43 dB, as unpatched, gains 17.234 dB on both paths as unpatched;
+q_phase_deg -90 against +90. Cause: the DR-21 figure chooses the sign s of
+I + j s Q from the desired run so that the tone adds, so a sign flip of Q
+is absorbed in s; the swap does change which sideband a combiner with the
+fixed sign of the pin convention selects. The row image_rejection cannot
+catch it as defined; the fault stands as a listed miss in signoff/pending
+(ramix_iq:faults:iq_q_swapped). A row on the quadrature sense (irr's
+q_phase_deg, +90 degrees for the 403 MHz tone with the bench's phase order)
+would catch it; it is not one of the I/Q mode's rows yet.
