@@ -9,8 +9,10 @@
 * chosen from the desired run), tilt_db (vgs over the port voltage, image over
 * desired), port_irr_db (the port-referred ratio), gain_ratio_db and
 * phase_error_deg (of the desired run). Each window is the last 1 us of
-* 1.5 us: at -40 dBm no bias moves, the IF nodes settle from the operating
-* point in ~ 8 ns (RL CL), as in iq_downconv.
+* 1.2 us: at -40 dBm no bias moves, the IF nodes settle from the operating
+* point in ~ 8 ns (RL CL), as in iq_downconv; 0.2 against 0.5 us of settling
+* gave 110.41 against 110.43 dB nominal and 45.103, 54.738 against 45.103,
+* 54.738 dB on two mismatch samples at tt (signoff sim).
 * RF frequency, set by the control section
 .param frf=403e6
 .include $ROOT/benches/harness_iq.spice
@@ -19,13 +21,13 @@ xb P OIP OIN OQP OQN LOIP LOQP LOIN LOQN VDD REF ramix_iq_bench pdbm=-40 f={frf}
 .control
 set num_threads=1
 * the desired tone, 403 MHz
-tran 25p 1.5u 0.5u 25p
+tran 25p 1.2u 0.2u 25p
 linearize v(P) v(OIP) v(OIN) v(OQP) v(OQN) v(xb.xd.G) v(xb.SRC)
 wrdata irr_desired.wrdata v(P) v(OIP) v(OIN) v(OQP) v(OQN) v(xb.xd.G) v(xb.SRC)
 * the image, 383 MHz
 alterparam frf=383e6
 reset
-tran 25p 1.5u 0.5u 25p
+tran 25p 1.2u 0.2u 25p
 linearize v(P) v(OIP) v(OIN) v(OQP) v(OQN) v(xb.xd.G) v(xb.SRC)
 wrdata irr_image.wrdata v(P) v(OIP) v(OIN) v(OQP) v(OQN) v(xb.xd.G) v(xb.SRC)
 .endc
