@@ -848,7 +848,8 @@ order gives at every corner.
 
 ## 28. The I/Q top's input match on the schematics: DR-18's resonance window at ss_cold
 
-Seen: `signoff run signoff/ramix_iq.toml -j 4` (ramix_iq on its leaf
+Seen: the whole run `signoff run signoff/ramix_iq.toml -j 4` (11 min 11 s
+wall; ramix_iq on its leaf
 blocks' transistor schematics, the front end's extracted C as estimated
 wire loads in ip/ramix_iq.spice): iq_s11 worst S11 -20.76, -10.78, -13.51,
 -13.67 dB and f_res 397.9, 379.0, 418.5, 418.9 MHz (tt, ss_cold, ss_hot,
@@ -900,7 +901,10 @@ LO270 where ramix_iq wires ramix_lo25 to the quad, so the differential Q
 output changes sign. On a patched copy, `signoff sim
 signoff/ramix_iq.toml irr iq_downconv --corner tt --samples 0`: irr_db
 110.43 dB, as unpatched, gains 17.234 dB on both paths as unpatched;
-q_phase_deg -90 against +90. Cause: the DR-21 figure chooses the sign s of
+q_phase_deg -90 against +90. The fault check of the whole run (`signoff
+run signoff/ramix_iq.toml -j 4`, 0.2 us irr settling) gave irr_db 110.413,
+102.001, 94.079, 93.383 dB (tt, ss_cold, ss_hot, ff_cold) patched, the
+unpatched figures to the last digit. Cause: the DR-21 figure chooses the sign s of
 I + j s Q from the desired run so that the tone adds, so a sign flip of Q
 is absorbed in s; the swap does change which sideband a combiner with the
 fixed sign of the pin convention selects. The row image_rejection cannot
