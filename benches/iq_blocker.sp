@@ -13,10 +13,10 @@
 * currents are device probes of the schematic (the kit's id), so this deck
 * runs on the schematic only. Each window is the last 1 us of its run (the
 * shortest coherent window on the 1 MHz grid). With the blocker the window
-* opens 1 us after the tones start, 2.7 x the bias time constant
-* Rb (Cc + Ct) ~ 0.37 us (DR-1): against 1.5 us (4 x, ramix's benches) it
-* moved gain_change_db by 0.0000 dB at ss_hot and 0.0002 dB at ff_cold
-* (signoff sim, --samples 0). The -40 dBm tone alone moves no bias: its
+* opens 1.5 us after the tones start, 4 x the bias time constant
+* Rb (Cc + Ct) ~ 0.37 us, as design review DR-1 asks of every large-signal
+* bench (at 1 us, 2.7 x, gain_change_db moved by 0.0002 dB at most at ss_hot
+* and ff_cold, signoff sim --samples 0). The -40 dBm tone alone moves no bias: its
 * window opens after 0.2 us, as in iq_downconv (the IF nodes settle from the
 * operating point in ~ 8 ns).
 .param pblk=-22
@@ -37,13 +37,13 @@ wrdata iq_blocker_alone.wrdata v(P) v(OIP) v(OIN) v(OQP) v(OQN) v(xb.xd.IFIP) v(
 * with the blocker at phase 0
 alterparam pbon=0
 reset
-tran 25p 2u 1u 25p
+tran 25p 2.5u 1.5u 25p
 linearize v(P) v(OIP) v(OIN) v(OQP) v(OQN) v(xb.xd.IFIP) v(xb.xd.IFIN) v(xb.xd.IFQP) v(xb.xd.IFQN) @m.xb.xd.xbip.xmsk.msky130_fd_pr__nfet_01v8[id] @m.xb.xd.xbin.xmsk.msky130_fd_pr__nfet_01v8[id] @m.xb.xd.xbqp.xmsk.msky130_fd_pr__nfet_01v8[id] @m.xb.xd.xbqn.xmsk.msky130_fd_pr__nfet_01v8[id]
 wrdata iq_blocker_ph0.wrdata v(P) v(OIP) v(OIN) v(OQP) v(OQN) v(xb.xd.IFIP) v(xb.xd.IFIN) v(xb.xd.IFQP) v(xb.xd.IFQN) @m.xb.xd.xbip.xmsk.msky130_fd_pr__nfet_01v8[id] @m.xb.xd.xbin.xmsk.msky130_fd_pr__nfet_01v8[id] @m.xb.xd.xbqp.xmsk.msky130_fd_pr__nfet_01v8[id] @m.xb.xd.xbqn.xmsk.msky130_fd_pr__nfet_01v8[id]
 * with the blocker at phase 180 degrees
 alterparam phblk=180
 reset
-tran 25p 2u 1u 25p
+tran 25p 2.5u 1.5u 25p
 linearize v(P) v(OIP) v(OIN) v(OQP) v(OQN) v(xb.xd.IFIP) v(xb.xd.IFIN) v(xb.xd.IFQP) v(xb.xd.IFQN) @m.xb.xd.xbip.xmsk.msky130_fd_pr__nfet_01v8[id] @m.xb.xd.xbin.xmsk.msky130_fd_pr__nfet_01v8[id] @m.xb.xd.xbqp.xmsk.msky130_fd_pr__nfet_01v8[id] @m.xb.xd.xbqn.xmsk.msky130_fd_pr__nfet_01v8[id]
 wrdata iq_blocker_ph180.wrdata v(P) v(OIP) v(OIN) v(OQP) v(OQN) v(xb.xd.IFIP) v(xb.xd.IFIN) v(xb.xd.IFQP) v(xb.xd.IFQN) @m.xb.xd.xbip.xmsk.msky130_fd_pr__nfet_01v8[id] @m.xb.xd.xbin.xmsk.msky130_fd_pr__nfet_01v8[id] @m.xb.xd.xbqp.xmsk.msky130_fd_pr__nfet_01v8[id] @m.xb.xd.xbqn.xmsk.msky130_fd_pr__nfet_01v8[id]
 .endc

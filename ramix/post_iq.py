@@ -28,6 +28,14 @@ F_IMAGE = 383e6
 # fall rate is taken, one switch's conduction (DR-19)
 FALL_SPAN = 25
 C_NEXT = 1e-12          # the next stage's load on each IF output
+# The pins' quadrature convention: with LOQP a quarter period after LOIP (the
+# bench LO's order, ramix_lo4), IFOUTQ leads IFOUTI by 90 degrees for an RF
+# tone above the LO (the low-side LO's wanted band), so a receiver selects
+# that band with Y = I + j s Q, s = -1, and the image with s = +1. The
+# image-rejection row combines with this fixed sign (the datasheet's
+# convention), not one chosen from the run: an output whose quadrature sense
+# is reversed then reads as the image selected.
+PIN_SIGN = -1
 
 
 def _pair(c, k):
@@ -65,16 +73,16 @@ def irr():
             if abs(line - F_IF) > 0.1e6:
                 raise sp.SpectrumError(f"irr {key} run: strongest {name} line at {line / 1e6:.2f} MHz, not 10")
     d, m = runs["desired"], runs["image"]
-    s = sp.iq_sign(d["i"], d["q"])
-    emit("irr_db", sp.image_rejection_db(d["i"], d["q"], m["i"], m["q"]))
+    s = PIN_SIGN
+    emit("irr_db", sp.image_rejection_db(d["i"], d["q"], m["i"], m["q"], s=s))
     emit("tilt_db", sp.loop_tilt_db(d["g"], d["p"], m["g"], m["p"]))
     y_d, y_i = d["i"] + 1j * s * d["q"], m["i"] + 1j * s * m["q"]
     emit("port_irr_db", sp.port_referred_irr_db(y_d, d["p"], y_i, m["p"]))
     gain_ratio_db, phase_error_deg = sp.iq_error(d["i"], d["q"])
     emit("gain_ratio_db", gain_ratio_db)
     emit("phase_error_deg", phase_error_deg)
-    # not a row: the quadrature sense, arg(Q/I) of the desired tone (+90 or
-    # -90 degrees), which says which sideband I + jQ selects
+    # not a row: the quadrature sense, arg(Q/I) of the desired tone (+90
+    # degrees under the pins' convention, PIN_SIGN)
     emit("q_phase_deg", math.degrees(cmath.phase(d["q"] / d["i"])))
     emit("gain_i_db", sp.gain_db(d["i"], d["p"]))
 

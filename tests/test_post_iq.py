@@ -29,15 +29,16 @@ def test_iq_downconv_each_path(tmp_path, monkeypatch, capsys):
 
 
 def irr_records(tmp_path, g, phi_deg, q_sign=1):
-    """Desired run: Q lags I by 90 + phi degrees with gain ratio g; image run:
-    the IF path's sense reversed (Q leads). q_sign = -1 inverts Q in both."""
+    """Desired run: Q leads I by 90 + phi degrees with gain ratio g (the pins'
+    convention, post_iq.PIN_SIGN); image run: the IF path's sense reversed
+    (Q lags). q_sign = -1 inverts Q in both."""
     phi = math.radians(phi_deg)
     for key, f_rf, sense, level in (("desired", 403e6, 1, 1.0), ("image", 383e6, -1, 1.2)):
         t = record()
         port = 3e-3 * np.cos(2 * np.pi * f_rf * t)
         gate = level * 4 * 3e-3 * np.cos(2 * np.pi * f_rf * t)
         vi = 0.02 * level * np.cos(W_IF * t)
-        vq = q_sign * 0.02 * level * g * np.cos(W_IF * t - sense * (np.pi / 2 + phi))
+        vq = q_sign * 0.02 * level * g * np.cos(W_IF * t + sense * (np.pi / 2 + phi))
         write(tmp_path, f"irr_{key}.wrdata", t, port, 0.8 + vi / 2, 0.8 - vi / 2,
               0.8 + vq / 2, 0.8 - vq / 2, 0.74 + gate, 0 * t)
 
@@ -56,19 +57,19 @@ def test_irr_known_error(tmp_path, monkeypatch, capsys):
     # the image reaches the gate 1.2 times stronger: tilt, not IRR
     assert f["tilt_db"] == pytest.approx(20 * math.log10(1.2), abs=1e-4)
     assert f["port_irr_db"] == pytest.approx(want - 20 * math.log10(1.2), abs=1e-3)
-    assert f["q_phase_deg"] == pytest.approx(-93.0, abs=1e-3)
+    assert f["q_phase_deg"] == pytest.approx(93.0, abs=1e-3)
 
 
-def test_irr_q_inverted_reads_the_same(tmp_path, monkeypatch, capsys):
-    """Q inverted in both runs: the sign of I + jsQ follows the desired run,
-    so irr_db stays; only q_phase_deg shows it."""
+def test_irr_q_inverted_selects_the_image(tmp_path, monkeypatch, capsys):
+    """Q inverted in both runs (its phases exchanged): the pins' fixed sign
+    of I + jsQ now selects the image, and irr_db reads the figure negated."""
     irr_records(tmp_path, 1.0, 1.0, q_sign=-1)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post_iq.main(["irr"]) == 0
     f = figures(capsys)
     c = math.cos(math.radians(1.0))
-    assert f["irr_db"] == pytest.approx(10 * math.log10((2 + 2 * c) / (2 - 2 * c)), abs=1e-3)
-    assert f["q_phase_deg"] == pytest.approx(89.0, abs=1e-3)
+    assert f["irr_db"] == pytest.approx(-10 * math.log10((2 + 2 * c) / (2 - 2 * c)), abs=1e-3)
+    assert f["q_phase_deg"] == pytest.approx(-89.0, abs=1e-3)
 
 
 def test_fall_rate_of_a_ramp():

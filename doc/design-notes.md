@@ -909,7 +909,7 @@ mode's interfaces; holding 60 uA under the blocker would take CL near
 (four of them, ~ 0.7 mW more at 1.8 V). The aim stays in signoff/pending (dr19_iq_fall_rate); the
 rows judge the gain change.
 
-## 30. The planted Q swap is invisible to the image rejection figure
+## 30. The planted Q swap was invisible to the image rejection figure
 
 The fault iq_q_swapped (tests/faults/iq_q_swapped.patch) exchanges LO90 and
 LO270 where ramix_iq wires ramix_lo25 to the quad, so the differential Q
@@ -922,8 +922,16 @@ run signoff/ramix_iq.toml -j 4`, 0.2 us irr settling) gave irr_db 110.413,
 unpatched figures to the last digit. Cause: the DR-21 figure chooses the sign s of
 I + j s Q from the desired run so that the tone adds, so a sign flip of Q
 is absorbed in s; the swap does change which sideband a combiner with the
-fixed sign of the pin convention selects. The row image_rejection cannot
-catch it as defined; the fault stands as a listed miss in signoff/pending
-(ramix_iq:faults:iq_q_swapped). A row on the quadrature sense (irr's
-q_phase_deg, +90 degrees for the 403 MHz tone with the bench's phase order)
-would catch it; it is not one of the I/Q mode's rows yet.
+fixed sign of the pin convention selects.
+
+Fix: a receiver combines the outputs with one sign, fixed by the pins'
+convention, not one found from its own signal. The convention is now
+written down (ramix/post_iq.py, PIN_SIGN; the datasheet): with LOQP a
+quarter period after LOIP, IFOUTQ leads IFOUTI by 90 degrees for a tone
+above the LO, so Y = I - jQ selects the wanted band. The image-rejection
+row combines with that sign (ramix/spectrum.py's image_rejection_db takes
+it as s); DR-21's equation, each run over its own I phasor, is unchanged.
+Unpatched, the figure is the same (`signoff sim signoff/ramix_iq.toml irr
+--corner tt --samples 0`: 110.41 dB); on the patched copy it reads the
+image selected, -135.44 dB, and image_rejection catches the fault; its
+pending row is gone.
