@@ -68,12 +68,22 @@ model:
 	openvaf model/ramix.va -o build/model/ramix.osdi
 
 # the whole sign-off, each configuration in signoff/ (the models run
-# simulates the extracted core, so the layout is built first, and the
-# system model's benches load the compiled model); ramix_iq.toml runs the
-# I/Q mode on its leaf blocks' schematics
+# simulates the whole mixer extracted, so the layout is built first, and the
+# system model's benches load the compiled model). ramix_iq.toml (the I/Q
+# mode on its leaf blocks' schematics) runs beside the others on IQ_J
+# simulations at once, filling the cores that ramix.toml's longest benches
+# leave idle; its report is printed after theirs. Every run is whole, and
+# any failing run fails the target.
+IQ_J ?= 3
 signoff: venv layout model
-	st=0; for c in signoff/ramix.toml signoff/core.toml signoff/mixer.toml signoff/ramix_iq.toml; do \
-	  signoff run $$c || st=1; done; exit $$st
+	@mkdir -p build
+	st=0; \
+	signoff run signoff/ramix_iq.toml -j $(IQ_J) > build/signoff_ramix_iq.log 2>&1 & iq=$$!; \
+	for c in signoff/ramix.toml signoff/core.toml signoff/mixer.toml; do \
+	  signoff run $$c || st=1; done; \
+	wait $$iq || st=1; \
+	echo "== signoff run signoff/ramix_iq.toml -j $(IQ_J) (beside the runs above)"; \
+	cat build/signoff_ramix_iq.log; exit $$st
 
 # the I/Q mode's downconversion at typical (ramix_iq on its leaf blocks'
 # transistor schematics): -40 dBm at 403 MHz, four-phase LO at 393 MHz;

@@ -7,8 +7,12 @@
 * IF phasors, which cancels the 10 MHz second-order product of the two tones,
 * and prints the magnitude of the change (gain_change_db) and that product
 * apart (im2_dbc), and the same change at the core's IF nodes, ahead of the
-* followers (gain_change_if_db). Each window opens 1.5 us after the tones
-* start: > 4 x the bias time constant Rb (Cc + Ct) ~ 0.37 us (DR-1).
+* followers (gain_change_if_db). With the blocker the window opens 1.5 us
+* after the tones start: > 4 x the bias time constant Rb (Cc + Ct) ~ 0.37 us
+* (DR-1). The -40 dBm tone alone is no large signal and moves no bias: its
+* window opens after 0.2 us (the IF nodes settle in ~ 8 ns, NB in ~ 10 ns):
+* against 1.5 us, gain_change_db moved by 0.0003 dB at ss_hot and less at
+* ff_cold (signoff sim, --samples 0, whole mixer extracted).
 * blocker level, dBm: -22 for the locked row; `make blocker-sweep` sets others
 .param pblk=-22
 * set by the control section: the blocker off (-300 dB on its level) or on,
@@ -20,7 +24,7 @@ xb P OP ON LOP LON VDD REF ramix_bench pdbm=-40 p2dbm={pblk+pbon} f2=413e6 ph2={
 .control
 set num_threads=1
 * the desired tone alone
-tran 25p 2.5u 1.5u 25p
+tran 25p 1.2u 0.2u 25p
 linearize v(P) v(OP) v(ON) v(xb.xd.IFP) v(xb.xd.IFN)
 wrdata blocker_alone.wrdata v(P) v(OP) v(ON) v(xb.xd.IFP) v(xb.xd.IFN)
 * with the blocker at phase 0

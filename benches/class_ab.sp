@@ -4,8 +4,10 @@
 * whole mixer, two transients in one run, so that both see the same devices
 * (one mismatch draw: the sign-off keeps a run's mismatch across alterparam
 * and reset, and the ratio rests on the replica matching Mgm): idle (no RF)
-* and loaded (-15 dBm at 403 MHz). The window opens 1.5 us after the tone
-* starts (> 4 Rb (Cc + Ct), DR-1); the post step prints
+* and loaded (-15 dBm at 403 MHz). The loaded window opens 1.5 us after the
+* tone starts (> 4 Rb (Cc + Ct), DR-1); the idle one after 0.3 us, as the
+* power bench's (no RF, no bias moves: against 1.5 us the ratio moved by
+* 0.0001 at ss_hot and tt, signoff sim --samples 0, whole mixer extracted); the post step prints
 * the drift of the gate's average over the window (DR-1), the lowest IF node
 * and follower output, the lowest VDS of Mgm and of VDS - VDSsat, and the IF
 * headroom line VGS,SF + VDSsat,sink of the idle run with the IF minimum's
@@ -44,7 +46,7 @@ xqsk QD QG 0 0 sky130_fd_pr__nfet_01v8 w=12 l=1 nf=12 mult=1e12
 .control
 set num_threads=1
 * idle: the RF source's EMF is 0 (-300 dBm), its 50 ohm stays
-tran 25p 2.5u 1.5u 25p
+tran 25p 1.3u 0.3u 25p
 linearize i(v.xb.xbd.vls) v(xb.xd.IFP) v(OP) v(xb.xd.NB)
 wrdata class_ab_idle.wrdata i(v.xb.xbd.vls) v(xb.xd.IFP) v(OP) v(xb.xd.NB)
 * loaded: -15 dBm
