@@ -441,6 +441,23 @@ figure is schematic (the I/Q mode is not drawn).
      - ``make budgets`` (doc/budgets.md): lobuf at tt and ss_cold on the
        whole mixer extracted.
      - Holds: -0.95 and -1.15 ps at tt (lobuf, 2026-12-24).
+   * - The image-rejection figure hides a reversed quadrature sense
+     - The planted fault iq_q_swapped (LO90 and LO270 exchanged at the I/Q
+       top) flips the sign of Q; with s chosen from the desired run the
+       figure absorbed it (irr_db 110.41 dB patched and unpatched at tt),
+       though a receiver's combiner, built with one sign, would select the
+       image (design-notes 30).
+     - medium
+     - The pins' quadrature convention is fixed and written down
+       (ramix/post_iq.py PIN_SIGN, the datasheet's I/Q section): with LOQP
+       a quarter period after LOIP, IFOUTQ leads IFOUTI for a tone above
+       the LO, Y = I - jQ; the image-rejection row combines with that sign.
+     - The fault iq_q_swapped of signoff/ramix_iq.toml (fails
+       spec:image_rejection); tests/test_spectrum.py and
+       tests/test_post_iq.py (Q inverted reads the figure negated).
+     - Fixed: caught on a patched copy at tt (-135.44 dB against 110.41
+       dB, ``signoff sim signoff/ramix_iq.toml irr --corner tt --samples
+       0``); the whole iq run's fault check: see the state of DR-21.
    * - The mixer's symbol shadows its subcircuit
      - ip/ramix.sym with no schematic beside it netlists as an empty
        ``.subckt ramix``, which shadows the real one in an integrator's

@@ -298,8 +298,9 @@ def section(runs: Path, root: Path = ds.ROOT, config: Path | None = None) -> lis
 
     L = head_lines()
     L += [f"From {run.label} (signoff {run.version}, verdict {run.verdict}). Image rejection is "
-          "that of the ideal IF combination Y = I + j s Q (s = +1 or -1, chosen from the desired "
-          "run so that it adds), the desired tone at 403 MHz and the image at 383 MHz each in its "
+          "that of the ideal IF combination Y = I + j s Q with the pins' sign, s = -1: with LOQP a "
+          "quarter period after LOIP, IFOUTQ leads IFOUTI by 90 degrees for a tone above the LO, "
+          "and Y = I - jQ selects it (ramix/post_iq.py, PIN_SIGN); the desired tone at 403 MHz and the image at 383 MHz each in its "
           "own transient, each run taken over its own I phasor (design review DR-21): "
           "IRR = 20 log10(|1 + j s Qd/Id| / |1 + j s Qi/Ii|), which with gain ratio g and phase "
           "error phi is 10 log[(1 + 2 g cos phi + g^2) / (1 - 2 g cos phi + g^2)] "
