@@ -11,7 +11,7 @@ PYTHON := $(VENV)/bin/python
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-.PHONY: all downconv venv tables mgm size pytest lobuf p1db blocker-sweep layout layout-plot model model-sweeps iq signoff test pending readme datasheet clean crossings im2-study mim-check budgets
+.PHONY: all downconv venv tables mgm size pytest lobuf p1db blocker-sweep layout layout-plot model model-sweeps iq signoff signoff-drawn test pending readme datasheet clean crossings im2-study mim-check budgets
 
 all: downconv
 
@@ -70,20 +70,31 @@ model:
 # the whole sign-off, each configuration in signoff/ (the models run
 # simulates the whole mixer extracted, so the layout is built first, and the
 # system model's benches load the compiled model). ramix_iq.toml (the I/Q
-# mode on its leaf blocks' schematics) runs beside the others on IQ_J
-# simulations at once, filling the cores that ramix.toml's longest benches
-# leave idle; its report is printed after theirs. Every run is whole, and
-# any failing run fails the target.
+# mode on its leaf blocks' schematics: it needs neither the layout nor the
+# model) runs beside the others on IQ_J simulations at once, filling the
+# cores that the other steps leave idle; its report is printed after
+# theirs. Every run is whole, and any failing run fails the target.
 IQ_J ?= 3
-signoff: venv layout model
+IQ_LOG := build/signoff_ramix_iq.log
+# $(call WITH_IQ,TARGETS,AFTER): ramix_iq.toml's whole run in the background,
+# `make TARGETS` meanwhile, then its report, then the command AFTER
+define WITH_IQ
+st=0; \
+signoff run signoff/ramix_iq.toml -j $(IQ_J) > $(IQ_LOG) 2>&1 & iq=$$!; \
+$(MAKE) $(1) || st=1; \
+wait $$iq || st=1; \
+echo "== signoff run signoff/ramix_iq.toml -j $(IQ_J) (beside the steps above)"; \
+cat $(IQ_LOG); \
+$(2); exit $$st
+endef
+signoff: venv
 	@mkdir -p build
-	st=0; \
-	signoff run signoff/ramix_iq.toml -j $(IQ_J) > build/signoff_ramix_iq.log 2>&1 & iq=$$!; \
-	for c in signoff/ramix.toml signoff/core.toml signoff/mixer.toml; do \
-	  signoff run $$c || st=1; done; \
-	wait $$iq || st=1; \
-	echo "== signoff run signoff/ramix_iq.toml -j $(IQ_J) (beside the runs above)"; \
-	cat build/signoff_ramix_iq.log; exit $$st
+	$(call WITH_IQ,signoff-drawn,true)
+
+# the configurations on the drawn layout: ramix.toml, core.toml, mixer.toml
+signoff-drawn: venv layout model
+	st=0; for c in signoff/ramix.toml signoff/core.toml signoff/mixer.toml; do \
+	  signoff run $$c || st=1; done; exit $$st
 
 # the I/Q mode's downconversion at typical (ramix_iq on its leaf blocks'
 # transistor schematics): -40 dBm at 403 MHz, four-phase LO at 393 MHz;
@@ -137,8 +148,12 @@ model-sweeps: venv layout model
 	$(PYTHON) -m ramix.model_views || st=1; \
 	exit $$st
 
-# the README's test command: build from source, test, sign off, print pending
-test: tables mgm pytest lobuf layout model signoff pending
+# the README's test command: build from source, test, sign off, print
+# pending. ramix_iq.toml's whole run starts first and runs beside every other
+# step (as in the signoff target); the rest runs in order.
+test: venv
+	@mkdir -p build
+	$(call WITH_IQ,tables mgm pytest lobuf signoff-drawn,$(MAKE) pending)
 
 clean:
 	rm -rf build

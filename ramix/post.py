@@ -205,10 +205,24 @@ def power():
     emit("supply_ua", -1e6 * i.mean())
 
 
+# LO periods in lo_leak's window: benches/lo_leak.sp steps 1/100 of an LO
+# period, so the window holds exactly LEAK_PERIODS x 100 samples
+LEAK_PERIODS = 100
+
+
+def last_periods(t, f, n):
+    """The last n periods of f in the record as a half-open (t0, t1), the
+    last sample included (the deck's step divides the period)."""
+    t1 = t[-1] + 0.5 * (t[1] - t[0])
+    return t1 - n / f, t1
+
+
 def lo_leak():
-    """Column: v(RFPORT) with the RF source's EMF at 0."""
+    """Column: v(RFPORT) with the RF source's EMF at 0; the LO line over the
+    last LEAK_PERIODS LO periods (no other tone is present: every line in
+    the record is a harmonic of the LO, whole periods keep them apart)."""
     t, c = load("lo_leak.wrdata")
-    t0, t1 = last_window(t, 1)
+    t0, t1 = last_periods(t, F_LO, LEAK_PERIODS)
     emit("rf_dbm", sp.dbm_into(sp.amplitude(t, c[:, 0], F_LO, t0, t1), 50.0))
 
 

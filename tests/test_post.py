@@ -156,3 +156,18 @@ def test_blocker_three_runs_of_one_copy(tmp_path, monkeypatch, capsys):
     assert f["gain_change_if_db"] == pytest.approx(0.3, abs=1e-3)
     assert f["gain_alone_db"] == pytest.approx(18.0, abs=1e-3)
     assert f["im2_dbc"] == pytest.approx(-30 - 0.3, abs=0.05)
+
+
+def test_lo_leak_over_whole_lo_periods(tmp_path, monkeypatch, capsys):
+    """The deck's step, 1/100 of the LO period, over 0.3 to 0.5545 us: a
+    -85 dBm LO line into 50 ohm with its second and third harmonics beside it
+    reads -85 dBm over the last 100 LO periods."""
+    dt = 1 / (100 * 393e6)
+    t = 0.3e-6 + np.arange(round(0.25446e-6 / dt) + 1) * dt
+    a = np.sqrt(2 * 50 * 1e-3 * 10 ** (-85 / 10))
+    w = 2 * np.pi * 393e6
+    v = a * np.cos(w * t + 0.4) + 3 * a * np.cos(2 * w * t) + a * np.sin(3 * w * t)
+    write(tmp_path, "lo_leak.wrdata", t, v)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["lo_leak"]) == 0
+    assert figures(capsys)["rf_dbm"] == pytest.approx(-85.0, abs=1e-3)
