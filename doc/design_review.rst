@@ -365,13 +365,19 @@ figure is schematic (the I/Q mode is not drawn).
      - high
      - Until ramix_iq is drawn, ip/ramix_iq.spice carries the front end's C
        from signoff's extraction of ramix_core as estimated wire loads,
-       each with its source beside it: G-SRC 79 fF, G-VSS 36 fF, RFIN-VSS
+       each with its source beside it: G-SRC 81 fF (the extraction at
+       this commit; the review quotes 79 fF), G-VSS 36 fF, RFIN-VSS
        125 fF, RFIN-G 683 fF. When drawn, the front end (mirror, replica,
        gm) becomes one drawn cell that both tops place.
      - benches/iq_s11.sp at the four corners (iq run, row iq_s11):
        f_res_mhz within 382 to 422 MHz, worst_db within 0.5 dB of
        core_s11, gate_swing; the datasheet's I/Q section prints all three.
-     - Open: not yet run.
+     - Partly: S11 -20.76, -10.78, -13.51, -13.67 dB (tt, ss_cold,
+       ss_hot, ff_cold; row iq_s11 met), within 0.34 dB of core_s11 on the
+       extracted core; f_res 397.9, 378.9, 418.5, 418.9 MHz, missed at
+       ss_cold by 3 MHz as the extracted core itself (378.6 MHz); gate
+       swing 4.02, 3.30, 4.24, 3.78 (CI's iq run of c7ea6a5, 2026-12-25;
+       design-notes 28; signoff/pending dr18_iq_f_res).
    * - DR-19 halving CL makes the I/Q followers slew every LO cycle
      - A 25 % IF node takes the whole IQ for a quarter period against an
        IQ/4 mean, so it falls at (3/4) IQ / CL: 77 mV/ns at 1.95 pF, the
@@ -387,7 +393,13 @@ figure is schematic (the I/Q mode is not drawn).
        iq_blocker_gain_change_mismatch), printing fall_rate_ua (worst IF
        fall rate x 1 pF) against sink_ua; benches/iq_power.sp at tt over
        8 samples (row iq_quiescent_power).
-     - Open: not yet run.
+     - Partly: blocker gain change 0.065, 0.032, 0.186, 0.072 dB (tt,
+       ss_cold, ss_hot, ff_cold), 0.099 to 0.195 dB over 8 samples at
+       ss_hot (limit 1 dB, met); quiescent power 0.953 to 1.053 mW over 8
+       samples at tt (limit 1.2 mW, met). The fall-rate budget is missed:
+       45, 39, 50, 52 uA with the tone alone and 120, 101, 130, 154 uA
+       under the blocker against 40 uA, sinks 60.5 to 62.0 uA (CI's iq run
+       of c7ea6a5; design-notes 29; signoff/pending dr19_iq_fall_rate).
    * - DR-20 the NAND2 input order gives I and Q different duty
      - With I phases on one NAND input and Q phases on the stacked one in
        every gate, I pulses open through A and close through B and Q
@@ -406,7 +418,12 @@ figure is schematic (the I/Q mode is not drawn).
        10 ps (gap_ps); the datasheet's I/Q section prints them at
        ss_cold. The nominal image rejection at ss_cold (iq run, row
        image_rejection).
-     - Open: not yet run.
+     - Partly: nominal widths equal to 0.001 ps at every corner, gap
+       1.3 to 7.3 ps, image rejection at ss_cold 102.0 dB (``make
+       iq-lo25`` and CI's iq run of c7ea6a5). Over 8 mismatch samples I
+       against Q differs by up to 4.4 ps (aim 1 ps) and one gap at ss_cold
+       reaches 12.1 ps (aim 10 ps; design-notes 27); image rejection over
+       mismatch 44.0 dB worst (limit 30 dB, met).
    * - DR-21 image rejection referred to the RF port folds in the loop's tilt
      - abs(Yd/Pd) over abs(Yi/Pi) carries vgs/vport, which differs at 403
        and 383 MHz: at ss_cold the loop sits at 382 MHz and the image gains
@@ -428,8 +445,12 @@ figure is schematic (the I/Q mode is not drawn).
        tilt 1.4 dB; zero and non-finite phasors raise. benches/irr.sp
        prints irr_db, tilt_db and port_irr_db at the four corners (iq
        run, rows image_rejection and image_rejection_mismatch).
-     - Partly: the pytest cases pass (``make pytest``); the irr bench not
-       yet run.
+     - Fixed: the pytest cases pass (``make pytest``); CI's iq run of
+       c7ea6a5: image rejection 110.4, 102.0, 94.1, 93.4 dB nominal (tt,
+       ss_cold, ss_hot, ff_cold), 44.0 to 62.8 dB over mismatch at tt and
+       ff_cold; tilt 0.03, 1.58, -1.42, -1.11 dB and the port-referred
+       ratio 110.4, 100.5, 95.5, 94.5 dB printed beside it. The row
+       combines with the pins' fixed sign (next row).
    * - The first skew measure of the LO paths read the buffers' duty
      - benches/lobuf.sp took LONI's fall less LOPI's rise on one bench LO
        edge: +37 and -39 ps at tt against the 2 ps budget of the drawn
@@ -455,9 +476,9 @@ figure is schematic (the I/Q mode is not drawn).
      - The fault iq_q_swapped of signoff/ramix_iq.toml (fails
        spec:image_rejection); tests/test_spectrum.py and
        tests/test_post_iq.py (Q inverted reads the figure negated).
-     - Fixed: caught on a patched copy at tt (-135.44 dB against 110.41
-       dB, ``signoff sim signoff/ramix_iq.toml irr --corner tt --samples
-       0``); the whole iq run's fault check: see the state of DR-21.
+     - Fixed: caught by the fault check of CI's iq run of c7ea6a5:
+       irr_db -135.4, -115.3, -120.4, -81.7 dB patched (tt, ss_cold,
+       ss_hot, ff_cold) against 110.4 to 93.4 dB unpatched.
    * - The mixer's symbol shadows its subcircuit
      - ip/ramix.sym with no schematic beside it netlists as an empty
        ``.subckt ramix``, which shadows the real one in an integrator's

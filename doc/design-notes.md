@@ -935,3 +935,23 @@ Unpatched, the figure is the same (`signoff sim signoff/ramix_iq.toml irr
 --corner tt --samples 0`: 110.41 dB); on the patched copy it reads the
 image selected, -135.44 dB, and image_rejection catches the fault; its
 pending row is gone.
+
+## 31. The I/Q mode's aims beside its rows
+
+The architecture's I/Q budget holds three aims that are not rows. From
+CI's whole run of signoff/ramix_iq.toml on commit c7ea6a5 (2026-12-25,
+transistor schematics with the front end's extracted C as wire loads) and
+`make iq-lo25` on the same commit:
+
+| Aim | Figure | State |
+|---|---|---|
+| Image rejection >= 40 dB nominal | 110.4, 102.0, 94.1, 93.4 dB (tt, ss_cold, ss_hot, ff_cold); 44.0 dB worst over 8 samples at ff_cold, 45.1 dB at tt | met; the nominal figure is the symmetric schematic's numerical floor, mismatch sets the real one |
+| Quiescent power <= 1.1 mW at tt | 0.953 to 1.053 mW over 8 samples (limit 1.2 mW) | met |
+| I pulses against Q pulses within 1 ps, every corner | 0.001 ps at most at the four corners; up to 4.4 ps over 8 mismatch samples (design-notes 27) | met at every corner, as the budget and DR-20's test state it |
+| Adjacent pulses' gap within 10 ps, every corner | 5.1, 7.0, 1.3, 7.3 ps (tt, ss_cold, ss_hot, ff_cold); up to 12.1 ps in one ss_cold sample (design-notes 27) | met at every corner |
+
+All hold, so none is in signoff/pending. The spread over mismatch is the
+four minimum-length gate chains' own, worth ~ 0.05 dB of I/Q gain ratio
+against the 0.3 dB of the 30 dB budget; the image-rejection row over
+mismatch judges the whole (44.0 dB worst).
+
