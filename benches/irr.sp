@@ -5,8 +5,8 @@
 * (IF +10 MHz), then the image at 383 MHz (IF -10 MHz), both -40 dBm with the
 * 393 MHz LO. The post step (python -m ramix.post_iq irr) takes the 10 MHz
 * phasors of the differential I and Q outputs of each run and prints irr_db
-* (each run over its own I phasor, the ideal combination I + jQ with its sign
-* chosen from the desired run), tilt_db (vgs over the port voltage, image over
+* (each run over its own I phasor, the ideal combination I + j s Q with the
+* pins' fixed sign s, ramix/post_iq.py PIN_SIGN), tilt_db (vgs over the port voltage, image over
 * desired), port_irr_db (the port-referred ratio), gain_ratio_db and
 * phase_error_deg (of the desired run). Each window is the last 1 us of
 * 1.2 us: at -40 dBm no bias moves, the IF nodes settle from the operating

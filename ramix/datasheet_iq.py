@@ -40,7 +40,7 @@ LO25_CORNER = "ss_cold"
 MARK = "schematic"
 # the front end's C from signoff's extraction of ramix_core, carried by the
 # I/Q top as estimated wire loads until it is drawn (design review DR-18)
-WIRE_LOADS = "G-SRC 79 fF, G-VSS 36 fF, RFIN-VSS 125 fF, RFIN-G 683 fF"
+WIRE_LOADS = "G-SRC 81 fF, G-VSS 36 fF, RFIN-VSS 125 fF, RFIN-G 683 fF"
 
 # The rows of signoff/ramix_iq.limits.toml, in the datasheet's order:
 # (what the line says, row, decimals). Their names are the I/Q mode's fixed

@@ -280,7 +280,8 @@ def im2_dbc(if_with_blocker_phases: Sequence[complex]) -> float:
 # The desired tone (403 MHz, IF +10 MHz) and the image (383 MHz, IF -10 MHz)
 # run in separate transients. From each run come the 10 MHz phasors of the
 # differential I and Q outputs. The ideal complex combination Y = I + j s Q,
-# with s = +1 or -1 chosen once from the desired run so that its tone adds,
+# with s = +1 or -1 the pins' convention (the receiver's fixed combiner; or,
+# given no convention, chosen from the desired run so that its tone adds),
 # passes the desired tone and cancels the image; with a gain ratio g = |Q/I|
 # and a phase error phi (the angle between I and Q less 90 degrees) the
 # rejection is

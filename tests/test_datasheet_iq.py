@@ -89,7 +89,7 @@ def test_every_row_at_each_corner_with_signoffs_judgement(runs):
 def test_every_figure_is_marked_schematic_and_the_wire_loads_named(runs):
     md = text(runs)
     assert md.count("**schematic**") >= 4
-    assert "G-SRC 79 fF, G-VSS 36 fF, RFIN-VSS 125 fF, RFIN-G 683 fF" in md
+    assert "G-SRC 81 fF, G-VSS 36 fF, RFIN-VSS 125 fF, RFIN-G 683 fF" in md
     assert "IRR = 20 log10(|1 + j s Qd/Id| / |1 + j s Qi/Ii|)" in md
     assert "10 log[(1 + 2 g cos phi + g^2) / (1 - 2 g cos phi + g^2)]" in md
     assert "missing" not in md

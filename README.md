@@ -66,7 +66,7 @@ estimated wire loads.
 
 ```
  * shared with ramix, unchanged: mirror, replica, Mgm with Cex and Cc.  Lg, Ls: board
-   parts.  Wire loads from the core's extraction: G-SRC 79 fF, G-VSS 36 fF,
+   parts.  Wire loads from the core's extraction: G-SRC 81 fF, G-VSS 36 fF,
    RFIN-VSS 125 fF, RFIN-G 683 fF.
 
  RF port -- Lg -- RFIN -- Cc* -- G -- Mgm* (gate), SRC -- Ls -- ground;  IBIAS -> mirror* -> replica* -> Rb* -> G
@@ -91,7 +91,9 @@ estimated wire loads.
 | 25 % LO generator | ip/ramix_lo25.spice | LOIP LOQP LOIN LOQN LO0 LO90 LO180 LO270 VDD VSS |
 | I/Q mixer (mirror, replica, gm, quad, two IF load pairs, lo25, four IF followers) | ip/ramix_iq.spice | RFIN SRC LOIP LOQP LOIN LOQN IFOUTIP IFOUTIN IFOUTQP IFOUTQN IBIAS VDD VSS |
 
-Image rejection is that of the ideal combination I + jQ, the desired tone
+Quadrature convention: with LOQP a quarter period after LOIP, IFOUTQ leads
+IFOUTI by 90 degrees for a tone above the LO, so Y = I - jQ selects the
+wanted band. Image rejection is that of this combination, the desired tone
 (403 MHz) and the image (383 MHz) each in its own run, each run taken over
 its own I phasor (design review DR-21; ramix/spectrum.py,
 image_rejection_db), so the input loop's tilt between the two frequencies
