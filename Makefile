@@ -11,7 +11,7 @@ PYTHON := $(VENV)/bin/python
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-.PHONY: all downconv venv tables mgm size pytest lobuf p1db blocker-sweep layout layout-plot model model-sweeps iq signoff signoff-drawn test pending readme datasheet clean crossings im2-study mim-check budgets
+.PHONY: all downconv venv tables mgm size pytest lobuf p1db blocker-sweep layout layout-plot model model-sweeps iq signoff signoff-drawn test test-drawn pending readme datasheet clean crossings im2-study mim-check budgets
 
 all: downconv
 
@@ -91,10 +91,18 @@ signoff: venv
 	@mkdir -p build
 	$(call WITH_IQ,signoff-drawn,true)
 
-# the configurations on the drawn layout: ramix.toml, core.toml, mixer.toml
+# the configurations on the drawn layout: ramix.toml, and beside it
+# core.toml then mixer.toml (short runs, their report printed after
+# ramix's); each run whole, any failing run fails the target
 signoff-drawn: venv layout model
-	st=0; for c in signoff/ramix.toml signoff/core.toml signoff/mixer.toml; do \
-	  signoff run $$c || st=1; done; exit $$st
+	@mkdir -p build
+	st=0; \
+	( s=0; signoff run signoff/core.toml || s=1; signoff run signoff/mixer.toml || s=1; \
+	  exit $$s ) > build/signoff_core_mixer.log 2>&1 & cm=$$!; \
+	signoff run signoff/ramix.toml || st=1; \
+	wait $$cm || st=1; \
+	echo "== signoff run signoff/core.toml, signoff run signoff/mixer.toml (beside ramix.toml)"; \
+	cat build/signoff_core_mixer.log; exit $$st
 
 # the I/Q mode's downconversion at typical (ramix_iq on its leaf blocks'
 # transistor schematics): -40 dBm at 403 MHz, four-phase LO at 393 MHz;
@@ -153,7 +161,20 @@ model-sweeps: venv layout model
 # step (as in the signoff target); the rest runs in order.
 test: venv
 	@mkdir -p build
-	$(call WITH_IQ,tables mgm pytest lobuf signoff-drawn,$(MAKE) pending)
+	$(call WITH_IQ,test-drawn,$(MAKE) pending)
+
+# make test's steps beside ramix_iq's run: the builds first, then pytest and
+# the lobuf record beside the drawn configurations' sign-off (-o: the layout
+# and the model are built once, before both)
+test-drawn: venv
+	@mkdir -p build
+	st=0; \
+	$(MAKE) tables mgm layout model || exit 1; \
+	$(MAKE) -o layout -o model pytest lobuf > build/test_pytest_lobuf.log 2>&1 & py=$$!; \
+	$(MAKE) -o layout -o model signoff-drawn || st=1; \
+	wait $$py || st=1; \
+	echo "== make pytest lobuf (beside the sign-off above)"; \
+	cat build/test_pytest_lobuf.log; exit $$st
 
 clean:
 	rm -rf build

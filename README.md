@@ -237,7 +237,7 @@ verdict: only `SIGNOFF PASS` is signed off (`SIGNOFF OPEN` means that all
 that failed is on the pending list).
 
     make          # the main job: downconversion at typical, prints the IF tone and the gain
-    make test     # gm/ID tables, the compiled model, pytest, the drawn cells, the whole sign-off of the three configurations, then signoff/pending
+    make test     # gm/ID tables, the drawn cells, the compiled model, then pytest beside the whole sign-off of the four configurations, then signoff/pending
 
 Both set up the Python environment (.venv, from requirements.txt) first. CI
 runs `.ci/run`, which installs ngspice, make, netgen (Debian's netgen-lvs),
