@@ -377,7 +377,10 @@ figure is schematic (the I/Q mode is not drawn).
        extracted core; f_res 397.9, 378.9, 418.5, 418.9 MHz, missed at
        ss_cold by 3 MHz as the extracted core itself (378.6 MHz); gate
        swing 4.02, 3.30, 4.24, 3.78 (CI's iq run of c7ea6a5, 2026-12-25;
-       design-notes 28; signoff/pending dr18_iq_f_res).
+       design-notes 28; signoff/pending dr18_iq_f_res). The window is out
+       of reach by centring: on each of the nine centrings of design-notes
+       22 the corners spread the extracted core's resonance by a ratio of
+       1.1054 to 1.1059, the window by 1.1047.
    * - DR-19 halving CL makes the I/Q followers slew every LO cycle
      - A 25 % IF node takes the whole IQ for a quarter period against an
        IQ/4 mean, so it falls at (3/4) IQ / CL: 77 mV/ns at 1.95 pF, the

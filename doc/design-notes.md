@@ -882,6 +882,25 @@ The wire loads are the extraction's by net pair at this commit (`signoff
 extract signoff/core.toml ramix_core`): G-SRC 80.9 fF where DR-18 quotes
 79 fF; 81 fF is used.
 
+Attempts on the window: the front end's resonance is the core's, so the
+window is a question of the core's centring (note 22), whose nine recorded
+centrings (Cex 27.8 to 28.3 um, two Cc units; `signoff sim
+signoff/core.toml core_s11` at the four corners on each, extracted) put the
+extracted resonance at 382.2 to 422.5, 380.1 to 420.2, 379.0 to 419.1,
+378.6 to 418.6, 378.5 to 418.5, 378.0 to 418.0, 376.9 to 416.8, 378.5 to
+418.6 and 378.4 to 418.4 MHz: none inside 382 to 422 MHz. The reason is the
+spread, not the centre: the four corners span a ratio of 1.1054 to 1.1059
+(ff_cold over ss_cold) on every centring, the window 422 / 382 = 1.1047, so
+no Cex or Cc puts both ends inside it (short by 0.07 %, 0.3 MHz). The
+nearest, Cex 27.8 um (382.2 to 422.5 MHz), misses at ff_cold by 0.5 MHz and
+costs the corrected extraction's match (S11 -9.56 dB at ss_hot, note 22);
+the kept centring misses at ss_cold by 3.4 MHz and holds S11 -10.64 dB on
+both extractions. What DR-18 guards, the I/Q top's wire loads standing in
+for the drawn front end, holds: f_res within 0.5 MHz and worst S11 within
+0.34 dB of core_s11 at every corner. The window stays a listed miss
+(signoff/pending, dr18_iq_f_res) until the resonance's spread narrows
+(note 22, "Not tried").
+
 ## 29. The I/Q IF nodes fall faster than DR-19's 40 uA budget
 
 Seen: iq_blocker in the same whole run prints the steepest fall of any IF
