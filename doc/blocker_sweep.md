@@ -7,7 +7,7 @@ level, the change of the desired gain (magnitude, averaged over
 blocker phases 0 and 180 degrees) at the IF output and at the
 core's IF nodes. Design review DR-2 aims at <= 0.5 dB at -22 dBm.
 
-Runs: `make blocker-sweep` (`signoff sim signoff/ramix.toml blocker`, corners ff_cold, tt, pblk = -28, -25, -22 dBm), 6 runs, the last finished 2026-12-25 01:08 UTC; record written on commit c7ea6a5 (worktree with uncommitted changes).
+Runs: `make blocker-sweep` (`signoff sim signoff/ramix.toml blocker`, corners ff_cold, tt, pblk = -28, -25, -22 dBm), 6 runs, the last finished 2026-12-25 02:34 UTC; record written on commit 29e5a67 (worktree clean).
 
 ## ff_cold
 
