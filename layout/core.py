@@ -21,7 +21,7 @@ PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 OUT = sys.argv[1] if len(sys.argv) > 1 else "build/layout"
 
 # GDS layers of sky130 (drawing, text label, pin)
-LAY = {"nwell": (64, 20), "m1": (68, 20), "m2": (69, 20), "m3": (70, 20),
+LAY = {"nwell": (64, 20), "poly": (66, 20), "m1": (68, 20), "m2": (69, 20), "m3": (70, 20),
        "m4": (71, 20), "via1": (68, 44), "via2": (69, 44), "via3": (70, 44)}
 TXT = {"m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 5)}
 PIN = {"m1": (68, 16), "m2": (69, 16), "m3": (70, 16), "m4": (71, 16)}
@@ -267,22 +267,32 @@ def switch_pair(d, cell):
     d.rect("m2", XS - 2.1, YS + 0.55, XS + 2.1, YS + 0.9)      # D
     d.rect("m2", XS - 1.6, YS - 0.15, XS + 1.6, YS + 0.2)      # IFP
     d.rect("m2", XS - 0.65, YS - 0.85, XS + 0.65, YS - 0.5)    # IFN
-    # gates: top pads f1 f3 f5 f7, bottom pads f0 f2 f4 f6
-    gates = {0: "P", 1: "P", 2: "N", 3: "N", 4: "N", 5: "N", 6: "P", 7: "P"}
-    for f, g in gates.items():
+    # gates: the kit contacts the odd fingers north (pads f1 f3 f5 f7) and
+    # the even ones south (f0 f2 f4 f6). A poly bar over a pad row joins
+    # neighbouring fingers of one phase, so each phase is wired from one side
+    # only: P (f0 f1, f6 f7) from the south pads of f0 and f6, N (f2 to f5)
+    # from the north pads of f3 and f5. The two LO lines then neither cross
+    # nor run side by side (they swing in opposite phase, so C between them
+    # costs twice), and LOPI stops at the south row (design-notes 32).
+    # Bars 0.24 um from the other phase's pads and fingers (poly 0.21).
+    for xa, xb, ya, yb in ((-1.845, -1.125, -1.44, -1.11),    # P: f0 f1
+                           (1.035, 1.755, -1.44, -1.11),      # P: f6 f7
+                           (-0.795, 0.885, 1.11, 1.44)):      # N: f2 to f5
+        d.rect("poly", XS + xa, YS + ya, XS + xb, YS + yb)
+    for f, s in ((1, 1), (7, 1), (2, -1), (4, -1)):   # the unused pads:
+        x = XS - 1.68 + 0.48 * f     # metal1 grown to its minimum area
+        d.rect("m1", x - 0.145, YS + s * 1.16, x + 0.145, YS + s * 1.46)
+    for f in (0, 6):    # P: stub from the south pad to the LOPI line
         x = XS - 1.68 + 0.48 * f
-        s = 1 if f % 2 else -1
-        if g == "N":    # stub through the ring's top/bottom (li only) to m2
-            d.rect("m1", x - 0.145, YS + s * 1.16, x + 0.145, YS + s * 2.6)
-            d.via1_pad(x, YS + s * 2.425)
-        else:           # stub to the P line on metal1
-            d.rect("m1", x - 0.145, YS + s * 1.16, x + 0.145, YS + s * 3.3)
-    d.rect("m2", XS - 0.385, YS + 2.25, XS + 3.3, YS + 2.6)    # LONI top
-    d.rect("m2", XS - 0.865, YS - 2.6, XS + 3.3, YS - 2.25)    # LONI bottom
+        d.rect("m1", x - 0.145, YS - 2.6, x + 0.145, YS - 1.16)
+    for f in (3, 5):    # N: stub through the ring's top (li only) to metal2
+        x = XS - 1.68 + 0.48 * f
+        d.rect("m1", x - 0.145, YS + 1.16, x + 0.145, YS + 2.6)
+        d.via1_pad(x, YS + 2.425)
+    d.rect("m2", XS - 0.385, YS + 2.25, XS + 3.3, YS + 2.6)    # LONI, north
     d.rect("m2", XS + 3.0, 0.0, XS + 3.3, YS + 2.6)            # LONI to pin
-    d.rect("m1", XS - 3.3, YS + 3.0, XS + 1.825, YS + 3.3)     # LOPI top
-    d.rect("m1", XS - 3.3, YS - 3.3, XS + 1.345, YS - 3.0)     # LOPI bottom
-    d.rect("m1", XS - 3.3, 0.0, XS - 3.0, YS + 3.3)            # LOPI to pin
+    d.rect("m1", XS - 3.3, YS - 2.6, XS + 1.345, YS - 2.3)     # LOPI, south
+    d.rect("m1", XS - 3.3, 0.0, XS - 3.0, YS - 2.3)            # LOPI to pin
     d.label("m1", "LOPI", XS - 3.15, 0.5, (XS - 3.3, 0.0, XS - 3.0, 1.0))
     d.label("m2", "LONI", XS + 3.15, 0.5, (XS + 3.0, 0.0, XS + 3.3, 1.0))
     # D from the row's D line, straight down the replica column
