@@ -285,11 +285,14 @@ def switch_pair(d, cell):
     for f in (0, 6):    # P: stub from the south pad to the LOPI line
         x = XS - 1.68 + 0.48 * f
         d.rect("m1", x - 0.145, YS - 2.6, x + 0.145, YS - 1.16)
-    for f in (3, 5):    # N: stub through the ring's top (li only) to metal2
-        x = XS - 1.68 + 0.48 * f
-        d.rect("m1", x - 0.145, YS + 1.16, x + 0.145, YS + 2.6)
-        d.via1_pad(x, YS + 2.425)
-    d.rect("m2", XS - 0.385, YS + 2.25, XS + 3.3, YS + 2.6)    # LONI, north
+    # N: f3's and f5's pads joined on metal1 along the pad row, one stub
+    # through the ring's top (li only) to metal2, east of D's metal3 column
+    # (XS +- 0.6), so that LONI's line runs under no D
+    d.rect("m1", XS - 0.385, YS + 1.16, XS + 0.865, YS + 1.39)
+    xn = XS + 0.795
+    d.rect("m1", xn - 0.145, YS + 1.16, xn + 0.145, YS + 2.6)
+    d.via1_pad(xn, YS + 2.425)
+    d.rect("m2", xn - 0.145, YS + 2.25, XS + 3.3, YS + 2.6)    # LONI, north
     d.rect("m2", XS + 3.0, 0.0, XS + 3.3, YS + 2.6)            # LONI to pin
     d.rect("m1", XS - 3.3, YS - 2.6, XS + 1.345, YS - 2.3)     # LOPI, south
     d.rect("m1", XS - 3.3, 0.0, XS - 3.0, YS - 2.3)            # LOPI to pin
