@@ -104,9 +104,14 @@ def build(cells):
     yd_p = yp1 + (p1.stripes[1][1] + p1.stripes[1][3]) / 2
     d.via1_pad(xd, yd_n)
     d.via1_pad(xd, yd_p)
-    d.rect("m2", xd - 0.145, yd_n, xd + 0.145, yd_p)
+    # MID's rise: a 0.18 um metal2 line 0.22 um east of the drains, over
+    # MID's via (clear of IN); straight up the drains it lay along IN's
+    # metal1 connector, which swings in opposite phase (design-notes 32)
     xm = snap(xin + 0.145 + 0.21 + 0.145)       # MID's via, clear of IN
-    d.rect("m2", xd - 0.145, yg - 0.175, xm + 0.145, yg + 0.175)
+    xv = xd + 0.22
+    for y in (yd_n, yd_p):
+        d.rect("m2", xd - 0.145, y - 0.175, xv + 0.09, y + 0.175)
+    d.rect("m2", xv - 0.09, yd_n, xv + 0.09, yd_p)
     d.via1_pad(xm, yg)
 
     # --- second inverter: MID in, OUT east ----------------------------------
@@ -122,11 +127,17 @@ def build(cells):
         d.via1_pad(xp2 + p2.sx(k), ys if k % 2 == 0 else yo)
     d.rect("m2", xp2 + p2.sx(0) - 0.145, ys - 0.175, xp2 + p2.sx(2) + 0.145,
            ys + 0.175)
-    # n2's drain (the middle stripe) up to the pfet's drain bar, and east
+    # n2's drain (the middle stripe) up to the pfet's drain bar, and east.
+    # The rise is a 0.18 um metal2 line 0.44 um east of the stripe, between
+    # n2's gate bar and p2's east gate pad: straight up the stripe it lay
+    # along MID's metal1 connector, and OUT and MID swing in opposite phase
+    # (0.26 fF between them there, design-notes 32)
     xo = xn2 + n2.sx(1)
     yo_n = yn2 + (n2.stripes[1][1] + n2.stripes[1][3]) / 2
     d.via1_pad(xo, yo_n)
-    d.rect("m2", xo - 0.145, yo_n, xo + 0.145, yo)
+    xv = xo + 0.44
+    d.rect("m2", xo - 0.145, yo_n - 0.175, xv + 0.09, yo_n + 0.175)
+    d.rect("m2", xv - 0.09, yo_n - 0.175, xv + 0.09, yo + 0.175)
     d.rect("m2", min(xo, xp2 + p2.sx(1)) - 0.145, yo - 0.175, xr, yo + 0.175)
     d.label("m2", "OUT", xr - 0.25, yo, (xr - 0.5, yo - 0.175, xr, yo + 0.175))
     return lib
