@@ -40,9 +40,11 @@ HALF_TURN = 3.141592653589793
 
 # --- placement ----------------------------------------------------------------
 # LO buffers: 4.69 x 8.25 um, IN west (metal1), OUT east (metal2); buffer P
-# upright with OUT 1 um west of LOPI's pin, buffer N its mirror about XS.
-# Their VDD rails sit 2.55 um under the core's south edge.
-XB, YB = 53.445, -10.5
+# upright with OUT ending 0.3 um west of LOPI's pin (its east ring 0.45 um
+# from the L), buffer N its mirror about XS. Their VDD rails sit 1.05 um
+# under the core's south edge: the L's are as short as the VDD strap over
+# the rails allows (the LO wires' C costs supply current, design-notes 32).
+XB, YB = 54.0, -9.0
 # IF followers: 17.04 x 10.52 um, IN and NB west, OUT east (metal2); the upright
 # one's IN on IFP's centre line (y = 74), the other mirrored about y = 49.
 XF, YF = 210.72, 64.715
@@ -117,16 +119,16 @@ def build(out):
     ref("ramix_ifbuf", XF, yfn, mirror_y=True, name="xbn")
 
     # --- LO: buffer outputs to the gate pins, inputs to the south edge ------------
-    # buffer OUT (metal2) east 1.5 um, then north; LOPI's pin is metal1 (one
-    # via1 under it), LONI's metal2: the two L's have the same length
+    # buffer OUT (metal2) east 0.3 um past the cell, then north to the
+    # pin's middle; LOPI's pin is metal1 (one via1 there), LONI's metal2:
+    # the two L's have the same length
     yo = YB + 5.235                             # OUT's centre line
     xlp, xln = mid("LOPI", 0), mid("LONI", 0)   # the core's LO pin centres
     if pins["LOPI"][0] != "m1" or pins["LONI"][0] != "m2":
         raise SystemExit("layout: the core's LO pins left metal1/metal2")
     d.rect("m2", XB + 3.135, yo - 0.175, xlp + 0.145, yo + 0.175)
-    d.rect("m2", xlp - 0.145, yo - 0.175, xlp + 0.145, -1.2)
-    d.via1_pad(xlp, -1.2)
-    d.rect("m1", xlp - 0.145, -1.2, xlp + 0.145, 0.5)
+    d.rect("m2", xlp - 0.145, yo - 0.175, xlp + 0.145, 0.5)
+    d.via1_pad(xlp, 0.5)
     d.rect("m2", xn - 3.135, yo - 0.175, xln - 0.145, yo + 0.175)
     d.rect("m2", xln - 0.145, yo - 0.175, xln + 0.145, 0.5)
     # IN (metal1, west of P, east of N) out to a metal2 lead down to the edge
