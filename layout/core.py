@@ -21,8 +21,9 @@ PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 OUT = sys.argv[1] if len(sys.argv) > 1 else "build/layout"
 
 # GDS layers of sky130 (drawing, text label, pin)
-LAY = {"nwell": (64, 20), "poly": (66, 20), "m1": (68, 20), "m2": (69, 20), "m3": (70, 20),
-       "m4": (71, 20), "via1": (68, 44), "via2": (69, 44), "via3": (70, 44)}
+LAY = {"nwell": (64, 20), "poly": (66, 20), "m1": (68, 20), "m2": (69, 20),
+       "m3": (70, 20), "m4": (71, 20), "via1": (68, 44), "via2": (69, 44),
+       "via3": (70, 44)}
 TXT = {"m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 5)}
 PIN = {"m1": (68, 16), "m2": (69, 16), "m3": (70, 16), "m4": (71, 16)}
 # via cut, cut spacing, metal margin around the cuts (the larger of the two
