@@ -464,7 +464,9 @@ figure is schematic (the I/Q mode is not drawn).
        difference sets, is printed apart (design-notes 23).
      - ``make budgets`` (doc/budgets.md): lobuf at tt and ss_cold on the
        whole mixer extracted.
-     - Holds: -0.95 and -1.15 ps at tt (lobuf, 2026-12-24).
+     - Holds: +0.45 and +0.48 ps at tt, rise and fall, on the LO wiring
+       of design-notes 32 (lobuf of ``make budgets`` on 39a26db,
+       2026-12-25; -0.95 and -1.15 ps before it).
    * - The image-rejection figure hides a reversed quadrature sense
      - The planted fault iq_q_swapped (LO90 and LO270 exchanged at the I/Q
        top) flips the sign of Q; with s chosen from the desired run the

@@ -974,3 +974,93 @@ four minimum-length gate chains' own, worth ~ 0.05 dB of I/Q gain ratio
 against the 0.3 dB of the 30 dB budget; the image-rejection row over
 mismatch judges the whole (44.0 dB worst).
 
+
+## 32. The drawn mixer's quiescent power: the LO path's wire C
+
+The architecture's budget (section "Drawn mixer", quiescent power extracted
+at tt within the schematic figure + 5 %) was missed: `signoff sim
+signoff/ramix.toml power --corner tt --samples 0` gave 0.70149 mW on the
+whole mixer extracted (main at 29e5a67, the layout of CI's whole run of
+643a2b3) against 0.66634 mW with `--schematic`, +5.28 % (budget 0.69966 mW).
+The difference is the LO path's switched C: the buffers draw 51.7 uA
+extracted against 32.3 uA on the schematic (lobuf at tt).
+
+What C costs: at 1.8 V and 393 MHz, 1 fF switched at a buffer's node takes
+0.71 uA from VDD. C between two nodes that swing in opposite phase (LOPI
+and LONI; a buffer's MID and OUT) costs twice at each of them, four times
+its value in all; C between MID and IN twice (IN is charged by the LO
+source, not by VDD). C figures below are from `signoff extract
+signoff/ramix.toml ramix` (Magic's flat extraction as the benches simulate
+it, C only), the buffers' cell alone from Magic's extraction of
+build/layout/ramix_lobuf.gds; power from the bench above (the schematic
+figure does not move: no device changed, ip/ is untouched).
+
+| Step | LOPI, LONI (fF) | LOPI-LONI | LONI-D | MID | MID-OUT | MID-IN | Power (mW) | Over schematic |
+|---|---|---|---|---|---|---|---|---|
+| before (29e5a67) | 8.19, 7.55 | 0.717 | 0.50 | 3.50 | 0.479 | 0.393 | 0.70149 | +5.28 % |
+| 1. one side per phase (core) | 6.48, 6.92 | 0.264 | 0.51 | 3.50 | 0.479 | 0.393 | 0.69734 | +4.65 % |
+| 2. LONI's stub east of D (core) | 6.48, 6.79 | 0.264 | 0.42 | 3.50 | 0.479 | 0.393 | 0.69718 | +4.63 % |
+| 3. OUT's rise off MID (buffer) | 6.44, 6.75 | 0.264 | 0.42 | 3.40 | 0.378 | 0.393 | 0.69651 | +4.53 % |
+| 4. MID's rise off IN (buffer) | 6.45, 6.76 | 0.264 | 0.42 | 3.37 | 0.387 | 0.297 | 0.69631 | +4.50 % |
+| 5. shorter L's (top) | 6.32, 6.62 | 0.265 | 0.42 | 3.37 | 0.390 | 0.290 | 0.69597 | +4.45 % |
+
+1. layout/core.py, switch_pair(): the kit contacts the odd fingers' gates
+   north and the even ones' south, so both LO lines ran on both sides of
+   the pair, LOPI on metal1 3.0 um north and south of its centre and LONI
+   on metal2 at 2.25 um, LOPI's stubs crossing LONI's lines and the two
+   lines side by side for 2.2 um on each side; LOPI also rose from the
+   core's edge to y = 18.3 um. Poly
+   bars over the pad rows now join neighbouring fingers of one phase (f0
+   f1 and f6 f7 south, f2 to f5 north, 0.24 um from the other phase's
+   poly), so P is wired from the south pads of f0 and f6 only and N from
+   the north pads of f3 and f5 only: the lines neither cross nor run side
+   by side, and LOPI stops at y = 12.7 um. LOPI-LONI fell from 0.717 to
+   0.264 fF (0.23 fF of it in the core's own extraction, where the two
+   phases' fingers, pads and bars neighbour each other).
+   Failure on the way: the four unused gate pads (f1, f7 north; f2, f4
+   south) broke metal1's minimum area (KLayout m1.6, Magic met1.6: 4 and
+   12 markers in `signoff run signoff/core.toml`); fix: each grown to
+   0.29 x 0.3 um away from the diffusion.
+2. The N pads (f3, f5) joined on metal1 along their row, one stub to
+   metal2 from f5 east of D's metal3 column, so LONI's line runs under no
+   D: LONI-D 0.51 to 0.42 fF.
+3. layout/lobuf.py: the rise from n2's drain to p2's drain bar lay along
+   MID's metal1 connector (0.05 um over it for 2.5 um) and across both gate
+   bars: 0.26 fF of the cell's 0.47 fF MID-OUT. It is now a 0.18 um metal2
+   line 0.44 um east of the stripe, between n2's gate bar and p2's east
+   pad: MID-OUT 0.47 to 0.37 fF in the cell, OUT-VSS +0.06 fF. Tried and
+   not kept: the rise 1.1 um east, over n2's VSS ring side (0.31 fF
+   MID-OUT but +0.17 fF to VSS, on the rail).
+4. The same for the first inverter: MID's metal2 rise lay along IN's
+   metal1 connector; it is now 0.22 um east of the drains, over MID's via:
+   MID-IN 0.34 to 0.25 fF in the cell.
+5. layout/top.py: the buffers 1.5 um higher (their VDD rails 1.05 um under
+   the core's edge, the VDD strap over them kept) and 0.555 um nearer the
+   pair's axis (OUT's end 0.3 um from LOPI's pin, the buffer's ring 0.45 um
+   from the L); each L rises straight to its pin's middle, LOPI's with its
+   via1 there (no metal1 run in the top). The L's stay equal and mirrored,
+   cross no RF wire and keep over 13 um from the nearest (D, in the
+   pair).
+
+The budget is met, with 3.7 uW to spare. On 39a26db: `signoff run
+signoff/core.toml` and `signoff run signoff/mixer.toml` SIGNOFF PASS
+(DRC KLayout and Magic, LVS, LEF, faults; area unchanged, 34,602 um2;
+mixer_gain 20.04, 19.02, 18.42, 19.74 dB at tt, ss_cold, ss_hot,
+ff_cold); `signoff sim signoff/core.toml core_s11 --corner ss_cold
+--samples 0` -10.643 dB, as before; `signoff sim signoff/ramix.toml
+downconv --corner tt --samples 0` 20.044 dB (20.043 before); `signoff sim
+signoff/ramix.toml lobuf --corner ss_cold,tt --samples 0`: slowest edge
+78.2 ps at ss_cold (84.1 before; DR-7's 120 ps), skew +0.45 and +0.48 ps at
+tt (-0.95, -1.15 before; 2 ps), the buffers' current 48.6 uA at tt. `make
+budgets` (doc/budgets.md) gives 0.6960 mW against 0.6663 mW, +4.4 %; its
+LO-leak row is CI's whole run of 643a2b3, which precedes these changes (a
+tt run of lo_leak over its 8 mismatch samples on step 1's layout gave
+-84.42 dBm at worst against that run's -84.41 dBm). The planted faults'
+patches still apply, and the patched scripts of source_resistor and
+lo_phase_copy build.
+
+Left as it is: the buffer cell's own OUT-VDD (1.6 fF, mostly p2's drain
+stripes between its source stripes) and MID (3.4 fF, the gates' bars and
+pads) are the devices' geometry; the top's metal3 VDD strap still crosses
+both L's (~ 0.15 fF each), and narrowing the LO lines to the minimum width
+would take ~ 0.06 fF from each (area C only; the edges' fringe C stays).
