@@ -11,7 +11,7 @@ PYTHON := $(VENV)/bin/python
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-.PHONY: all downconv venv tables mgm size pytest lobuf p1db blocker-sweep layout layout-plot model model-sweeps iq signoff signoff-drawn test test-drawn pending readme datasheet clean crossings im2-study mim-check budgets
+.PHONY: all downconv venv tables mgm size pytest lobuf p1db blocker-sweep layout layout-plot model model-sweeps iq signoff signoff-drawn test test-drawn pending readme datasheet clean crossings im2-study mim-check budgets iq-fall-rate
 
 all: downconv
 
@@ -249,3 +249,16 @@ mim-check: venv layout
 budgets: venv layout
 	$(PYTHON) -m studies.budgets run
 	$(PYTHON) -m studies.budgets
+
+# Design review DR-19's fall rate on the I/Q mode (outside CI,
+# studies/iq_fall_rate.py), a study, not the product: three attempts at the
+# IF nodes' fall x 1 pF against the followers' sinks, at tt and ff_cold,
+# nominal: sinks at 100 and 155 uA, CL at 1.5 and 2.5 x 3.9 pF (scratch
+# copies of ramix_ifbuf and ramix_ifload and scratch configurations in
+# build/iq_fall_rate, never ip/ or signoff/), and the product's blocker at
+# -30, -26, -22 dBm; doc/iq_fall_rate.md (generated). About 20 minutes on 3
+# cores. Fails when a run or a figure is missing (the record is written
+# first). IQ_FALL_J: parallel simulations (at most 3).
+IQ_FALL_J ?= 3
+iq-fall-rate: venv
+	IQ_FALL_J=$(IQ_FALL_J) $(PYTHON) -m studies.iq_fall_rate
