@@ -3,6 +3,7 @@ sinks (design review DR-19; doc/design-notes.md, 29).
 
     python -m studies.iq_fall_rate          # every run below, then the record (make iq-fall-rate)
     python -m studies.iq_fall_rate record   # doc/iq_fall_rate.md from the runs already in build/iq_fall_rate
+    python -m studies.iq_fall_rate run NAME[,NAME]   # some runs again (product, level, sink100, ...), then the record
 
 A 25 % IF node takes the whole IQ for a quarter LO period and falls at
 (3/4) IQ / CL; the follower's sink must pull the next stage's 1 pF at that
@@ -27,9 +28,19 @@ no fault). Attempts, each at tt and ff_cold, nominal (--samples 0):
    ramix_ifload's 21.9 um units (5.85 and 9.75 pF, 1.5 and 2.5 x 3.9 pF),
    RL as it is; iq_blocker, iq_downconv.
 3. The blocker's level (build/iq_fall_rate/level): the product as it is,
-   signoff/ramix_iq.toml itself, iq_blocker at pblk = -30, -26, -22 dBm
-   (--at); where the fall rate crosses the sink current, and the gain
-   change there.
+   signoff/ramix_iq.toml itself, iq_blocker at pblk = -38, -34, -30, -26,
+   -22 dBm (--at; at -30 dBm the worst fall is already over the sink
+   current, so the two lower levels bracket the crossing); where the fall
+   rate crosses the sink current, and the gain change there.
+
+Beside the bench's figures, the study reads the waveforms that iq_blocker
+wrote in each run folder (the four IF nodes, the four IF outputs, the last
+1 us of each of its three runs, as ramix/post_iq.py takes them) for what the
+followers did: the steepest fall of any IF output over the same quarter
+period times 1 pF (the rate at which the output, with its sink, actually
+pulled the next stage's 1 pF), and the followers' deepest VGS dip (the
+median of IF node less IF output over the window, less its minimum: how
+near the follower came to cut-off, where the sink alone pulls the output).
 
 The product's own iq_downconv and iq_power at the same corners
 (build/iq_fall_rate/product, signoff/ramix_iq.toml) and its -22 dBm blocker
@@ -48,6 +59,10 @@ import sys
 import tomllib
 from pathlib import Path
 
+import numpy as np
+
+from ramix import post, post_iq
+from ramix import spectrum as sp
 from studies import crossings
 from studies.crossings import ROOT, stamp_line, stamp_of
 
@@ -55,7 +70,7 @@ OUT = Path("build/iq_fall_rate")
 RECORD = Path("doc/iq_fall_rate.md")
 CONFIG = Path("signoff/ramix_iq.toml")
 CORNERS = ("tt", "ff_cold")
-LEVELS = (-30, -26, -22)          # dBm, the blocker (benches/iq_blocker.sp's pblk)
+LEVELS = (-38, -34, -30, -26, -22)   # dBm, the blocker (benches/iq_blocker.sp's pblk)
 P_BLOCKER = -22                   # dBm, the bench's own level
 
 # ramix_ifbuf's sink: 12 fingers of 1 um at L = 1 um, 6 x the mirror's 2/1
@@ -227,12 +242,17 @@ def commands():
     return [(run, cmd + ["--out", str(run), "-j", jobs()]) for run, cmd in out]
 
 
-def everything():
+def everything(names=None):
+    """Every run (or those named), then the record."""
+    known = [run.parent.name for run, _ in commands()]
+    if names and any(n not in known for n in names):
+        raise StudyError(f"unknown run {[n for n in names if n not in known]}; the runs: {', '.join(known)}")
     for v in VARIANTS:
         print(f"wrote {write_variant(v)}", flush=True)
     status = 0
     for run, cmd in commands():
-        status |= crossings.run_stamped(run.parent, cmd)
+        if names is None or run.parent.name in names:
+            status |= crossings.run_stamped(run.parent, cmd)
     return record() or (1 if status else 0)
 
 
@@ -252,6 +272,26 @@ def figures(run, bench, where):
     return figs
 
 
+def follower(run, where):
+    """What the followers did in an iq_blocker run folder, over its three
+    runs and four followers: out_fall_ua, the steepest fall of any IF output
+    over a quarter LO period x 1 pF; vgs_dip_mv, the deepest dip of IF node
+    less IF output under its median. None when the run left no waveforms."""
+    d = ROOT / run / "spec" / "iq_blocker" / where
+    if not (d / "iq_blocker_ph180.wrdata").exists():
+        return None
+    post.check_log(str(d))
+    fall, dip = 0.0, 0.0
+    for k in ("alone", "ph0", "ph180"):
+        t, c = sp.read_wrdata(d / f"iq_blocker_{k}.wrdata")
+        t0, t1 = post.last_window(t, 1)
+        for j in range(4):
+            fall = max(fall, post_iq.fall_rate(t, c[:, 1 + j], t0, t1))
+            _, vgs = sp.window(t, c[:, 5 + j] - c[:, 1 + j], t0, t1)
+            dip = max(dip, float(np.median(vgs) - vgs.min()))
+    return dict(out_fall=1e6 * fall * post_iq.C_NEXT, dip=1e3 * dip)
+
+
 def level_where(corner, level):
     """signoff's run folder of a corner and level under --at: tt_pblk_-30.0"""
     return f"{corner}_pblk_{float(level):.1f}"
@@ -267,6 +307,29 @@ def crossing(levels, rates, sinks):
                 return lv
             l0, d0, d1 = levels[k - 1], rates[k - 1] - sinks[k - 1], r - s
             return l0 + (lv - l0) * (-d0) / (d1 - d0)
+    return None
+
+
+def sink_for_power(sinks, powers, target):
+    """The sink current (uA) at which the quiescent power reaches target
+    (mW), on the least-squares line through (sink, power); and its slope
+    (mW per uA of each of the four sinks)."""
+    slope, icpt = np.polyfit(np.asarray(sinks, float), np.asarray(powers, float), 1)
+    return (target - icpt) / slope, slope
+
+
+def cl_where_held(cls, falls, sinks, gains):
+    """The CL (pF) where the worst fall reaches the sink current, linear in
+    1 / CL between the two cases that bracket it (the quiescent slope goes
+    as 1 / CL), and the gain there on the same line; None when no two
+    cases bracket it."""
+    for k in range(1, len(cls)):
+        d0, d1 = falls[k - 1] - sinks[k - 1], falls[k] - sinks[k]
+        if d0 > 0 >= d1:
+            x0, x1 = 1 / cls[k - 1], 1 / cls[k]
+            x = x0 + (x1 - x0) * d0 / (d0 - d1)
+            f = (x - x0) / (x1 - x0)
+            return 1 / x, gains[k - 1] + f * (gains[k] - gains[k - 1])
     return None
 
 
@@ -291,6 +354,13 @@ class Got:
     def __init__(self):
         self.missing = []
 
+    def follower(self, run, where):
+        f = follower(run, where)
+        if f is None:
+            self.missing.append(f"{run}: iq_blocker's waveforms at {where}")
+            return dict(out_fall=None, dip=None)
+        return f
+
     def __call__(self, run, bench, where, name):
         v = figures(run, bench, where).get(name)
         if v is None:
@@ -310,7 +380,7 @@ def product_rows(got, corner):
     return dict(fall=got(lv, "iq_blocker", w, "fall_rate_ua"), alone=got(lv, "iq_blocker", w, "fall_rate_alone_ua"),
                 sink=got(lv, "iq_blocker", w, "sink_ua"), change=got(lv, "iq_blocker", w, "gain_change_db"),
                 gain_i=got(pr, "iq_downconv", corner, "gain_i_db"), gain_q=got(pr, "iq_downconv", corner, "gain_q_db"),
-                power=got(pr, "iq_power", corner, "quiescent_mw"))
+                power=got(pr, "iq_power", corner, "quiescent_mw"), **got.follower(lv, w))
 
 
 def variant_rows(got, v, corner):
@@ -318,7 +388,7 @@ def variant_rows(got, v, corner):
     r = dict(fall=got(run, "iq_blocker", corner, "fall_rate_ua"), alone=got(run, "iq_blocker", corner, "fall_rate_alone_ua"),
              sink=got(run, "iq_blocker", corner, "sink_ua"), change=got(run, "iq_blocker", corner, "gain_change_db"),
              gain_i=got(run, "iq_downconv", corner, "gain_i_db"), gain_q=got(run, "iq_downconv", corner, "gain_q_db"),
-             power=None)
+             power=None, **got.follower(run, corner))
     if "iq_power" in v.benches:
         r["power"] = got(run, "iq_power", corner, "quiescent_mw")
     return r
@@ -342,13 +412,14 @@ def held(fall, sink):
 
 def attempt_table(rows, power):
     head = ["Case", "Corner", "Sink (uA)", "Fall x 1 pF, tone alone (uA)", "Fall x 1 pF, worst (uA)",
-            "Worst fall over sink", "Blocker gain change (dB)", "Gain I / Q (dB)"]
+            "Worst fall over sink", "Output fall x 1 pF, worst (uA)", "Follower VGS dip (mV)",
+            "Blocker gain change (dB)", "Gain I / Q (dB)"]
     if power:
         head.append("Quiescent power (mW)")
     out = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
     for case, corner, r in rows:
         cells = [case, corner, fmt(r["sink"]), fmt(r["alone"]), fmt(r["fall"]), held(r["fall"], r["sink"]),
-                 fmt(r["change"], 3), f"{fmt(r['gain_i'], 2)} / {fmt(r['gain_q'], 2)}"]
+                 fmt(r["out_fall"]), fmt(r["dip"], 0), fmt(r["change"], 3), f"{fmt(r['gain_i'], 2)} / {fmt(r['gain_q'], 2)}"]
         if power:
             cells.append(power_mark(r["power"]))
         out.append("| " + " | ".join(cells) + " |")
@@ -398,13 +469,27 @@ def record():
             if v.attempt == 1:
                 rows.append((v.what, corner, variant_rows(got, v, corner)))
     lines += attempt_table(rows, power=True)
+    lines += [""]
+    for corner in CORNERS:
+        pts = [r for _, c, r in rows if c == corner]
+        if any(r[k] is None for r in pts for k in ("sink", "power", "fall")):
+            lines.append(f"- {corner}: figures missing, no line through the power.")
+            continue
+        worst = max(r["fall"] for r in pts)
+        at = lambda target: sink_for_power([r["sink"] for r in pts], [r["power"] for r in pts], target)
+        (s_lim, slope), (s_aim, _) = at(POWER_LIMIT_MW), at(POWER_AIM_MW)
+        p_hold = pts[0]["power"] + slope * (worst - pts[0]["sink"])
+        lines.append(f"- {corner}: quiescent power {slope * 1e3:.2f} mW per mA of each sink (least squares through "
+                     f"the three cases); the {POWER_LIMIT_MW:g} mW limit is reached at {s_lim:.0f} uA a sink, the "
+                     f"{POWER_AIM_MW:g} mW aim at {s_aim:.0f} uA; a sink equal to the worst fall x 1 pF of these "
+                     f"runs, {worst:.0f} uA, would draw {p_hold:.2f} mW.")
 
     # attempt 2
     lines += ["", "## Attempt 2: the IF loads' CL", "",
               f"Each IF node's MIM at 6 and 10 of ramix_ifload's 21.9 um units in place of 4; RL as it is "
               f"(2.1 kohm). The IF pole 1 / (2 pi RL CL) at the nominal values: "
               + ", ".join(f"{c:.2f} pF {1 / (2 * 3.141592653589793 * RL_OHM * c * 1e-12) / 1e6:.1f} MHz"
-                          for c in (CL_PF, 6 * CL_PF / MIM_UNITS, 10 * CL_PF / MIM_UNITS))
+                          for c in [CL_PF] + [v.n * CL_PF / MIM_UNITS for v in VARIANTS if v.attempt == 2])
               + ", against the 10 MHz IF. Runs: build/iq_fall_rate/product and level (the product), cl150, cl250.", ""]
     rows = []
     for corner in CORNERS:
@@ -413,13 +498,32 @@ def record():
             if v.attempt == 2:
                 rows.append((v.what, corner, variant_rows(got, v, corner)))
     lines += attempt_table(rows, power=False)
+    lines += [""]
+    for corner in CORNERS:
+        pts = [(CL_PF, r) if case.startswith("product") else (next(v for v in VARIANTS if v.what == case).n
+                                                                * CL_PF / MIM_UNITS, r)
+               for case, c, r in rows if c == corner]
+        if any(r[k] is None for _, r in pts for k in ("sink", "fall", "gain_i")):
+            lines.append(f"- {corner}: figures missing, no CL found.")
+            continue
+        got_cl = cl_where_held([c for c, _ in pts], [r["fall"] for _, r in pts], [r["sink"] for _, r in pts],
+                               [r["gain_i"] for _, r in pts])
+        if got_cl is None:
+            lines.append(f"- {corner}: no two cases bracket the CL at which the worst fall meets the sink current.")
+        else:
+            cl, g = got_cl
+            lines.append(f"- {corner}: the worst fall x 1 pF meets the sink current near CL = {cl:.1f} pF (linear in "
+                         f"1 / CL between the cases that bracket it), an IF pole near "
+                         f"{1 / (2 * np.pi * RL_OHM * cl * 1e-12) / 1e6:.1f} MHz, gain I near {g:.2f} dB there "
+                         f"(same line; {pts[0][1]['gain_i']:.2f} dB with 3.9 pF).")
 
     # attempt 3
     lines += ["", "## Attempt 3: the blocker's level", "",
               "The product as it is (signoff/ramix_iq.toml), iq_blocker at three blocker levels (`--at pblk=...`). "
               "Run: build/iq_fall_rate/level.", "",
               "| Corner | Blocker (dBm) | Sink (uA) | Fall x 1 pF, tone alone (uA) | Fall x 1 pF, worst (uA) | "
-              "Worst fall over sink | Blocker gain change (dB) |", "|---|---|---|---|---|---|---|"]
+              "Worst fall over sink | Output fall x 1 pF, worst (uA) | Follower VGS dip (mV) | "
+              "Blocker gain change (dB) |", "|---|---|---|---|---|---|---|---|---|"]
     lv = OUT / "level" / "run"
     cross_lines = []
     for corner in CORNERS:
@@ -427,10 +531,12 @@ def record():
         for level in LEVELS:
             w = level_where(corner, level)
             r = dict(fall=got(lv, "iq_blocker", w, "fall_rate_ua"), alone=got(lv, "iq_blocker", w, "fall_rate_alone_ua"),
-                     sink=got(lv, "iq_blocker", w, "sink_ua"), change=got(lv, "iq_blocker", w, "gain_change_db"))
+                     sink=got(lv, "iq_blocker", w, "sink_ua"), change=got(lv, "iq_blocker", w, "gain_change_db"),
+                     **got.follower(lv, w))
             series.append(r)
             lines.append(f"| {corner} | {level} | {fmt(r['sink'])} | {fmt(r['alone'])} | {fmt(r['fall'])} | "
-                         f"{held(r['fall'], r['sink'])} | {fmt(r['change'], 3)} |")
+                         f"{held(r['fall'], r['sink'])} | {fmt(r['out_fall'])} | {fmt(r['dip'], 0)} | "
+                         f"{fmt(r['change'], 3)} |")
         if any(r[k] is None for r in series for k in ("fall", "sink", "change")):
             cross_lines.append(f"- {corner}: missing figures, no crossing found.")
             continue
@@ -464,9 +570,11 @@ def main(argv):
             return everything()
         if argv == ["record"]:
             return record()
-        print("usage: python -m studies.iq_fall_rate [record]", file=sys.stderr)
+        if len(argv) == 2 and argv[0] == "run":
+            return everything(argv[1].split(","))
+        print("usage: python -m studies.iq_fall_rate [record | run NAME[,NAME]]", file=sys.stderr)
         return 2
-    except (StudyError, OSError, tomllib.TOMLDecodeError) as err:
+    except (StudyError, sp.SpectrumError, OSError, tomllib.TOMLDecodeError) as err:
         print(f"iq_fall_rate: {err}", file=sys.stderr)
         return 1
 
