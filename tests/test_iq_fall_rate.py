@@ -84,3 +84,17 @@ def test_crossing_is_linear_between_the_bracketing_levels():
 
 def test_level_folders_are_signoffs():
     assert fr.level_where("ff_cold", -22) == "ff_cold_pblk_-22.0"
+
+
+def test_sink_for_power_on_the_line_through_the_cases():
+    sink, slope = fr.sink_for_power((60, 100, 155), (1.0, 1.3, 1.7125), 1.2)
+    assert slope == pytest.approx(0.0075)
+    assert sink == pytest.approx(60 + 0.2 / 0.0075)
+
+
+def test_cl_where_held_is_linear_in_one_over_cl():
+    # fall goes as 1 / CL: 120 uA at 3.9 pF, 60 uA at 7.8 pF, 48 uA at 9.75 pF
+    cl, gain = fr.cl_where_held((3.9, 5.85, 9.75), (120, 80, 48), (60, 60, 60), (17.0, 16.0, 14.0))
+    assert cl == pytest.approx(7.8)
+    assert 14.0 < gain < 16.0
+    assert fr.cl_where_held((3.9, 5.85), (120, 80), (60, 60), (17.0, 16.0)) is None
