@@ -253,12 +253,12 @@ budgets: venv layout
 # Design review DR-19's fall rate on the I/Q mode (outside CI,
 # studies/iq_fall_rate.py), a study, not the product: three attempts at the
 # IF nodes' fall x 1 pF against the followers' sinks, at tt and ff_cold,
-# nominal: sinks at 100 and 155 uA, CL at 1.5 and 2.5 x 3.9 pF (scratch
-# copies of ramix_ifbuf and ramix_ifload and scratch configurations in
-# build/iq_fall_rate, never ip/ or signoff/), and the product's blocker at
-# -30, -26, -22 dBm; doc/iq_fall_rate.md (generated). About 20 minutes on 3
-# cores. Fails when a run or a figure is missing (the record is written
-# first). IQ_FALL_J: parallel simulations (at most 3).
+# nominal: sinks at 100 and 155 uA, CL at 1.5 and 2.5 x 3.9 pF (ss_hot too)
+# (scratch copies of ramix_ifbuf and ramix_ifload and scratch
+# configurations in build/iq_fall_rate, never ip/ or signoff/), and the
+# product's blocker from -46 to -22 dBm; doc/iq_fall_rate.md (generated).
+# About 20 minutes on 3 cores. Fails when a run or a figure is missing (the
+# record is written first). IQ_FALL_J: parallel simulations (at most 3).
 IQ_FALL_J ?= 3
 iq-fall-rate: venv
 	IQ_FALL_J=$(IQ_FALL_J) $(PYTHON) -m studies.iq_fall_rate

@@ -26,12 +26,14 @@ no fault). Attempts, each at tt and ff_cold, nominal (--samples 0):
    follower itself as it is; iq_blocker, iq_downconv, iq_power.
 2. CL (build/iq_fall_rate/cl150, cl250): the IF loads' MIM at 6 and 10 of
    ramix_ifload's 21.9 um units (5.85 and 9.75 pF, 1.5 and 2.5 x 3.9 pF),
-   RL as it is; iq_blocker, iq_downconv.
+   RL as it is; iq_blocker, iq_downconv, at ss_hot too (the corner of least
+   gain, for the IF pole against 10 MHz).
 3. The blocker's level (build/iq_fall_rate/level): the product as it is,
-   signoff/ramix_iq.toml itself, iq_blocker at pblk = -38, -34, -30, -26,
-   -22 dBm (--at; at -30 dBm the worst fall is already over the sink
-   current, so the two lower levels bracket the crossing); where the fall
-   rate crosses the sink current, and the gain change there.
+   signoff/ramix_iq.toml itself, iq_blocker at pblk = -30, -26, -22 dBm
+   and, since the worst fall is over the sink current already at -30 dBm
+   (at -38 dBm too at ff_cold), at -46, -42, -38 and -34 dBm to bracket
+   the crossing (--at); where the fall rate crosses the sink current, and
+   the gain change there.
 
 Beside the bench's figures, the study reads the waveforms that iq_blocker
 wrote in each run folder (the four IF nodes, the four IF outputs, the last
@@ -42,9 +44,10 @@ pulled the next stage's 1 pF), and the followers' deepest VGS dip (the
 median of IF node less IF output over the window, less its minimum: how
 near the follower came to cut-off, where the sink alone pulls the output).
 
-The product's own iq_downconv and iq_power at the same corners
-(build/iq_fall_rate/product, signoff/ramix_iq.toml) and its -22 dBm blocker
-run of attempt 3 are the reference of each table. Each run is one `signoff
+The product's own iq_blocker, iq_downconv and iq_power at tt, ff_cold and
+ss_hot (build/iq_fall_rate/product, signoff/ramix_iq.toml) are the
+reference of each table; attempt 3's -22 dBm runs must repeat its blocker
+figures. Each run is one `signoff
 sim` with at most IQ_FALL_J (3) simulations at once, each one thread (the
 decks set num_threads=1), stamped with its command, commit and date
 (studies.crossings.run_stamped). The record, doc/iq_fall_rate.md
@@ -70,7 +73,10 @@ OUT = Path("build/iq_fall_rate")
 RECORD = Path("doc/iq_fall_rate.md")
 CONFIG = Path("signoff/ramix_iq.toml")
 CORNERS = ("tt", "ff_cold")
-LEVELS = (-38, -34, -30, -26, -22)   # dBm, the blocker (benches/iq_blocker.sp's pblk)
+# attempt 2 adds the corner of least gain (the whole run's ss_hot, 15.6 dB)
+# for the IF pole against 10 MHz
+CL_CORNERS = ("tt", "ff_cold", "ss_hot")
+LEVELS = (-46, -42, -38, -34, -30, -26, -22)   # dBm, the blocker (benches/iq_blocker.sp's pblk)
 P_BLOCKER = -22                   # dBm, the bench's own level
 
 # ramix_ifbuf's sink: 12 fingers of 1 um at L = 1 um, 6 x the mirror's 2/1
@@ -162,6 +168,7 @@ class Variant:
     def __init__(self, name, attempt, cell, change, n, benches, what):
         self.name, self.attempt, self.cell, self.change, self.n = name, attempt, cell, change, n
         self.benches, self.what = benches, what
+        self.corners = CL_CORNERS if attempt == 2 else CORNERS
 
     def copy(self, text):
         return self.change(text, self.n)
@@ -230,15 +237,14 @@ def jobs():
 
 def commands():
     """[(run folder, command)] of every run of the study, in order."""
-    cs = ",".join(CORNERS)
-    tail = ["--corner", cs, "--samples", "0"]
+    tail = lambda corners: ["--corner", ",".join(corners), "--samples", "0"]
     out = [(OUT / "product" / "run",
-            ["signoff", "sim", str(CONFIG), "iq_downconv", "iq_power", *tail]),
+            ["signoff", "sim", str(CONFIG), "iq_blocker", "iq_downconv", "iq_power", *tail(CL_CORNERS)]),
            (OUT / "level" / "run",
-            ["signoff", "sim", str(CONFIG), "iq_blocker", *tail, "--at", "pblk=" + ",".join(map(str, LEVELS)) ])]
+            ["signoff", "sim", str(CONFIG), "iq_blocker", *tail(CORNERS), "--at", "pblk=" + ",".join(map(str, LEVELS))])]
     for v in VARIANTS:
         out.append((OUT / v.name / "run",
-                    ["signoff", "sim", str(OUT / v.name / f"{v.name}.toml"), *v.benches, *tail]))
+                    ["signoff", "sim", str(OUT / v.name / f"{v.name}.toml"), *v.benches, *tail(v.corners)]))
     return [(run, cmd + ["--out", str(run), "-j", jobs()]) for run, cmd in out]
 
 
@@ -372,24 +378,33 @@ def ratio(a, b):
     return None if a is None or b is None else a / b
 
 
+BLOCKER_FIGS = ("gain_change_db", "fall_rate_ua", "fall_rate_alone_ua", "sink_ua")
+
+
 def product_rows(got, corner):
-    """The product's figures at a corner: the -22 dBm blocker run of attempt 3,
-    iq_downconv and iq_power of the product run."""
-    lv, pr = OUT / "level" / "run", OUT / "product" / "run"
-    w = level_where(corner, P_BLOCKER)
-    return dict(fall=got(lv, "iq_blocker", w, "fall_rate_ua"), alone=got(lv, "iq_blocker", w, "fall_rate_alone_ua"),
-                sink=got(lv, "iq_blocker", w, "sink_ua"), change=got(lv, "iq_blocker", w, "gain_change_db"),
-                gain_i=got(pr, "iq_downconv", corner, "gain_i_db"), gain_q=got(pr, "iq_downconv", corner, "gain_q_db"),
-                power=got(pr, "iq_power", corner, "quiescent_mw"), **got.follower(lv, w))
+    """The product's figures at a corner, from the product run (the bench's
+    own -22 dBm blocker)."""
+    return variant_rows(got, None, corner)
+
+
+def same_as_level(corner):
+    """The product run's iq_blocker figures at a corner against the level
+    run's at -22 dBm (the same deck and level): [(figure, product, level)]
+    that differ beyond the printed digits."""
+    a = figures(OUT / "product" / "run", "iq_blocker", corner)
+    b = figures(OUT / "level" / "run", "iq_blocker", level_where(corner, P_BLOCKER))
+    return [(k, a.get(k), b.get(k)) for k in BLOCKER_FIGS
+            if a.get(k) is None or b.get(k) is None or abs(a[k] - b[k]) > 1e-4 * max(1.0, abs(a[k]))]
 
 
 def variant_rows(got, v, corner):
-    run = OUT / v.name / "run"
+    """A case's figures at a corner: a variant's run, or the product's (v None)."""
+    run = OUT / (v.name if v else "product") / "run"
     r = dict(fall=got(run, "iq_blocker", corner, "fall_rate_ua"), alone=got(run, "iq_blocker", corner, "fall_rate_alone_ua"),
              sink=got(run, "iq_blocker", corner, "sink_ua"), change=got(run, "iq_blocker", corner, "gain_change_db"),
              gain_i=got(run, "iq_downconv", corner, "gain_i_db"), gain_q=got(run, "iq_downconv", corner, "gain_q_db"),
              power=None, **got.follower(run, corner))
-    if "iq_power" in v.benches:
+    if v is None or "iq_power" in v.benches:
         r["power"] = got(run, "iq_power", corner, "quiescent_mw")
     return r
 
@@ -459,9 +474,8 @@ def record():
     # attempt 1
     lines += ["", "## Attempt 1: the followers' sinks", "",
               "The four sinks of ramix_ifbuf at 20 and 31 fingers of the mirror's 1 um unit (5 uA a finger) in "
-              "place of 12; the follower (40 / 0.3 um) as it is. Runs: build/iq_fall_rate/product (gain, power), "
-              "build/iq_fall_rate/level at -22 dBm (the product's blocker figures), build/iq_fall_rate/sink100 "
-              "and sink155.", ""]
+              "place of 12; the follower (40 / 0.3 um) as it is. Runs: build/iq_fall_rate/product (the product), "
+              "build/iq_fall_rate/sink100 and sink155.", ""]
     rows = []
     for corner in CORNERS:
         rows.append(("product, 60 uA", corner, product_rows(got, corner)))
@@ -490,16 +504,17 @@ def record():
               f"(2.1 kohm). The IF pole 1 / (2 pi RL CL) at the nominal values: "
               + ", ".join(f"{c:.2f} pF {1 / (2 * 3.141592653589793 * RL_OHM * c * 1e-12) / 1e6:.1f} MHz"
                           for c in [CL_PF] + [v.n * CL_PF / MIM_UNITS for v in VARIANTS if v.attempt == 2])
-              + ", against the 10 MHz IF. Runs: build/iq_fall_rate/product and level (the product), cl150, cl250.", ""]
+              + f", against the 10 MHz IF; at {CL_CORNERS[-1]} too, the corner of least gain. Runs: "
+              "build/iq_fall_rate/product (the product), cl150, cl250.", ""]
     rows = []
-    for corner in CORNERS:
+    for corner in CL_CORNERS:
         rows.append(("product, 3.9 pF", corner, product_rows(got, corner)))
         for v in VARIANTS:
             if v.attempt == 2:
                 rows.append((v.what, corner, variant_rows(got, v, corner)))
     lines += attempt_table(rows, power=False)
     lines += [""]
-    for corner in CORNERS:
+    for corner in CL_CORNERS:
         pts = [(CL_PF, r) if case.startswith("product") else (next(v for v in VARIANTS if v.what == case).n
                                                                 * CL_PF / MIM_UNITS, r)
                for case, c, r in rows if c == corner]
@@ -519,8 +534,9 @@ def record():
 
     # attempt 3
     lines += ["", "## Attempt 3: the blocker's level", "",
-              "The product as it is (signoff/ramix_iq.toml), iq_blocker at three blocker levels (`--at pblk=...`). "
-              "Run: build/iq_fall_rate/level.", "",
+              f"The product as it is (signoff/ramix_iq.toml), iq_blocker at {len(LEVELS)} blocker levels "
+              "(`--at pblk=...`); the tone alone is each run's first transient. Run: build/iq_fall_rate/level; at "
+              f"{P_BLOCKER} dBm it must repeat the product run's figures.", "",
               "| Corner | Blocker (dBm) | Sink (uA) | Fall x 1 pF, tone alone (uA) | Fall x 1 pF, worst (uA) | "
               "Worst fall over sink | Output fall x 1 pF, worst (uA) | Follower VGS dip (mV) | "
               "Blocker gain change (dB) |", "|---|---|---|---|---|---|---|---|---|"]
@@ -553,6 +569,9 @@ def record():
                                f"{interp(LEVELS, changes, x):.3f} dB (same interpolation), "
                                f"{changes[-1]:.3f} dB at {LEVELS[-1]} dBm.")
     lines += ["", "Where the worst fall x 1 pF crosses the sink current:", ""] + cross_lines
+    for corner in CORNERS:
+        for k, a, b in same_as_level(corner):
+            problems.append(f"iq_blocker.{k} at {corner}: product run {a}, level run at {P_BLOCKER} dBm {b}")
 
     problems += got.missing
     lines += ["", "## Open", ""] + ([f"- {p}" for p in problems] or
