@@ -422,7 +422,7 @@ def power_mark(p):
 def held(fall, sink):
     if fall is None or sink is None:
         return "missing"
-    return f"{fall / sink:.2f} ({'held' if fall <= sink else 'slews'})"
+    return f"{fall / sink:.2f} ({'held' if fall <= sink else 'over'})"
 
 
 def attempt_table(rows, power):
@@ -458,8 +458,13 @@ def record():
              "(under the blocker, -22 dBm at 413 MHz unless stated), against the least mean current of the four "
              f"follower sinks; DR-19's budget is {BUDGET_UA:g} uA against {BUDGET_SINK_UA:g} uA "
              f"(fall over sink {BUDGET_UA / BUDGET_SINK_UA:.2f}). \"held\": the worst fall x 1 pF is within the "
-             "sink current, so the follower's sink can pull the next stage's 1 pF at that rate; \"slews\": it is "
-             "not. The blocker gain change is the larger of I and Q (row limit 1 dB); gains are iq_downconv's "
+             "sink current, so the sink could pull the next stage's 1 pF at the node's rate; \"over\": it is "
+             "not, and a follower whose output tracked the node would slew. What the followers did, read by the "
+             "study from the waveforms that iq_blocker wrote (the same windows): \"output fall\", the steepest "
+             "fall of any IF output over the same quarter period x 1 pF, the rate at which the output did pull "
+             "the next stage; \"VGS dip\", the deepest dip of a follower's IF node less its output under the "
+             "median over the window (the follower's current falls about e-fold for every 1 / (gm/ID) of dip, "
+             "~ 40 mV at its 25 /V; at cut-off the sink alone pulls the output). The blocker gain change is the larger of I and Q (row limit 1 dB); gains are iq_downconv's "
              f"(row limit 10 dB); quiescent power is iq_power's (limit {POWER_LIMIT_MW:g} mW, aim "
              f"{POWER_AIM_MW:g} mW at tt).", "", "## Runs", ""]
     problems = []
