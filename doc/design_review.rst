@@ -403,6 +403,16 @@ figure is schematic (the I/Q mode is not drawn).
        45, 39, 50, 52 uA with the tone alone and 120, 101, 130, 154 uA
        under the blocker against 40 uA, sinks 60.5 to 62.0 uA (CI's iq run
        of c7ea6a5; design-notes 29; signoff/pending dr19_iq_fall_rate).
+       Three recorded attempts on scratch copies (make iq-fall-rate,
+       doc/iq_fall_rate.md; transistor schematics, runs of e45bcca at tt
+       and ff_cold): sinks of 155 uA hold the fall (0.77 to 0.99 of the
+       sink), 100 uA do not (1.19, 1.53), and they draw 1.72 and 1.33 mW
+       at tt, over 1.2 mW; CL 9.75 pF holds it at tt and ss_hot, not at
+       ff_cold (1.10), for a 13.3 dB gain at ss_hot, 5.85 pF nowhere
+       (1.37 to 1.76); with the product the fall passes the sinks
+       at a -34.0 dBm blocker (tt) and -41.4 dBm (ff_cold), the gain change
+       there 0.007 and 0.001 dB, 0.065 and 0.072 dB at -22 dBm. Out of
+       reach with ramix's IF loads and followers and the 1.2 mW limit.
    * - DR-20 the NAND2 input order gives I and Q different duty
      - With I phases on one NAND input and Q phases on the stacked one in
        every gate, I pulses open through A and close through B and Q

@@ -928,6 +928,75 @@ mode's interfaces; holding 60 uA under the blocker would take CL near
 (four of them, ~ 0.7 mW more at 1.8 V). The aim stays in signoff/pending (dr19_iq_fall_rate); the
 rows judge the gain change.
 
+Attempts: three, as a study on scratch copies, since ramix_ifload and
+ramix_ifbuf are the interfaces the design review fixed (`make
+iq-fall-rate`, studies/iq_fall_rate.py: each attempt's changed cell copied
+into build/iq_fall_rate/ with a scratch configuration of
+signoff/ramix_iq.toml's cells and benches; `signoff sim ... --samples 0`
+on the leaf blocks' transistor schematics, all runs on commit e45bcca;
+doc/iq_fall_rate.md, generated, has every command and figure). Product at
+-22 dBm, same runs: worst fall x 1 pF 120.4, 154.0, 130.4 uA (tt, ff_cold,
+ss_hot) against sinks of 60.6 to 61.0 uA; gain 17.23, 16.76, 15.62 dB;
+quiescent power 1.033 mW at tt.
+
+1. Sinks at 100 and 155 uA (20 and 31 fingers of the 1 um unit in place
+   of 12, the follower as it is; `signoff sim
+   build/iq_fall_rate/sink100/sink100.toml iq_blocker iq_downconv iq_power
+   --corner tt,ff_cold --samples 0`, and sink155): the node's fall does not
+   move (120.5 and 120.6 uA at tt, 154.2 and 154.4 uA at ff_cold), so the
+   155 uA sinks hold it (fall over sink 0.77 at tt, 0.99 at ff_cold) and
+   100 uA do not (1.19, 1.53). Blocker gain change 0.032 and 0.014 dB at
+   tt, 0.017 and 0.018 dB at ff_cold (0.065, 0.072 dB with 60 uA); gain
+   +0.2 to +0.3 dB. Quiescent power 1.325 and 1.724 mW at tt, over the
+   1.2 mW limit: 7.2 mW per mA of each sink, so the limit allows 84 uA a
+   sink at tt (the 1.1 mW aim 70 uA), and a sink equal to the worst fall,
+   121 uA, would draw 1.46 mW.
+2. CL at 5.85 and 9.75 pF (6 and 10 MIM units in place of 4, RL as it
+   is; `signoff sim build/iq_fall_rate/cl150/cl150.toml iq_blocker
+   iq_downconv --corner tt,ff_cold,ss_hot --samples 0`, and cl250; ss_hot
+   added as the corner of least gain): worst fall 83.2 and 51.5 uA at tt,
+   106.8 and 66.7 uA at ff_cold, 90.4 and 56.3 uA at ss_hot, so 9.75 pF
+   holds the sink at tt and ss_hot (0.85, 0.92) but not at ff_cold (1.10;
+   ~ 10.7 pF would, going as 1 / CL); the tone alone falls 30.6 to 35.4 uA
+   at 5.85 pF, under the 40 uA budget at the three corners. The IF pole
+   moves from 19.4 to 13.0 and 7.8 MHz (nominal RL CL) and the gain with
+   it: 16.24 and 14.04 dB at tt, 14.97 and 13.32 dB at ss_hot, under the
+   architecture's 14 dB a path at 9.75 pF (limit 10 dB); blocker gain
+   change 0.023 and 0.005 dB at tt, 0.002 and 0.049 dB at ff_cold, 0.139
+   and 0.109 dB at ss_hot. Holding 40 uA under the blocker at every corner
+   would take ~ 16 pF (66.7 uA x 9.75 pF / 40 uA), an IF pole near 5 MHz.
+3. The blocker's level, the product as it is (`signoff sim
+   signoff/ramix_iq.toml iq_blocker --corner tt,ff_cold --samples 0 --at
+   pblk=-46,-42,-38,-34,-30,-26,-22`): the worst fall reaches the sinks'
+   60.7 to 61.0 uA at a -34.0 dBm blocker at tt and -41.4 dBm at ff_cold
+   (linear between the levels), about the level of the -40 dBm tone; the
+   gain change there is 0.007 and 0.001 dB. From -38 dBm up it grows 1.8
+   to 2.5 times a 4 dB step (the blocker's power steps 2.5 times), to
+   0.065 and 0.072 dB at -22 dBm, with no step where the fall passes the
+   sink; under -38 dBm it is a few thousandths of a dB.
+
+What the followers did (the study reads iq_blocker's waveforms): the IF
+outputs' own steepest fall x 1 pF is 31.8 and 38.7 uA at -22 dBm (tt,
+ff_cold), under the 60 uA sinks; the follower (gm ~ 1.5 mS into 1 pF,
+~ 0.7 ns) smooths the node's quarter-period steps, and its VGS dips by 65
+and 82 mV under its median at the worst instant (its current falls about
+e-fold every 40 mV), near cut-off. The 155 uA sinks take the dip to 52
+and 66 mV and the gain change to 0.014 and 0.018 dB: the followers' near
+cut-off makes most of the 0.065 and 0.072 dB at tt and ff_cold, and the
+whole stays under a tenth of the 1 dB limit there.
+
+Conclusion: out of reach within the design review's interfaces and the
+specification's power. The fall-rate budget under the -22 dBm blocker
+needs sinks of 121 to 154 uA (1.46 mW and more at tt, against 1.2 mW) or
+CL near 10.7 pF at ff_cold, 16 pF for the 40 uA figure (IF pole 7 to
+5 MHz, under 10 MHz; gain under the 14 dB a path at ss_hot already at
+9.75 pF), and ramix_ifload is ramix's own load. What the budget guards, the
+desired gain under the blocker, holds: 0.032 to 0.186 dB at the four
+corners and at most 0.195 dB over 8 samples at ss_hot in the whole run,
+against 1 dB. The row stays in signoff/pending (dr19_iq_fall_rate) with
+three recorded attempts; the nearest to the budget's quiescent case, CL 5.85 pF (tone alone 30.6 to
+35.4 uA, gain 14.97 dB at ss_hot), would change ramix's IF load too.
+
 ## 30. The planted Q swap was invisible to the image rejection figure
 
 The fault iq_q_swapped (tests/faults/iq_q_swapped.patch) exchanges LO90 and
