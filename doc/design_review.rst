@@ -75,9 +75,10 @@ figure is schematic (the I/Q mode is not drawn).
      - mgm (gate-referred IIP3 per corner); benches/blocker.sp at -22 dBm
        (whole run); ``make blocker-sweep`` at -28, -25, -22 dBm.
      - Holds: 0.733 V at ff_cold (lowest, mgm); blocker change 0.04 to
-       0.20 dB at the four corners and 0.08 to 0.24 dB over 8 samples at
-       ss_hot (extracted); in doc/blocker_sweep.md (extracted) 0.03, 0.07,
-       0.12 dB at -28, -25, -22 dBm at tt, 1.8 to 2.1 x per 3 dB.
+       0.19 dB at the four corners and 0.09 to 0.22 dB over 8 samples at
+       ss_hot (whole mixer extracted, CI's whole run of b568aab); in
+       doc/blocker_sweep.md (extracted) 0.035, 0.066, 0.115 dB at -28, -25,
+       -22 dBm at tt, 1.7 to 1.9 x per 3 dB.
    * - DR-3 sign of the blocker figure; second-order product on the IF bin
      - A signed "loss" hides a rise (the stage expands at cold corners); the
        desired x blocker product lands on 10 MHz through any imbalance.
@@ -89,9 +90,10 @@ figure is schematic (the I/Q mode is not drawn).
        average cancels a product that flips with the blocker's phase);
        benches/blocker.sp; im2_dbc over 8 mismatch samples at tt and ss_hot
        in doc/crossings.md.
-     - Holds: gain_change_db >= 0 at every corner; im2_dbc -72 dBc nominal
-       at tt (extracted: the drawn core's asymmetry); over mismatch, with
-       the IIP2 it implies, in doc/crossings.md.
+     - Holds: gain_change_db >= 0 at every corner; im2_dbc -66.9 dBc
+       nominal at tt at -22 dBm (whole mixer extracted, its asymmetry;
+       doc/blocker_sweep.md, make blocker-sweep on b568aab; design-notes
+       16); over mismatch, with the IIP2 it implies, in doc/crossings.md.
    * - DR-4 the model had nothing that compresses
      - A fitted I-V into an ideal commutator finds no 1 dB point, or one
        ~10 dB off: input_p1db and model_p1db_agreement fail.
@@ -147,9 +149,10 @@ figure is schematic (the I/Q mode is not drawn).
        (design-notes 4).
      - lobuf at ss_cold and tt; benches/power.sp, 8 mismatch samples at tt
        (whole run).
-     - Holds: rise 99 ps, fall 87 ps at ss_cold, 102 ps at worst over the
-       locked corners and the crossings (ss_hot; extracted core,
-       doc/crossings.md); LO buffers 54.5 uA at tt (extracted).
+     - Holds: slowest edge 78.2 ps at ss_cold, LO buffers 48.6 uA at tt
+       (whole mixer extracted; make budgets on b568aab, doc/budgets.md);
+       87.3 ps at worst over the locked corners and the crossings (ss_hot;
+       make crossings on b568aab, doc/crossings.md).
    * - DR-8 class-AB targets from an ideal square law
      - The kit's curve gives ~1.9 x at tt and 1.65 x at ss_hot, not the
        ideal 2.2 x.

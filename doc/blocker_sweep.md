@@ -7,20 +7,20 @@ level, the change of the desired gain (magnitude, averaged over
 blocker phases 0 and 180 degrees) at the IF output and at the
 core's IF nodes. Design review DR-2 aims at <= 0.5 dB at -22 dBm.
 
-Runs: `make blocker-sweep` (`signoff sim signoff/ramix.toml blocker`, corners ff_cold, tt, pblk = -28, -25, -22 dBm), 6 runs, the last finished 2026-12-25 02:34 UTC; record written on commit 29e5a67 (worktree clean).
+Runs: `make blocker-sweep` (`signoff sim signoff/ramix.toml blocker`, corners ff_cold, tt, pblk = -28, -25, -22 dBm), 6 runs, the last finished 2026-12-25 04:10 UTC; record written on commit b568aab (worktree with uncommitted changes).
 
 ## ff_cold
 
 | blocker (dBm) | change at IF output (dB) | at IF nodes (dB) | IM2 (dBc) |
 |---|---|---|---|
-| -28 | 0.046 | 0.008 | -78.0 |
-| -25 | 0.085 | 0.022 | -76.1 |
-| -22 | 0.148 | 0.060 | -74.0 |
+| -28 | 0.045 | 0.009 | -71.3 |
+| -25 | 0.084 | 0.023 | -67.7 |
+| -22 | 0.147 | 0.061 | -64.8 |
 
 ## tt
 
 | blocker (dBm) | change at IF output (dB) | at IF nodes (dB) | IM2 (dBc) |
 |---|---|---|---|
-| -28 | 0.033 | 0.002 | -77.3 |
-| -25 | 0.063 | 0.007 | -76.4 |
-| -22 | 0.112 | 0.027 | -74.0 |
+| -28 | 0.035 | 0.001 | -72.6 |
+| -25 | 0.066 | 0.004 | -68.8 |
+| -22 | 0.115 | 0.023 | -66.9 |

@@ -342,6 +342,20 @@ wiring C) gives -41.7 dBc with all mismatch, -43.8 with the LO chains'
 taken away, -45.1 with the IF loads', -41.7 with the switches' or the
 followers', and -106 dBc with all four: the same two groups set it.
 
+Rerun after the LO path's wire C was cut (note 32; `make crossings`,
+`make im2-study` and `make blocker-sweep` on b568aab, 2026-12-25,
+doc/crossings.md and doc/blocker_sweep.md): over mismatch -58.6 to -42.5
+dBc at tt and -64.9 to -40.4 dBc at ss_hot (IIP2 +20.5 and +18.4 dBm in
+the worst samples); the extraction's device order changed, so a sample
+number names other draws than before. The study on the schematics is
+unchanged (-41.7 dBc with all mismatch, -106.1 with all four groups'
+taken away). The nominal product on the mixer extracted rose: -66.9 dBc
+at tt and -64.8 dBc at ff_cold at -22 dBm (-74.0 and -74.0 before), an
+IIP2 near +43 dBm, still over 20 dB under the worst mismatch sample. The
+layout commits between the two records changed only the LO path (each
+phase wired from one side of the switch pair, the LO buffers moved, their
+MID and OUT rises moved); which of them unbalances it was not isolated.
+
 Cause: Mgm's square law puts desired x blocker at 10 MHz on D; a
 balanced commutator with balanced loads keeps it common mode. A duty error
 of the LO (the two buffer chains' threshold mismatch moves their edges, and
@@ -1127,6 +1141,15 @@ tt run of lo_leak over its 8 mismatch samples on step 1's layout gave
 -84.42 dBm at worst against that run's -84.41 dBm). The planted faults'
 patches still apply, and the patched scripts of source_resistor and
 lo_phase_copy build.
+
+CI on a clean clone of b568aab, the merge of these changes (17.9 min;
+ramix OPEN with only the listed model_source_referred, core, mixer and
+ramix_iq PASS): quiescent power 0.635 to 0.728 mW over the 8 mismatch
+samples at tt, mean 0.692 mW (0.643 to 0.712, mean 0.676, on 643a2b3: the
+extraction's device order changed with the layout, so the fixed seeds
+draw other samples); LO power at the RF port -84.47 dBm at worst
+(ff_cold sample 4). `make budgets` on b568aab, with that run's LO-leak
+row: 0.6960 against 0.6663 mW, as above.
 
 Left as it is: the buffer cell's own OUT-VDD (1.6 fF, mostly p2's drain
 stripes between its source stripes) and MID (3.4 fF, the gates' bars and

@@ -5,7 +5,7 @@ through `signoff sim`: ramix extracted from its layout by Magic (wiring capacita
 voltage to the differential IF output; IF common mode at the core's IF
 nodes; lowest follower output. Records failures too.
 
-Runs: `make p1db` (`signoff sim signoff/ramix.toml p1db`, corners ss_cold, tt, prf = -40, -30, -24, -21, -19, -17, -15, -13, -11 dBm), 18 runs, the last finished 2026-12-24 22:43 UTC; record written on commit fd07e5f (worktree clean).
+Runs: `make p1db` (`signoff sim signoff/ramix.toml p1db`, corners ss_cold, tt, prf = -40, -30, -24, -21, -19, -17, -15, -13, -11 dBm), 18 runs, the last finished 2026-12-25 04:11 UTC; record written on commit b568aab (worktree with uncommitted changes).
 
 ## ss_cold
 
@@ -13,15 +13,15 @@ input 1 dB compression point: **-13.5 dBm**
 
 | P (dBm) | gain (dB) | IF common mode (V) | lowest IF output (V) |
 |---|---|---|---|
-| -40 | 19.013 | 1.405 | 0.560 |
-| -30 | 19.010 | 1.395 | 0.519 |
+| -40 | 19.016 | 1.405 | 0.560 |
+| -30 | 19.012 | 1.395 | 0.519 |
 | -24 | 19.006 | 1.365 | 0.445 |
-| -21 | 18.993 | 1.328 | 0.375 |
+| -21 | 18.994 | 1.328 | 0.375 |
 | -19 | 18.987 | 1.287 | 0.306 |
 | -17 | 18.979 | 1.227 | 0.215 |
-| -15 | 18.817 | 1.142 | 0.112 |
-| -13 | 17.746 | 1.033 | 0.061 |
-| -11 | 15.537 | 0.910 | 0.041 |
+| -15 | 18.822 | 1.142 | 0.112 |
+| -13 | 17.748 | 1.033 | 0.061 |
+| -11 | 15.538 | 0.910 | 0.041 |
 
 ## tt
 
@@ -29,12 +29,12 @@ input 1 dB compression point: **-12.0 dBm**
 
 | P (dBm) | gain (dB) | IF common mode (V) | lowest IF output (V) |
 |---|---|---|---|
-| -40 | 20.043 | 1.590 | 0.758 |
-| -30 | 20.033 | 1.581 | 0.715 |
-| -24 | 20.009 | 1.552 | 0.640 |
-| -21 | 19.979 | 1.515 | 0.569 |
-| -19 | 19.953 | 1.476 | 0.500 |
-| -17 | 19.926 | 1.418 | 0.408 |
-| -15 | 19.861 | 1.336 | 0.290 |
-| -13 | 19.585 | 1.225 | 0.157 |
-| -11 | 18.498 | 1.088 | 0.091 |
+| -40 | 20.044 | 1.590 | 0.758 |
+| -30 | 20.032 | 1.581 | 0.715 |
+| -24 | 20.007 | 1.552 | 0.641 |
+| -21 | 19.977 | 1.516 | 0.569 |
+| -19 | 19.951 | 1.476 | 0.501 |
+| -17 | 19.922 | 1.418 | 0.409 |
+| -15 | 19.862 | 1.336 | 0.290 |
+| -13 | 19.587 | 1.225 | 0.157 |
+| -11 | 18.502 | 1.088 | 0.091 |
