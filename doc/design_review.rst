@@ -93,7 +93,8 @@ figure is schematic (the I/Q mode is not drawn).
      - Holds: gain_change_db >= 0 at every corner; im2_dbc -66.9 dBc
        nominal at tt at -22 dBm (whole mixer extracted, its asymmetry;
        doc/blocker_sweep.md, make blocker-sweep on b568aab; design-notes
-       16); over mismatch, with the IIP2 it implies, in doc/crossings.md.
+       16: the wiring C's P/N asymmetry, IFP-NB above all); over mismatch,
+       with the IIP2 it implies, in doc/crossings.md.
    * - DR-4 the model had nothing that compresses
      - A fitted I-V into an ideal commutator finds no 1 dB point, or one
        ~10 dB off: input_p1db and model_p1db_agreement fail.

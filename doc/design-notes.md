@@ -351,10 +351,28 @@ number names other draws than before. The study on the schematics is
 unchanged (-41.7 dBc with all mismatch, -106.1 with all four groups'
 taken away). The nominal product on the mixer extracted rose: -66.9 dBc
 at tt and -64.8 dBc at ff_cold at -22 dBm (-74.0 and -74.0 before), an
-IIP2 near +43 dBm, still over 20 dB under the worst mismatch sample. The
-layout commits between the two records changed only the LO path (each
-phase wired from one side of the switch pair, the LO buffers moved, their
-MID and OUT rises moved); which of them unbalances it was not isolated.
+IIP2 near +43 dBm, still over 20 dB under the worst mismatch sample.
+
+Which step: `signoff sim signoff/ramix.toml blocker --corner tt,ff_cold
+--samples 0` on a checkout of each layout commit between the two records
+(`make layout` there): -74.0 and -74.0 dBc (tt, ff_cold) on 29e5a67,
+-65.9 and -63.6 on 8ca13f1 (each LO phase wired from one side of the
+switch pair), -67.3 and -65.1 on b20d0e2, -66.9 and -64.9 on bca7ead and
+on the product. Which wiring C: scratch copies of the product's flat
+extraction (tt, `signoff sim` through a scratch configuration with the
+netlist key, not committed), each with some Cw elements averaged with
+their P/N mirror image (LOPI with LONI, IFP with IFN, IFOUTP with IFOUTN,
+LOP with LON, the buffers' MID nets): unchanged -66.9 dBc; every Cw
+mirrored -104.7 (the wiring C's asymmetry sets the whole nominal
+product); the LO nets' Cw -71.4; the IF nodes' -78.0, of which their Cw
+to NB alone -72.8 (IFP-NB 1.73 fF against IFN-NB 0.14 fF), to VSS and VDD
+alone -68.0, to the LO nets alone -68.4, to D alone -66.3. So the IF
+nodes' asymmetry, NB's coupling above all, was there before; on 29e5a67
+the LO side's asymmetry (LOPI 1.1 fF more to VSS than LONI, 0.72 fF
+LOPI-LONI) partly cancelled it, and 8ca13f1 took that away (LOPI-VSS
+4.57 to 3.45 fF, LOPI-LONI 0.72 to 0.26 fF). Not fixed: no limit applies
+and mismatch sets the worst case; NB's wire in the top passing both IF
+nodes alike would take the largest term away.
 
 Cause: Mgm's square law puts desired x blocker at 10 MHz on D; a
 balanced commutator with balanced loads keeps it common mode. A duty error
