@@ -153,6 +153,20 @@ def stamp_line(run):
             f"exit {s['exit']}.")
 
 
+def run_lines(runs, problems):
+    """A record's list of its run folders, '- ' and each one's stamp line; a
+    folder not run, or whose command exited non-zero, goes into problems."""
+    lines = []
+    for run in runs:
+        s = stamp_of(run)
+        if s is None:
+            problems.append(f"{run}: not run")
+        elif s["exit"] != 0:
+            problems.append(f"{run}: exit {s['exit']} (see its sim.log)")
+        lines.append(f"- {stamp_line(run)}")
+    return lines
+
+
 def corner_table(conf):
     lines = ["| Corner | Kind | Process | Supply (V) | Temperature (C) | R and C |", "|---|---|---|---|---|---|"]
     for c, src in conf["corner"]:

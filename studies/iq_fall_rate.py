@@ -67,7 +67,7 @@ import numpy as np
 from ramix import post, post_iq
 from ramix import spectrum as sp
 from studies import crossings
-from studies.crossings import ROOT, stamp_line, stamp_of
+from studies.crossings import ROOT, stamp_of
 
 OUT = Path("build/iq_fall_rate")
 RECORD = Path("doc/iq_fall_rate.md")
@@ -381,12 +381,6 @@ def ratio(a, b):
 BLOCKER_FIGS = ("gain_change_db", "fall_rate_ua", "fall_rate_alone_ua", "sink_ua")
 
 
-def product_rows(got, corner):
-    """The product's figures at a corner, from the product run (the bench's
-    own -22 dBm blocker)."""
-    return variant_rows(got, None, corner)
-
-
 def same_as_level(corner):
     """The product run's iq_blocker figures at a corner against the level
     run's at -22 dBm (the same deck and level): [(figure, product, level)]
@@ -397,16 +391,33 @@ def same_as_level(corner):
             if a.get(k) is None or b.get(k) is None or abs(a[k] - b[k]) > 1e-4 * max(1.0, abs(a[k]))]
 
 
+def blocker_rows(got, run, where):
+    """iq_blocker's figures in a run folder (a corner, or a corner and
+    level)."""
+    return dict(fall=got(run, "iq_blocker", where, "fall_rate_ua"), alone=got(run, "iq_blocker", where, "fall_rate_alone_ua"),
+                sink=got(run, "iq_blocker", where, "sink_ua"), change=got(run, "iq_blocker", where, "gain_change_db"))
+
+
 def variant_rows(got, v, corner):
-    """A case's figures at a corner: a variant's run, or the product's (v None)."""
+    """A case's figures at a corner: a variant's run, or the product's (v
+    None, the bench's own -22 dBm blocker)."""
     run = OUT / (v.name if v else "product") / "run"
-    r = dict(fall=got(run, "iq_blocker", corner, "fall_rate_ua"), alone=got(run, "iq_blocker", corner, "fall_rate_alone_ua"),
-             sink=got(run, "iq_blocker", corner, "sink_ua"), change=got(run, "iq_blocker", corner, "gain_change_db"),
-             gain_i=got(run, "iq_downconv", corner, "gain_i_db"), gain_q=got(run, "iq_downconv", corner, "gain_q_db"),
+    r = blocker_rows(got, run, corner)
+    r.update(gain_i=got(run, "iq_downconv", corner, "gain_i_db"), gain_q=got(run, "iq_downconv", corner, "gain_q_db"),
              power=None, **got.follower(run, corner))
     if v is None or "iq_power" in v.benches:
         r["power"] = got(run, "iq_power", corner, "quiescent_mw")
     return r
+
+
+def attempt_rows(got, attempt, product_case, corners):
+    """[(case, corner, figures)] of an attempt: at each corner the product
+    first, then the attempt's variants."""
+    rows = []
+    for corner in corners:
+        rows.append((product_case, corner, variant_rows(got, None, corner)))
+        rows += [(v.what, corner, variant_rows(got, v, corner)) for v in VARIANTS if v.attempt == attempt]
+    return rows
 
 
 def power_mark(p):
@@ -468,25 +479,14 @@ def record():
              f"(row limit 10 dB); quiescent power is iq_power's (limit {POWER_LIMIT_MW:g} mW, aim "
              f"{POWER_AIM_MW:g} mW at tt).", "", "## Runs", ""]
     problems = []
-    for run, cmd in commands():
-        s = stamp_of(run.parent)
-        if s is None:
-            problems.append(f"{run.parent}: not run")
-        elif s["exit"] != 0:
-            problems.append(f"{run.parent}: exit {s['exit']} (see its sim.log)")
-        lines.append(f"- {stamp_line(run.parent)}")
+    lines += crossings.run_lines([run.parent for run, _ in commands()], problems)
 
     # attempt 1
     lines += ["", "## Attempt 1: the followers' sinks", "",
               "The four sinks of ramix_ifbuf at 20 and 31 fingers of the mirror's 1 um unit (5 uA a finger) in "
               "place of 12; the follower (40 / 0.3 um) as it is. Runs: build/iq_fall_rate/product (the product), "
               "build/iq_fall_rate/sink100 and sink155.", ""]
-    rows = []
-    for corner in CORNERS:
-        rows.append(("product, 60 uA", corner, product_rows(got, corner)))
-        for v in VARIANTS:
-            if v.attempt == 1:
-                rows.append((v.what, corner, variant_rows(got, v, corner)))
+    rows = attempt_rows(got, 1, "product, 60 uA", CORNERS)
     lines += attempt_table(rows, power=True)
     lines += [""]
     for corner in CORNERS:
@@ -507,16 +507,11 @@ def record():
     lines += ["", "## Attempt 2: the IF loads' CL", "",
               f"Each IF node's MIM at 6 and 10 of ramix_ifload's 21.9 um units in place of 4; RL as it is "
               f"(2.1 kohm). The IF pole 1 / (2 pi RL CL) at the nominal values: "
-              + ", ".join(f"{c:.2f} pF {1 / (2 * 3.141592653589793 * RL_OHM * c * 1e-12) / 1e6:.1f} MHz"
+              + ", ".join(f"{c:.2f} pF {1 / (2 * np.pi * RL_OHM * c * 1e-12) / 1e6:.1f} MHz"
                           for c in [CL_PF] + [v.n * CL_PF / MIM_UNITS for v in VARIANTS if v.attempt == 2])
               + f", against the 10 MHz IF; at {CL_CORNERS[-1]} too, the corner of least gain. Runs: "
               "build/iq_fall_rate/product (the product), cl150, cl250.", ""]
-    rows = []
-    for corner in CL_CORNERS:
-        rows.append(("product, 3.9 pF", corner, product_rows(got, corner)))
-        for v in VARIANTS:
-            if v.attempt == 2:
-                rows.append((v.what, corner, variant_rows(got, v, corner)))
+    rows = attempt_rows(got, 2, "product, 3.9 pF", CL_CORNERS)
     lines += attempt_table(rows, power=False)
     lines += [""]
     for corner in CL_CORNERS:
@@ -551,9 +546,7 @@ def record():
         series = []
         for level in LEVELS:
             w = level_where(corner, level)
-            r = dict(fall=got(lv, "iq_blocker", w, "fall_rate_ua"), alone=got(lv, "iq_blocker", w, "fall_rate_alone_ua"),
-                     sink=got(lv, "iq_blocker", w, "sink_ua"), change=got(lv, "iq_blocker", w, "gain_change_db"),
-                     **got.follower(lv, w))
+            r = dict(blocker_rows(got, lv, w), **got.follower(lv, w))
             series.append(r)
             lines.append(f"| {corner} | {level} | {fmt(r['sink'])} | {fmt(r['alone'])} | {fmt(r['fall'])} | "
                          f"{held(r['fall'], r['sink'])} | {fmt(r['out_fall'])} | {fmt(r['dip'], 0)} | "

@@ -396,13 +396,7 @@ def write_record(done, wiring):
              "schematic as its load; downconv (signoff/ramix.toml) has the whole mixer drawn and extracted "
              "flat (core, LO buffers, IF followers and the top's wiring).", "",
              "## Runs", ""]
-    for out in (EXT_CORE, EXT_DC, *(CORRECTED / c for c in corner_names()), SAME / "tt"):
-        s = crossings.stamp_of(out)
-        if s is None:
-            problems.append(f"{out}: not run")
-        elif s["exit"] != 0:
-            problems.append(f"{out}: exit {s['exit']}")
-        lines.append(f"- {crossings.stamp_line(out)}")
+    lines += crossings.run_lines((EXT_CORE, EXT_DC, *(CORRECTED / c for c in corner_names()), SAME / "tt"), problems)
     lines += ["", "## What was taken out", "",
               f"{M4_M3_AF_UM2} aF/um2 x w x l of each {MIM} unit, out of the Cw element between its two "
               "nets, in each netlist as signoff extracted it (the same subckt in the four corners' run "

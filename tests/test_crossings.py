@@ -96,6 +96,15 @@ def test_stamp(project):
     assert s == {"command": "signoff sim ...", "exit": 1, "date": "2026-12-24 00:00 UTC", "commit": "abc1234", "dirty": False}
 
 
+def test_run_lines_lists_every_folder_and_flags_the_failed_and_the_missing(project):
+    crossings.stamp("runs/ok", "signoff sim ok", 0, "2026-12-24 00:00 UTC", "abc1234", False)
+    problems = []
+    lines = crossings.run_lines([Path("runs/ok"), Path("runs/table"), Path("runs/none")], problems)
+    assert len(lines) == 3 and all(line.startswith("- `runs/") for line in lines)
+    assert "exit 0" in lines[0] and "not run" in lines[2]
+    assert problems == ["runs/table: exit 1 (see its sim.log)", "runs/none: not run"]
+
+
 def test_without_mismatch():
     out = im2_study.without_mismatch((CASES / "cell.spice").read_text())
     lines = out.split("\n")
