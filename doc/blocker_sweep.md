@@ -7,7 +7,7 @@ level, the change of the desired gain (magnitude, averaged over
 blocker phases 0 and 180 degrees) at the IF output and at the
 core's IF nodes. Design review DR-2 aims at <= 0.5 dB at -22 dBm.
 
-Runs: `make blocker-sweep` (`signoff sim signoff/ramix.toml blocker`, corners ff_cold, tt, pblk = -28, -25, -22 dBm), 6 runs, the last finished 2026-12-25 04:10 UTC; record written on commit b568aab (worktree with uncommitted changes).
+Runs: `make blocker-sweep` (`signoff sim signoff/ramix.toml blocker`, corners ff_cold, tt, pblk = -28, -25, -22 dBm), 6 runs, the last finished 2026-12-25 06:56 UTC; record written on commit f15d126 (worktree with uncommitted changes).
 
 ## ff_cold
 
