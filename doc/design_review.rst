@@ -30,7 +30,7 @@ ramix/model.py: benches model and model_p1db of the whole run). Model
 figures below are from the whole run of commit 565cbc4 (build/signoff/ramix,
 each corner's model/CORNER/command.log), beside that run's transistor
 figures; CI's runs of commits 178ad1c and d48363c printed the same figures but for
-speed_ratio (the README's table is the run of d48363c). The planted faults' figures
+speed_ratio. The planted faults' figures
 are from ``signoff sim`` on patched copies. DR-17 to DR-21 are those of the
 third round (2026-12-24), on the drawn mixer and the I/Q mode; "iq run" is
 ``signoff run signoff/ramix_iq.toml`` (build/signoff/ramix_iq), whose every
