@@ -68,11 +68,16 @@ rd IFOUTP IFOUTN 20k
 * state, so that at t = 0 every phase is at its steady-state level: LOIN and
 * LOQN high, and the one 25 % pulse LOQN.LOIN (LO270) conducts in the
 * operating point.
-.subckt ramix_lo4 LOIP LOQP LOIN LOQN vlo=1.8
+* An integrator's LO departs from this one: tskq delays both Q phases
+* (LOQP and its complement LOQN) by that time, a quadrature skew (7 ps is
+* about 1 degree at 393 MHz), and dutyq sets the Q phases' duty at
+* mid-swing (LOQP high for dutyq tlo, LOQN its complement). Defaults: the
+* ideal LO above.
+.subckt ramix_lo4 LOIP LOQP LOIN LOQN vlo=1.8 tskq=0 dutyq=0.5
 vloip EIP 0 pulse(0 {vlo} 0 {tedge} {tedge} {tlo/2-tedge} {tlo})
-vloqp EQP 0 pulse(0 {vlo} {tlo/4} {tedge} {tedge} {tlo/2-tedge} {tlo})
+vloqp EQP 0 pulse(0 {vlo} {tlo/4+tskq} {tedge} {tedge} {dutyq*tlo-tedge} {tlo})
 vloin EIN 0 pulse({vlo} 0 0 {tedge} {tedge} {tlo/2-tedge} {tlo})
-vloqn EQN 0 pulse({vlo} 0 {tlo/4} {tedge} {tedge} {tlo/2-tedge} {tlo})
+vloqn EQN 0 pulse({vlo} 0 {tlo/4+tskq} {tedge} {tedge} {dutyq*tlo-tedge} {tlo})
 rloip EIP LOIP 100
 rloqp EQP LOQP 100
 rloin EIN LOIN 100

@@ -16,7 +16,7 @@
 .param prf=-300
 .include $ROOT/benches/harness_iq.spice
 xb P OIP OIN OQP OQN LOIP LOQP LOIN LOQN VDD REF ramix_iq_bench pdbm={prf}
-.save i(v.xb.xbd.vls) v(xb.xd.G) v(xb.xd.IFIP) v(xb.xd.IFIN) v(xb.xd.IFQP) v(xb.xd.IFQN) v(OIP) v(OIN) v(OQP) v(OQN)
+.save i(v.xb.xbd.vls) v(xb.xd.xcore_G) v(xb.xd.IFIP) v(xb.xd.IFIN) v(xb.xd.IFQP) v(xb.xd.IFQN) v(OIP) v(OIN) v(OQP) v(OQN)
 .control
 set num_threads=1
 * idle: the RF source's EMF is 0 (-300 dBm), its 50 ohm stays
@@ -27,7 +27,7 @@ wrdata iq_class_ab_idle.wrdata i(v.xb.xbd.vls)
 alterparam prf=-15
 reset
 tran 25p 2.5u 1.5u 25p
-linearize i(v.xb.xbd.vls) v(xb.xd.G) v(xb.xd.IFIP) v(xb.xd.IFIN) v(xb.xd.IFQP) v(xb.xd.IFQN) v(OIP) v(OIN) v(OQP) v(OQN)
-wrdata iq_class_ab_loaded.wrdata i(v.xb.xbd.vls) v(xb.xd.G) v(xb.xd.IFIP) v(xb.xd.IFIN) v(xb.xd.IFQP) v(xb.xd.IFQN) v(OIP) v(OIN) v(OQP) v(OQN)
+linearize i(v.xb.xbd.vls) v(xb.xd.xcore_G) v(xb.xd.IFIP) v(xb.xd.IFIN) v(xb.xd.IFQP) v(xb.xd.IFQN) v(OIP) v(OIN) v(OQP) v(OQN)
+wrdata iq_class_ab_loaded.wrdata i(v.xb.xbd.vls) v(xb.xd.xcore_G) v(xb.xd.IFIP) v(xb.xd.IFIN) v(xb.xd.IFQP) v(xb.xd.IFQN) v(OIP) v(OIN) v(OQP) v(OQN)
 .endc
 .end

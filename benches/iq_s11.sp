@@ -46,10 +46,10 @@ let id0 = i(v.xh0.xbd.vls)
 let id1 = i(v.xh1.xbd.vls)
 let id2 = i(v.xh2.xbd.vls)
 let id3 = i(v.xh3.xbd.vls)
-echo "* op state 0: Mgm drain (Ls branch) $&id0 A, G $&v(xh0.xd.g) V, D $&v(xh0.xd.d) V, IFIP $&v(xh0.xd.ifip) V, IFQP $&v(xh0.xd.ifqp) V"
-echo "* op state 90: Mgm drain (Ls branch) $&id1 A, G $&v(xh1.xd.g) V, D $&v(xh1.xd.d) V, IFQP $&v(xh1.xd.ifqp) V"
-echo "* op state 180: Mgm drain (Ls branch) $&id2 A, G $&v(xh2.xd.g) V, D $&v(xh2.xd.d) V, IFIN $&v(xh2.xd.ifin) V"
-echo "* op state 270: Mgm drain (Ls branch) $&id3 A, G $&v(xh3.xd.g) V, D $&v(xh3.xd.d) V, IFQN $&v(xh3.xd.ifqn) V"
+echo "* op state 0: Mgm drain (Ls branch) $&id0 A, G $&v(xh0.xd.xcore_g) V, D $&v(xh0.xd.xcore_d) V, IFIP $&v(xh0.xd.ifip) V, IFQP $&v(xh0.xd.ifqp) V"
+echo "* op state 90: Mgm drain (Ls branch) $&id1 A, G $&v(xh1.xd.xcore_g) V, D $&v(xh1.xd.xcore_d) V, IFQP $&v(xh1.xd.ifqp) V"
+echo "* op state 180: Mgm drain (Ls branch) $&id2 A, G $&v(xh2.xd.xcore_g) V, D $&v(xh2.xd.xcore_d) V, IFIN $&v(xh2.xd.ifin) V"
+echo "* op state 270: Mgm drain (Ls branch) $&id3 A, G $&v(xh3.xd.xcore_g) V, D $&v(xh3.xd.xcore_d) V, IFQN $&v(xh3.xd.ifqn) V"
 if (id0 < 100u) | (id0 > 400u) | (id1 < 100u) | (id1 > 400u) | (id2 < 100u) | (id2 > 400u) | (id3 < 100u) | (id3 > 400u)
   echo "iq_s11: operating point out of range (Mgm drain current), abort"
   quit 1
@@ -82,10 +82,10 @@ let s0 = db(2*v(port0) - 1)
 let s1 = db(2*v(port1) - 1)
 let s2 = db(2*v(port2) - 1)
 let s3 = db(2*v(port3) - 1)
-let g0 = mag(v(xh0.xd.g) - v(xh0.src))/mag(v(port0))
-let g1 = mag(v(xh1.xd.g) - v(xh1.src))/mag(v(port1))
-let g2 = mag(v(xh2.xd.g) - v(xh2.src))/mag(v(port2))
-let g3 = mag(v(xh3.xd.g) - v(xh3.src))/mag(v(port3))
+let g0 = mag(v(xh0.xd.xcore_g) - v(xh0.src))/mag(v(port0))
+let g1 = mag(v(xh1.xd.xcore_g) - v(xh1.src))/mag(v(port1))
+let g2 = mag(v(xh2.xd.xcore_g) - v(xh2.src))/mag(v(port2))
+let g3 = mag(v(xh3.xd.xcore_g) - v(xh3.src))/mag(v(port3))
 let sa0 = s0[1]
 let sa1 = s1[1]
 let sa2 = s2[1]

@@ -17,18 +17,18 @@
 .param frf=403e6
 .include $ROOT/benches/harness_iq.spice
 xb P OIP OIN OQP OQN LOIP LOQP LOIN LOQN VDD REF ramix_iq_bench pdbm=-40 f={frf}
-.save v(P) v(OIP) v(OIN) v(OQP) v(OQN) v(xb.xd.G) v(xb.SRC)
+.save v(P) v(OIP) v(OIN) v(OQP) v(OQN) v(xb.xd.xcore_G) v(xb.SRC)
 .control
 set num_threads=1
 * the desired tone, 403 MHz
 tran 25p 1.2u 0.2u 25p
-linearize v(P) v(OIP) v(OIN) v(OQP) v(OQN) v(xb.xd.G) v(xb.SRC)
-wrdata irr_desired.wrdata v(P) v(OIP) v(OIN) v(OQP) v(OQN) v(xb.xd.G) v(xb.SRC)
+linearize v(P) v(OIP) v(OIN) v(OQP) v(OQN) v(xb.xd.xcore_G) v(xb.SRC)
+wrdata irr_desired.wrdata v(P) v(OIP) v(OIN) v(OQP) v(OQN) v(xb.xd.xcore_G) v(xb.SRC)
 * the image, 383 MHz
 alterparam frf=383e6
 reset
 tran 25p 1.2u 0.2u 25p
-linearize v(P) v(OIP) v(OIN) v(OQP) v(OQN) v(xb.xd.G) v(xb.SRC)
-wrdata irr_image.wrdata v(P) v(OIP) v(OIN) v(OQP) v(OQN) v(xb.xd.G) v(xb.SRC)
+linearize v(P) v(OIP) v(OIN) v(OQP) v(OQN) v(xb.xd.xcore_G) v(xb.SRC)
+wrdata irr_image.wrdata v(P) v(OIP) v(OIN) v(OQP) v(OQN) v(xb.xd.xcore_G) v(xb.SRC)
 .endc
 .end

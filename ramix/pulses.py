@@ -14,7 +14,12 @@ checks the ngspice log, and prints the bench's figures as "name = number":
   magnitude with its sign (positive: both switches on at once; negative: all
   four off); gap_min_ps and gap_max_ps beside it;
 - rise_ps, fall_ps: the slowest 10-90 % edge (of vdd) at the four gates;
-- lo25_ua: the generator's mean supply current over the window.
+- edge_pos_ps: each rising edge of LO90, LO180 and LO270 through mid-swing
+  against its ideal position, a quarter, a half and three quarters of the
+  LO period after the LO0 rise that precedes it; the one of largest
+  magnitude with its sign (positive: late). The bench LO is ideal in
+  quadrature, so this is the drawn circuit's own error (architecture, "The
+  I/Q mixer drawn": within 2 ps).
 
 The window is the last WINDOW_PERIODS LO periods of the record. A missing
 file, a failed operating point, a gate that does not swing rail to rail, a
@@ -133,10 +138,30 @@ def worst(x):
     return float(x[np.argmax(np.abs(x))])
 
 
-def figures(t, gates, i_supply, v_supply, period=1 / F_LO, n_periods=WINDOW_PERIODS):
+def edge_positions(t, gates, mid, t0, t1, period):
+    """For each LO0 rise through mid-swing in [t0, t1 - period], the rises of
+    LO90, LO180 and LO270 that follow it within a period, each less LO0's
+    rise and less k quarter periods (k = 1, 2, 3); every such rise must
+    exist."""
+    r0 = crossings(t, gates[0], mid, True)
+    r0 = r0[(r0 >= t0) & (r0 <= t1 - period)]
+    if not r0.size:
+        raise PulseError("LO0: no rise in the window a period before its end")
+    out = []
+    for k in (1, 2, 3):
+        rk = crossings(t, gates[k], mid, True)
+        for x in r0:
+            after = rk[(rk > x) & (rk < x + period)]
+            if after.size != 1:
+                raise PulseError(f"LO{PHASES[k]}: {after.size} rises within a period after "
+                                 f"LO0's at {x * 1e9:.3f} ns, expected one")
+            out.append(after[0] - x - k * period / 4)
+    return np.array(out)
+
+
+def figures(t, gates, v_supply, period=1 / F_LO, n_periods=WINDOW_PERIODS):
     """The bench's figures from the four gate waveforms (LO0, LO90, LO180,
-    LO270), the generator's supply current (into the source's + node, as
-    ngspice gives it) and voltage. Returns a dict of name -> value (ps, uA)."""
+    LO270) and the supply voltage. Returns a dict of name -> value (ps)."""
     t = np.asarray(t, float)
     t1 = t[-1]
     t0 = t1 - n_periods * period
@@ -166,7 +191,7 @@ def figures(t, gates, i_supply, v_supply, period=1 / F_LO, n_periods=WINDOW_PERI
     out["gap_max_ps"] = 1e12 * max(g)
     out["rise_ps"] = 1e12 * max(rise)
     out["fall_ps"] = 1e12 * max(fall)
-    out["lo25_ua"] = -1e6 * float(np.mean(np.asarray(i_supply, float)[keep]))
+    out["edge_pos_ps"] = 1e12 * worst(edge_positions(t, gates, mid, t0, t1, period))
     return out
 
 
@@ -195,14 +220,14 @@ def emit(name, value):
 
 
 def lo25():
-    """Columns: v(LO0), v(LO90), v(LO180), v(LO270), i(vlo), v(VLO)."""
+    """Columns: v(LO0), v(LO90), v(LO180), v(LO270), v(VDD)."""
     d = run_dir()
     check_log(d)
     t, c = sp.read_wrdata(os.path.join(d, "lo25.wrdata"))
     sp.check_uniform(t)
-    if c.shape[1] != 6:
-        raise PulseError(f"lo25.wrdata: {c.shape[1]} vectors, expected 6")
-    for name, value in figures(t, [c[:, k] for k in range(4)], c[:, 4], c[:, 5]).items():
+    if c.shape[1] != 5:
+        raise PulseError(f"lo25.wrdata: {c.shape[1]} vectors, expected 5")
+    for name, value in figures(t, [c[:, k] for k in range(4)], c[:, 4]).items():
         emit(name, value)
 
 

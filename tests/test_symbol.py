@@ -1,4 +1,6 @@
-"""ip/ramix.sym, the xschem symbol of the whole mixer.
+"""ip/ramix.sym and ip/ramix_iq.sym, the xschem symbols of the whole mixer
+and of the I/Q mixer (each case runs on both; below, ramix stands for
+either).
 
 xschem's @pinlist follows the order of the symbol's pin boxes
 (`B 5 ... {name=PIN dir=...}`), so that order must be the order of
@@ -10,8 +12,8 @@ symbol's `v` record).
 
 The netlist test places the symbol as an integrator does: an rcfile written
 in tmp_path puts ip/ and xschem's own devices library (lab_pin.sym) on
-XSCHEM_LIBRARY_PATH, and tests/cases/symbol/place_ramix.sch places
-`ramix.sym` once, as x1, with a labelled net on each pin. xschem runs in
+XSCHEM_LIBRARY_PATH, and tests/cases/symbol/place_ramix.sch (place_ramix_iq.sch) places
+`ramix.sym` (`ramix_iq.sym`) once, as x1, with a labelled net on each pin. xschem runs in
 batch with that rcfile only (--rcfile), from tmp_path, so that neither HOME
 nor the working directory matters. A missing xschem fails the test.
 """
@@ -24,13 +26,27 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-SYM = ROOT / "ip" / "ramix.sym"
-SPICE = ROOT / "ip" / "ramix.spice"
-SCH = ROOT / "tests" / "cases" / "symbol" / "place_ramix.sch"
+CELLS = ("ramix", "ramix_iq")
+# each pin's direction, as the LEF's (architecture, "Drawn mixer (ramix)")
+DIRS = {
+    "ramix": {"RFIN": "in", "LOP": "in", "LON": "in", "IBIAS": "in",
+              "IFOUTP": "out", "IFOUTN": "out",
+              "SRC": "inout", "VDD": "inout", "VSS": "inout"},
+    "ramix_iq": {"RFIN": "in", "LOIP": "in", "LOQP": "in", "LOIN": "in", "LOQN": "in",
+                 "IBIAS": "in", "IFOUTIP": "out", "IFOUTIN": "out", "IFOUTQP": "out",
+                 "IFOUTQN": "out", "SRC": "inout", "VDD": "inout", "VSS": "inout"},
+}
 
-# the net the schematic labels on each pin
-NETS = {pin: "n_" + pin.lower() for pin in
-        ("RFIN", "SRC", "LOP", "LON", "IFOUTP", "IFOUTN", "IBIAS", "VDD", "VSS")}
+
+def files(cell):
+    """(symbol, its subcircuit's file, the schematic that places it)."""
+    return (ROOT / "ip" / f"{cell}.sym", ROOT / "ip" / f"{cell}.spice",
+            ROOT / "tests" / "cases" / "symbol" / f"place_{cell}.sch")
+
+
+def nets(cell):
+    """The net the schematic labels on each pin."""
+    return {pin: "n_" + pin.lower() for pin in DIRS[cell]}
 
 
 def spice_lines(text):
@@ -45,8 +61,9 @@ def spice_lines(text):
     return lines
 
 
-def subckt_pins(name="ramix"):
-    """Pins of `.subckt NAME` in ip/ramix.spice, in order."""
+def subckt_pins(name):
+    """Pins of `.subckt NAME` in ip/NAME.spice, in order."""
+    SPICE = files(name)[1]
     for line in spice_lines(SPICE.read_text()):
         words = line.split()
         if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == name:
@@ -54,8 +71,9 @@ def subckt_pins(name="ramix"):
     raise AssertionError(f"no .subckt {name} in {SPICE}")
 
 
-def symbol_pins():
-    """Names of the pin boxes (layer 5) of ip/ramix.sym, in file order."""
+def symbol_pins(cell):
+    """Names of the pin boxes (layer 5) of ip/CELL.sym, in file order."""
+    SYM = files(cell)[0]
     pins = []
     for line in SYM.read_text().splitlines():
         if re.match(r"B\s+5\s", line):
@@ -66,16 +84,17 @@ def symbol_pins():
     return pins
 
 
-def test_pin_boxes_in_subckt_order():
-    pins = symbol_pins()
-    assert pins == subckt_pins(), (
-        f"{SYM.name} pin boxes {pins} differ from .subckt ramix {subckt_pins()}")
+@pytest.mark.parametrize("cell", CELLS)
+def test_pin_boxes_in_subckt_order(cell):
+    pins = symbol_pins(cell)
+    assert pins == subckt_pins(cell), (
+        f"{cell}.sym pin boxes {pins} differ from .subckt {cell} {subckt_pins(cell)}")
 
 
-def test_pin_directions():
-    want = {"RFIN": "in", "LOP": "in", "LON": "in", "IBIAS": "in",
-            "IFOUTP": "out", "IFOUTN": "out",
-            "SRC": "inout", "VDD": "inout", "VSS": "inout"}
+@pytest.mark.parametrize("cell", CELLS)
+def test_pin_directions(cell):
+    SYM = files(cell)[0]
+    want = DIRS[cell]
     got = {}
     for line in SYM.read_text().splitlines():
         if re.match(r"B\s+5\s", line):
@@ -85,7 +104,8 @@ def test_pin_directions():
     assert got == want
 
 
-def run_xschem(tmp_path):
+def run_xschem(tmp_path, cell):
+    SCH = files(cell)[2]
     xschem = shutil.which("xschem")
     if xschem is None:
         pytest.fail("xschem is not installed (not on PATH): the symbol's netlist "
@@ -108,26 +128,29 @@ def run_xschem(tmp_path):
     return netlist.read_text()
 
 
-def test_netlist_of_placed_symbol(tmp_path):
-    text = run_xschem(tmp_path)
+@pytest.mark.parametrize("cell", CELLS)
+def test_netlist_of_placed_symbol(tmp_path, cell):
+    SPICE = files(cell)[1]
+    NETS = nets(cell)
+    text = run_xschem(tmp_path, cell)
     lines = spice_lines(text)
 
-    # (1) x1 lists its nets in the order of .subckt ramix
+    # (1) x1 lists its nets in the order of .subckt CELL
     inst = [line.split() for line in lines if line.split()[0].lower() == "x1"]
     assert len(inst) == 1, f"one x1 line expected in:\n{text}"
     words = inst[0]
-    assert words[-1].lower() == "ramix", f"x1 is not a ramix: {' '.join(words)}"
-    assert words[1:-1] == [NETS[pin] for pin in subckt_pins()], (
-        f"x1 nets {words[1:-1]} not in the order of .subckt ramix {subckt_pins()}")
+    assert words[-1].lower() == cell, f"x1 is not a {cell}: {' '.join(words)}"
+    assert words[1:-1] == [NETS[pin] for pin in subckt_pins(cell)], (
+        f"x1 nets {words[1:-1]} not in the order of .subckt {cell} {subckt_pins(cell)}")
 
     # (2) every symbol was found
     assert "IS MISSING" not in text, text
 
-    # (3) no empty .subckt ramix shadows the real one: the netlist defines
-    # no ramix of its own and .includes ip/ramix.spice, by a path that exists
+    # (3) no empty .subckt CELL shadows the real one: the netlist defines
+    # no CELL of its own and .includes ip/CELL.spice, by a path that exists
     assert not [line for line in lines
-                if re.match(r"\.subckt\s+ramix(\s|$)", line, re.I)], (
-        f"the netlist defines its own .subckt ramix:\n{text}")
+                if re.match(rf"\.subckt\s+{cell}(\s|$)", line, re.I)], (
+        f"the netlist defines its own .subckt {cell}:\n{text}")
     includes = [Path(line.split(None, 1)[1].strip().strip('"'))
                 for line in lines if line.lower().startswith(".include")]
     missing = [str(p) for p in includes if not p.is_file()]
@@ -135,7 +158,7 @@ def test_netlist_of_placed_symbol(tmp_path):
     assert SPICE.resolve() in [p.resolve() for p in includes], (
         f"the netlist does not include {SPICE}:\n{text}")
 
-    # every block that ip/ramix.spice instantiates, down the hierarchy, is
+    # every block that ip/CELL.spice instantiates, down the hierarchy, is
     # defined by one of the included files (the kit's devices come from the
     # kit's library, which the integrator's deck brings)
     defined, used = set(), set()
