@@ -11,7 +11,7 @@ PYTHON := $(VENV)/bin/python
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-.PHONY: all downconv venv tables mgm size pytest lobuf p1db blocker-sweep layout layout-plot model model-sweeps iq signoff signoff-drawn test test-drawn pending readme datasheet clean crossings im2-study mim-check budgets iq-fall-rate
+.PHONY: all downconv venv tables mgm size pytest lobuf p1db blocker-sweep layout layout-plot model model-sweeps iq signoff signoff-drawn test test-drawn pending readme datasheet clean crossings im2-study mim-check budgets iq-fall-rate iq-skew iq-budgets
 
 all: downconv
 
@@ -59,6 +59,7 @@ layout: venv
 layout-plot: layout
 	$(PYTHON) -m ramix.layout_plot build/layout/ramix_core.gds doc/core_layout.png
 	$(PYTHON) -m ramix.layout_plot build/layout/ramix.gds doc/ramix_layout.png
+	$(PYTHON) -m ramix.layout_plot build/layout/ramix_iq.gds doc/ramix_iq_layout.png
 
 # the system model: model/ramix.va compiled by OpenVAF into
 # build/model/ramix.osdi (the model and model_p1db benches load it; always
@@ -67,13 +68,14 @@ model:
 	mkdir -p build/model
 	openvaf model/ramix.va -o build/model/ramix.osdi
 
-# the whole sign-off, each configuration in signoff/ (the models run
-# simulates the whole mixer extracted, so the layout is built first, and the
-# system model's benches load the compiled model). ramix_iq.toml (the I/Q
-# mode on its leaf blocks' schematics: it needs neither the layout nor the
-# model) runs beside the others on IQ_J simulations at once, filling the
-# cores that the other steps leave idle; its report is printed after
-# theirs. Every run is whole, and any failing run fails the target.
+# the whole sign-off, each configuration in signoff/. The layout and the
+# system model are built first (every configuration but the models' own
+# benches simulates a drawn layout extracted, and the system model's
+# benches load the compiled model); then ramix_iq.toml (the I/Q mixer
+# extracted) runs in the background on IQ_J simulations at once, filling the
+# cores that the other steps leave idle, beside the drawn configurations;
+# its report is printed after theirs. Every run is whole, and any failing
+# run fails the target.
 IQ_J ?= 3
 IQ_LOG := build/signoff_ramix_iq.log
 # $(call WITH_IQ,TARGETS,AFTER): ramix_iq.toml's whole run in the background,
@@ -87,27 +89,28 @@ echo "== signoff run signoff/ramix_iq.toml -j $(IQ_J) (beside the steps above)";
 cat $(IQ_LOG); \
 $(2); exit $$st
 endef
-signoff: venv
+signoff: venv layout model
 	@mkdir -p build
-	$(call WITH_IQ,signoff-drawn,true)
+	$(call WITH_IQ,-o layout -o model signoff-drawn,true)
 
-# the configurations on the drawn layout: ramix.toml, and beside it
-# core.toml then mixer.toml (short runs, their report printed after
-# ramix's); each run whole, any failing run fails the target
+# the configurations on the drawn layouts besides ramix_iq.toml: ramix.toml,
+# and beside it core.toml, mixer.toml and iq_mixer.toml in turn (short
+# runs, their reports printed after ramix's); each run whole, any failing
+# run fails the target
 signoff-drawn: venv layout model
 	@mkdir -p build
 	st=0; \
 	( s=0; signoff run signoff/core.toml || s=1; signoff run signoff/mixer.toml || s=1; \
-	  exit $$s ) > build/signoff_core_mixer.log 2>&1 & cm=$$!; \
+	  signoff run signoff/iq_mixer.toml || s=1; exit $$s ) > build/signoff_core_mixer.log 2>&1 & cm=$$!; \
 	signoff run signoff/ramix.toml || st=1; \
 	wait $$cm || st=1; \
-	echo "== signoff run signoff/core.toml, signoff run signoff/mixer.toml (beside ramix.toml)"; \
+	echo "== signoff run signoff/core.toml, signoff/mixer.toml, signoff/iq_mixer.toml (beside ramix.toml)"; \
 	cat build/signoff_core_mixer.log; exit $$st
 
-# the I/Q mode's downconversion at typical (ramix_iq on its leaf blocks'
-# transistor schematics): -40 dBm at 403 MHz, four-phase LO at 393 MHz;
-# prints each path's IF tone and gain
-iq: venv
+# the I/Q mode's downconversion at typical (the I/Q mixer extracted from
+# its layout): -40 dBm at 403 MHz, four-phase LO at 393 MHz; prints each
+# path's IF tone and gain
+iq: venv layout
 	signoff sim signoff/ramix_iq.toml iq_downconv --corner tt
 
 pending:
@@ -157,19 +160,20 @@ model-sweeps: venv layout model
 	exit $$st
 
 # the README's test command: build from source, test, sign off, print
-# pending. ramix_iq.toml's whole run starts first and runs beside every other
-# step (as in the signoff target); the rest runs in order.
+# pending. The builds come first (gm/ID tables, the layouts, the model);
+# then ramix_iq.toml's whole run starts and runs beside every other step (as
+# in the signoff target); the rest runs in order.
 test: venv
 	@mkdir -p build
-	$(call WITH_IQ,test-drawn,$(MAKE) pending)
+	$(MAKE) tables mgm layout model
+	$(call WITH_IQ,-o layout -o model test-drawn,$(MAKE) pending)
 
-# make test's steps beside ramix_iq's run: the builds first, then pytest and
-# the lobuf record beside the drawn configurations' sign-off (-o: the layout
-# and the model are built once, before both)
-test-drawn: venv
+# make test's steps beside ramix_iq's run: pytest and the lobuf record
+# beside the drawn configurations' sign-off (-o: the layout and the model
+# are built once, before both)
+test-drawn: venv layout model
 	@mkdir -p build
 	st=0; \
-	$(MAKE) tables mgm layout model || exit 1; \
 	$(MAKE) -o layout -o model pytest lobuf > build/test_pytest_lobuf.log 2>&1 & py=$$!; \
 	$(MAKE) -o layout -o model signoff-drawn || st=1; \
 	wait $$py || st=1; \
@@ -196,11 +200,12 @@ datasheet: venv
 	$(PYTHON) -m ramix.datasheet
 
 # The I/Q mode's 25 % LO pulses at the switch gates (bench lo25 of
-# signoff/ramix_iq.toml, no row) at the four corners, outside CI, into
-# build/signoff/ramix_iq.sim.lo25; made.txt there records the commit and
-# date, which the datasheet's I/Q section names beside the ss_cold widths.
+# signoff/ramix_iq.toml, no row: the I/Q mixer extracted, RF off) at the
+# four corners, outside CI, into build/signoff/ramix_iq.sim.lo25; made.txt
+# there records the commit and date, which the datasheet's I/Q section
+# names beside the ss_cold widths.
 .PHONY: iq-lo25
-iq-lo25: venv
+iq-lo25: venv layout
 	signoff sim signoff/ramix_iq.toml lo25 --corner tt,ss_cold,ss_hot,ff_cold -j $(SIM_J)
 	$(PYTHON) -c 'import sys; from ramix.sweep import record_run; record_run(sys.argv[1])' build/signoff/ramix_iq.sim.lo25
 
@@ -262,3 +267,25 @@ budgets: venv layout
 IQ_FALL_J ?= 3
 iq-fall-rate: venv
 	IQ_FALL_J=$(IQ_FALL_J) $(PYTHON) -m studies.iq_fall_rate
+
+# Image rejection against the integrator's LO (outside CI; bench iq_skew of
+# signoff/ramix_iq.toml on the drawn I/Q mixer at tt, nominal): a skew of
+# the bench's Q phases of 0, 7 and 21 ps (about 0, 1 and 3 degrees), and a
+# duty of the Q phases alone of 49 and 48 %; into build/iq_skew, then
+# doc/iq_skew.md (generated, studies/iq_budgets.py skew). SIM_J: parallel
+# simulations.
+iq-skew: venv layout
+	$(PYTHON) -m studies.iq_budgets run-skew
+	$(PYTHON) -m studies.iq_budgets skew
+
+# The drawn I/Q mixer against the architecture's budgets (outside CI,
+# studies/iq_budgets.py): the lo25 bench at the four corners (each rising
+# edge against its quarter-period position), iq_power at tt extracted and
+# on the schematics, iq_s11 at the four corners (S11 and the loop's
+# resonance), the wiring C of the four gate lines and of the four IF lines
+# from signoff's extraction, the area from the LEF and image rejection from
+# the last whole run of signoff/ramix_iq.toml (run it after `make test`);
+# doc/iq_budgets.md (generated). Fails when a run, figure or file is missing.
+iq-budgets: venv layout
+	$(PYTHON) -m studies.iq_budgets run
+	$(PYTHON) -m studies.iq_budgets

@@ -8,13 +8,14 @@
 * and their duty set by dutyq (LOQP high for dutyq of the period, LOQN its
 * complement). Each 25 % pulse is the overlap of two 50 % phases, so a skew
 * or a Q duty error moves the pulses' widths and positions (architecture,
-* "The I/Q mixer drawn"). `make iq-skew` sets them with --at.
-.param tskq=0 dutyq=0.5
+* "The I/Q mixer drawn"). `make iq-skew` sets them with --at: tskq_ps in
+* ps, dutyq_pct in percent.
+.param tskq_ps=0 dutyq_pct=50
 * RF frequency, set by the control section
 .param frf=403e6
 .include $ROOT/benches/harness_iq.spice
 * the deck's own LO (the harness's ideal one, xlo, drives nets left unused)
-xlos SLOIP SLOQP SLOIN SLOQN ramix_lo4 vlo={vdd} tskq={tskq} dutyq={dutyq}
+xlos SLOIP SLOQP SLOIN SLOQN ramix_lo4 vlo={vdd} tskq={tskq_ps*1e-12} dutyq={dutyq_pct/100}
 xb P OIP OIN OQP OQN SLOIP SLOQP SLOIN SLOQN VDD REF ramix_iq_bench pdbm=-40 f={frf}
 .save v(P) v(OIP) v(OIN) v(OQP) v(OQN) v(xb.xd.xcore_G) v(xb.SRC)
 .control

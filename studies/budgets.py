@@ -61,13 +61,14 @@ def run():
     return worst
 
 
-def figures(folder, bench):
-    """{corner: {name: value}} from a run's output: signoff sim prints a line
-    'BENCH CORNER: name=value, ...' for each corner."""
-    log = ROOT / OUT / folder / "sim.log"
+def figures(folder, bench, out=OUT):
+    """{corner: {name: value}} from a run's output (OUT/FOLDER/sim.log):
+    signoff sim prints a line 'BENCH CORNER: name=value, ...' for each
+    corner."""
+    log = ROOT / out / folder / "sim.log"
     if not log.exists():
-        raise BudgetError(f"{OUT / folder}: no run (run `make budgets`)")
-    out = {}
+        raise BudgetError(f"{out / folder}: no run (run its make target)")
+    found = {}
     for line in log.read_text().splitlines():
         m = re.fullmatch(rf"{bench} (\S+): (.*)", line.strip())
         if not m:
@@ -79,10 +80,10 @@ def figures(folder, bench):
                 figs[k] = float(v)
             except ValueError as err:
                 raise BudgetError(f"{log}: unparsed figure '{item}'") from err
-        out[m.group(1)] = figs
-    if not out:
+        found[m.group(1)] = figs
+    if not found:
         raise BudgetError(f"{log}: no figures of bench {bench}")
-    return out
+    return found
 
 
 def need(figs, corner, name, where):
