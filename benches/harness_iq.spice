@@ -1,8 +1,8 @@
 * ramix_iq bench harness: what every I/Q deck of benches/ shares around the
-* IP, as benches/harness.spice does for ramix. signoff/ramix_iq.toml lists
-* the leaf blocks with their schematics; this file .includes the top
-* (ip/ramix_iq.spice, the level above the leaves) and the board
-* (benches/board.spice), and adds:
+* IP, as benches/harness.spice does for ramix. The sign-off supplies the I/Q
+* mixer, ramix_iq, extracted flat from its drawn layout (signoff/ramix_iq.toml
+* and iq_mixer.toml list it as their leaf); each deck .includes this file,
+* which brings in the board (benches/board.spice) and adds:
 * - the IP's supply VDD and the bench's own reference supply REF, both at the
 *   corner's vdd;
 * - the four-phase bench LO, LOIP, LOQP, LOIN and LOQN (ramix_lo4, 393 MHz,
@@ -18,10 +18,12 @@
 *   switch of the quad; its RF port P is the deck's, so that the deck owns
 *   the AC source and its 50 ohm.
 * Probes: in a copy xb, v(xb.OIP), v(xb.OIN), v(xb.OQP), v(xb.OQN) are the
-* IF outputs, v(xb.xd.IFIP) (IFIN, IFQP, IFQN) the IF nodes, v(xb.xd.G) the
-* gate, v(xb.SRC) the source pin, i(v.xb.xbd.vls) the board's Ls branch
-* current (Mgm's drain current in DC).
-.include $ROOT/ip/ramix_iq.spice
+* IF outputs, v(xb.xd.IFIP) (IFIN, IFQP, IFQN) the IF nodes and
+* v(xb.xd.LO0) (LO90, LO180, LO270) the switch gates (nets of the top),
+* v(xb.xd.xcore_G) the gate (a net inside the core, by its flat name),
+* v(xb.xd.NB) the followers' sink bias, v(xb.SRC) the source pin,
+* i(v.xb.xbd.vls) the board's Ls branch current (Mgm's drain current in DC).
+* Device probes vanish on extraction: decks probe nets only.
 .include $ROOT/benches/board.spice
 
 vdd VDD 0 {vdd}

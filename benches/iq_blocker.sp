@@ -1,6 +1,6 @@
 * ramix_iq iq_blocker: gain change of the desired -40 dBm tone at 403 MHz
 * under a -22 dBm blocker at 413 MHz (design review DR-3), each path, on the
-* I/Q mixer's transistor schematics. One copy of the mixer, three transients
+* I/Q mixer extracted from its layout. One copy of the mixer, three transients
 * in one run, so that all three see the same devices (one mismatch draw):
 * the tone alone; with the blocker at phase 0; at phase 180 degrees. The
 * post step (python -m ramix.post_iq iq_blocker) averages the two

@@ -1,7 +1,7 @@
 * ramix_iq iq_class_ab: average transconductor current at -15 dBm over idle,
 * both from transients with the four-phase LO running, read in the board's
-* Ls branch (a 0 V probe there, DR-9). One copy of the I/Q mixer on
-* transistor schematics, two transients in one run, so that both see the
+* Ls branch (a 0 V probe there, DR-9). One copy of the I/Q mixer
+* extracted from its layout, two transients in one run, so that both see the
 * same devices (one mismatch draw: the sign-off keeps a run's mismatch
 * across alterparam and reset, and the ratio rests on the replica matching
 * Mgm): idle (no RF) and loaded (-15 dBm at 403 MHz). Each window is the

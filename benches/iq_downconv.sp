@@ -1,4 +1,4 @@
-* ramix_iq iq_downconv: the I/Q mixer on transistor schematics downconverts a
+* ramix_iq iq_downconv: the I/Q mixer extracted from its layout downconverts a
 * -40 dBm 403 MHz tone with the four-phase 393 MHz LO; the post step
 * (python -m ramix.post_iq iq_downconv) prints each path's IF tone (if_i_mhz,
 * if_q_mhz) and gain (gain_i_db, gain_q_db: the differential IF output over

@@ -1,5 +1,5 @@
-* ramix_iq iq_power: quiescent power of the I/Q mixer on transistor
-* schematics with the four-phase LO running and no RF input, from a
+* ramix_iq iq_power: quiescent power of the I/Q mixer extracted from
+* its layout with the four-phase LO running and no RF input, from a
 * transient (a failed operating point would silently become a transient
 * one: the post step reads the log). The IP's supply VDD feeds everything of
 * the IP, the 25 % LO gates included; the bias reference and the LO come from

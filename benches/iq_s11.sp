@@ -1,4 +1,4 @@
-* ramix_iq iq_s11: input match of the I/Q mixer on transistor schematics,
+* ramix_iq iq_s11: input match of the I/Q mixer extracted from its layout,
 * .ac with the LO held (design review DR-18; benches/s11.sp for ramix). Four
 * copies of the bench circuit, one for each switch of the quad: the two
 * bench phases of that switch's 25 % pulse at vdd and the other two at 0,

@@ -1,4 +1,4 @@
-* ramix_iq irr: image rejection of the I/Q mixer on transistor schematics
+* ramix_iq irr: image rejection of the I/Q mixer extracted from its layout
 * (design review DR-21). One copy of the mixer, two transients in one run,
 * so that both see the same devices (one mismatch draw: the sign-off keeps a
 * run's mismatch across alterparam and reset): the desired tone at 403 MHz
