@@ -1,7 +1,7 @@
 """Writes the results tables of README.md from the latest whole sign-off run.
 
 `python -m ramix.readme` reads, for each configuration in signoff/ (ramix,
-core, mixer, then the I/Q mode's ramix_iq), build/signoff/NAME/spec/table.md
+core, mixer, then the I/Q mode's ramix_iq and iq_mixer), build/signoff/NAME/spec/table.md
 and build/signoff/NAME/report.json (left by `signoff run signoff/NAME.toml`)
 and replaces the text between the results markers of README.md. The tables
 are signoff's own, with one column added: where each row's figures come
@@ -24,12 +24,14 @@ END = "<!-- results end -->"
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIGS = ("ramix", "core", "mixer")
 IQ = "ramix_iq"
+IQ_MIXER = "iq_mixer"
 # where the rows of the kind analog runs come from: the core alone, and the
-# whole mixer alone, each extracted from its layout; the I/Q mode is not
-# drawn, so every row of its run is of the leaf blocks' schematics
+# whole mixer alone, each extracted from its layout; every row of the I/Q
+# mode's runs simulates the I/Q mixer extracted from its layout
 FROM = {"core": "extracted core alone",
         "mixer": "whole mixer extracted from its layout, alone",
-        IQ: "schematic"}
+        IQ: "I/Q mixer extracted from its layout",
+        IQ_MIXER: "I/Q mixer extracted from its layout, alone"}
 EXTRACTED = "whole mixer extracted from its layout"
 
 
@@ -88,8 +90,9 @@ def with_source(table, name):
 
 def iq_block(root=ROOT, commit="unknown"):
     """The I/Q mode's block of the results: its run's head line and signoff's
-    table with the From column (schematic), or, when there is no whole run of
-    signoff/ramix_iq.toml, a line that says so and gives no row."""
+    table with the From column (the I/Q mixer extracted), or, when there is
+    no whole run of signoff/ramix_iq.toml, a line that says so and gives no
+    row."""
     config = f"signoff/{IQ}.toml"
     rpath = root / "build/signoff" / IQ / "report.json"
     if not (root / config).is_file():
@@ -103,11 +106,30 @@ def iq_block(root=ROOT, commit="unknown"):
     kind = tomllib.loads((root / f"signoff/{IQ}.limits.toml").read_text())["kind"]
     head = (f"`signoff run {config}` (kind {kind}, signoff {report['version']}) of "
             f"{when:%Y-%m-%d %H:%M} UTC on commit {commit}{' with local changes' if dirty else ''}: "
-            f"verdict **{report['verdict']}**. The I/Q mode (ramix_iq), not drawn: every row simulates"
-            " the leaf blocks' transistor schematics (schematic), with the front end's C from the core's"
-            " extraction as estimated wire loads; its rows are the project's own"
+            f"verdict **{report['verdict']}**. The I/Q mode (ramix_iq), drawn (layout/top_iq.py): every"
+            " row simulates the I/Q mixer extracted flat from its layout (C only): its core (the front"
+            " end as ramix_core draws it, the switching quad, two IF load pairs), the 25 % LO gates,"
+            " the four IF followers and the wires between them; its rows are the project's own"
             f" (signoff/{IQ}.limits.toml, not locked).")
     return head + "\n\n" + "\n".join(with_source(table, IQ))
+
+
+def iq_mixer_block(root=ROOT, commit="unknown"):
+    """The drawn I/Q mixer's own run (signoff/iq_mixer.toml): its head line
+    with the area and wiring C, and signoff's table with the From column."""
+    report, table, when, dirty = run_of(IQ_MIXER, root)
+    kind = tomllib.loads((root / f"signoff/{IQ_MIXER}.limits.toml").read_text())["kind"]
+    figs = report.get("figures") or {}
+    area, wiring = figs.get("ramix_iq.area_um2"), figs.get("ramix_iq.wiring_fF")
+    if area is None or wiring is None:
+        fail("the I/Q mixer's run has no ramix_iq.area_um2 or ramix_iq.wiring_fF")
+    head = (f"`signoff run signoff/{IQ_MIXER}.toml` (kind {kind}, signoff {report['version']}) of "
+            f"{when:%Y-%m-%d %H:%M} UTC on commit {commit}{' with local changes' if dirty else ''}: "
+            f"verdict **{report['verdict']}**. Drawn I/Q mixer (layout/top_iq.py): {area:.0f} um2"
+            f" (ramix_iq.area_um2), extracted wiring {wiring:.0f} fF (ramix_iq.wiring_fF); DRC (KLayout,"
+            f" Magic), LVS and the LEF check in that run; its row is the project's own"
+            f" (signoff/{IQ_MIXER}.limits.toml, not locked).")
+    return head + "\n\n" + "\n".join(with_source(table, IQ_MIXER))
 
 
 def main():
@@ -142,6 +164,7 @@ def main():
                      " in that run.")
         blocks.append(head + "\n\n" + "\n".join(with_source(table, name)))
     blocks.append(iq_block(ROOT, commit))
+    blocks.append(iq_mixer_block(ROOT, commit))
     readme = ROOT / "README.md"
     text = readme.read_text()
     if BEGIN not in text or END not in text:

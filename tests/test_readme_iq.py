@@ -1,6 +1,6 @@
 """Cases for the I/Q mode's block of README.md's results (ramix/readme.py,
 iq_block) on the synthetic run of tests/cases/datasheet_iq/, in a temporary
-project tree: the rows marked schematic, a row not measured, and the block
+project tree: the rows marked extracted, a row not measured, and the block
 that says there is no run."""
 import hashlib
 import json
@@ -39,16 +39,16 @@ def rows(block):
     return [ln for ln in block.splitlines() if ln.startswith("| ") and not ln.startswith("| Row |")]
 
 
-def test_every_iq_row_marked_schematic(root):
+def test_every_iq_row_marked_extracted(root):
     add_run(root)
     block = readme.iq_block(root, "0123abc")
     head = block.splitlines()[0]
     assert head.startswith("`signoff run signoff/ramix_iq.toml` (kind models, signoff 1.6c) of ")
-    assert "on commit 0123abc: verdict **PASS**" in head and "schematic" in head
+    assert "on commit 0123abc: verdict **PASS**" in head and "extracted flat from its layout" in head
     assert block.splitlines()[2].endswith("| Status | From |")
     got = rows(block)
     assert len(got) == 11
-    assert all(ln.endswith("| met | schematic |") for ln in got)
+    assert all(ln.endswith("| I/Q mixer extracted from its layout |") for ln in got)
     assert any(ln.startswith("| Image rejection, 403 MHz desired against 383 MHz image") for ln in got)
 
 
