@@ -47,12 +47,14 @@ pytest: venv model
 # helpers in layout/cells.py) into build/layout/ramix_lobuf.gds and
 # build/layout/ramix_ifbuf.gds; the whole mixer by layout/top.py, which
 # places the three and wires them (build/layout/ramix.gds) and has Magic
-# write its LEF (build/layout/ramix.lef)
+# write its LEF (build/layout/ramix.lef); the I/Q mode's 25 % LO generator
+# by layout/lo25.py (build/layout/ramix_lo25.gds)
 layout: venv
 	$(PYTHON) layout/core.py build/layout
 	$(PYTHON) layout/lobuf.py build/layout
 	$(PYTHON) layout/ifbuf.py build/layout
 	$(PYTHON) layout/top.py build/layout
+	$(PYTHON) layout/lo25.py build/layout
 
 # plots of the drawn core and the whole mixer from the built GDS,
 # doc/core_layout.png and doc/ramix_layout.png (generated)
