@@ -56,11 +56,13 @@ layout: venv
 	$(PYTHON) layout/top.py build/layout
 	$(PYTHON) layout/lo25.py build/layout
 
-# plots of the drawn core and the whole mixer from the built GDS,
-# doc/core_layout.png and doc/ramix_layout.png (generated)
+# plots of the drawn core, the whole mixer and the 25 % LO generator from
+# the built GDS, doc/core_layout.png, doc/ramix_layout.png and
+# doc/lo25_layout.png (generated)
 layout-plot: layout
 	$(PYTHON) -m ramix.layout_plot build/layout/ramix_core.gds doc/core_layout.png
 	$(PYTHON) -m ramix.layout_plot build/layout/ramix.gds doc/ramix_layout.png
+	$(PYTHON) -m ramix.layout_plot build/layout/ramix_lo25.gds doc/lo25_layout.png
 
 # the system model: model/ramix.va compiled by OpenVAF into
 # build/model/ramix.osdi (the model and model_p1db benches load it; always

@@ -509,3 +509,21 @@ figure is schematic (the I/Q mode is not drawn).
        tests/cases/symbol/place_ramix.sch; pytest in ``make test``).
      - Holds: pin order, no missing symbol, no empty subcircuit; the
        test fails with the fix taken out (tried).
+   * - The drawn 25 % generator opens a dead time at ss_hot
+     - ramix_lo25 extracted (layout/lo25.py, the schematic's sizes) on
+       benches/lo25.sp: the worst gap between adjacent pulses is -3.35 ps
+       at ss_hot (+1.26 ps on the schematic), all four gates under
+       mid-swing for 3.35 ps; +3.56, +6.83, +7.13 ps at tt, ss_cold,
+       ff_cold. NY's wiring C (5.25 fF a phase) slows the opening edge
+       through the series pair, most at ss_hot (design-notes 33).
+     - medium
+     - None yet: the drawing keeps the schematic's sizes. The extraction
+       widens the gap's corner spread from 5.7 to 10.2 ps, so the output
+       pfet alone cannot hold 0 to 10 ps at the four corners (xpi 5.5 um:
+       +0.66 ps at ss_hot, +11.31 at ss_cold); the sizes are to be
+       re-tuned on the extracted cell, a stronger pair narrows the spread.
+     - The lo25 bench at the four corners on a scratch kind models
+       configuration listing ramix_lo25 with its layout, beside the same
+       with its schematic (design-notes 33).
+     - Open: gap -3.35 ps at ss_hot extracted; I against Q within
+       0.006 ps and the slowest edge 91.4 ps (ss_cold) hold.

@@ -1174,3 +1174,77 @@ stripes between its source stripes) and MID (3.4 fF, the gates' bars and
 pads) are the devices' geometry; the top's metal3 VDD strap still crosses
 both L's (~ 0.15 fF each), and narrowing the LO lines to the minimum width
 would take ~ 0.06 fF from each (area C only; the edges' fringe C stays).
+
+## 33. Drawing the 25 % LO generator (ramix_lo25): dead time at ss_hot once extracted
+
+layout/lo25.py draws ramix_lo25_phase once (the NAND's series pair as one
+diffusion of two fingers with X the shared middle stripe, B on the west
+finger, A on the east one next to NY; xpa, xpb, xpi in a row above) and
+places it four times in one orientation at a 12 um pitch, the four outputs
+on metal2 at x = 7, 19, 31, 43 um of a 50.0 x 19.12 um cell. The inputs
+come in on four metal3 buses (each between two VSS shields, all the same
+length), the eight A and B lines and the four pins' lines on metal2 each
+spanning the whole bus region with a via at its own bus only. `signoff run
+build/lo25_drawn.toml --only drc,lvs` (a scratch kind analog
+configuration: ramix_lo25 with its layout and ip/ramix_lo25.spice, the
+corners of signoff/core.limits.toml): KLayout and Magic DRC clean, LVS 24
+devices and 10 ports matched, 956 um2, on the first build. `signoff
+extract` of the same gives each phase's nodes alike within 15 aF: outputs
+2.832, 2.832, 2.832, 2.847 fF (LO270's east neighbour is the VSS shield's
+column, not a phase's A line), NY 5.247 to 5.248 fF, X 0.842 fF, inputs
+16.73 to 16.79 fF each (12.40 to 12.54 fF to VSS, mostly the shields),
+so no dummy phase.
+
+Seen: the lo25 bench (benches/lo25.sp, unchanged, 10 fF of wire estimate
+on each output) through a scratch kind models configuration that lists
+ramix_lo25 with its layout and ramix_quad and ramix_ifload with their
+schematics, against the same with ramix_lo25's schematic (`signoff sim
+... lo25 --corner tt,ss_cold` and `--corner ss_hot,ff_cold`, `--samples
+0`). Widths are the four pulses' (ps at mid-swing), gap the worst of the
+four adjacent pairs (its spread over the four in brackets), edges 10-90 %:
+
+| Corner | Run | Widths (ps) | I less Q (ps) | Gap (ps) | Rise, fall (ps) | Supply (uA) |
+|---|---|---|---|---|---|---|
+| tt | schematic | 641.21 | -0.0003 | +5.08 (0.002) | 62.6, 43.3 | 112.5 |
+| tt | extracted | 639.67 to 639.68 | +0.0044 | +3.56 (0.04) | 66.9, 48.2 | 138.1 |
+| ss_cold | schematic | 643.10 | -0.0010 | +6.97 (0.005) | 84.6, 51.3 | 100.4 |
+| ss_cold | extracted | 642.94 to 642.95 | +0.0040 | +6.83 (0.06) | 91.4, 57.9 | 123.5 |
+| ss_hot | schematic | 637.39 | -0.0001 | +1.26 (0.001) | 81.4, 59.8 | 103.4 |
+| ss_hot | extracted | 632.81 to 632.82 | +0.0024 | -3.35 (0.05) | 89.0, 67.2 | 126.5 |
+| ff_cold | schematic | 643.40 | 0.0000 | +7.27 (0.002) | 51.5, 33.8 | 122.3 |
+| ff_cold | extracted | 643.25 to 643.26 | +0.0058 | +7.13 (0.03) | 53.8, 37.4 | 150.3 |
+
+I and Q stay equal (0.006 ps at most, aim 1 ps) and the slowest edge is
+91.4 ps (DR-7's 120 ps), but at ss_hot the gap turns negative: 3.35 ps at
+mid-swing with all four gates under it, against the aim of no such gap.
+The generator's supply rises by 25.6 uA at tt (+46 uW at 1.8 V).
+
+Cause: NY's wiring C, 5.25 fF a phase on ~ 14 fF of device C, slows the
+opening edge (NY falls through the series pair) more than the closing one
+(NY rises through one pfet), most at ss_hot where the pair is weakest. On
+scratch copies of the extraction with one group of C taken out (the
+schematic then given as `netlist`), the gap at ss_hot reads +1.34 ps
+without NY's C, -2.49 without the outputs', -3.74 without the inputs',
+-3.84 without X's; without NY's C the gap moves by only 0.33 ps at ss_cold
+(7.16), 2.0 at tt (5.58), 1.0 at ff_cold (8.13). Of NY's 5.25 fF, 1.35 fF
+are xpa's and xpb's drain stripes between their source stripes (the kit's
+device geometry), ~ 1.9 fF the inverter's gate (poly bars, pads, the
+metal1 connector and track), ~ 1.5 fF the metal2 riser and bar (0.34 fF
+of it to B's line beside it, which delays the closing edge and so helps),
+~ 0.8 fF the pair's NY stripe. The supply: 8.9 fF a phase switched once a
+period (NY, Y, X) at 1.8 V and 393 MHz, 25 uA.
+
+Not fixed: the drawing keeps the schematic's sizes. The extraction widens
+the gap's spread over the corners (ss_cold less ss_hot) from 5.7 ps on the
+schematic to 10.2 ps, so one width of the inverter's pfet cannot hold 0 to
+10 ps at all four corners. Scratch trials, drawn and extracted (sizes in
+the schematic and the script alike, LVS matched), gap at tt, ss_cold,
+ss_hot, ff_cold: xpi 5.5 um +6.60, +11.31, +0.66, +9.70; xpa and xpb
+3.5 um +10.60, +17.55, +6.66, +12.84; xna and xnb 2.5 um +15.36, +23.76,
++14.61, +15.94 (spread 9.2 ps: a stronger pair narrows it; that trial's
+taller pair was not DRC clean). The sizes are to be re-tuned with the
+extracted cell in the loop (layout/lo25.py takes them from its CELLS
+table; the generator's w is per finger). At ss_hot the gates cross about
+3.35 / 2 ps x 16 mV/ps ~ 27 mV under mid-swing, near 0.78 V, far above a
+switch's threshold, so D keeps a path; the aim is written at mid-swing,
+and the row of adjacent pulses stands missed there.
