@@ -1185,7 +1185,7 @@ on metal2 at x = 7, 19, 31, 43 um of a 50.0 x 19.12 um cell. The inputs
 come in on four metal3 buses (each between two VSS shields, all the same
 length), the eight A and B lines and the four pins' lines on metal2 each
 spanning the whole bus region with a via at its own bus only. `signoff run
-build/lo25_drawn.toml --only drc,lvs` (a scratch kind analog
+build/cfg/lo25_drawn.toml --only drc,lvs` (a scratch kind analog
 configuration: ramix_lo25 with its layout and ip/ramix_lo25.spice, the
 corners of signoff/core.limits.toml): KLayout and Magic DRC clean, LVS 24
 devices and 10 ports matched, 956 um2, on the first build. `signoff
@@ -1244,7 +1244,8 @@ ss_hot, ff_cold: xpi 5.5 um +6.60, +11.31, +0.66, +9.70; xpa and xpb
 +14.61, +15.94 (spread 9.2 ps: a stronger pair narrows it; that trial's
 taller pair was not DRC clean). The sizes are to be re-tuned with the
 extracted cell in the loop (layout/lo25.py takes them from its CELLS
-table; the generator's w is per finger). At ss_hot the gates cross about
-3.35 / 2 ps x 16 mV/ps ~ 27 mV under mid-swing, near 0.78 V, far above a
+table; the generator's w is per finger). At ss_hot, with the falling
+gate at ~ 19 mV/ps and the rising one at ~ 15 mV/ps (the 10-90 % edges),
+the two gates cross ~ 28 mV under mid-swing, near 0.78 V, well above a
 switch's threshold, so D keeps a path; the aim is written at mid-swing,
-and the row of adjacent pulses stands missed there.
+and it stands missed there.
