@@ -82,9 +82,10 @@ STRAP = 0.8           # VDD and VSS straps (metal1)
 
 
 def phase_cell(lib, cells):
-    """ramix_lo25_phase; returns the cell and the x of its A and B lines, the
-    y of their south ends (the cell's south edge), and the y of its north
-    edge (where Y ends)."""
+    """ramix_lo25_phase; returns the cell, the x of its A and B lines, the y
+    of their south ends (the VSS strap's south edge), the y of its north
+    edge (the VDD strap's north edge, where Y ends), and the x extent of its
+    devices (west, east)."""
     c = lib.new_cell("ramix_lo25_phase")
     d = Drawing(c)
     nab, ni = Dev(cells["l25_nab"]), Dev(cells["l25_ni"])
@@ -188,7 +189,7 @@ def phase_cell(lib, cells):
     d.rect("m2", min(xd_n, xd_p) - 0.145, yn - 0.175, max(xd_n, xd_p) + 0.145,
            y_north)
 
-    # the straps' pieces over this phase's rails (the row draws them whole)
+    # the rails lie under the row's straps, which the row draws whole
     return c, x_a, x_b, y_south, y_north, (xpa + pa.bbox[0], xpi + pi.bbox[2])
 
 
