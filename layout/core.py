@@ -334,18 +334,26 @@ def mim_array(d, cell, s, centres, fill):
     return top
 
 
-def build(cells):
-    """Each MIM's bottom plate (metal3, with the larger shunt capacitance to
-    the substrate) sits on the node that tolerates it: Cc's on RFIN (the
-    source side of the match), Cex's on SRC (held by Ls), the IF shunts' on
-    IFP and IFN, Cdec's and Cf's on VSS; top plates on metal4."""
-    lib = gdstk.Library("ramix", unit=1e-6, precision=5e-9)
-    for c in cells.values():
-        lib.add(c)
-    top = lib.new_cell("ramix_core")
-    d = Drawing(top)
-    C = cells
+# the front end's fixed geometry, shared by ramix_core and ramix_iq_core
+GB = (2.0, 38.0, 103.0, 40.0)   # G bus (metal4)
+VS = (97.5, 98.7)               # VSS trunk (metal3)
+VD = (141.0, 144.0)             # VDD trunk (metal4)
+IR = (104.5, 105.1)             # IREP trunk (metal2)
 
+
+def front_end(d, C, switches, loads):
+    """The front end that ramix_core and ramix_iq_core share, one geometry
+    for both (layout/core_iq.py calls it too): the Mgm row with the replica,
+    Cex, Cc and the G bus, Rb, Cdec, the mirror, Rf and Cf, the VSS trunk
+    (metal3) and the VDD trunk (metal4), and the pins RFIN, SRC, IBIAS, NB,
+    VDD and VSS. switches(d) draws the switching devices under the replica
+    (the pair, or the quad) and loads(d, cx) the IF loads east of the VDD
+    trunk, each where ramix_core always drew them, so that ramix_core's
+    cells and shapes keep their order in its GDS (design-notes 33).
+    Each MIM's bottom plate (metal3, with the larger shunt capacitance to
+    the substrate) sits on the node that tolerates it: Cc's on RFIN (the
+    source side of the match), Cex's on SRC (held by Ls), Cdec's and Cf's
+    on VSS; top plates on metal4. Returns the row's unit centres."""
     # --- transconductor: Mgm row, Cex, Cc array; SRC and G ---------------------
     cx = mgm_row(d, C["rx_unit"])
     # Cex (G top, SRC bottom) next to the row and the SRC pin; its corner
@@ -359,7 +367,6 @@ def build(cells):
     d.rect("m3", 32.0, 18.0, 36.8, Y0 + 1.0)
     d.rect("m3", 32.0, Y0 + 0.25, cx[1] - 0.6, Y0 + 1.0)
     # G: the row's gate line up to the G bus at both ends of the row
-    GB = (2.0, 38.0, 103.0, 40.0)
     d.rect("m4", *GB)
     d.label("m4", "G", 50.0, 39.0)
     for xa in (cx[0] - 2.7, cx[-1] + 1.3):
@@ -380,11 +387,10 @@ def build(cells):
     d.rect("m3", 0.0, 82.0, 2.5, 92.0)
     d.label("m3", "RFIN", 1.0, 87.0, (0.0, 82.0, 2.5, 92.0))
 
-    # --- switching pair under the replica --------------------------------------
-    switch_pair(d, C["rx_sw"])
+    # --- switching devices under the replica -----------------------------------
+    switches(d)
 
     # --- VSS trunk (metal3) ----------------------------------------------------
-    VS = (97.5, 98.7)
     d.rect("m3", VS[0], VSS_FOOT, VS[1], YTOP)
     d.label("m3", "VSS", 98.1, YTOP - 0.5, (VS[0], YTOP - 1.0, VS[1], YTOP))
     for y in (-2.35, 1.87):   # the row's ring rails
@@ -394,7 +400,6 @@ def build(cells):
     # --- replica bias: IREP, Rb, Cdec --------------------------------------------
     xr = cx[11] + 0.25
     d.rect("m2", xr, Y0 + 1.33, xr + 0.29, 30.1)
-    IR = (104.5, 105.1)       # IREP trunk (metal2)
     d.rect("m2", xr, 29.5, IR[1], 30.1)
     d.rect("m2", IR[0], 29.5, IR[1], 108.675)
     d.label("m2", "IREP", 104.8, 50.0)
@@ -416,54 +421,10 @@ def build(cells):
     d.stack("m2", "m4", IR[0], 74.0, IR[1], 76.0)
     d.rect("m3", VS[1] - 0.5, 63.0, 107.0, 64.0)
 
-    # --- IF loads: RL pack and CL arrays; VDD trunk (metal4) ---------------------
-    VD = (141.0, 144.0)
+    # --- VDD trunk (metal4); the IF loads east of it -----------------------------
     d.rect("m4", VD[0], VDD_LINK[0], VD[1], YTOP)
     d.label("m4", "VDD", 142.5, YTOP - 0.5, (VD[0], YTOP - 1.0, VD[1], YTOP))
-    # RLp and RLn side by side over one nwell, one orientation, between two
-    # dummies: both see the same neighbours, etch and well, so the IF loads
-    # match (the IF balance, and with it the LO and even-order products left
-    # at the IF, rests on them)
-    xl, yl = 128.0, 30.0
-    d.place(C["rx_rl"], xl, yl)
-    ends = contacts(C["rx_rl"])          # four bottom ends, then four top ends
-    _, ring = m1_boxes(C["rx_rl"])
-    for k, xo in ((0, ring[0]), (3, ring[2])):   # dummies: both ends on VDD
-        for c in (ends[k], ends[4 + k]):
-            d.rect("m1", xl + xo, yl + c[1], xl + c[0 if xo > 0 else 2], yl + c[3])
-    d.rect("m1", xl + ends[5][0], yl + ends[5][3] - 0.1,      # RLp, RLn tops
-           xl + ends[6][2], yl + ring[3])
-    d.rect("m1", xl + 4.035, yl - 0.6, xl + 5.0, yl + 0.6)
-    d.cuts("via1", xl + 4.4, yl - 0.6, xl + 5.0, yl + 0.6)
-    d.rect("m2", xl + 4.4, yl - 0.6, VD[1], yl + 0.6)
-    d.stack("m2", "m4", VD[0], yl - 0.6, VD[1], yl + 0.6)
-    # IFP: RLp's bottom, then CL_P; IFN: RLn's bottom, then CL_N
-    yp, yn = (YS + 2.4, YS + 3.0), (YS - 3.6, YS - 3.0)
-    d.rect("m3", XS + 4.0, yp[0], 145.6, yp[1])
-    d.rect("m3", XS + 5.5, yn[0], 148.5, yn[1])
-    d.rect("m3", 145.0, yp[0], 145.6, 62.6)
-    d.rect("m3", 145.0, 62.0, 148.5, 62.6)
-    for c, (y0, y1) in ((ends[1], yp), (ends[2], yn)):
-        x0, x1 = xl + c[0], xl + c[2]
-        d.cuts("via1", x0, yl + c[1], x1, yl + c[3])
-        d.rect("m2", x0, y0, x1, yl + c[3])
-        d.stack("m2", "m3", x0, y0, x1, y1)
-    clx = (160.0, 184.96)
-    for cy, fill, side in (((14.0, 37.5), (148.12, 2.85, 196.84, 48.65), -1),
-                           ((62.0, 85.5), (148.12, 50.85, 196.84, 96.65), 1)):
-        top = mim_array(d, C["rx_cl"], 21.9,
-                        [(x, y) for x in clx for y in cy], fill)
-        yj = VDD_LINK[:2] if side < 0 else (98.0, 99.5)
-        d.rect("m4", VD[0], yj[0], VDD_LINK[2], yj[1])
-        for x in clx:
-            if side < 0:
-                d.rect("m4", x - 8.0, yj[1], x + 6.0, cy[0] - top + 0.5)
-            else:
-                d.rect("m4", x - 8.0, cy[1] + top - 0.5, x + 6.0, yj[0])
-    d.rect("m3", 196.0, 70.0, XRIGHT, 78.0)
-    d.label("m3", "IFP", 198.0, 74.0, (196.84, 70.0, XRIGHT, 78.0))
-    d.rect("m3", 196.0, 20.0, XRIGHT, 28.0)
-    d.label("m3", "IFN", 198.0, 24.0, (196.84, 20.0, XRIGHT, 28.0))
+    loads(d, cx)
 
     # --- mirror, NB filter, pins north -------------------------------------------
     # nfet pair (xmd diode, xmn copy) adjacent in one orientation; the same for
@@ -533,6 +494,70 @@ def build(cells):
     d.rect("m3", 119.22, 128.0, 121.0, 137.1)
     d.rect("m1", 119.5, 136.4, 121.0, 137.1)
     d.stack("m1", "m3", 119.5, 136.4, 121.0, 137.1)
+    return cx
+
+
+def if_loads(d, C, cx):
+    """ramix_core's IF loads: the RL pack (dummy, RLp, RLn, dummy) and the
+    two CL arrays, IFP north and IFN south, east of the VDD trunk; the IF
+    pins on the east edge. The IF shunts' bottom plates sit on IFP and IFN,
+    their top plates on VDD."""
+    # RLp and RLn side by side over one nwell, one orientation, between two
+    # dummies: both see the same neighbours, etch and well, so the IF loads
+    # match (the IF balance, and with it the LO and even-order products left
+    # at the IF, rests on them)
+    xl, yl = 128.0, 30.0
+    d.place(C["rx_rl"], xl, yl)
+    ends = contacts(C["rx_rl"])          # four bottom ends, then four top ends
+    _, ring = m1_boxes(C["rx_rl"])
+    for k, xo in ((0, ring[0]), (3, ring[2])):   # dummies: both ends on VDD
+        for c in (ends[k], ends[4 + k]):
+            d.rect("m1", xl + xo, yl + c[1], xl + c[0 if xo > 0 else 2], yl + c[3])
+    d.rect("m1", xl + ends[5][0], yl + ends[5][3] - 0.1,      # RLp, RLn tops
+           xl + ends[6][2], yl + ring[3])
+    d.rect("m1", xl + 4.035, yl - 0.6, xl + 5.0, yl + 0.6)
+    d.cuts("via1", xl + 4.4, yl - 0.6, xl + 5.0, yl + 0.6)
+    d.rect("m2", xl + 4.4, yl - 0.6, VD[1], yl + 0.6)
+    d.stack("m2", "m4", VD[0], yl - 0.6, VD[1], yl + 0.6)
+    # IFP: RLp's bottom, then CL_P; IFN: RLn's bottom, then CL_N
+    yp, yn = (YS + 2.4, YS + 3.0), (YS - 3.6, YS - 3.0)
+    d.rect("m3", XS + 4.0, yp[0], 145.6, yp[1])
+    d.rect("m3", XS + 5.5, yn[0], 148.5, yn[1])
+    d.rect("m3", 145.0, yp[0], 145.6, 62.6)
+    d.rect("m3", 145.0, 62.0, 148.5, 62.6)
+    for c, (y0, y1) in ((ends[1], yp), (ends[2], yn)):
+        x0, x1 = xl + c[0], xl + c[2]
+        d.cuts("via1", x0, yl + c[1], x1, yl + c[3])
+        d.rect("m2", x0, y0, x1, yl + c[3])
+        d.stack("m2", "m3", x0, y0, x1, y1)
+    clx = (160.0, 184.96)
+    for cy, fill, side in (((14.0, 37.5), (148.12, 2.85, 196.84, 48.65), -1),
+                           ((62.0, 85.5), (148.12, 50.85, 196.84, 96.65), 1)):
+        top = mim_array(d, C["rx_cl"], 21.9,
+                        [(x, y) for x in clx for y in cy], fill)
+        yj = VDD_LINK[:2] if side < 0 else (98.0, 99.5)
+        d.rect("m4", VD[0], yj[0], VDD_LINK[2], yj[1])
+        for x in clx:
+            if side < 0:
+                d.rect("m4", x - 8.0, yj[1], x + 6.0, cy[0] - top + 0.5)
+            else:
+                d.rect("m4", x - 8.0, cy[1] + top - 0.5, x + 6.0, yj[0])
+    d.rect("m3", 196.0, 70.0, XRIGHT, 78.0)
+    d.label("m3", "IFP", 198.0, 74.0, (196.84, 70.0, XRIGHT, 78.0))
+    d.rect("m3", 196.0, 20.0, XRIGHT, 28.0)
+    d.label("m3", "IFN", 198.0, 24.0, (196.84, 20.0, XRIGHT, 28.0))
+
+
+def build(cells):
+    """ramix_core: the front end, the switching pair and the IF loads."""
+    lib = gdstk.Library("ramix", unit=1e-6, precision=5e-9)
+    for c in cells.values():
+        lib.add(c)
+    top = lib.new_cell("ramix_core")
+    d = Drawing(top)
+    C = cells
+    front_end(d, C, lambda d: switch_pair(d, C["rx_sw"]),
+              lambda d, cx: if_loads(d, C, cx))
     return lib
 
 

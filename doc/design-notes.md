@@ -1174,3 +1174,48 @@ stripes between its source stripes) and MID (3.4 fF, the gates' bars and
 pads) are the devices' geometry; the top's metal3 VDD strap still crosses
 both L's (~ 0.15 fF each), and narrowing the LO lines to the minimum width
 would take ~ 0.06 fF from each (area C only; the edges' fringe C stays).
+
+## 33. The front end drawn by one function, ramix_core's GDS unmoved
+
+layout/core.py's drawing of the front end (the Mgm row with the replica,
+Cex, Cc and the G bus, Rb, Cdec, the mirror, Rf and Cf, the VSS and VDD
+trunks, the pins RFIN, SRC, IBIAS, NB, VDD and VSS) is now one function,
+core.front_end(d, cells, switches, loads), which layout/core_iq.py calls
+too (architecture, "The I/Q mixer drawn"). The core's own parts are drawn
+through its two arguments, the switching devices under the replica and
+the IF loads east of the VDD trunk, at the points where build() drew them,
+so every shape and cell keeps its place in the GDS's order; the G bus, the
+VSS, VDD and IREP trunks' coordinates are module constants (GB, VS, VD,
+IR).
+
+Check, run once: the GDS built from the parent commit (ca509cc) saved as
+build/xor/ramix_core.before.gds, `make layout`'s core.py run again on the
+change, then
+
+    $PYTHON_EXE studies/gds_xor.py build/xor/ramix_core.before.gds build/layout/ramix_core.gds ramix_core
+
+which flattens ramix_core in both files and XORs every layer/datatype with
+KLayout's Region: 0 shapes and 0.000000 um2 on each of the 29 layers
+(64/20 to 235/4), "xor: empty on every layer", exit 0. The two files are
+also equal byte for byte (`cmp`, the GDS's fixed timestamp), and `signoff
+extract signoff/core.toml ramix_core` writes the same netlist, device order
+included (so the whole run's fixed seeds draw the same mismatch samples).
+`signoff run signoff/core.toml` (whole, 2026-12-25): SIGNOFF PASS, DRC
+(KLayout and Magic), LVS, pex, lock, core_s11 and the fault
+replica_gate_on_g; ramix_core.area_um2 = 28258 and ramix_core.wiring_fF =
+1628.5 (1629) in build/signoff/core/report.json, as before; core_s11
+-10.643 dB worst (ss_cold), as design-notes 32.
+
+Failures on the way:
+- The XOR script's first run reported 84,194 shapes differing between two
+  equal files: a Region made from a layout's shape iterator keeps a
+  reference to that layout, and the script let the first layout go when
+  it read the second. Fix: both layouts held for the XOR (a run on one
+  file against itself gives 0 shapes).
+- The planted fault source_resistor no longer applied with `patch -p1`
+  (signoff's way): its last hunk's context (Cex and SRC) had moved from
+  build() into front_end(), after the hunk that adds its function before
+  build(). Fix: the patch regenerated against the new core.py with the
+  same changes and one line of context; it and every other layout fault
+  (replica_gate_on_g, lo_phase_copy, nb_branch_open) apply with `patch -p1`
+  on a copy, and the patched core.py and core_iq.py build.
