@@ -42,7 +42,9 @@ pytest: venv model
 	$(PYTHON) -m pytest -q tests
 
 # the drawn core: device cells from the kit's Magic generators, placed and
-# wired by layout/core.py (gdstk) into build/layout/ramix_core.gds; the LO
+# wired by layout/core.py (gdstk) into build/layout/ramix_core.gds; the I/Q
+# mode's core (the same front end, the switching quad, two load pairs) by
+# layout/core_iq.py into build/layout/ramix_iq_core.gds; the LO
 # buffer and the IF follower by layout/lobuf.py and layout/ifbuf.py (shared
 # helpers in layout/cells.py) into build/layout/ramix_lobuf.gds and
 # build/layout/ramix_ifbuf.gds; the whole mixer by layout/top.py, which
@@ -50,6 +52,7 @@ pytest: venv model
 # write its LEF (build/layout/ramix.lef)
 layout: venv
 	$(PYTHON) layout/core.py build/layout
+	$(PYTHON) layout/core_iq.py build/layout
 	$(PYTHON) layout/lobuf.py build/layout
 	$(PYTHON) layout/ifbuf.py build/layout
 	$(PYTHON) layout/top.py build/layout

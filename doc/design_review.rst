@@ -509,3 +509,31 @@ figure is schematic (the I/Q mode is not drawn).
        tests/cases/symbol/place_ramix.sch; pytest in ``make test``).
      - Holds: pin order, no missing symbol, no empty subcircuit; the
        test fails with the fix taken out (tried).
+   * - The I/Q core's D carries more wiring C than ramix_core's
+     - The drawn I/Q core shares ramix_core's front end so that its C
+       comes out the same; on the extraction of ramix_iq_core alone, G,
+       RFIN and SRC are within 0.09 fF of ramix_core's, but D has 40.55
+       against 35.23 fF (+5.32): four switches hang on D where the pair
+       has two (design-notes 34).
+     - low
+     - None: the front end's share of D (the row's D line, the replica
+       column) is the same; the quad's share is its four switches' (D-IF
+       1.65 fF a switch against the pair's 1.83). D is the switches'
+       common source, a low impedance: 5 fF is a pole near 100 GHz.
+     - ``python -m studies.net_caps`` on ``signoff extract`` of
+       ramix_iq_core and of ramix_core (front end's nets side by side).
+     - Accepted, as drawn (2026-12-25).
+   * - The I/Q core's LO gates sit 8.8 um from Mgm's gate poly
+     - The plan keeps the four LO lines 10 um from RFIN, G and SRC; the
+       quad sits where the pair sat, under the replica, and its gate joins
+       (where the lines start) are 8.8 um from the nearest Mgm units' gate
+       poly, as the pair's gates were.
+     - low
+     - None: the lines themselves keep 10.35 um from Cex's SRC plate,
+       12.9 um from the SRC wire and 11.5 um from G's wiring; the plan
+       puts the quad where the pair is (x = XS, y = YS, D straight down
+       the replica column), and 1.2 um further south would part the two
+       cores' D columns.
+     - Distances from layout/core_iq.py's geometry (design-notes 34); the
+       LO leak rows once the I/Q mixer is drawn.
+     - Accepted, as drawn (2026-12-25).

@@ -12,16 +12,25 @@
 * nearer Mgm's VDSsat at the peaks. Gate ~ 7 fF (cgg 0.86 fF/um at VGS =
 * vdd, gm/ID table nfet L = 0.15) plus overlap and Miller, ~ 20 fF with the
 * LO wire, what each ramix_lo25 phase drives.
-* Four identical devices, separate instances (each its own mismatch draw).
-* D in the two middle diffusions (2 x 2 um x 0.29 um): four switches hang on
-* D, so D takes the smaller share of junction; the IF node the three others
-* (two of them outer). Junction areas from the fingers (tool notes).
+* Four identical devices, separate instances (each its own mismatch draw),
+* drawn as one diffusion of 18 fingers of 2 um (layout/core_iq.py): stripes
+* VSS | D IFIP D IFIP D IFQP D ... D IFQN D | VSS, so each switch has D on
+* its outer stripes, shared with its neighbour (or a dummy), and its IF node
+* on its two inner ones. Junctions from the fingers (tool notes): the IF
+* node 2 x (2 um x 0.29 um); D the middle stripe and half of each outer one.
 xm0 IFIP LO0 D VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4
-+ ad=1.74 as=1.16 pd=13.74 ps=9.16 nrd=0.036 nrs=0.036
++ ad=1.16 as=1.16 pd=9.16 ps=9.16 nrd=0.036 nrs=0.036
 xm90 IFQP LO90 D VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4
-+ ad=1.74 as=1.16 pd=13.74 ps=9.16 nrd=0.036 nrs=0.036
++ ad=1.16 as=1.16 pd=9.16 ps=9.16 nrd=0.036 nrs=0.036
 xm180 IFIN LO180 D VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4
-+ ad=1.74 as=1.16 pd=13.74 ps=9.16 nrd=0.036 nrs=0.036
++ ad=1.16 as=1.16 pd=9.16 ps=9.16 nrd=0.036 nrs=0.036
 xm270 IFQN LO270 D VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4
-+ ad=1.74 as=1.16 pd=13.74 ps=9.16 nrd=0.036 nrs=0.036
++ ad=1.16 as=1.16 pd=9.16 ps=9.16 nrd=0.036 nrs=0.036
+* the diffusion's end fingers, one at each end: gate and outer stripe on
+* VSS, so the outer switches see the same neighbours as the inner ones;
+* drawn, they are off nfets from D to VSS (half an outer D stripe each)
+xdw D VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1
++ ad=0.29 as=0.58 pd=2.29 ps=4.58 nrd=0.145 nrs=0.145
+xde D VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1
++ ad=0.29 as=0.58 pd=2.29 ps=4.58 nrd=0.145 nrs=0.145
 .ends ramix_quad

@@ -85,15 +85,21 @@ class Dev:
         else:
             d.top.add(gdstk.Reference(self.cell, (x, y)))
 
-    def gate_bar(self, d, x, y, side):
+    def gate_bar(self, d, x, y, side, fingers=None):
         """Join every finger's poly on one side (+1 north, -1 south) with a
         poly bar over the pad row: the kit staggers the gate contacts of
         short fingers north and south, and the bar makes each row of pads
-        reach every finger, so the gate is wired from one side only."""
+        reach every finger, so the gate is wired from one side only.
+        fingers (indices, west to east) limits the bar to those fingers
+        and their pads: one device's fingers in a shared diffusion."""
         dy0, dy1 = self.diff[1], self.diff[3]
         pads = [b for b in self.pad_polys if (b[1] > dy1 if side > 0 else b[3] < dy0)]
-        xa = min(b[0] for b in pads + self.fingers)
-        xb = max(b[2] for b in pads + self.fingers)
+        fing = self.fingers
+        if fingers is not None:
+            fing = [self.fingers[k] for k in fingers]
+            pads = [b for b in pads if any(b[0] < f[2] and b[2] > f[0] for f in fing)]
+        xa = min(b[0] for b in pads + fing)
+        xb = max(b[2] for b in pads + fing)
         if side > 0:
             ya = min([b[1] for b in pads] + [min(b[3] for b in self.fingers)])
             yb = max(b[3] for b in pads)

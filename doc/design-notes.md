@@ -1219,3 +1219,102 @@ Failures on the way:
   same changes and one line of context; it and every other layout fault
   (replica_gate_on_g, lo_phase_copy, nb_branch_open) apply with `patch -p1`
   on a copy, and the patched core.py and core_iq.py build.
+
+The XOR sees a change: the GDS built from core.py patched with
+replica_gate_on_g against the unpatched one gives 2 shapes, 0.8715 um2, on
+metal2 (69/20), the bar through the replica's unit, and exit 1.
+
+## 34. ramix_iq_core drawn: the quad, the LO lines and the IF lines
+
+layout/core_iq.py draws ramix_iq_core (ip/ramix_iq_core.spice) with the
+front end of design-notes 33, 254 x 142 um (36,068 um2). In the pair's
+place (XS, YS) the quad: 18 fingers of 2 um in one diffusion, stripes
+VSS | D IFIP D IFIP D IFQP ... D IFQN D | VSS, a dummy finger at each end
+(gate and outer stripe on the ring, VSS); D from the north as the pair's,
+each gate's four fingers joined by a poly bar over the south pads
+(cells.Dev.gate_bar, now given the fingers) and led south. LO lines:
+metal2, 0.3 um, a VSS shield 0.3 um wide either side at 0.6 um, pins at
+y = 0 at LO_PITCH = 12 um centred on XS; the outer phases run 15.12 um
+sideways and the inner ones 5.04 um, so each inner line turns back on
+itself (a U of 2 x 5.04 um): all four 28.81 um long (centre line), the
+same layer, shields and kinds of corner. IF lines: one bundle of four
+lines and five VSS shields (0.3 um at 0.7 um) from the quad to the east
+edge, each on its own track, metal4 over the quad (D's column and the IF
+risers under it), metal3 under the VDD trunk and north, metal2 along the
+channel between the north (IFIP, IFQP) and south (IFIN, IFQN) CL arrays;
+each track turns left and right by the same offset, so all are the same
+length. The IF risers, the RL stubs and the array taps each span the same
+tracks whatever line they meet, with a via to their own only.
+
+Measured on `signoff extract` of a scratch configuration (build/iqcheck,
+kind analog, ramix_iq_core with ip/ramix_iq_core.spice and its blocks'
+schematics, core.limits.toml's corners; `signoff run ... --only drc,lvs`:
+DRC clean in KLayout and Magic, LVS matched), read by `python -m
+studies.net_caps build/extracted/ramix_iq_core.spice
+build/extracted/ramix_core.spice` (the sum of the C elements on each net):
+
+| Step | LO0, LO90, LO180, LO270 (fF) | IFIP, IFQP, IFIN, IFQN (fF) | IF spread |
+|---|---|---|---|
+| first cut | 6.698, 6.647, 6.648, 6.671 | 268.505, 267.871, 268.641, 267.652 | 0.989 |
+| 1. Q column mirrored | as above | 268.734, 268.563, 268.870, 268.344 | 0.525 |
+| 2. risers on stripes 2, 6, 12, 16 | 6.694, 6.643, 6.648, 6.666 | 268.670, 268.324, 268.746, 268.172 | 0.574 |
+| 3. VSS shield between the columns, D 0.6 um | 6.694, 6.639, 6.642, 6.666 | 268.212, 267.772, 268.195, 267.708 | 0.504 |
+| 4. bundle 1 um lower | 6.703, 6.646, 6.649, 6.674 | 268.065, 267.919, 268.384, 267.889 | 0.495 |
+| 5. VSS strip beside each riser | 6.716, 6.660, 6.661, 6.686 | 268.477, 268.388, 268.861, 268.332 | 0.529 |
+| 6. VSS strips by the three other arrays | as above | 268.962, 268.860, 269.023, 268.803 | 0.220 |
+| 7. Q lines outer in the channel, D 0.5 um | 6.712, 6.655, 6.656, 6.682 | 268.770, 268.810, 268.765, 268.814 | 0.049 |
+
+The LO lines hold within 0.06 fF of each other throughout (budget 0.5 fF).
+The IF lines' first cut missed by 0.49 fF; causes and fixes:
+1. The kit's MIM unit has its top plate 0.73 um west of its centre, so the
+   Q column's VDD plates stood 1.6 um from the I column's bottom plates
+   and the I plates 3.05 um from Q's: the I nets had 2.0 fF more to VDD.
+   The Q column is now the I column's mirror image (units reflected, the
+   links too): VDD 181.68 to 181.84 fF on all four.
+2. D's column (1.2 um wide) ran 0.69 um from the inner switches' risers:
+   D-IF 2.21 and 1.97 fF inner against 1.82 and 1.70 outer.
+3. IFIP-IFQP and IFIN-IFQN, 5.3 fF between the columns' plates 1.2 um
+   apart (I/Q crosstalk), fell to 2.1 fF with a VSS strip in a 2.7 um gap
+   (each plate 1.2 um from it, the MIM rules' spacing).
+4. The bundle's north line had run over the Mgm row's south ring rail
+   (VSS); its north shield now does.
+5. A VSS strip 0.39 um beside each riser, on its side towards the quad's
+   axis: D-IF 1.607 to 1.644 fF on the four (the inner ones screened from
+   D, the outer ones given the same neighbour).
+6. IFIN alone had VSS beside its array, the bundle's shield running north
+   1.35 um from the I-south plate; the same strip now runs by the outer
+   side of the other three arrays (mirror images), tied to the channel's
+   outer shields.
+7. The bundle's outer tracks (1 and 7) and inner ones (3 and 5) see the
+   bundle's ends differently (VDD trunk, channel's corner): with the Q
+   lines outer (channel north to south IFQP, IFIP, axis, IFIN, IFQN) each
+   column has one outer and one inner line, and the spread is 0.049 fF.
+
+The front end's C against ramix_core's extraction: G 804.077 against
+804.002 fF (+0.075), RFIN 808.630 both, SRC 122.677 against 122.588 fF
+(+0.089): the same geometry, within 1 fF. D is 40.550 against 35.230 fF
+(+5.32): the front end's share of it (the row's D line and the replica
+column) is the same, the quad's is not, with four switches on D where the
+pair has two: D-IF 6.61 fF against 3.65 (1.65 a switch against the pair's
+1.83), D-LO 0.90 against 0.63, D-VSS 16.44 against 14.33 (the D band
+twice as long, the end fingers' VSS stripes beside D's outer ones, the
+risers' VSS strips by D's column). D is the switches' common source, a
+low impedance; 5 fF there is a pole near 100 GHz with the switch's 1/gm.
+The LO lines keep 10.35 um from Cex's SRC plate, 12.9 um from the SRC
+wire and 11.5 um from G's wiring (the row's gate line); the gate joins
+where they start are 8.8 um from Mgm's gate poly, as the pair's gates
+were (the quad sits where the pair sat, under the replica).
+
+Failures on the way (each fixed before the figures above):
+- LVS: the first IFIN riser stood on stripe 10 + 0.24 um, over D's column,
+  and shorted D to IFIN; risers now on each switch's outer IF stripe. The
+  two end fingers (off nfets from D to VSS) were not in the schematic:
+  ip/ramix_quad.spice gains them (xdw, xde), and its switches' junctions
+  follow the drawn sharing (D outer: IF 2 x 0.58 um2, D 0.58 + 2 x 0.29).
+- DRC: the bundle's north run 0.85 um from the I-south bottom plate
+  (capm.2b_a and capm.11 ask 1.2 um to the plate, 1.34 um to capm): the
+  arrays 0.5 um east. The LO shields' VSS strap 0.04 um from the west
+  dummy's gate tie (m1.2): joined to it. The channel taps' via2 0.05 um
+  from their strap's end (m3.4): straps 0.1 um longer. The riser strips'
+  via3 0.25 um from D's column and its via landing (m3.2): D 0.5 um wide,
+  strips from over the D band, tied to shield track 2.
