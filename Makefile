@@ -57,10 +57,12 @@ layout: venv
 	$(PYTHON) layout/ifbuf.py build/layout
 	$(PYTHON) layout/top.py build/layout
 
-# plots of the drawn core and the whole mixer from the built GDS,
-# doc/core_layout.png and doc/ramix_layout.png (generated)
+# plots of the drawn core, the I/Q mode's drawn core and the whole mixer
+# from the built GDS, doc/core_layout.png, doc/iq_core_layout.png and
+# doc/ramix_layout.png (generated)
 layout-plot: layout
 	$(PYTHON) -m ramix.layout_plot build/layout/ramix_core.gds doc/core_layout.png
+	$(PYTHON) -m ramix.layout_plot build/layout/ramix_iq_core.gds doc/iq_core_layout.png
 	$(PYTHON) -m ramix.layout_plot build/layout/ramix.gds doc/ramix_layout.png
 
 # the system model: model/ramix.va compiled by OpenVAF into
