@@ -42,7 +42,9 @@ pytest: venv model
 	$(PYTHON) -m pytest -q tests
 
 # the drawn core: device cells from the kit's Magic generators, placed and
-# wired by layout/core.py (gdstk) into build/layout/ramix_core.gds; the LO
+# wired by layout/core.py (gdstk) into build/layout/ramix_core.gds; the I/Q
+# mode's core (the same front end, the switching quad, two load pairs) by
+# layout/core_iq.py into build/layout/ramix_iq_core.gds; the LO
 # buffer and the IF follower by layout/lobuf.py and layout/ifbuf.py (shared
 # helpers in layout/cells.py) into build/layout/ramix_lobuf.gds and
 # build/layout/ramix_ifbuf.gds; the whole mixer by layout/top.py, which
@@ -51,16 +53,19 @@ pytest: venv model
 # by layout/lo25.py (build/layout/ramix_lo25.gds)
 layout: venv
 	$(PYTHON) layout/core.py build/layout
+	$(PYTHON) layout/core_iq.py build/layout
 	$(PYTHON) layout/lobuf.py build/layout
 	$(PYTHON) layout/ifbuf.py build/layout
 	$(PYTHON) layout/top.py build/layout
 	$(PYTHON) layout/lo25.py build/layout
 
-# plots of the drawn core, the whole mixer and the 25 % LO generator from
-# the built GDS, doc/core_layout.png, doc/ramix_layout.png and
-# doc/lo25_layout.png (generated)
+# plots of the drawn core, the I/Q mode's drawn core, the whole mixer, the
+# 25 % LO generator and the I/Q mixer from the built GDS,
+# doc/core_layout.png, doc/iq_core_layout.png, doc/ramix_layout.png,
+# doc/lo25_layout.png and doc/ramix_iq_layout.png (generated)
 layout-plot: layout
 	$(PYTHON) -m ramix.layout_plot build/layout/ramix_core.gds doc/core_layout.png
+	$(PYTHON) -m ramix.layout_plot build/layout/ramix_iq_core.gds doc/iq_core_layout.png
 	$(PYTHON) -m ramix.layout_plot build/layout/ramix.gds doc/ramix_layout.png
 	$(PYTHON) -m ramix.layout_plot build/layout/ramix_lo25.gds doc/lo25_layout.png
 	$(PYTHON) -m ramix.layout_plot build/layout/ramix_iq.gds doc/ramix_iq_layout.png
