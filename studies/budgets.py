@@ -93,11 +93,11 @@ def need(figs, corner, name, where):
         raise BudgetError(f"{where}: no figure {name} at {corner}") from None
 
 
-def lef_size():
-    text = (ROOT / LEF).read_text() if (ROOT / LEF).exists() else ""
+def lef_size(lef=LEF):
+    text = (ROOT / lef).read_text() if (ROOT / lef).exists() else ""
     m = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", text, re.M)
     if not m:
-        raise BudgetError(f"{LEF}: no SIZE (run `make layout`)")
+        raise BudgetError(f"{lef}: no SIZE (run `make layout`)")
     return float(m.group(1)), float(m.group(2))
 
 

@@ -37,8 +37,9 @@ import re
 import sys
 from pathlib import Path
 
-from studies.budgets import BudgetError, figures as _figures, need, verdict
+from studies.budgets import BudgetError, figures as _figures, lef_size, need, verdict
 from studies.crossings import ROOT, run_lines, run_stamped
+from studies.net_caps import net_total, wiring_caps
 
 OUT = Path("build/iq_budgets")
 RECORD = Path("doc/iq_budgets.md")
@@ -91,50 +92,21 @@ def figures(folder, bench):
     return _figures(folder, bench, OUT)
 
 
-def lef_size():
-    text = (ROOT / LEF).read_text() if (ROOT / LEF).exists() else ""
-    m = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", text, re.M)
-    if not m:
-        raise BudgetError(f"{LEF}: no SIZE (run `make layout`)")
-    return float(m.group(1)), float(m.group(2))
-
-
 def net_caps(path, nets):
-    """{net: the sum of the C elements of a flat extracted netlist on it}
-    (case folded; the extraction's C elements are C lines with two nodes and
-    a value in fF or F)."""
+    """{net: its wiring C (F), the sum of the C elements on it} from a flat
+    extracted netlist (studies.net_caps reads it); a missing file or a net
+    with no C is an error."""
     if not path.exists():
         raise BudgetError(f"{path}: no extraction (run `make iq-budgets`)")
-    want = {n.lower(): n for n in nets}
-    out = {n: 0.0 for n in nets}
-    seen = False
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if not words or words[0][0] not in "Cc" or len(words) < 4:
-            continue
-        seen = True
-        value = spice_value(words[3])
-        for node in words[1:3]:
-            if node.lower() in want:
-                out[want[node.lower()]] += value
-    if not seen:
-        raise BudgetError(f"{path}: no C element")
+    try:
+        caps = wiring_caps(path)
+    except ValueError as err:
+        raise BudgetError(str(err)) from None
+    out = {n: net_total(caps, n) for n in nets}
     for n, v in out.items():
         if v == 0:
             raise BudgetError(f"{path}: no C on net {n}")
     return out
-
-
-def spice_value(word):
-    m = re.fullmatch(r"([-+]?[\d.]+(?:[eE][-+]?\d+)?)([a-zA-Z]*)", word)
-    if not m:
-        raise BudgetError(f"unparsed value {word!r}")
-    scale = {"": 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-    unit = m.group(2).lower()
-    unit = unit[:-1] if unit.endswith("f") and unit != "f" else unit
-    if unit not in scale:
-        raise BudgetError(f"unknown scale in {word!r}")
-    return float(m.group(1)) * scale[unit]
 
 
 def whole_rows():
@@ -169,7 +141,7 @@ def spread(values):
 def write():
     lo, s11 = figures("lo25", "lo25"), figures("iq_s11", "iq_s11")
     pw, pws = figures("iq_power", "iq_power"), figures("iq_power_schematic", "iq_power")
-    w, h = lef_size()
+    w, h = lef_size(LEF)
     rows_whole = whole_rows()
     gates = net_caps(ROOT / EXTRACTED, GATES)
     ifs = net_caps(ROOT / EXTRACTED, IFS)

@@ -29,7 +29,7 @@ def wiring_caps(path):
             if len(tok) == 4 and tok[0][0] in "Cc":
                 caps.append((tok[1].upper(), tok[2].upper(), float(tok[3])))
     if not caps:
-        raise SystemExit(f"{path}: no C elements")
+        raise ValueError(f"{path}: no C elements")
     return caps
 
 
@@ -47,13 +47,19 @@ def spread(caps, nets):
 
 def main(argv):
     iq = argv[0] if argv else "build/extracted/ramix_iq_core.spice"
-    caps = wiring_caps(iq)
+    try:
+        caps = wiring_caps(iq)
+    except (OSError, ValueError) as err:
+        raise SystemExit(f"studies.net_caps: {err}") from None
     for title, nets in (("LO", LO), ("IF", IF)):
         tot, s = spread(caps, nets)
         print(f"{title}: " + ", ".join(f"{n} {v:.3f}" for n, v in tot.items())
               + f" fF; spread {s:.3f} fF")
     if len(argv) > 1:
-        ref = wiring_caps(argv[1])
+        try:
+            ref = wiring_caps(argv[1])
+        except (OSError, ValueError) as err:
+            raise SystemExit(f"studies.net_caps: {err}") from None
         for n in FRONT:
             a, b = net_total(ref, n) * 1e15, net_total(caps, n) * 1e15
             print(f"{n}: ramix_core {a:.3f} fF, ramix_iq_core {b:.3f} fF, "

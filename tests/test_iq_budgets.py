@@ -1,6 +1,5 @@
 """Cases for studies/iq_budgets.py: the wiring C of a net read from a flat
-extracted netlist (tests/cases/iq_budgets/flat.spice, written by hand),
-and SPICE values."""
+extracted netlist (tests/cases/iq_budgets/flat.spice, written by hand)."""
 from pathlib import Path
 
 import pytest
@@ -27,14 +26,3 @@ def test_a_net_without_c_is_an_error():
 def test_missing_extraction_is_an_error(tmp_path):
     with pytest.raises(BudgetError, match="no extraction"):
         ib.net_caps(tmp_path / "none.spice", ("LO0",))
-
-
-@pytest.mark.parametrize("word, value", [("2.762e-17", 2.762e-17), ("1.5f", 1.5e-15),
-                                         ("3p", 3e-12), ("0.5fF", 0.5e-15)])
-def test_spice_value(word, value):
-    assert ib.spice_value(word) == pytest.approx(value)
-
-
-def test_spice_value_refuses_garbage():
-    with pytest.raises(BudgetError):
-        ib.spice_value("1.2x")
