@@ -50,7 +50,11 @@ pytest: venv model
 # build/layout/ramix_ifbuf.gds; the whole mixer by layout/top.py, which
 # places the three and wires them (build/layout/ramix.gds) and has Magic
 # write its LEF (build/layout/ramix.lef); the I/Q mode's 25 % LO generator
-# by layout/lo25.py (build/layout/ramix_lo25.gds)
+# by layout/lo25.py (build/layout/ramix_lo25.gds), and the I/Q mixer by
+# layout/top_iq.py,
+# which places the I/Q core, the generator and four followers and wires them
+# (build/layout/ramix_iq.gds) and has Magic write its LEF
+# (build/layout/ramix_iq.lef)
 layout: venv
 	$(PYTHON) layout/core.py build/layout
 	$(PYTHON) layout/core_iq.py build/layout
@@ -58,6 +62,7 @@ layout: venv
 	$(PYTHON) layout/ifbuf.py build/layout
 	$(PYTHON) layout/top.py build/layout
 	$(PYTHON) layout/lo25.py build/layout
+	$(PYTHON) layout/top_iq.py build/layout
 
 # plots of the drawn core, the I/Q mode's drawn core, the whole mixer, the
 # 25 % LO generator and the I/Q mixer from the built GDS,
