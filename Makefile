@@ -54,7 +54,11 @@ pytest: venv model
 # layout/top_iq.py,
 # which places the I/Q core, the generator and four followers and wires them
 # (build/layout/ramix_iq.gds) and has Magic write its LEF
-# (build/layout/ramix_iq.lef)
+# (build/layout/ramix_iq.lef); then signoff's extraction of the I/Q mixer
+# (Magic, flat, C only: build/layout/extracted/ramix_iq.spice) with its
+# parallel fingers merged by layout/merge_fingers.py
+# (build/layout/ramix_iq.merged.spice, the netlist that signoff/ramix_iq.toml
+# simulates)
 layout: venv
 	$(PYTHON) layout/core.py build/layout
 	$(PYTHON) layout/core_iq.py build/layout
@@ -63,6 +67,8 @@ layout: venv
 	$(PYTHON) layout/top.py build/layout
 	$(PYTHON) layout/lo25.py build/layout
 	$(PYTHON) layout/top_iq.py build/layout
+	signoff extract signoff/iq_mixer.toml ramix_iq --to build/layout/extracted
+	$(PYTHON) layout/merge_fingers.py build/layout/extracted/ramix_iq.spice build/layout/ramix_iq.merged.spice
 
 # plots of the drawn core, the I/Q mode's drawn core, the whole mixer, the
 # 25 % LO generator and the I/Q mixer from the built GDS,
