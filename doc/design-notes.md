@@ -1392,3 +1392,70 @@ Failures on the way (each fixed before the figures above):
   from their strap's end (m3.4): straps 0.1 um longer. The riser strips'
   via3 0.25 um from D's column and its via landing (m3.2): D 0.5 um wide,
   strips from over the D band, tied to shield track 2.
+
+## 36. The I/Q mixer's top: the followers' corner and the IF lines' balance
+
+layout/top_iq.py places ramix_iq_core at the origin, ramix_lo25 under the
+quad with its outputs on the LO pins' axes (each a straight metal2 line
+across a 3 um gap, the four alike) and the four followers in the core's
+empty north-east corner (x 181 to 219, y 111 to 139): P followers over N
+followers mirrored about the block's axis, the I pair west of the Q pair
+mirrored about its vertical axis, each follower's IN and NB facing the
+block's centre. Beside the core, as the drawn single-balanced mixer has
+them, the followers made the top 283 x 165 um, over the 45,000 um2 budget;
+in the corner the top is 258 x 166 um, 42,931 um2 (`signoff run
+signoff/iq_mixer.toml --only drc,lvs,lef`, ramix_iq.area_um2).
+
+The IF lines leave the core's channel east, rise in an east margin and run
+west along the block's axis into the gap between the columns. First cut:
+the four lines alone in the margin, 0.7 um apart, each lane chosen so that
+the four have the same length. Extracted (`signoff extract
+signoff/iq_mixer.toml ramix_iq`, summed by studies.net_caps): IFIP 292.55,
+IFQP 291.11, IFIN 292.62, IFQN 291.91 fF, a spread of 1.51 fF against the
+0.5 fF budget. Cause: unshielded, the lines coupled to each other over the
+73 um rise (IFIP-IFIN 10.5 fF, IFQP-IFQN 8.1 fF) and the outer lanes saw
+more VSS than the inner ones (87.0 to 90.0 fF). Fix: VSS shields in every
+other lane of the margin and on every other track of the block's channel,
+as inside the core, tied to the core's VSS at their foot; with a shield
+beside every line the lanes are 1.3 um apart, so equal lengths can no
+longer come from the lanes alone: the lanes are dealt out for the least
+spread and each shorter line carries the rest as a dead-end stub on its
+rise in the gap (0, 0.8, 2.6 and 3.4 um). Extracted: IFIP 300.34, IFQP
+300.40, IFIN 300.22, IFQN 300.32 fF (spread 0.17 fF); the lines' mutual C
+1.8 to 2.1 fF between neighbours, NB to IFIP and IFIN 0.161 and 0.189 fF,
+to IFQP and IFQN 0.105 and 0.141 fF (the I lines cross NB's column once
+each). The four gate lines, lo25's output to the quad's gate: LO0 9.857,
+LO90 9.803, LO180 9.802, LO270 9.841 fF (spread 0.055 fF).
+
+The planted fault iq_q_swapped now exchanges LO90 and LO270 in
+ip/ramix_iq.spice and in top_iq.py's LO_MAP alike; the top routes an
+exchanged pair through the 3 um gap on metal3 and metal4, each with a
+0.8 um metal2 step before its via stack. A first version stacked straight
+up from the generator's output and its metal3 landing touched the other
+line's metal3 rise: LVS merged LO90 with LO270 (found by `signoff run
+signoff/iq_mixer.toml --only drc,lvs` on the patched copy); with the step
+the patched layout passes DRC and LVS.
+
+## 37. The extracted I/Q mixer's transients: parallel fingers merged
+
+On signoff's extraction of the drawn I/Q mixer a transient took four times
+the schematic's: iq_downconv at tt 86 s against 21 s (`signoff sim
+signoff/ramix_iq.toml iq_downconv --corner tt --samples 0`, and
+`--schematic`), irr 170 s. Magic writes every finger as a device of its own
+(169 MOS instances where the schematic has about 50: Mgm's 20 units, the
+quad's 16 switch fingers, the followers' 80 fingers), and BSIM4's
+evaluation dominates. At that rate the I/Q rows (irr over 16 mismatch
+samples, iq_blocker's three transients over 8 more, every corner) came to
+about 190 core-minutes, more than CI's 30 minutes on 8 cores leave beside
+ramix.toml. Fix: layout/merge_fingers.py merges each set of parallel
+fingers of signoff's extraction (one model, length and finger width, the
+same four nets, drain and source in either order) into one multi-finger
+device, widths and junctions summed, every wiring C copied (169 MOS
+instances to 44); `make layout` builds it after `signoff extract`, and
+signoff/ramix_iq.toml gives it as the cell's extracted netlist. At tt:
+iq_downconv 30 s, gain 17.0319 against 17.0329 dB on the unmerged
+extraction; irr 46 s, image rejection 73.8 against 72.8 dB (phase error
+-0.0109 against -0.0098 degrees: both near the floor that the extraction's
+asymmetry sets), gain ratio 0.0030 dB both. signoff/iq_mixer.toml's row,
+image rejection at the four corners, keeps running on the unmerged
+extraction.
