@@ -263,9 +263,9 @@ def skew():
              "only, parallel fingers merged, as signoff/ramix_iq.toml simulates it), at tt,",
              "nominal. The bench LO of the sign-off is ideal in quadrature; here its Q phases",
              "(LOQP and LOQN) are delayed by a skew, or their duty moved, the I phases left",
-             "ideal. Each",
-             "25 % pulse is the overlap of two 50 % phases, so either error moves the I and Q",
-             "pulses' widths and positions (architecture, \"The I/Q mixer drawn\").", "",
+             "ideal. Each 25 % pulse is the overlap of two 50 % phases, so either error moves",
+             "the I and Q pulses' widths and positions (architecture, \"The I/Q mixer drawn\").",
+             "",
              "| LO error | Image rejection (dB) | Q/I gain ratio (dB) | Phase error (degrees) |",
              "|---|---|---|---|"]
     for folder, param, _ in SKEW_RUNS:

@@ -6,9 +6,8 @@ on the I/Q mixer extracted flat from its drawn layout (signoff's extraction, C
 only, parallel fingers merged, as signoff/ramix_iq.toml simulates it), at tt,
 nominal. The bench LO of the sign-off is ideal in quadrature; here its Q phases
 (LOQP and LOQN) are delayed by a skew, or their duty moved, the I phases left
-ideal. Each
-25 % pulse is the overlap of two 50 % phases, so either error moves the I and Q
-pulses' widths and positions (architecture, "The I/Q mixer drawn").
+ideal. Each 25 % pulse is the overlap of two 50 % phases, so either error moves
+the I and Q pulses' widths and positions (architecture, "The I/Q mixer drawn").
 
 | LO error | Image rejection (dB) | Q/I gain ratio (dB) | Phase error (degrees) |
 |---|---|---|---|
