@@ -192,6 +192,8 @@ readme: venv
 # figure that is missing. Its I/Q section (ramix/datasheet_iq.py) reads the
 # whole run of signoff/ramix_iq.toml and make iq-lo25's runs; without that
 # whole run the section says so, and a figure missing in it reads "missing".
+# Both read a run through ramix/runs.py; only datasheet.py imports the
+# I/Q section.
 datasheet: venv
 	$(PYTHON) -m ramix.datasheet
 

@@ -31,7 +31,8 @@ from __future__ import annotations
 import re
 from pathlib import Path
 
-from ramix import datasheet as ds
+from ramix import gmid
+from ramix.runs import ROOT, DatasheetError, Run, load_run, md_table, need, rel_to
 
 IQ = "ramix_iq"
 CONFIG = f"signoff/{IQ}.toml"
@@ -94,14 +95,14 @@ def iq_mark(folder: Path) -> str:
     holds the I/Q blocks' transistor schematics and nothing extracted. The I/Q
     mode is not drawn; an extracted netlist there is an error (this section
     would mislabel it)."""
-    cells = ds.need(folder / "cells.spice", "the bench's run folder holds no netlist")
+    cells = need(folder / "cells.spice", "the bench's run folder holds no netlist")
     text = cells.read_text(errors="replace")
     if re.search(r"^\*.*extracted by Magic", text, re.M):
-        raise ds.DatasheetError(f"{cells}: holds a netlist extracted by Magic; the I/Q section "
+        raise DatasheetError(f"{cells}: holds a netlist extracted by Magic; the I/Q section "
                                 "marks its figures schematic and knows no drawn ramix_iq")
     subckts = set(re.findall(r"^\.subckt\s+(\S+)", text, re.M | re.I))
     if not subckts & {"ramix_quad", "ramix_lo25"}:
-        raise ds.DatasheetError(f"{cells}: holds no schematic of ramix_quad or ramix_lo25")
+        raise DatasheetError(f"{cells}: holds no schematic of ramix_quad or ramix_lo25")
     return MARK
 
 
@@ -132,7 +133,7 @@ def fnum(v: float, nd: int) -> str:
     return f"{v:.{nd}f}"
 
 
-def row_cell(run: ds.Run, row: dict, corner: str, nd: int) -> str:
+def row_cell(run: Run, row: dict, corner: str, nd: int) -> str:
     """A row's figure at one corner: the value, least to greatest over the
     samples, "not a corner of this row", or "missing" with its reason."""
     corners = row.get("corners") or (["tt"] if row.get("samples") else None)
@@ -157,7 +158,7 @@ def row_cell(run: ds.Run, row: dict, corner: str, nd: int) -> str:
     return fnum(got[0], nd)
 
 
-def row_judgement(run: ds.Run, row: dict) -> tuple[str, str, str]:
+def row_judgement(run: Run, row: dict) -> tuple[str, str, str]:
     """(limit, worst at where, status) as signoff judged the row (table.md)."""
     about = row.get("about", row["name"])
     t = run.table.get(about)
@@ -172,7 +173,7 @@ def row_judgement(run: ds.Run, row: dict) -> tuple[str, str, str]:
     return limit, worst, t["Status"] or "missing: no status in spec/table.md"
 
 
-def bench_cell(run: ds.Run, bench: str, corner: str, figure: str, nd: int, marks: set) -> str:
+def bench_cell(run: Run, bench: str, corner: str, figure: str, nd: int, marks: set) -> str:
     d = run.spec() / bench / corner
     if not d.is_dir():
         return f"missing: no run folder spec/{bench}/{corner}"
@@ -183,7 +184,7 @@ def bench_cell(run: ds.Run, bench: str, corner: str, figure: str, nd: int, marks
     return fnum(figs[figure], nd)
 
 
-def lo25_source(run: ds.Run, runs: Path) -> tuple[Path | None, str]:
+def lo25_source(run: Run, runs: Path) -> tuple[Path | None, str]:
     """(the lo25 run folder at ss_cold or None, the run it names or why it is missing)."""
     own = run.spec() / "lo25" / LO25_CORNER
     if own.is_dir():
@@ -232,34 +233,34 @@ def absent_lines(runs: Path, root: Path, config: Path) -> list[str] | None:
     """The section's text when there is no whole run to read, else None."""
     rpath = runs / IQ / "report.json"
     if not config.is_file():
-        why = (f"{ds.rel_to(config, root)} is not in this tree, and no run of it was read "
-               f"({ds.rel_to(rpath, root)})")
+        why = (f"{rel_to(config, root)} is not in this tree, and no run of it was read "
+               f"({rel_to(rpath, root)})")
     elif not rpath.is_file():
-        why = (f"there is no whole run of {CONFIG}: {ds.rel_to(rpath, root)} is missing. Run "
+        why = (f"there is no whole run of {CONFIG}: {rel_to(rpath, root)} is missing. Run "
                f"`signoff run {CONFIG}`, then `make datasheet`")
     else:
         return None
     return head_lines() + [f"**No I/Q figure is given: {why}.**", ""]
 
 
-def section(runs: Path, root: Path = ds.ROOT, config: Path | None = None) -> list[str]:
+def section(runs: Path, root: Path = ROOT, config: Path | None = None) -> list[str]:
     """The I/Q section's markdown lines, from the whole run of signoff/ramix_iq.toml
     in RUNS (and the lo25 bench's run)."""
     config = config or root / CONFIG
     absent = absent_lines(runs, root, config)
     if absent is not None:
         return absent
-    run = ds.load_run(runs, IQ, root)
+    run = load_run(runs, IQ, root)
     try:
-        got = ds.gmid.config_entries(config, ("corner", "spec"), root=root)
+        got = gmid.config_entries(config, ("corner", "spec"), root=root)
         corners = [c["name"] for c, _ in got["corner"]]
         entries = got["spec"]
-    except ds.gmid.ToolError as err:
-        raise ds.DatasheetError(str(err)) from None
+    except gmid.ToolError as err:
+        raise DatasheetError(str(err)) from None
     rows = {e["name"]: e for e, _ in entries}
     unknown = [n for _, n, _ in ROWS if n not in rows]
     if unknown:
-        raise ds.DatasheetError(f"{ds.rel_to(config, root)}: no row {', '.join(unknown)} (the I/Q "
+        raise DatasheetError(f"{rel_to(config, root)}: no row {', '.join(unknown)} (the I/Q "
                                 "mode's rows)")
     extra = [n for n in rows if n not in {r for _, r, _ in ROWS}]
 
@@ -294,7 +295,7 @@ def section(runs: Path, root: Path = ds.ROOT, config: Path | None = None) -> lis
                     f"missing: not printed in {_rel(lo_dir, runs)} (post.log, run.log)",
                     aim or "no aim of its own", f"lo25.{f}"] for what, f, nd, aim in LO25_FIGURES]
     if marks - {MARK}:
-        raise ds.DatasheetError(f"I/Q runs marked {', '.join(sorted(marks - {MARK}))}")
+        raise DatasheetError(f"I/Q runs marked {', '.join(sorted(marks - {MARK}))}")
 
     L = head_lines()
     L += [f"From {run.label} (signoff {run.version}, verdict {run.verdict}). Image rejection is "
@@ -310,16 +311,16 @@ def section(runs: Path, root: Path = ds.ROOT, config: Path | None = None) -> lis
           "to greatest of the samples at each corner of the row.", ""]
     L += [f"Rows of {CONFIG}, each figure at each corner (spec/values.csv), its limit, worst and "
           "status as signoff judged them (spec/table.md), **schematic**:", ""]
-    L += ds.md_table(head, lines)
+    L += md_table(head, lines)
     L += ["", "Figures that no row judges, printed by the same run's benches at each corner "
               f"(post.log or the deck's log), **schematic**, {run.short}:", ""]
-    L += ds.md_table(["Figure with no row", *corners, "Bench"], blines)
+    L += md_table(["Figure with no row", *corners, "Bench"], blines)
     L += ["", f"The 25 % LO pulses at the switch gates at {LO25_CORNER} (bench lo25, ramix_lo25 "
               "into ramix_quad; no row, aims of the I/Q budget), **schematic**:", ""]
     if lo_dir is None:
         L += [f"**{lo_run}.**"]
     else:
         L += [f"From {lo_run}.", ""]
-        L += ds.md_table(["At the switch gates", f"{LO25_CORNER} (ps)", "Aim", "Bench"], lolines)
+        L += md_table(["At the switch gates", f"{LO25_CORNER} (ps)", "Aim", "Bench"], lolines)
     L += [""]
     return L
