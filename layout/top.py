@@ -202,6 +202,11 @@ def build(out):
     d.rect("m3", nb[0], nb[1] - 0.2, 201.6, nb[3] - 0.2)
     d.stack("m3", "m4", 200.6, 140.8, 201.6, 141.8)
     d.rect("m4", 200.6, AXIS_IF - 0.5, 201.6, 141.8)
+    # the column's mirror below the axis, a stub on NB alone: it passes IFN's
+    # pin, line and CL array as the column above passes IFP's, so NB couples
+    # to IFP and IFN alike (1.73 against 0.14 fF without it, extracted); it
+    # ends 1.5 um above the south VDD link (metal4, y 0.5 to 1.5)
+    d.rect("m4", 200.6, 3.0, 201.6, AXIS_IF - 0.5)
     d.stack("m2", "m4", 200.6, AXIS_IF - 0.5, 201.6, AXIS_IF + 0.5)
     d.rect("m2", 200.6, y_nb(-1), 201.0, y_nb(1))
     # the followers' VSS column: metal1 between their rails, metal3 down to
