@@ -47,7 +47,8 @@ pytest: venv model
 # helpers in layout/cells.py) into build/layout/ramix_lobuf.gds and
 # build/layout/ramix_ifbuf.gds; the whole mixer by layout/top.py, which
 # places the three and wires them (build/layout/ramix.gds) and has Magic
-# write its LEF (build/layout/ramix.lef)
+# write its LEF (build/layout/ramix.lef; layout/lef.py gives each pin its
+# DIRECTION and USE first, tests/test_lef.py checks them)
 layout: venv
 	$(PYTHON) layout/core.py build/layout
 	$(PYTHON) layout/lobuf.py build/layout

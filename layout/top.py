@@ -1,6 +1,6 @@
 """ramix layout: the whole mixer, the drawn cells placed and wired (ip/ramix.spice).
 
-    python layout/top.py [build/layout]      -> build/layout/ramix.gds
+    python layout/top.py [build/layout]      -> build/layout/ramix.gds, ramix.lef
 
 Reads the three drawn cells that `make layout` builds first (ramix_core.gds,
 ramix_lobuf.gds, ramix_ifbuf.gds, from core.py, lobuf.py and ifbuf.py) and
@@ -22,18 +22,21 @@ places them as references, as the architecture's "Drawn mixer" section asks:
   followers from the core's south VDD link.
 The LO wires keep away from the RF nets: the nearest, SRC's plate, is over
 20 um from them. Every port is labelled on metal at the cell's edge.
+Magic writes the LEF from the GDS through layout/lef.py, each pin with the
+DIRECTION and USE of RAMIX_PINS there (VDD POWER, VSS GROUND, the rest
+ANALOG).
 Straight wires at hand coordinates, no router. Units are um; x east, y north.
 """
 import datetime
 import os
-import subprocess
 import sys
 
 import gdstk
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from core import (PDK_ROOT, PIN, TXT, VDD_LINK, VSS_FOOT, XS,  # noqa: E402
+from core import (PIN, TXT, VDD_LINK, VSS_FOOT, XS,  # noqa: E402
                   Drawing, snap)
+from lef import RAMIX_PINS, write_lef  # noqa: E402
 
 OUT = sys.argv[1] if len(sys.argv) > 1 else "build/layout"
 HALF_TURN = 3.141592653589793
@@ -245,38 +248,13 @@ def y_vdd(ys):
     return y_of(ys, 9.92)
 
 
-LEF_TCL = """
-gds read %s
-load ramix
-lef write %s -hide
-quit -noprompt
-"""
-
-
-def lef(gds, out):
-    """The integrator's abstract, written by Magic from the GDS (its pins on
-    their metal, everything else as obstruction): `lef write -hide`."""
-    path = os.path.join(out, "ramix.lef")
-    tcl = os.path.join(out, "lef_ramix.tcl")
-    with open(tcl, "w") as f:
-        f.write(LEF_TCL % (os.path.abspath(gds), os.path.abspath(path)))
-    rc = os.path.join(PDK_ROOT, "sky130A/libs.tech/magic/sky130A.magicrc")
-    subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", rc,
-                    os.path.abspath(tcl)], cwd=out, check=True,
-                   stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL,
-                   timeout=600)
-    if not os.path.isfile(path):
-        raise SystemExit("layout: Magic wrote no " + path)
-    print("layout: wrote", path)
-
-
 def main():
     lib = build(OUT)
     path = os.path.join(OUT, "ramix.gds")
     # a fixed timestamp, as in core.py: the same sources give the same GDS
     lib.write_gds(path, timestamp=datetime.datetime(2026, 1, 1))
     print("layout: wrote", path)
-    lef(path, OUT)
+    write_lef(path, OUT, "ramix", RAMIX_PINS)
 
 
 if __name__ == "__main__":
