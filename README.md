@@ -162,7 +162,8 @@ axis, NB split at that axis into two equal branches; LOP and LON enter at
 the south edge, IFOUTP and IFOUTN leave at the east edge, RFIN and SRC at
 the west edge, IBIAS at the north edge, VDD (metal4) and VSS (metal3) reach
 the south edge. The views an integrator places: build/layout/ramix.gds and
-build/layout/ramix.lef (Magic's `lef write` from that GDS), both built by
+build/layout/ramix.lef (Magic's `lef write` from that GDS, each pin with its
+DIRECTION and USE: VDD POWER, VSS GROUND, the rest ANALOG), both built by
 `make layout`; ip/ramix.sym, the xschem symbol (pins in the order of
 `.subckt ramix`); ip/ramix.spice and its blocks; the system model's
 standalone decks (model/views). doc/budgets.md (`make budgets`) holds the
@@ -277,7 +278,8 @@ designing, one bench at one corner:
   Magic-generated device cells); lobuf.py and ifbuf.py, the LO buffer and
   the IF follower drawn as cells the same way (shared helpers in cells.py);
   top.py, the whole mixer: places the core, the two LO buffers and the two
-  IF followers, wires them, and has Magic write its LEF.
+  IF followers, wires them, and has Magic write its LEF through lef.py
+  (each pin's direction and use, from its table of the top's ports).
 - model/: ramix.va, the system model's device equation (Verilog-A).
 - crossings/: the configuration of the crossings of corners (outside CI).
 - ramix/: Python product code: gmid.py (gm/ID tables and sizing),
@@ -285,7 +287,8 @@ designing, one bench at one corner:
   noise.py (the noise estimate), sweep.py (the power and blocker sweeps),
   model.py (the system model's fit, netlist and benches), model_views.py
   (its standalone views and sweep record), layout_plot.py, readme.py (the
-  results tables above), datasheet.py (the generated datasheet).
+  results tables above), datasheet.py (the generated datasheet; its I/Q
+  section datasheet_iq.py; runs.py, a sign-off run as both read it).
 - studies/: one-off studies and own checks, outside CI and the product
   package: crossings.py (the crossings record, `make crossings`),
   im2_study.py (the blocker's second-order product by device group,
