@@ -49,16 +49,16 @@ pytest: venv model
 # helpers in layout/cells.py) into build/layout/ramix_lobuf.gds and
 # build/layout/ramix_ifbuf.gds; the whole mixer by layout/top.py, which
 # places the three and wires them (build/layout/ramix.gds) and has Magic
-# write its LEF (build/layout/ramix.lef); the I/Q mode's 25 % LO generator
-# by layout/lo25.py (build/layout/ramix_lo25.gds), and the I/Q mixer by
-# layout/top_iq.py,
-# which places the I/Q core, the generator and four followers and wires them
-# (build/layout/ramix_iq.gds) and has Magic write its LEF
-# (build/layout/ramix_iq.lef); then signoff's extraction of the I/Q mixer
-# (Magic, flat, C only: build/layout/extracted/ramix_iq.spice) with its
-# parallel fingers merged by layout/merge_fingers.py
-# (build/layout/ramix_iq.merged.spice, the netlist that signoff/ramix_iq.toml
-# simulates)
+# write its LEF (build/layout/ramix.lef; layout/lef.py gives each pin its
+# DIRECTION and USE first, tests/test_lef.py checks them); the I/Q mode's
+# 25 % LO generator by layout/lo25.py (build/layout/ramix_lo25.gds), and
+# the I/Q mixer by layout/top_iq.py, which places the I/Q core, the
+# generator and four followers and wires them (build/layout/ramix_iq.gds)
+# and has Magic write its LEF (build/layout/ramix_iq.lef, by layout/lef.py
+# as ramix's); then signoff's extraction of the I/Q mixer (Magic, flat, C
+# only: build/layout/extracted/ramix_iq.spice) with its parallel fingers
+# merged by layout/merge_fingers.py (build/layout/ramix_iq.merged.spice,
+# the netlist that signoff/ramix_iq.toml simulates)
 layout: venv
 	$(PYTHON) layout/core.py build/layout
 	$(PYTHON) layout/core_iq.py build/layout
@@ -216,6 +216,8 @@ readme: venv
 # figure that is missing. Its I/Q section (ramix/datasheet_iq.py) reads the
 # whole run of signoff/ramix_iq.toml and make iq-lo25's runs; without that
 # whole run the section says so, and a figure missing in it reads "missing".
+# Both read a run through ramix/runs.py; only datasheet.py imports the
+# I/Q section.
 datasheet: venv
 	$(PYTHON) -m ramix.datasheet
 
