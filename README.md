@@ -59,15 +59,20 @@ the bench LO (complementary CMOS-level pulses, 100 ps edges, 100 ohm), the
 
 The quadrature mode for image rejection (architecture, "I/Q mode (ramix_iq),
 beyond the specification"): the same front end feeds a four-phase switching
-quad driven by 25 % pulses, so that one switch conducts at a time. It is not
-drawn yet: its rows run on the transistor schematics (marked schematic in the
-results below), with the front end's C from the core's extraction as
-estimated wire loads.
+quad driven by 25 % pulses, so that one switch conducts at a time. It is
+drawn: layout/core_iq.py draws ramix_iq_core (the front end by the same
+function that draws ramix_core's, the quad in ramix_core's switch pair's
+place, the two load pairs), layout/lo25.py the 25 % LO generator and
+layout/top_iq.py the I/Q mixer, which places them with four IF followers.
+Every I/Q row runs on the I/Q mixer extracted flat from its layout
+(signoff's extraction, C only, with each set of parallel fingers merged
+into one multi-finger device by layout/merge_fingers.py, design-notes 37);
+signoff/iq_mixer.toml judges its DRC, LVS and LEF and its image rejection
+on the unmerged extraction.
 
 ```
- * shared with ramix, unchanged: mirror, replica, Mgm with Cex and Cc.  Lg, Ls: board
-   parts.  Wire loads from the core's extraction: G-SRC 81 fF, G-VSS 36 fF,
-   RFIN-VSS 125 fF, RFIN-G 683 fF.
+ * shared with ramix, unchanged and drawn alike: mirror, replica, Mgm with Cex and Cc.
+   Lg, Ls: board parts.
 
  RF port -- Lg -- RFIN -- Cc* -- G -- Mgm* (gate), SRC -- Ls -- ground;  IBIAS -> mirror* -> replica* -> Rb* -> G
 
@@ -89,7 +94,8 @@ estimated wire loads.
 |---|---|---|
 | switching quad | ip/ramix_quad.spice | D LO0 LO90 LO180 LO270 IFIP IFQP IFIN IFQN VSS |
 | 25 % LO generator | ip/ramix_lo25.spice | LOIP LOQP LOIN LOQN LO0 LO90 LO180 LO270 VDD VSS |
-| I/Q mixer (mirror, replica, gm, quad, two IF load pairs, lo25, four IF followers) | ip/ramix_iq.spice | RFIN SRC LOIP LOQP LOIN LOQN IFOUTIP IFOUTIN IFOUTQP IFOUTQN IBIAS VDD VSS |
+| I/Q core (mirror, replica, gm, quad, two IF load pairs) | ip/ramix_iq_core.spice | RFIN SRC LO0 LO90 LO180 LO270 IFIP IFQP IFIN IFQN IBIAS NB VDD VSS |
+| I/Q mixer (the core, lo25, four IF followers) | ip/ramix_iq.spice | RFIN SRC LOIP LOQP LOIN LOQN IFOUTIP IFOUTIN IFOUTQP IFOUTQN IBIAS VDD VSS |
 
 Quadrature convention: with LOQP a quarter period after LOIP, IFOUTQ leads
 IFOUTI by 90 degrees for a tone above the LO, so Y = I - jQ selects the
@@ -182,6 +188,34 @@ the IF node. RFIN and SRC on the west side, LOPI and LONI on the south, IFP
 and IFN on the east, VDD, VSS, IBIAS and NB on the north. Its area is the
 core run's ramix_core.area_um2 above.
 
+![ramix_iq as drawn](doc/ramix_iq_layout.png)
+
+The I/Q mixer as drawn (doc/ramix_iq_layout.png; its area is the I/Q mixer
+run's ramix_iq.area_um2 above): ramix_iq_core at the origin, its front end
+the same geometry as ramix_core's (one drawing function; a KLayout XOR of
+ramix_core's GDS before and after the change is empty, design-notes 34),
+the quad in one diffusion under the replica (IFIP, IFQP, IFIN, IFQN
+switches west to east, a dummy finger at each end), its four gate lines of
+one length, each between VSS shields, down to the LO pins at a 12 um pitch,
+and its four IF lines in one shielded bundle to a channel between the I
+and Q load pairs (design-notes 35); ramix_lo25 under the quad
+(doc/lo25_layout.png: one phase drawn once and placed four times, the
+bench phases on buses of one length), each output straight up to its pin;
+the four followers in the core's north-east corner as two mirrored pairs
+(P over N, I beside Q), the IF lines led to them up the east margin
+between VSS shields, each line's lane dealt for the least spread and the
+rest as a balancing stub (design-notes 36). LOIP, LOQP, LOIN, LOQN, VDD and
+VSS at the south edge, RFIN and SRC at the west edge, IBIAS and the four IF
+outputs at the north edge. The views an integrator places: build/layout/
+ramix_iq.gds and build/layout/ramix_iq.lef (each pin with its DIRECTION and
+USE, as ramix's), ip/ramix_iq.sym and ip/ramix_iq.spice with its blocks.
+doc/iq_budgets.md (`make iq-budgets`) holds the drawn I/Q mixer against the
+architecture's budgets (area, the pulses' edges against their quarter-period
+positions, the gate and IF lines' C, image rejection, power against the
+schematic, S11 and the loop's resonance), doc/iq_skew.md (`make iq-skew`)
+the image rejection against a skew or a duty error of the integrator's Q
+phases.
+
 ## The system model
 
 model/ramix.va (Verilog-A, compiled by OpenVAF with `make model` into
@@ -240,7 +274,7 @@ verdict: only `SIGNOFF PASS` is signed off (`SIGNOFF OPEN` means that all
 that failed is on the pending list).
 
     make          # the main job: downconversion at typical, prints the IF tone and the gain
-    make test     # gm/ID tables, the drawn cells, the compiled model, then pytest beside the whole sign-off of the four configurations, then signoff/pending
+    make test     # gm/ID tables, the drawn cells, the compiled model, then pytest beside the whole sign-off of the five configurations, then signoff/pending
 
 Both set up the Python environment (.venv, from requirements.txt) first. CI
 runs `.ci/run`, which installs ngspice, make, netgen (Debian's netgen-lvs),
@@ -253,15 +287,22 @@ curves, per corner), `make size` (the sizing figures the block comments
 cite), `make lobuf` (LO edges at the switch gates, DR-7), `make model` (the
 compiled system model), `make layout`
 (build/layout/ramix_core.gds, ramix_lobuf.gds, ramix_ifbuf.gds and the
-whole mixer, ramix.gds with its LEF ramix.lef), `make layout-plot`
-(doc/core_layout.png, doc/ramix_layout.png), `make budgets` (doc/budgets.md:
-the drawn mixer against the architecture's budgets; after `make test`),
+whole mixer, ramix.gds with its LEF ramix.lef; ramix_iq_core.gds,
+ramix_lo25.gds and the I/Q mixer, ramix_iq.gds with its LEF ramix_iq.lef
+and its extraction with parallel fingers merged, ramix_iq.merged.spice),
+`make iq` (the I/Q mode's downconversion at typical on the drawn I/Q
+mixer), `make layout-plot` (doc/core_layout.png, doc/iq_core_layout.png,
+doc/ramix_layout.png, doc/lo25_layout.png, doc/ramix_iq_layout.png),
+`make budgets` (doc/budgets.md: the drawn mixer against the architecture's
+budgets; after `make test`), `make iq-budgets` (doc/iq_budgets.md, the
+same for the drawn I/Q mixer; after `make test`), `make iq-skew`
+(doc/iq_skew.md), `make iq-lo25` (the 25 % pulses at the four corners),
 `make p1db`,
 `make blocker-sweep`, `make crossings`, `make im2-study`, `make mim-check`,
 `make iq-fall-rate`, `make model-sweeps` (the system model at the four corners, its standalone
 decks model/views/ramix_model_CORNER.sp and doc/model_sweeps.md), `make readme`
 (this page's results tables from the latest whole runs), `make datasheet`
-(doc/datasheet.md and its plots from the latest whole runs of the three
+(doc/datasheet.md and its plots from the latest whole runs of the
 configurations, the model benches' sweeps, `make blocker-sweep`, the LEF
 and the layout plots). While
 designing, one bench at one corner:
@@ -279,7 +320,12 @@ designing, one bench at one corner:
   the IF follower drawn as cells the same way (shared helpers in cells.py);
   top.py, the whole mixer: places the core, the two LO buffers and the two
   IF followers, wires them, and has Magic write its LEF through lef.py
-  (each pin's direction and use, from its table of the top's ports).
+  (each pin's direction and use, from its table of the top's ports);
+  core_iq.py (the I/Q core: the front end by core.py's own function, the
+  quad, two load pairs), lo25.py (the 25 % LO generator) and top_iq.py (the
+  I/Q mixer, its LEF through lef.py); merge_fingers.py (the I/Q mixer's
+  extraction with its parallel fingers merged, the netlist of
+  signoff/ramix_iq.toml).
 - model/: ramix.va, the system model's device equation (Verilog-A).
 - crossings/: the configuration of the crossings of corners (outside CI).
 - ramix/: Python product code: gmid.py (gm/ID tables and sizing),
@@ -294,19 +340,28 @@ designing, one bench at one corner:
   im2_study.py (the blocker's second-order product by device group,
   `make im2-study`), mim_check.py (DR-16's own check of the extraction,
   `make mim-check`), budgets.py (the drawn mixer's budgets, `make budgets`),
-  iq_fall_rate.py (DR-19's fall rate on the I/Q mode, `make iq-fall-rate`).
+  iq_fall_rate.py (DR-19's fall rate on the I/Q mode, `make iq-fall-rate`),
+  iq_budgets.py (the drawn I/Q mixer's budgets and its LO-error record,
+  `make iq-budgets`, `make iq-skew`), net_caps.py (an extraction's net C),
+  gds_xor.py (a KLayout XOR of two GDS files, design-notes 34).
 - signoff/: ramix.toml (kind models: every row, on the whole mixer
   extracted flat from its layout, ramix its one leaf), core.toml (kind
   analog: the drawn core's DRC, LVS and its one row), mixer.toml (kind
   analog: the whole mixer drawn, its DRC, LVS, LEF and its one row
-  mixer_gain), their locked limits (equal copies), pending.
-- ip/ramix.sym: the xschem symbol of the whole mixer, pins in the order of
-  `.subckt ramix`; its spice_sym_def includes the block files found beside
-  it (tests/test_symbol.py netlists a schematic that places it).
+  mixer_gain), their locked limits (equal copies); ramix_iq.toml (kind
+  models: the I/Q rows on the drawn I/Q mixer extracted) and iq_mixer.toml
+  (kind analog: the drawn I/Q mixer's DRC, LVS, LEF and its one row,
+  image rejection), each with the project's own unlocked limits; pending.
+- ip/ramix.sym and ip/ramix_iq.sym: the xschem symbols of the whole mixer
+  and of the I/Q mixer, pins in the order of their `.subckt`; each
+  spice_sym_def includes the block files found beside it
+  (tests/test_symbol.py netlists a schematic that places each).
 - tests/: pytest cases (cases/ holds inputs the project writes, fixtures/
   files from elsewhere, faults/ the planted faults).
 - doc/: design-notes.md (design failures met, with cause and fix),
   design_review.rst (the one review table), the generated records
-  (crossings.md, p1db.md, blocker_sweep.md, mim_check.md, model_sweeps.md),
-  the generated datasheet (datasheet.md, datasheet/), core_layout.png and
-  ramix_layout.png (`make layout-plot`).
+  (crossings.md, p1db.md, blocker_sweep.md, mim_check.md, model_sweeps.md,
+  budgets.md, iq_budgets.md, iq_skew.md, iq_fall_rate.md), the generated
+  datasheet (datasheet.md, datasheet/), the layout plots core_layout.png,
+  iq_core_layout.png, ramix_layout.png, lo25_layout.png and
+  ramix_iq_layout.png (`make layout-plot`).
