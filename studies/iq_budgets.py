@@ -37,7 +37,7 @@ import re
 import sys
 from pathlib import Path
 
-from studies.budgets import BudgetError, figures as _figures, lef_size, need, verdict
+from studies.budgets import BudgetError, figures as _figures, lef_size, need
 from studies.crossings import ROOT, run_lines, run_stamped
 from studies.net_caps import net_total, wiring_caps
 
@@ -88,6 +88,10 @@ def run_skew():
     return worst
 
 
+def verdict(ok):
+    return "within" if ok else "**missed**"
+
+
 def figures(folder, bench):
     return _figures(folder, bench, OUT)
 
@@ -111,14 +115,15 @@ def net_caps(path, nets):
 
 def whole_rows():
     """{row: {where: value}} of the last whole run of ramix_iq.toml, which
-    must have simulated the I/Q mixer extracted by Magic."""
+    must have simulated the I/Q mixer's extracted netlist that the
+    configuration gives (signoff marks it "extracted by the project")."""
     path = ROOT / WHOLE / "spec/values.csv"
     if not path.exists():
         raise BudgetError(f"{path}: no whole run of {CONFIG} (run `make test`)")
     ext = ROOT / WHOLE / "netlists" / "ramix_iq.spice"
     head = ext.read_text().splitlines()[:1] if ext.exists() else []
-    if head != ["* ramix_iq, extracted by Magic"]:
-        raise BudgetError(f"{ext}: not the I/Q mixer extracted by Magic ({head or 'missing'})")
+    if head != ["* ramix_iq, extracted by the project"]:
+        raise BudgetError(f"{ext}: not the I/Q mixer's extracted netlist ({head or 'missing'})")
     out = {}
     with open(path) as f:
         for row in csv.DictReader(f):
@@ -162,9 +167,9 @@ def write():
                  verdict(max(abs(v) for v in wd.values()) <= 1), "lo25"))
     gp = {c: need(lo, c, "gap_ps", "lo25") for c in corners}
     rows.append(("Adjacent pulses: one's fall less the next one's rise, through mid-swing (+: overlap)",
-                 "within 10 ps, every corner",
+                 "0 to 10 ps, every corner (no time with all four switches off, little overlap)",
                  "; ".join(f"{c} {v:+.1f}" for c, v in gp.items()) + " ps (worst with its sign)",
-                 verdict(max(abs(v) for v in gp.values()) <= 10), "lo25"))
+                 verdict(all(0 <= v <= 10 for v in gp.values())), "lo25"))
     rows.append(("Wiring C of the four gate lines (all C on each net, extracted)",
                  "each within 0.5 fF of the others",
                  ", ".join(f"{n} {1e15 * gates[n]:.2f}" for n in GATES) + f" fF (spread "
