@@ -1459,3 +1459,21 @@ extraction; irr 46 s, image rejection 73.8 against 72.8 dB (phase error
 asymmetry sets), gain ratio 0.0030 dB both. signoff/iq_mixer.toml's row,
 image rejection at the four corners, keeps running on the unmerged
 extraction.
+
+## 38. The drawn I/Q mixer's quiescent power against its schematic
+
+`make iq-budgets` (doc/iq_budgets.md): iq_power at tt, nominal, 1.0640 mW
+on the I/Q mixer extracted against 0.9806 mW on the transistor schematics
+with no wire at all, +8.5 % against the architecture's +5 %; the
+specification's 1.2 mW holds (1.028 to 1.114 mW over 8 samples, whole run
+of signoff/ramix_iq.toml). Cause: the LO path's wiring C, switched once a
+LO period. From the extractions: inside ramix_lo25, NY 5.25, X 0.84 and the
+output's own line 2.83 fF a phase (design-notes 33: +25.6 uA at tt on the
+generator alone, 46 uW); the core's four gate lines, each 6.7 fF with its
+VSS shields (design-notes 35), 4 x 6.7 fF x 1.8^2 V^2 x 393 MHz = 34 uW;
+together about 80 uW of the 83 uW seen. The 5 % allowance is 49 uW: the
+generator's own wiring takes nearly all of it, so the budget is out of
+reach with this generator whatever the gate lines do; shorter or
+unshielded gate lines would save at most part of their 34 uW and give up
+their equal neighbours (the gate lines' C spread is 0.05 fF). Not fixed;
+listed in signoff/pending (iq_power_budget).
