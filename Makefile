@@ -11,7 +11,7 @@ PYTHON := $(VENV)/bin/python
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-.PHONY: all downconv venv tables mgm size pytest lobuf p1db blocker-sweep layout layout-plot model model-sweeps iq signoff signoff-drawn test test-drawn pending readme datasheet clean crossings im2-study mim-check budgets iq-fall-rate iq-skew iq-budgets
+.PHONY: all downconv venv tables mgm size pytest lobuf p1db blocker-sweep layout iq-netlist layout-plot model model-sweeps iq signoff signoff-drawn test test-drawn pending readme datasheet clean crossings im2-study mim-check budgets iq-fall-rate iq-skew iq-budgets
 
 all: downconv
 
@@ -67,6 +67,14 @@ layout: venv
 	$(PYTHON) layout/top.py build/layout
 	$(PYTHON) layout/lo25.py build/layout
 	$(PYTHON) layout/top_iq.py build/layout
+
+# the netlist that signoff/ramix_iq.toml simulates: signoff's extraction of
+# the drawn I/Q mixer (Magic, flat, C only; it runs LVS first and stops on
+# a mismatch) into build/layout/extracted/ramix_iq.spice, its parallel
+# fingers merged by layout/merge_fingers.py into
+# build/layout/ramix_iq.merged.spice (design-notes 37). Apart from `layout`,
+# so that a planted layout fault of another configuration still builds
+iq-netlist: venv layout
 	signoff extract signoff/iq_mixer.toml ramix_iq --to build/layout/extracted
 	$(PYTHON) layout/merge_fingers.py build/layout/extracted/ramix_iq.spice build/layout/ramix_iq.merged.spice
 
@@ -109,7 +117,7 @@ echo "== signoff run signoff/ramix_iq.toml -j $(IQ_J) (beside the steps above)";
 cat $(IQ_LOG); \
 $(2); exit $$st
 endef
-signoff: venv layout model
+signoff: venv layout iq-netlist model
 	@mkdir -p build
 	$(call WITH_IQ,-o layout -o model signoff-drawn,true)
 
@@ -130,7 +138,7 @@ signoff-drawn: venv layout model
 # the I/Q mode's downconversion at typical (the I/Q mixer extracted from
 # its layout): -40 dBm at 403 MHz, four-phase LO at 393 MHz; prints each
 # path's IF tone and gain
-iq: venv layout
+iq: venv iq-netlist
 	signoff sim signoff/ramix_iq.toml iq_downconv --corner tt
 
 pending:
@@ -185,7 +193,7 @@ model-sweeps: venv layout model
 # in the signoff target); the rest runs in order.
 test: venv
 	@mkdir -p build
-	$(MAKE) tables mgm layout model
+	$(MAKE) tables mgm layout iq-netlist model
 	$(call WITH_IQ,-o layout -o model test-drawn,$(MAKE) pending)
 
 # make test's steps beside ramix_iq's run: pytest and the lobuf record
@@ -227,7 +235,7 @@ datasheet: venv
 # there records the commit and date, which the datasheet's I/Q section
 # names beside the ss_cold widths.
 .PHONY: iq-lo25
-iq-lo25: venv layout
+iq-lo25: venv iq-netlist
 	signoff sim signoff/ramix_iq.toml lo25 --corner tt,ss_cold,ss_hot,ff_cold -j $(SIM_J)
 	$(PYTHON) -c 'import sys; from ramix.sweep import record_run; record_run(sys.argv[1])' build/signoff/ramix_iq.sim.lo25
 
@@ -296,7 +304,7 @@ iq-fall-rate: venv
 # duty of the Q phases alone of 49 and 48 %; into build/iq_skew, then
 # doc/iq_skew.md (generated, studies/iq_budgets.py skew). SIM_J: parallel
 # simulations.
-iq-skew: venv layout
+iq-skew: venv iq-netlist
 	$(PYTHON) -m studies.iq_budgets run-skew
 	$(PYTHON) -m studies.iq_budgets skew
 
@@ -308,6 +316,6 @@ iq-skew: venv layout
 # from signoff's extraction, the area from the LEF and image rejection from
 # the last whole run of signoff/ramix_iq.toml (run it after `make test`);
 # doc/iq_budgets.md (generated). Fails when a run, figure or file is missing.
-iq-budgets: venv layout
+iq-budgets: venv iq-netlist
 	$(PYTHON) -m studies.iq_budgets run
 	$(PYTHON) -m studies.iq_budgets

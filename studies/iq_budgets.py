@@ -7,8 +7,7 @@ signoff/ramix_iq.toml`, each bench below on the I/Q mixer extracted flat
 and, where a budget compares with the schematic, once on the transistor
 schematics alone (`--schematic`), all nominal (`--samples 0`), each in its
 own folder under build/iq_budgets with the command's output and its stamp
-(studies.crossings.run_stamped); then `signoff extract
-signoff/iq_mixer.toml ramix_iq` for the wiring C:
+(studies.crossings.run_stamped):
 
 - lo25 at the four corners: each 25 % pulse's rising edge at its switch
   gate against its ideal quarter-period position (edge_pos_ps), the I
@@ -18,7 +17,8 @@ signoff/iq_mixer.toml ramix_iq` for the wiring C:
   resonance (DR-18's window, 382 to 422 MHz).
 
 `python -m studies.iq_budgets` then writes doc/iq_budgets.md from those runs,
-from build/extracted/ramix_iq.spice (the C of the four gate lines LO0 to
+from build/layout/extracted/ramix_iq.spice (signoff's extraction, unmerged,
+that `make iq-netlist` writes: the C of the four gate lines LO0 to
 LO270 and of the four IF lines, each the sum of the extracted C elements on
 its net), from build/layout/ramix_iq.lef (the area, as Magic's `lef
 write` gives the cell's size) and from the last whole run of
@@ -45,7 +45,7 @@ OUT = Path("build/iq_budgets")
 RECORD = Path("doc/iq_budgets.md")
 SKEW_RECORD = Path("doc/iq_skew.md")
 LEF = Path("build/layout/ramix_iq.lef")
-EXTRACTED = Path("build/extracted/ramix_iq.spice")
+EXTRACTED = Path("build/layout/extracted/ramix_iq.spice")   # make iq-netlist
 WHOLE = Path("build/signoff/ramix_iq")
 CONFIG = "signoff/ramix_iq.toml"
 CORNERS = "tt,ss_cold,ss_hot,ff_cold"
@@ -67,14 +67,12 @@ def command(bench, corners, schematic, out):
 
 
 def run():
-    """Every run of RUNS, one after another (each runs its corners at once),
-    then the extraction; the exit code is the first failure's."""
+    """Every run of RUNS, one after another (each runs its corners at once);
+    the exit code is the first failure's."""
     worst = 0
     for folder, bench, corners, schematic in RUNS:
         out = OUT / folder
         worst = worst or run_stamped(out, command(bench, corners, schematic, out))
-    worst = worst or run_stamped(OUT / "extract", ["signoff", "extract", "signoff/iq_mixer.toml",
-                                                   "ramix_iq"])
     return worst
 
 
@@ -208,7 +206,7 @@ def write():
                  "; ".join(f"{c} {v:.1f}" for c, v in fr.items()) + " MHz",
                  verdict(all(382 <= v <= 422 for v in fr.values())), "iq_s11"))
     problems = []
-    runs = run_lines([OUT / r[0] for r in RUNS] + [OUT / "extract"], problems)
+    runs = run_lines([OUT / r[0] for r in RUNS], problems)
     if problems:
         raise BudgetError("; ".join(problems))
     lines = ["# ramix_iq: the drawn I/Q mixer against its budgets (generated)", "",

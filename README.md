@@ -288,10 +288,11 @@ cite), `make lobuf` (LO edges at the switch gates, DR-7), `make model` (the
 compiled system model), `make layout`
 (build/layout/ramix_core.gds, ramix_lobuf.gds, ramix_ifbuf.gds and the
 whole mixer, ramix.gds with its LEF ramix.lef; ramix_iq_core.gds,
-ramix_lo25.gds and the I/Q mixer, ramix_iq.gds with its LEF ramix_iq.lef
-and its extraction with parallel fingers merged, ramix_iq.merged.spice),
-`make iq` (the I/Q mode's downconversion at typical on the drawn I/Q
-mixer), `make layout-plot` (doc/core_layout.png, doc/iq_core_layout.png,
+ramix_lo25.gds and the I/Q mixer, ramix_iq.gds with its LEF ramix_iq.lef),
+`make iq-netlist` (signoff's extraction of the I/Q mixer and the same with
+its parallel fingers merged, build/layout/ramix_iq.merged.spice, which
+signoff/ramix_iq.toml simulates), `make iq` (the I/Q mode's downconversion
+at typical on the drawn I/Q mixer), `make layout-plot` (doc/core_layout.png, doc/iq_core_layout.png,
 doc/ramix_layout.png, doc/lo25_layout.png, doc/ramix_iq_layout.png),
 `make budgets` (doc/budgets.md: the drawn mixer against the architecture's
 budgets; after `make test`), `make iq-budgets` (doc/iq_budgets.md, the
@@ -325,7 +326,7 @@ designing, one bench at one corner:
   quad, two load pairs), lo25.py (the 25 % LO generator) and top_iq.py (the
   I/Q mixer, its LEF through lef.py); merge_fingers.py (the I/Q mixer's
   extraction with its parallel fingers merged, the netlist of
-  signoff/ramix_iq.toml).
+  signoff/ramix_iq.toml; `make iq-netlist`).
 - model/: ramix.va, the system model's device equation (Verilog-A).
 - crossings/: the configuration of the crossings of corners (outside CI).
 - ramix/: Python product code: gmid.py (gm/ID tables and sizing),

@@ -15,8 +15,8 @@ mismatch row.
 | 25 % pulses at the switch gates, each rising edge against its ideal quarter-period position after LO0's, nominal | within 2 ps at every corner | tt +0.10; ss_cold +0.12; ss_hot +0.18; ff_cold +0.06 ps (worst with its sign) | within | lo25 |
 | Pulse widths at mid-swing, I pulses' mean less Q pulses' | within 1 ps, every corner | tt +0.13; ss_cold +0.16; ss_hot +0.18; ff_cold +0.10 ps | within | lo25 |
 | Adjacent pulses: one's fall less the next one's rise, through mid-swing (+: overlap) | 0 to 10 ps, every corner (no time with all four switches off, little overlap) | tt +4.3; ss_cold +8.6; ss_hot -2.5; ff_cold +7.8 ps (worst with its sign) | **missed** | lo25 |
-| Wiring C of the four gate lines (all C on each net, extracted) | each within 0.5 fF of the others | LO0 9.86, LO90 9.80, LO180 9.80, LO270 9.84 fF (spread 0.05 fF) | within | `build/extracted/ramix_iq.spice` |
-| Wiring C of the four IF lines (all C on each net, extracted, MIM plates' parasitics included) | each within 0.5 fF of the others | IFIP 300.34, IFQP 300.40, IFIN 300.22, IFQN 300.32 fF (spread 0.17 fF) | within | `build/extracted/ramix_iq.spice` |
+| Wiring C of the four gate lines (all C on each net, extracted) | each within 0.5 fF of the others | LO0 9.86, LO90 9.80, LO180 9.80, LO270 9.84 fF (spread 0.05 fF) | within | `build/layout/extracted/ramix_iq.spice` |
+| Wiring C of the four IF lines (all C on each net, extracted, MIM plates' parasitics included) | each within 0.5 fF of the others | IFIP 300.34, IFQP 300.40, IFIN 300.22, IFQN 300.32 fF (spread 0.17 fF) | within | `build/layout/extracted/ramix_iq.spice` |
 | Image rejection, extracted, nominal | >= 40 dB at every corner | ff_cold 71.4; ss_cold 70.6; ss_hot 70.9; tt 73.8 dB | within | the whole run (image_rejection) |
 | Image rejection, extracted, 8 mismatch samples | >= 30 dB at tt and ff_cold | worst 39.2 dB (ff_cold sample 5); least per corner: ff_cold 39.2; tt 40.0 dB | within | the whole run (image_rejection_mismatch) |
 | Quiescent power, tt, nominal | <= schematic figure + 5 % and <= 1.2 mW | 1.0640 mW extracted, 0.9806 mW schematic (+8.5 %) | **missed** | iq_power, iq_power_schematic |
@@ -29,5 +29,4 @@ Runs:
 - `build/iq_budgets/iq_power`: `signoff sim signoff/ramix_iq.toml iq_power --corner tt --samples 0 --out build/iq_budgets/iq_power`, started 2026-12-25 11:07 UTC on commit 750f494 with local changes, exit 0.
 - `build/iq_budgets/iq_power_schematic`: `signoff sim signoff/ramix_iq.toml iq_power --corner tt --samples 0 --schematic --out build/iq_budgets/iq_power_schematic`, started 2026-12-25 11:07 UTC on commit 750f494 with local changes, exit 0.
 - `build/iq_budgets/iq_s11`: `signoff sim signoff/ramix_iq.toml iq_s11 --corner tt,ss_cold,ss_hot,ff_cold --samples 0 --out build/iq_budgets/iq_s11`, started 2026-12-25 11:08 UTC on commit 750f494 with local changes, exit 0.
-- `build/iq_budgets/extract`: `signoff extract signoff/iq_mixer.toml ramix_iq`, started 2026-12-25 11:08 UTC on commit 750f494 with local changes, exit 0.
 - the whole run: `signoff run signoff/ramix_iq.toml`, the report build/signoff/ramix_iq/report.json written 2026-12-25 11:05 UTC.
