@@ -76,6 +76,11 @@ from ramix import datasheet_iq  # noqa: E402
 from ramix.runs import (ROOT, SOURCES, DatasheetError, Run, git, load_run,  # noqa: E402,F401
                         md_table, need, read_table_md, read_values, rel_to,
                         run_commit, run_date)
+# a drawn cell's LEF, subcircuit ports and symbol pins (ramix/pins.py),
+# shared with the I/Q section; the names stay this module's too
+from ramix.pins import (LEF_HOW, Lef, check_lef_pins, read_lef, subckt_ports,  # noqa: E402,F401
+                        symbol_pins)
+from ramix import pins as _pins  # noqa: E402
 
 CONFIGS = ("ramix", "core", "mixer")
 MODEL_SWEEP, MODEL_TWOTONE, P1DB_COMPARE = model.MODEL_SWEEP, model.MODEL_TWOTONE, model.P1DB_COMPARE
@@ -306,189 +311,12 @@ def board(root: Path = ROOT) -> dict:
     return out
 
 
-def subckt_ports(root: Path = ROOT) -> list[str]:
-    """The ports of `.subckt ramix` in ip/ramix.spice, in order."""
-    p = need(root / "ip/ramix.spice", "the whole mixer's netlist")
-    m = re.search(r"^\.subckt\s+ramix\s+(.*)$", p.read_text(), re.M | re.I)
-    if not m:
-        raise DatasheetError(f"{p}: no .subckt ramix line")
-    return m.group(1).split()
-
-
 def check_pins(root: Path = ROOT) -> list[str]:
     ports = subckt_ports(root)
     if ports != [n for n, _, _ in PINS]:
         raise DatasheetError(f"{root / 'ip/ramix.spice'}: ports {' '.join(ports)} differ from the "
                              "datasheet's pin table")
     return ports
-
-
-# ---- the drawn mixer's LEF ----------------------------------------------------
-
-@dataclass
-class Lef:
-    """One MACRO of a LEF: its size, origin and each pin's shapes
-    [(layer, (x1, y1, x2, y2))] in the LEF's coordinates (those of the GDS)."""
-    path: Path
-    macro: str
-    size: tuple
-    origin: tuple
-    pins: dict
-
-    @property
-    def box(self) -> tuple:
-        """The cell's outline in the LEF's coordinates: ORIGIN moves the
-        lower-left corner to (0, 0), so the outline starts at -ORIGIN."""
-        x0, y0 = 0.0 - self.origin[0], 0.0 - self.origin[1]
-        return (x0, y0, x0 + self.size[0], y0 + self.size[1])
-
-    def edges(self, pin: str) -> list[str]:
-        """The cell edges that the pin's shapes reach (west, east, south, north)."""
-        x0, y0, x1, y1 = self.box
-        tol = 5e-4
-        out = []
-        for name, hit in (("west", lambda r: abs(r[0] - x0) < tol), ("east", lambda r: abs(r[2] - x1) < tol),
-                          ("south", lambda r: abs(r[1] - y0) < tol), ("north", lambda r: abs(r[3] - y1) < tol)):
-            if any(hit(r) for _, r in self.pins[pin]):
-                out.append(name)
-        return out
-
-
-LEF_HOW = "run `make layout` (layout/top.py has Magic write it)"
-
-
-def read_lef(path: Path, macro: str = "ramix") -> Lef:
-    """The MACRO of that name in a LEF: SIZE, ORIGIN and every PIN's
-    LAYER and RECT lines. Statements outside a PORT (CLASS, FOREIGN,
-    ANTENNA*, DIRECTION, USE, OBS ...) are passed over; inside a PORT a
-    line other than LAYER, RECT, CLASS or END is an error, as is a pin
-    without a rectangle or a MACRO without SIZE."""
-    need(path, LEF_HOW)
-    num = r"(-?[\d.]+(?:[eE][-+]?\d+)?)"
-    size = origin = None
-    pins: dict = {}
-    state = "out"            # out, macro, pin, port, obs
-    pin = layer = None
-    found = False
-    for n, raw in enumerate(path.read_text(errors="replace").splitlines(), 1):
-        ln = raw.split("#", 1)[0].strip()
-        if not ln:
-            continue
-        words = ln.split()
-        where = f"{path}: line {n}"
-        if state == "out":
-            if words[0] == "MACRO" and len(words) == 2 and words[1] == macro:
-                if found:
-                    raise DatasheetError(f"{where}: a second MACRO {macro}")
-                state, found = "macro", True
-            elif words[0] == "MACRO":
-                state = "other"
-            continue
-        if state == "other":
-            if words[0] == "END" and len(words) == 2 and words[1] != "LIBRARY":
-                state = "out"
-            continue
-        if state == "macro":
-            if words[0] == "END":
-                if words[1:] != [macro]:
-                    raise DatasheetError(f"{where}: unparsed line {ln!r} in MACRO {macro}")
-                state = "done"
-            elif words[0] == "SIZE":
-                m = re.fullmatch(rf"SIZE\s+{num}\s+BY\s+{num}\s*;", ln)
-                if not m:
-                    raise DatasheetError(f"{where}: unparsed line {ln!r}")
-                size = (float(m.group(1)), float(m.group(2)))
-            elif words[0] == "ORIGIN":
-                m = re.fullmatch(rf"ORIGIN\s+{num}\s+{num}\s*;", ln)
-                if not m:
-                    raise DatasheetError(f"{where}: unparsed line {ln!r}")
-                origin = (float(m.group(1)), float(m.group(2)))
-            elif words[0] == "PIN" and len(words) == 2:
-                pin, state = words[1], "pin"
-                if pin in pins:
-                    raise DatasheetError(f"{where}: PIN {pin} a second time")
-                pins[pin] = []
-            elif words[0] == "OBS":
-                state = "obs"
-            elif not ln.endswith(";"):
-                raise DatasheetError(f"{where}: unparsed line {ln!r} in MACRO {macro}")
-            continue
-        if state == "obs":
-            if ln == "END":
-                state = "macro"
-            continue
-        if state == "pin":
-            if words[0] == "PORT" and len(words) == 1:
-                state, layer = "port", None
-            elif words[0] == "END":
-                if words[1:] != [pin]:
-                    raise DatasheetError(f"{where}: unparsed line {ln!r} in PIN {pin}")
-                state = "macro"
-            elif not ln.endswith(";"):
-                raise DatasheetError(f"{where}: unparsed line {ln!r} in PIN {pin}")
-            continue
-        if state == "port":
-            if ln == "END":
-                state = "pin"
-            elif words[0] == "LAYER":
-                m = re.fullmatch(r"LAYER\s+(\S+)\s*;", ln)
-                if not m:
-                    raise DatasheetError(f"{where}: unparsed line {ln!r}")
-                layer = m.group(1)
-            elif words[0] == "RECT":
-                m = re.fullmatch(rf"RECT\s+{num}\s+{num}\s+{num}\s+{num}\s*;", ln)
-                if not m or layer is None:
-                    raise DatasheetError(f"{where}: unparsed line {ln!r} in PIN {pin}")
-                x1, y1, x2, y2 = (float(g) for g in m.groups())
-                pins[pin].append((layer, (min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))))
-            elif words[0] == "CLASS" and ln.endswith(";"):
-                pass
-            else:
-                raise DatasheetError(f"{where}: unparsed line {ln!r} in PIN {pin}'s PORT "
-                                     "(the datasheet reads LAYER and RECT)")
-            continue
-    if not found:
-        raise DatasheetError(f"{path}: no MACRO {macro}; {LEF_HOW}")
-    if state != "done":
-        raise DatasheetError(f"{path}: MACRO {macro} does not end (END {macro})")
-    if size is None:
-        raise DatasheetError(f"{path}: MACRO {macro} has no SIZE")
-    for p, shapes in pins.items():
-        if not shapes:
-            raise DatasheetError(f"{path}: PIN {p} has no RECT")
-    return Lef(path=path, macro=macro, size=size, origin=origin or (0.0, 0.0), pins=pins)
-
-
-def check_lef_pins(lef: Lef, ports: list[str]) -> None:
-    """Every port of `.subckt ramix` is a pin of the LEF, and every pin a port."""
-    missing = [p for p in ports if p not in lef.pins]
-    extra = [p for p in lef.pins if p not in ports]
-    if missing:
-        raise DatasheetError(f"{lef.path}: no PIN for the port(s) {' '.join(missing)} of .subckt ramix "
-                             f"(ip/ramix.spice); {LEF_HOW}")
-    if extra:
-        raise DatasheetError(f"{lef.path}: PIN(s) {' '.join(extra)} are no port of .subckt ramix "
-                             "(ip/ramix.spice)")
-
-
-def pin_lines(lef: Lef, ports: list[str]) -> list[tuple]:
-    """(pin, direction, layer, rectangle, size, edge) for each port, in port order."""
-    direction = {n: d for n, d, _ in PINS}
-    out = []
-    for p in ports:
-        shapes = lef.pins[p]
-        layers = ", ".join(dict.fromkeys(layer for layer, _ in shapes))
-        rects = "; ".join(f"({r[0]:.3f}, {r[1]:.3f}) to ({r[2]:.3f}, {r[3]:.3f})" for _, r in shapes)
-        sizes = "; ".join(f"{r[2] - r[0]:.2f} x {r[3] - r[1]:.2f}" for _, r in shapes)
-        edge = ", ".join(lef.edges(p)) or "none (inside the cell)"
-        out.append((p, direction.get(p, ""), layers, rects, sizes, edge))
-    return out
-
-
-def symbol_pins(root: Path = ROOT) -> list[str]:
-    """The pin names of ip/ramix.sym in the order of its pin boxes (xschem's @pinlist)."""
-    p = need(root / "ip/ramix.sym", "the xschem symbol is part of the project")
-    return re.findall(r"^B\s+5\s.*\{[^}]*\bname=([^\s}]+)", p.read_text(), re.M)
 
 
 def corner_list(root: Path = ROOT) -> list[dict]:
@@ -1098,7 +926,7 @@ def compose(runs: Path, out: Path, plots: Path, blocker: Path, views: Views, roo
               f"by the mixer run ({mixer.short}). Each pin's edge is the side of the cell that its rectangle "
               "reaches.", ""]
     L += md_table(["Pin", "Direction", "Layer", "Rectangle (um)", "Width x height (um)", "Edge"],
-                  pin_lines(lef, ports))
+                  _pins.pin_lines(lef, ports, PINS))
 
     L += ["", "## Views", "", "What an integrator takes, and what makes each:", ""]
     L += md_table(["View", "Files", "Made by", "What it is"], view_list)
