@@ -214,8 +214,10 @@ readme: venv
 # checked (make layout) and doc/ramix_layout.png and doc/core_layout.png
 # (make layout-plot). Simulates nothing; fails naming any file, section or
 # figure that is missing. Its I/Q section (ramix/datasheet_iq.py) reads the
-# whole run of signoff/ramix_iq.toml and make iq-lo25's runs; without that
-# whole run the section says so, and a figure missing in it reads "missing".
+# whole runs of signoff/ramix_iq.toml and signoff/iq_mixer.toml, make
+# iq-lo25's and make iq-skew's runs, build/layout/ramix_iq.lef and
+# doc/ramix_iq_layout.png; a run that is not there, or a figure missing in
+# one, reads "missing" with the command that makes it.
 # Both read a run through ramix/runs.py; only datasheet.py imports the
 # I/Q section.
 datasheet: venv
@@ -225,7 +227,7 @@ datasheet: venv
 # signoff/ramix_iq.toml, no row: the I/Q mixer extracted, RF off) at the
 # four corners, outside CI, into build/signoff/ramix_iq.sim.lo25; made.txt
 # there records the commit and date, which the datasheet's I/Q section
-# names beside the ss_cold widths.
+# names beside the four corners' figures.
 .PHONY: iq-lo25
 iq-lo25: venv layout
 	signoff sim signoff/ramix_iq.toml lo25 --corner tt,ss_cold,ss_hot,ff_cold -j $(SIM_J)

@@ -38,10 +38,13 @@ and the command that makes it; nothing is left out silently):
 - the views an integrator takes, listed and checked to exist: ip/ramix.sym
   (its pins in the port order), ip/ramix.spice and the block files of the
   mixer run's schematic, model/ramix.va and model/views at every corner.
-- for the I/Q mode's section (ramix/datasheet_iq.py): the whole run of
-  signoff/ramix_iq.toml in build/signoff/ramix_iq/ and the lo25 bench's run
-  at ss_cold; when there is no such run the section says so and gives no
-  figure, and a figure missing within the run reads "missing" with why.
+- for the I/Q mode's section (ramix/datasheet_iq.py, which says what it
+  reads): the whole runs of signoff/ramix_iq.toml and signoff/iq_mixer.toml
+  in build/signoff/, the lo25 bench's runs at the four corners (`make
+  iq-lo25`), `make iq-skew`'s runs in build/iq_budgets/, and the drawn I/Q
+  mixer's LEF, GDS, layout plot and symbol; a run that is not there reads
+  "missing" with the command that makes it, and so does a figure missing
+  within a run.
 
 Every figure, table line and curve is marked model, extracted mixer (or,
 for older runs, extracted core or schematic), and names the run that made
@@ -643,9 +646,11 @@ class Views:
 
 
 def generate(runs: Path, out: Path, blocker: Path, views: Views | None = None,
-             root: Path = ROOT, iq_config: Path | None = None) -> list[Path]:
+             root: Path = ROOT, iq_config: Path | None = None,
+             iq_views: datasheet_iq.IqViews | None = None) -> list[Path]:
     """Write OUT/datasheet.md and its plots in OUT/datasheet/; return the files.
-    iq_config: the I/Q mode's configuration (default ROOT/signoff/ramix_iq.toml).
+    iq_config: the I/Q mode's configuration (default ROOT/signoff/ramix_iq.toml);
+    iq_views: the drawn I/Q mixer's plot, LEF and GDS (default the project's).
     Everything is made in OUT/datasheet.new/ first: on any error the old
     datasheet stays as it was; on success OUT/datasheet/ holds only the new
     plots."""
@@ -654,7 +659,7 @@ def generate(runs: Path, out: Path, blocker: Path, views: Views | None = None,
     tmp = out / "datasheet.new"
     shutil.rmtree(tmp, ignore_errors=True)
     try:
-        text, names = compose(runs, out, tmp, blocker, views, root, iq_config)
+        text, names = compose(runs, out, tmp, blocker, views, root, iq_config, iq_views)
     except BaseException:
         shutil.rmtree(tmp, ignore_errors=True)
         raise
@@ -760,7 +765,7 @@ def view_lines(mixer: Run, views: Views, lef: Lef, ports: list[str], corners: li
 
 
 def compose(runs: Path, out: Path, plots: Path, blocker: Path, views: Views, root: Path,
-            iq_config: Path | None = None):
+            iq_config: Path | None = None, iq_views: datasheet_iq.IqViews | None = None):
     """(the datasheet's text, the plots' file names), the plots written in PLOTS."""
     ports = check_pins(root)
     brd = board(root)
@@ -940,7 +945,7 @@ def compose(runs: Path, out: Path, plots: Path, blocker: Path, views: Views, roo
     L += md_table(["Quantity", "ramix", "Fong, 900 MHz class AB mixer"], fong_lines(ramix, rows_r, bl, marks))
     L += ["", f"Fong's figures: {FONG_T41}, unless the line names the text of section 4.1.", ""]
 
-    L += datasheet_iq.section(runs, root, iq_config)
+    L += datasheet_iq.section(runs, root, iq_config, iq_views, out=out)
 
     return "\n".join(L) + "\n", [p.name for p in files]
 

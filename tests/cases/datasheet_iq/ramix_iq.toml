@@ -35,6 +35,15 @@ temp = -20
 res = "low"
 cap = "low"
 
+# The one leaf, as the project's configuration gives it: the I/Q mixer
+# drawn, simulated on the netlist given as `extracted` (here a made-up
+# stand-in for build/layout/ramix_iq.merged.spice, beside this file).
+[[cell]]
+name = "ramix_iq"
+layout = "build/layout/ramix_iq.gds"
+extracted = "tests/cases/datasheet_iq/merged.spice"
+schematic = ["ip/ramix_iq.spice"]
+
 # Main function: each path downconverts a 403 MHz tone with the 393 MHz
 # four-phase LO to a 10 MHz IF.
 [[spec]]
