@@ -27,11 +27,16 @@ IQ = "ramix_iq"
 IQ_MIXER = "iq_mixer"
 # where the rows of the kind analog runs come from: the core alone, and the
 # whole mixer alone, each extracted from its layout; every row of the I/Q
-# mode's runs simulates the I/Q mixer extracted from its layout
+# mode's runs simulates the I/Q mixer extracted from its layout: ramix_iq's
+# on signoff's extraction with its parallel fingers merged
+# (build/layout/ramix_iq.merged.spice, given as the cell's `extracted`),
+# iq_mixer's on signoff's own
 FROM = {"core": "extracted core alone",
         "mixer": "whole mixer extracted from its layout, alone",
-        IQ: "I/Q mixer extracted from its layout",
+        IQ: "I/Q mixer extracted from its layout, fingers merged",
         IQ_MIXER: "I/Q mixer extracted from its layout, alone"}
+# the head line of each run folder's cells.spice in the I/Q runs
+IQ_HEADS = {IQ: "* ramix_iq, extracted by the project", IQ_MIXER: "* ramix_iq, extracted by Magic"}
 EXTRACTED = "whole mixer extracted from its layout"
 
 
@@ -88,6 +93,18 @@ def with_source(table, name):
     return out
 
 
+def check_iq_netlists(name, root=ROOT):
+    """Every run folder of an I/Q run simulated what its block says: its
+    cells.spice carries the run's head line (IQ_HEADS); a run on the I/Q
+    blocks' schematics would be mislabelled, so it is an error."""
+    spec = root / "build/signoff" / name / "spec"
+    for cells in sorted(spec.glob("*/*/cells.spice")):
+        heads = {ln.strip() for ln in cells.read_text(errors="replace").splitlines() if ln.startswith("*")}
+        if IQ_HEADS[name] not in heads:
+            fail(f"{cells.relative_to(root)} is not headed {IQ_HEADS[name]!r}: the run of "
+                 f"signoff/{name}.toml did not simulate the I/Q mixer extracted from its layout")
+
+
 def iq_block(root=ROOT, commit="unknown"):
     """The I/Q mode's block of the results: its run's head line and signoff's
     table with the From column (the I/Q mixer extracted), or, when there is
@@ -103,14 +120,16 @@ def iq_block(root=ROOT, commit="unknown"):
                 f"(build/signoff/{IQ}/report.json is missing); run `signoff run {config}`, then "
                 "`make readme`.")
     report, table, when, dirty = run_of(IQ, root)
+    check_iq_netlists(IQ, root)
     kind = tomllib.loads((root / f"signoff/{IQ}.limits.toml").read_text())["kind"]
     head = (f"`signoff run {config}` (kind {kind}, signoff {report['version']}) of "
             f"{when:%Y-%m-%d %H:%M} UTC on commit {commit}{' with local changes' if dirty else ''}: "
             f"verdict **{report['verdict']}**. The I/Q mode (ramix_iq), drawn (layout/top_iq.py): every"
             " row simulates the I/Q mixer extracted flat from its layout (C only): its core (the front"
             " end as ramix_core draws it, the switching quad, two IF load pairs), the 25 % LO gates,"
-            " the four IF followers and the wires between them; its rows are the project's own"
-            f" (signoff/{IQ}.limits.toml, not locked).")
+            " the four IF followers and the wires between them, as signoff's extraction with its"
+            " parallel fingers merged (build/layout/ramix_iq.merged.spice, layout/merge_fingers.py);"
+            f" its rows are the project's own (signoff/{IQ}.limits.toml, not locked).")
     return head + "\n\n" + "\n".join(with_source(table, IQ))
 
 
@@ -118,6 +137,7 @@ def iq_mixer_block(root=ROOT, commit="unknown"):
     """The drawn I/Q mixer's own run (signoff/iq_mixer.toml): its head line
     with the area and wiring C, and signoff's table with the From column."""
     report, table, when, dirty = run_of(IQ_MIXER, root)
+    check_iq_netlists(IQ_MIXER, root)
     kind = tomllib.loads((root / f"signoff/{IQ_MIXER}.limits.toml").read_text())["kind"]
     figs = report.get("figures") or {}
     area, wiring = figs.get("ramix_iq.area_um2"), figs.get("ramix_iq.wiring_fF")
@@ -127,7 +147,8 @@ def iq_mixer_block(root=ROOT, commit="unknown"):
             f"{when:%Y-%m-%d %H:%M} UTC on commit {commit}{' with local changes' if dirty else ''}: "
             f"verdict **{report['verdict']}**. Drawn I/Q mixer (layout/top_iq.py): {area:.0f} um2"
             f" (ramix_iq.area_um2), extracted wiring {wiring:.0f} fF (ramix_iq.wiring_fF); DRC (KLayout,"
-            f" Magic), LVS and the LEF check in that run; its row is the project's own"
+            f" Magic), LVS and the LEF check in that run; its row runs on signoff's own extraction (every"
+            f" finger a device) and is the project's own"
             f" (signoff/{IQ_MIXER}.limits.toml, not locked).")
     return head + "\n\n" + "\n".join(with_source(table, IQ_MIXER))
 

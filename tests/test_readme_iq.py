@@ -1,7 +1,8 @@
-"""Cases for the I/Q mode's block of README.md's results (ramix/readme.py,
-iq_block) on the synthetic run of tests/cases/datasheet_iq/, in a temporary
-project tree: the rows marked extracted, a row not measured, and the block
-that says there is no run."""
+"""Cases for the I/Q mode's blocks of README.md's results (ramix/readme.py,
+iq_block and iq_mixer_block) on the synthetic runs of tests/cases/datasheet_iq/,
+in a temporary project tree: the rows marked extracted (merged, or signoff's
+own extraction for the drawn I/Q mixer alone), a row not measured, the block
+that says there is no run, and a run on the schematics refused."""
 import hashlib
 import json
 import shutil
@@ -20,6 +21,9 @@ def root(tmp_path):
     text = (CASES / "ramix_iq.toml").read_text()
     (tmp_path / "signoff/ramix_iq.toml").write_text(text)
     (tmp_path / "signoff/ramix_iq.limits.toml").write_text(text)
+    text = (CASES / "iq_mixer.toml").read_text()
+    (tmp_path / "signoff/iq_mixer.toml").write_text(text)
+    (tmp_path / "signoff/iq_mixer.limits.toml").write_text(text)
     return tmp_path
 
 
@@ -35,6 +39,16 @@ def add_run(root, table=None):
     return run
 
 
+def add_mixer_run(root):
+    run = root / "build/signoff/iq_mixer"
+    shutil.copytree(CASES / "mixer", run)
+    r = json.loads((run / "report.json").read_text())
+    f = root / "signoff/iq_mixer.toml"
+    r["inputs"] = {"signoff/iq_mixer.toml": hashlib.sha256(f.read_bytes()).hexdigest()}
+    (run / "report.json").write_text(json.dumps(r))
+    return run
+
+
 def rows(block):
     return [ln for ln in block.splitlines() if ln.startswith("| ") and not ln.startswith("| Row |")]
 
@@ -45,10 +59,11 @@ def test_every_iq_row_marked_extracted(root):
     head = block.splitlines()[0]
     assert head.startswith("`signoff run signoff/ramix_iq.toml` (kind models, signoff 1.6c) of ")
     assert "on commit 0123abc: verdict **PASS**" in head and "extracted flat from its layout" in head
+    assert "parallel fingers merged (build/layout/ramix_iq.merged.spice" in head
     assert block.splitlines()[2].endswith("| Status | From |")
     got = rows(block)
     assert len(got) == 11
-    assert all(ln.endswith("| I/Q mixer extracted from its layout |") for ln in got)
+    assert all(ln.endswith("| I/Q mixer extracted from its layout, fingers merged |") for ln in got)
     assert any(ln.startswith("| Image rejection, 403 MHz desired against 383 MHz image") for ln in got)
 
 
@@ -74,3 +89,25 @@ def test_a_run_of_other_sources_fails_as_ramixs_runs_do(root):
     (root / "signoff/ramix_iq.toml").write_text("# changed\n")
     with pytest.raises(SystemExit, match="files changed since the run of ramix_iq"):
         readme.iq_block(root)
+
+
+def test_the_drawn_mixers_block_with_area_wiring_and_its_row(root):
+    add_mixer_run(root)
+    block = readme.iq_mixer_block(root, "0123abc")
+    head = block.splitlines()[0]
+    assert head.startswith("`signoff run signoff/iq_mixer.toml` (kind analog, signoff 1.6c) of ")
+    assert "42931 um2 (ramix_iq.area_um2), extracted wiring 2515 fF (ramix_iq.wiring_fF)" in head
+    assert "signoff's own extraction (every finger a device)" in head
+    got = rows(block)
+    assert len(got) == 1 and got[0].endswith("| met | I/Q mixer extracted from its layout, alone |")
+
+
+def test_a_run_on_the_schematics_fails(root):
+    run = add_run(root)
+    shutil.copy(CASES / "variants/schematic.spice", run / "spec/irr/tt/cells.spice")
+    with pytest.raises(SystemExit, match="spec/irr/tt/cells.spice is not headed"):
+        readme.iq_block(root)
+    mixer = add_mixer_run(root)
+    shutil.copy(CASES / "run/spec/irr/tt/cells.spice", mixer / "spec/irr/ss_hot/cells.spice")
+    with pytest.raises(SystemExit, match="extracted by Magic"):
+        readme.iq_mixer_block(root)
