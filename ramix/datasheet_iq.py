@@ -512,7 +512,8 @@ def mixer_part(run: Run | None, mixer: Run | None, why: str, mrows: dict, mconfi
             for f in sorted(d.iterdir()):
                 if f.is_dir():
                     iq_mark(f, nets, UNMERGED)
-    short = f"missing: no whole run of {MIXER_CONFIG}"
+    short = (f"missing: no whole run of {MIXER_CONFIG}" if mconfig.is_file() else
+             f"missing: {rel_to(mconfig, root)} is not in this tree")
     head = ["Image rejection, nominal, each netlist (dB)", *corners, "Limit", "Worst", "Status", "Run",
             "Netlist"]
     lines = []
