@@ -33,8 +33,18 @@ figures; CI's runs of commits 178ad1c and d48363c printed the same figures but f
 speed_ratio. The planted faults' figures
 are from ``signoff sim`` on patched copies. DR-17 to DR-21 are those of the
 third round (2026-12-24), on the drawn mixer and the I/Q mode; "iq run" is
-``signoff run signoff/ramix_iq.toml`` (build/signoff/ramix_iq), whose every
-figure is schematic (the I/Q mode is not drawn).
+``signoff run signoff/ramix_iq.toml`` (build/signoff/ramix_iq). Until the
+I/Q mixer was drawn every iq run figure was schematic (the states below
+that name runs of c7ea6a5 and e45bcca); since, the iq run simulates the
+I/Q mixer extracted from its layout (signoff's extraction with its parallel
+fingers merged, design-notes 37), and "iq_mixer run" is ``signoff run
+signoff/iq_mixer.toml`` (its DRC, LVS, LEF and image rejection on the
+unmerged extraction). "Drawn iq run" below is the whole iq run of
+2026-12-25 11:05 UTC on the drawn I/Q mixer (layout of commit ebc7bbe,
+SIGNOFF PASS, 11 of 11 rows, iq_q_swapped caught) and "drawn iq_mixer run"
+that of iq_mixer.toml of 11:23 UTC on the same layout (SIGNOFF PASS,
+iq_nb_branch_open caught). DR-22 to DR-26 are those of the fourth round
+(2026-12-25); they belong to the power-down pin (EN), not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -384,7 +394,13 @@ figure is schematic (the I/Q mode is not drawn).
        design-notes 28; signoff/pending dr18_iq_f_res). The window is out
        of reach by centring: on each of the nine centrings of design-notes
        22 the corners spread the extracted core's resonance by a ratio of
-       1.1054 to 1.1059, the window by 1.1047.
+       1.1054 to 1.1059, the window by 1.1047. Drawn (the front end by
+       core.py's own function in ramix_iq_core, design-notes 34; the wire
+       loads gone from ip/ramix_iq.spice): S11 -20.45, -10.72, -13.72,
+       -13.84 dB, f_res 397.5, 378.6, 418.1, 418.5 MHz, gate swing 3.99,
+       3.27, 4.22, 3.76 (drawn iq run; the same within 0.4 MHz and 0.06 dB
+       as the schematic with the core's C, and as the extracted core);
+       f_res still missed at ss_cold (signoff/pending dr18_iq_f_res).
    * - DR-19 halving CL makes the I/Q followers slew every LO cycle
      - A 25 % IF node takes the whole IQ for a quarter period against an
        IQ/4 mean, so it falls at (3/4) IQ / CL: 77 mV/ns at 1.95 pF, the
@@ -417,6 +433,13 @@ figure is schematic (the I/Q mode is not drawn).
        at a -34.0 dBm blocker (tt) and -41.4 dBm (ff_cold), the gain change
        there 0.007 and 0.001 dB, 0.065 and 0.072 dB at -22 dBm. Out of
        reach with ramix's IF loads and followers and the 1.2 mW limit.
+       Drawn (drawn iq run): blocker gain change 0.060, 0.013, 0.171,
+       0.062 dB, 0.106 to 0.193 dB over 8 samples at ss_hot; quiescent
+       power 1.028 to 1.114 mW over 8 samples at tt; fall x 1 pF 42.6,
+       36.4, 46.6, 48.7 uA with the tone alone and 112.9, 95.8, 121.6,
+       143.3 uA under the blocker against sinks of 60.2 to 60.8 uA (read
+       from nominal copies at the run's NB, as device probes vanish on
+       extraction).
    * - DR-20 the NAND2 input order gives I and Q different duty
      - With I phases on one NAND input and Q phases on the stacked one in
        every gate, I pulses open through A and close through B and Q
@@ -440,7 +463,14 @@ figure is schematic (the I/Q mode is not drawn).
        iq-lo25`` and CI's iq run of c7ea6a5). Over 8 mismatch samples I
        against Q differs by up to 4.4 ps (aim 1 ps) and one gap at ss_cold
        reaches 12.1 ps (aim 10 ps; design-notes 27); image rejection over
-       mismatch 44.0 dB worst (limit 30 dB, met).
+       mismatch 44.0 dB worst (limit 30 dB, met). Drawn (the lo25 bench on
+       the I/Q mixer extracted, ``make iq-budgets``, doc/iq_budgets.md):
+       I against Q 0.10 to 0.18 ps, each rising edge 0.06 to 0.18 ps from
+       its quarter-period position (budget 2 ps), gap +4.3, +8.6, -2.5,
+       +7.8 ps (tt, ss_cold, ss_hot, ff_cold): the dead time at ss_hot of
+       the row "The drawn 25 % generator opens a dead time at ss_hot"
+       below (signoff/pending iq_pulse_gap); image rejection 73.8, 70.6,
+       70.9, 71.4 dB nominal, 39.2 dB worst over mismatch (drawn iq run).
    * - DR-21 image rejection referred to the RF port folds in the loop's tilt
      - abs(Yd/Pd) over abs(Yi/Pi) carries vgs/vport, which differs at 403
        and 383 MHz: at ss_cold the loop sits at 382 MHz and the image gains
@@ -467,7 +497,10 @@ figure is schematic (the I/Q mode is not drawn).
        ss_cold, ss_hot, ff_cold), 44.0 to 62.8 dB over mismatch at tt and
        ff_cold; tilt 0.03, 1.58, -1.42, -1.11 dB and the port-referred
        ratio 110.4, 100.5, 95.5, 94.5 dB printed beside it. The row
-       combines with the pins' fixed sign (next row).
+       combines with the pins' fixed sign (next row). Drawn: tilt 0.06,
+       1.58, -1.39, -1.09 dB, port-referred ratio 73.7, 69.1, 72.3,
+       72.5 dB beside image rejection 73.8, 70.6, 70.9, 71.4 dB (drawn iq
+       run).
    * - The first skew measure of the LO paths read the buffers' duty
      - benches/lobuf.sp took LONI's fall less LOPI's rise on one bench LO
        edge: +37 and -39 ps at tt against the 2 ps budget of the drawn
@@ -497,7 +530,12 @@ figure is schematic (the I/Q mode is not drawn).
        tests/test_post_iq.py (Q inverted reads the figure negated).
      - Fixed: caught by the fault check of CI's iq run of c7ea6a5:
        irr_db -135.4, -115.3, -120.4, -81.7 dB patched (tt, ss_cold,
-       ss_hot, ff_cold) against 110.4 to 93.4 dB unpatched.
+       ss_hot, ff_cold) against 110.4 to 93.4 dB unpatched. Since the I/Q
+       mixer is drawn the patch exchanges LO90 and LO270 in
+       ip/ramix_iq.spice and in layout/top_iq.py alike (built by ``make
+       iq-netlist``, DRC and LVS pass patched, design-notes 36): caught
+       by the drawn iq run, -71.4 to -50.6 dB patched against 70.6 to
+       73.8 dB.
    * - The mixer's symbol shadows its subcircuit
      - ip/ramix.sym with no schematic beside it netlists as an empty
        ``.subckt ramix``, which shadows the real one in an integrator's
@@ -526,7 +564,10 @@ figure is schematic (the I/Q mode is not drawn).
        configuration listing ramix_lo25 with its layout, beside the same
        with its schematic (design-notes 33).
      - Open: gap -3.35 ps at ss_hot extracted; I against Q within
-       0.006 ps and the slowest edge 91.4 ps (ss_cold) hold.
+       0.006 ps and the slowest edge 91.4 ps (ss_cold) hold. On the I/Q
+       mixer drawn and extracted: -2.5 ps at ss_hot (+4.3, +8.6, +7.8 at
+       tt, ss_cold, ff_cold; doc/iq_budgets.md), signoff/pending
+       iq_pulse_gap; every I/Q row is met.
    * - The I/Q core's D carries more wiring C than ramix_core's
      - The drawn I/Q core shares ramix_core's front end so that its C
        comes out the same; on the extraction of ramix_iq_core alone, G,
@@ -555,3 +596,97 @@ figure is schematic (the I/Q mode is not drawn).
      - Distances from layout/core_iq.py's geometry (design-notes 35); the
        LO leak rows once the I/Q mixer is drawn.
      - Accepted, as drawn (2026-12-25).
+   * - The drawn I/Q top's IF lines unshielded in the margin
+     - First cut of layout/top_iq.py: the four IF lines alone in the east
+       margin, 0.7 um apart, each lane set for equal length: extracted
+       IFIP 292.55, IFQP 291.11, IFIN 292.62, IFQN 291.91 fF, a spread of
+       1.51 fF against the 0.5 fF budget (IFIP-IFIN 10.5 fF between them,
+       the outer lanes 3 fF more to VSS).
+     - medium
+     - VSS shields in every other lane and channel track, tied to the
+       core's VSS; lanes dealt out for the least spread, the rest as a
+       dead-end stub on each shorter line's rise (design-notes 36).
+     - ``signoff extract signoff/iq_mixer.toml ramix_iq`` summed by
+       studies.net_caps; ``make iq-budgets`` (doc/iq_budgets.md).
+     - Fixed: IFIP 300.34, IFQP 300.40, IFIN 300.22, IFQN 300.32 fF
+       (spread 0.17 fF); gate lines 9.80 to 9.86 fF (spread 0.05 fF).
+   * - The extracted I/Q mixer's transients take four times the schematic's
+     - Magic writes each finger as a device (169 MOS instances against
+       ~ 50): iq_downconv at tt 86 s against 21 s on the schematic, and
+       the I/Q rows come to ~ 190 core-minutes, past CI's 30 minutes on
+       8 cores beside ramix.toml.
+     - medium
+     - layout/merge_fingers.py merges each set of parallel fingers of
+       signoff's extraction into one multi-finger device (widths and
+       junctions summed, every wiring C kept; 169 to 44), built by ``make
+       iq-netlist`` and given to ramix_iq.toml as the cell's extracted
+       netlist; iq_mixer.toml's row stays on the unmerged extraction
+       (design-notes 37).
+     - tests/test_merge_fingers.py; iq_downconv and irr at tt on both
+       netlists; the CI time.
+     - Fixed: iq_downconv 30 s, gain 17.0319 against 17.0329 dB; irr 46
+       against 170 s, 73.8 against 72.8 dB (phase error -0.011 against
+       -0.010 degrees); the drawn iq run's rows in 54.7 core-minutes
+       (19.9 min on 3 simulations at once).
+   * - The drawn I/Q mixer's power over its schematic
+     - iq_power at tt: 1.0640 mW on the I/Q mixer extracted against
+       0.9806 mW on the schematics, +8.5 % against the architecture's
+       +5 %.
+     - low
+     - None yet: the LO path's wiring C switched at 393 MHz, ~ 9 fF a
+       phase inside ramix_lo25 (46 uW) and 6.7 fF on each gate line
+       (34 uW), against the 49 uW that 5 % allows (design-notes 38); the
+       specification's 1.2 mW holds (1.028 to 1.114 mW over 8 samples).
+     - ``make iq-budgets`` (doc/iq_budgets.md); row iq_quiescent_power.
+     - Open: signoff/pending iq_power_budget.
+   * - DR-22 closing Rb's bypass alone cannot wake the mixer in 1 us
+     - (Fourth round, power-down pin.) From sleep about 14 pC must reach
+       G, Cc, Ct and Cdec through IREP's 10 uA: 1.4 to 1.7 us of slew.
+     - high
+     - Planned: a boost of at least 50 uA into extra replica units at the
+       same density, opened with the bypass; G and the replica's node
+       clamped to VSS while EN is low.
+     - The wake-up bench's v(G) at the window's end within 3 mV of
+       settled, four corners.
+     - Not built: belongs to the power-down pin (EN), not yet drawn.
+   * - DR-23 a 1 us gain window cannot date a 1 us wake-up
+     - (Fourth round, power-down pin.) A window as long as the wake-up
+       averages the whole transient.
+     - medium
+     - Planned: windows of one or two IF cycles stepped by 50 ns, each
+       dated by its end (ramix/spectrum.py).
+     - pytest cases on a synthetic tone settling with a known time
+       constant and an LO-frequency residue.
+     - Not built: belongs to the power-down pin (EN).
+   * - DR-24 EN in the 25 % NAND stack slows the opening edge
+     - (Fourth round, power-down pin.) A third series device adds 10 to
+       17 ps to each pulse's opening edge; the same in ramix_lobuf.
+     - high
+     - Planned: the signal stacks unchanged; EN low pulls each switch
+       gate to VSS and opens one decoupled header on the LO path's supply.
+     - The lo25 and lobuf benches at four corners, EN high, within 1 ps
+       of the figures before EN (doc/iq_budgets.md and doc/budgets.md
+       hold those figures).
+     - Not built: belongs to the power-down pin (EN).
+   * - DR-25 "EN toggling twice ends settled" cannot fail
+     - (Fourth round, power-down pin.) Rb alone settles G in ~ 2.5 us, and
+       an RC timer reset through its own resistor keeps charge after a
+       short low pulse.
+     - medium
+     - Planned: the timer's capacitor discharged by a switch while EN is
+       low, within a stated minimum low time; the toggle case held to the
+       same wake-up limit.
+     - The toggle bench at four corners beside the plain wake-up.
+     - Not built: belongs to the power-down pin (EN).
+   * - DR-26 EN devices inside ramix_core against the unchanged core
+     - (Fourth round, power-down pin.) Clamp, bypass and boost on G and
+       the replica's node would move ramix_core's GDS and each row's
+       figure.
+     - medium
+     - The I/Q mixer drawn first, with the XOR check (design-notes 34:
+       ramix_core's GDS byte for byte the same after the front end became
+       one function); EN then changes the shared front end of both tops
+       at once, each figure set beside the last CI run before EN.
+     - The review table's side-by-side rows after EN lands.
+     - Not built: the first half holds (XOR empty, core.toml's area
+       28258 um2 and wiring 1629 fF as before); EN not yet built.
