@@ -1471,9 +1471,20 @@ LO period. From the extractions: inside ramix_lo25, NY 5.25, X 0.84 and the
 output's own line 2.83 fF a phase (design-notes 33: +25.6 uA at tt on the
 generator alone, 46 uW); the core's four gate lines, each 6.7 fF with its
 VSS shields (design-notes 35), 4 x 6.7 fF x 1.8^2 V^2 x 393 MHz = 34 uW;
-together about 80 uW of the 83 uW seen. The 5 % allowance is 49 uW: the
-generator's own wiring takes nearly all of it, so the budget is out of
-reach with this generator whatever the gate lines do; shorter or
-unshielded gate lines would save at most part of their 34 uW and give up
-their equal neighbours (the gate lines' C spread is 0.05 fF). Not fixed;
+together about 80 uW of the 83 uW seen. Two scratch runs bound it
+(iq_power at tt, nominal, on copies of build/layout/ramix_iq.merged.spice
+with C elements taken out, through scratch configurations in build/pw,
+not committed): without every wiring C on the four gate nets LO0 to LO270
+(43 elements: each net's 9.80 to 9.86 fF, of which 7.36 fF to VSS, mostly
+the shields on both sides of the core's 28.8 um lines, 1.33 fF to VDD, the
+rest to NY, IF and D), 1.0053 mW, +2.5 %; without those and the
+generator's inner nets (NY, X) too, 0.9803 mW, the schematic's figure. So
+the gate lines' wiring costs 59 uW and the generator's inner wiring 25 uW;
+within +5 % (1.0296 mW) the gate lines would have to lose about 60 % of
+their C. They are as long as the 12 um phase pitch of ramix_lo25 fanning
+into the quad's 2 um gate pitch makes them, each the same length (the
+inner two fold back) between VSS shields 0.3 um away: that is what holds
+the four gate lines' C within 0.05 fF (budget 0.5 fF) and their edges
+within 0.2 ps of their quarter-period positions. Unshielded or unfolded
+lines would trade that match for at most part of the 59 uW. Not fixed;
 listed in signoff/pending (iq_power_budget).
