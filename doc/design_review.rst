@@ -90,11 +90,17 @@ figure is schematic (the I/Q mode is not drawn).
        average cancels a product that flips with the blocker's phase);
        benches/blocker.sp; im2_dbc over 8 mismatch samples at tt and ss_hot
        in doc/crossings.md.
-     - Holds: gain_change_db >= 0 at every corner; im2_dbc -66.9 dBc
-       nominal at tt at -22 dBm (whole mixer extracted, its asymmetry;
-       doc/blocker_sweep.md, make blocker-sweep on b568aab; design-notes
-       16: the wiring C's P/N asymmetry, IFP-NB above all); over mismatch,
-       with the IIP2 it implies, in doc/crossings.md.
+     - Holds: gain_change_db >= 0 at every corner; im2_dbc -71.9 dBc
+       nominal at tt and -70.5 dBc at ff_cold at -22 dBm (whole mixer
+       extracted, its asymmetry; ``signoff sim signoff/ramix.toml blocker
+       --corner tt,ff_cold --samples 0`` on the layout of 791f9e5, where
+       NB's column is mirrored below the IF axis: IFP-NB 1.728 and IFN-NB
+       1.732 fF, against 1.728 and 0.139 fF and -66.9 and -64.8 dBc in
+       doc/blocker_sweep.md of b568aab); design-notes 16: what stays is the
+       drawn core's IF lines' P/N asymmetry (IF-VSS 2.26, IF-VDD 1.04, IF-D
+       0.81 fF), no limit applies; over mismatch -59.3 to -42.4 dBc at tt
+       and -64.6 to -40.5 dBc at ss_hot (IIP2 +20.4 and +18.5 dBm in the
+       worst samples), doc/crossings.md from ``make crossings`` on be6c6bd.
    * - DR-4 the model had nothing that compresses
      - A fitted I-V into an ideal commutator finds no 1 dB point, or one
        ~10 dB off: input_p1db and model_p1db_agreement fail.

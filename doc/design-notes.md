@@ -370,9 +370,38 @@ alone -68.0, to the LO nets alone -68.4, to D alone -66.3. So the IF
 nodes' asymmetry, NB's coupling above all, was there before; on 29e5a67
 the LO side's asymmetry (LOPI 1.1 fF more to VSS than LONI, 0.72 fF
 LOPI-LONI) partly cancelled it, and 8ca13f1 took that away (LOPI-VSS
-4.57 to 3.45 fF, LOPI-LONI 0.72 to 0.26 fF). Not fixed: no limit applies
-and mismatch sets the worst case; NB's wire in the top passing both IF
-nodes alike would take the largest term away.
+4.57 to 3.45 fF, LOPI-LONI 0.72 to 0.26 fF).
+
+Fixed in part, NB's term (791f9e5): the top's NB column (metal4, x 200.6
+to 201.6, from the core's north edge down to the IF axis) passed IFP's pin,
+line and CL array and nothing of IFN's. A stub on NB alone mirrors it below
+the axis (y 3.0 to 48.5, 1.5 um above the south VDD link), so it passes
+IFN's alike: IFP-NB 1.728 fF and IFN-NB 1.732 fF on the whole mixer
+extracted (`signoff extract signoff/mixer.toml ramix`; 1.728 and 0.139
+before). The nominal product, `signoff sim signoff/ramix.toml blocker
+--corner tt,ff_cold --samples 0` on that layout, at -22 dBm: -71.9 dBc at
+tt and -70.5 dBc at ff_cold (-66.9 and -64.8 before), short of the -74.0
+of 29e5a67 by 2.1 dB at tt; over mismatch at tt (`signoff sim
+signoff/ramix.toml blocker --corner tt`, 8 samples) -59.3 to -42.4 dBc,
+and on `make crossings` (be6c6bd, doc/crossings.md) -59.3 to -42.4 dBc at
+tt and -64.6 to -40.5 dBc at ss_hot (IIP2 +20.4 and +18.5 dBm in the worst
+samples; -58.6 to -42.5 and -64.9 to -40.4 before): the mismatch still sets
+the worst case, and the crossings' corner table moved by at most one in
+the last digit. What stays is inside the drawn
+core: its own extraction (`signoff extract signoff/core.toml ramix_core`)
+has IFP-VSS 45.20 against IFN-VSS 42.94 fF, IFP-VDD 182.86 against 181.79
+fF and IFP-D 2.23 against 1.42 fF, and the whole mixer's IF-node
+differences are the core's (2.26, 1.04 and 0.81 fF): the top adds none.
+The IF lines in core.py differ in length and route (IFP's jogs north at x
+145 to reach its CL array): drawing them as mirror images would take the
+rest of the IF nodes' term away (the scratch copies above gave -78.0 dBc
+with every IF-node Cw mirrored). Not done: no limit applies, and
+mismatch sets the worst case. `make im2-study` rerun (started on 791f9e5
+with the LEF writer's layout/ changes not yet committed; the study reads
+only ip/'s schematics, no wiring C, so the top does not reach it): the
+same figures, sample for sample, as on b568aab (-41.7 dBc with all
+mismatch, -45.1 with the IF loads' taken away, -43.8 with the LO chains',
+-106.1 with all four groups'; doc/crossings.md).
 
 Cause: Mgm's square law puts desired x blocker at 10 MHz on D; a
 balanced commutator with balanced loads keeps it common mode. A duty error
