@@ -62,12 +62,12 @@ def load(out, name):
     return lib, [c for c in lib.cells if c.name == name][0]
 
 
-def core_pins(cell):
-    """The core's pins as its GDS draws them: {name: (metal, box, label's
-    origin)}, each
-    label matched to the pin shape under it. The top takes every point where
-    it meets the core from here, so a change in core.py moves the top's
-    wires with it (or stops the build, below)."""
+def cell_pins(cell, need):
+    """A cell's pins as its GDS draws them: {name: (metal, box, label's
+    origin)}, each label matched to the pin shape under it. A top takes
+    every point where it meets a cell from here, so a change in the cell's
+    script moves the top's wires with it (or stops the build on a pin of
+    need that is missing)."""
     metal = {v: k for k, v in TXT.items()}
     boxes = [(k, tuple(snap(v) for xy in p.bounding_box() for v in xy))
              for p in cell.polygons for k, v in PIN.items()
@@ -80,12 +80,16 @@ def core_pins(cell):
                and b[1] <= y <= b[3]]
         if m and hit:
             pins[lb.text] = (m, hit[0], tuple(lb.origin))
-    need = {"RFIN", "SRC", "LOPI", "LONI", "IFP", "IFN", "VDD", "VSS",
-            "IBIAS", "NB"}
-    if not need <= set(pins):
-        raise SystemExit("layout: the core's GDS lacks the pins %s"
-                         % sorted(need - set(pins)))
+    if not set(need) <= set(pins):
+        raise SystemExit("layout: %s's GDS lacks the pins %s"
+                         % (cell.name, sorted(set(need) - set(pins))))
     return pins
+
+
+def core_pins(cell):
+    """ramix_core's pins (cell_pins)."""
+    return cell_pins(cell, ["RFIN", "SRC", "LOPI", "LONI", "IFP", "IFN",
+                            "VDD", "VSS", "IBIAS", "NB"])
 
 
 def build(out):

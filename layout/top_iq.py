@@ -45,6 +45,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from core import PIN, TXT, VS, VD, Drawing, snap  # noqa: E402
 from core_iq import IF_PIN_Y, LO_X, VDD_LINK, VSS_FOOT, XRIGHT  # noqa: E402
 from lef import RAMIX_IQ_PINS, write_lef  # noqa: E402
+from top import cell_pins, load  # noqa: E402
 
 OUT = sys.argv[1] if len(sys.argv) > 1 else "build/layout"
 HALF_TURN = 3.141592653589793
@@ -88,31 +89,6 @@ FOLLOWERS = (("xbip", "IFIP", "IFOUTIP", -1, 1), ("xbqp", "IFQP", "IFOUTQP", 1, 
 TRACK = {"IFQP": 2.1, "IFIP": 0.7, "IFIN": -0.7, "IFQN": -2.1}
 W = 0.3                     # the IF lines' width (metal2 and metal3)
 X_MARGIN = snap(XRIGHT + 0.6)   # the east margin's first lane (a shield)
-
-
-def load(out, name):
-    lib = gdstk.read_gds(os.path.join(out, name + ".gds"))
-    return lib, [c for c in lib.cells if c.name == name][0]
-
-
-def cell_pins(cell, need):
-    """A cell's pins as its GDS draws them: {name: (metal, box)}, each label
-    matched to the pin shape under it; the build stops on a missing one."""
-    metal = {v: k for k, v in TXT.items()}
-    boxes = [(k, tuple(snap(v) for xy in p.bounding_box() for v in xy))
-             for p in cell.polygons for k, v in PIN.items()
-             if (p.layer, p.datatype) == v]
-    pins = {}
-    for lb in cell.labels:
-        m = metal.get((lb.layer, lb.texttype))
-        x, y = lb.origin
-        hit = [b for k, b in boxes if k == m and b[0] <= x <= b[2] and b[1] <= y <= b[3]]
-        if m and hit:
-            pins[lb.text] = (m, hit[0])
-    if not set(need) <= set(pins):
-        raise SystemExit("layout: %s's GDS lacks the pins %s"
-                         % (cell.name, sorted(set(need) - set(pins))))
-    return pins
 
 
 def follower_frame(col, row):
@@ -274,7 +250,7 @@ def build(out):
 
     # --- the ports the core brings to the edge: labelled in the top cell ---------------
     for name in ("RFIN", "SRC", "IBIAS"):
-        m, b = core[name]
+        m, b = core[name][:2]
         d.label(m, name, (b[0] + b[2]) / 2, (b[1] + b[3]) / 2, b)
     return lib, paths, stubs
 
