@@ -10,8 +10,10 @@ switches in one row on one diffusion sharing D; the two IF load pairs sit
 east of the VDD trunk as a 2 x 2 block of CL arrays about one channel.
 
 Pins: the front end's (RFIN, SRC west; IBIAS, NB, VDD, VSS north); LO0,
-LO90, LO180, LO270 south at y = 0, LO_PITCH apart and centred on XS, so
-that the 25 % LO cell's phases sit under them; IFQP, IFIP (north of the
+LO90, LO180, LO270 at y = LO_Y inside the cell's south edge, under the
+quad, LO_PITCH apart and centred on XS, so that the 25 % LO cell's phases
+sit under them (the I/Q top places that cell in the free strip between
+Cex and the VSS trunk, under the quad); IFQP, IFIP (north of the
 channel's axis, north to south) and IFIN, IFQN (south of it, mirrored) on
 the east edge at IF_PIN_Y. For the I/Q top (layout/top_iq.py) besides the
 pins: VSS_FOOT (core.py's) and VDD_LINK. Units are um; x east, y north.
@@ -27,6 +29,7 @@ from cells import Dev, write  # noqa: E402
 from core import (CELLS, LAY, VD, VSS_FOOT, XS, Y0, YS,  # noqa: E402,F401
                   Drawing, contacts, front_end, generate, m1_boxes, mim_array,
                   snap)
+from lo25 import PITCH as LO25_PITCH  # noqa: E402
 
 OUT = sys.argv[1] if len(sys.argv) > 1 else "build/layout"
 
@@ -39,8 +42,13 @@ del QCELLS["rx_sw"]
 
 PHASES = ["LO0", "LO90", "LO180", "LO270"]      # switches west to east
 IFS = ["IFIP", "IFQP", "IFIN", "IFQN"]          # their IF nodes
-LO_PITCH = 12.0                                 # LO pins' pitch, centred on XS
+# LO pins: ramix_lo25's phase pitch (layout/lo25.py), centred on XS
+LO_PITCH = LO25_PITCH
 LO_X = [snap(XS + (k - 1.5) * LO_PITCH) for k in range(4)]
+# the gate lines (lo_lines): the outer phases' run sideways at LO_H0, the
+# inner ones' at LO_H1 and their return at LO_H1R, the pins' south ends at
+# LO_Y (the quad's gate pads at y = 13.69, its ring's south edge at 13.13)
+LO_H0, LO_H1, LO_H1R, LO_Y = 12.45, 10.25, 9.65, 9.05
 XRIGHT = 254.0                                  # the cell's east edge
 # where the I/Q top meets the core besides its pins: the foot of the VSS
 # trunk (metal3, as ramix_core's), and the south VDD link (metal4, y0 to y1,
@@ -70,12 +78,10 @@ CLY_N = tuple(snap(2 * AXIS - y) for y in reversed(CLY_S))
 XL_I, XL_Q, YL = 118.0, 128.5, 30.5
 
 
-def path_with_shields(d, layer, pts, w=0.3, off=0.6, ws=0.3):
-    """A wire along the points (Manhattan) with a shield either side (tied
-    to VSS by the caller), drawn as one flush-ended path of three."""
-    fp = gdstk.FlexPath(pts, [ws, w, ws], [-off, 0, off], joins="natural",
-                        ends="flush", layer=LAY[layer][0],
-                        datatype=LAY[layer][1])
+def path(d, layer, pts, w=0.3):
+    """A wire along the points (Manhattan), one flush-ended path."""
+    fp = gdstk.FlexPath(pts, w, joins="natural", ends="flush",
+                        layer=LAY[layer][0], datatype=LAY[layer][1])
     for poly in fp.to_polygons():
         pts_s = [(snap(x), snap(y)) for x, y in poly.points]
         d.top.add(gdstk.Polygon(pts_s, *LAY[layer]))
@@ -170,36 +176,31 @@ def quad(d, cell):
     return q, starts, risers, (xr0, xr1)
 
 
-def lo_lines(d, starts, ring_x):
-    """Each gate's line south to its pin at y = 0, metal2, 0.3 um wide, a
-    VSS shield 0.3 um wide either side at 0.6 um. Pins at LO_X; the outer
-    phases run 15.12 um sideways, the inner ones 5.04 um, so each inner line
-    turns back on itself (a U of 2 x 5.04 um) and the four have the same
-    length, layer, corners' kind and shields."""
+def lo_lines(d, starts):
+    """Each gate's line south to its pin at y = LO_Y, metal2, 0.3 um wide,
+    with no shield: on the same route, VSS shields 0.3 um away either side
+    took each line from 4.0 to 6.7 fF, and every fF on a gate line costs
+    about 1.3 uW at tt (design-notes 39). Pins at LO_X, under the quad;
+    the outer phases run sideways at LO_H0, 1.5 LO_PITCH less 2.88 um, the
+    inner ones at LO_H1 under them, past their pin and back at LO_H1R (a U),
+    so that the four have the same length, layer and kinds of corner and no
+    line crosses another. Neighbours (adjacent phases, whose edges cross)
+    run 1.92 um apart where they leave the quad and 2.2 um apart where an
+    outer line passes over an inner one's U."""
     y_p = starts[0][1]
-    h0, h1 = 6.6, 5.4          # outer and inner phases' runs; U's return
-    h1r = h1 - 2.4
     for k, (xs, _) in enumerate(starts):
         sgn = -1 if k < 2 else 1
         xp = LO_X[k]
         if k in (0, 3):
-            pts = [(xs, y_p), (xs, h0), (xp, h0), (xp, 0.0)]
+            pts = [(xs, y_p), (xs, LO_H0), (xp, LO_H0), (xp, LO_Y)]
         else:
             xu = snap(xp + sgn * (abs(starts[0][0] - LO_X[0]) - abs(xs - xp)) / 2)
-            pts = [(xs, y_p), (xs, h1), (xu, h1), (xu, h1r), (xp, h1r),
-                   (xp, 0.0)]
-        path_with_shields(d, "m2", pts)
+            pts = [(xs, y_p), (xs, LO_H1), (xu, LO_H1), (xu, LO_H1R),
+                   (xp, LO_H1R), (xp, LO_Y)]
+        path(d, "m2", pts)
         name = PHASES[k]
-        d.label("m2", name, xp, 0.5, (xp - 0.15, 0.0, xp + 0.15, 1.0))
-    # the shields' tie: a metal1 VSS rail along the south edge, via1 under
-    # each shield, joined to the quad's ring rails by a strap either side
-    xa, xb = LO_X[0] - 0.75, LO_X[-1] + 0.75
-    d.rect("m1", xa, 0.4, xb, 0.9)
-    for xp in LO_X:
-        for s in (-0.6, 0.6):
-            d.cuts("via1", xp + s - 0.15, 0.4, xp + s + 0.15, 0.9)
-    for x0 in (ring_x[0], snap(2 * XS - ring_x[0] - 0.5)):
-        d.rect("m1", x0, 0.4, x0 + 0.5, YS - 1.16)
+        d.label("m2", name, xp, LO_Y + 0.25,
+                (xp - 0.15, LO_Y, xp + 0.15, LO_Y + 0.5))
 
 
 def bundle_track(j, x_w):
@@ -376,7 +377,7 @@ def build(cells):
 
     def switches(d):
         q, starts, risers, ring_x = quad(d, C["rq_quad"])
-        lo_lines(d, starts, ring_x)
+        lo_lines(d, starts)
         held["ys"] = if_bundle(d, risers, ring_x)
 
     front_end(d, C, switches, lambda d, cx: if_loads_iq(d, C, cx, held["ys"]))

@@ -23,10 +23,16 @@ neighbours in a row sharing one ring side (lobuf.py's way).
 - A and B leave the phase south on metal2. B's line rises over the pair's
   west finger to its south pad and on to xpb's south pad; A's rises west of
   the nfets to xpa's south pad, and a metal1 track between the rows takes
-  it to the pair's north pad. NY: a metal2 riser from the pair's east stripe
-  to a metal2 bar over xpa's and xpb's drains, and a second metal1 track
-  between the rows to the inverter's gates. Y: a metal2 line from the
-  inverter's two drains straight to the north edge.
+  it to the pair's north pad. NY: a metal2 riser from the north end of the
+  pair's east stripe to a metal2 bar over xpa's and xpb's drains, and a
+  second metal1 track between the rows to a metal1 column just west of the
+  inverter's gate pads. Y: a via1 at the inner end of each of the
+  inverter's drain stripes, joined by short metal2 stubs between the rows;
+  the pfet's drain stripe carries Y to a via1 at its north end, and the
+  output line (metal2) rises from there to the north edge. Y's metal2 so
+  runs along neither the inverter's fingers nor its gate pads (NY): Y and
+  NY swing in opposite phase, each charged from VDD, so C between them
+  costs four times its value in supply current (design-notes 39).
 
 The row (ramix_lo25): VSS and VDD straps (metal1) across the whole row to
 its west and east edges; under the VSS strap the input region: four metal3
@@ -39,12 +45,14 @@ edge) spans the region too, the four alike. So each bench phase sees the
 same wire on its A input and on its B input in all four phases.
 
 No dummy phase at the ends: a phase is closed in itself (its own rings and
-nwell), the nearest geometry of a neighbouring phase lies more than 5 um
-beyond its rings, and the straps, shields and buses run on past both end
-phases, so an end phase's devices and wires see what an inner one's see
-(the extracted C of the four outputs and the four NAND outputs agree, see
-doc/design-notes.md, "Drawing the 25 % LO generator"). Units are um; x
-east, y north.
+nwell), neighbouring phases' pfet cells are 1.37 um apart (PITCH 8.2 um,
+the nwell spacing 1.27 um: the pitch sets the gate lines' length,
+design-notes 39), and the straps, shields and buses run on past both end
+phases, so an end phase's devices and wires see nearly what an inner one's
+see: the extracted C of the four outputs agree within 22 aF (the east
+end's), of the four NAND outputs within 4 aF (doc/design-notes.md,
+"Drawing the 25 % LO generator" and note 39). Units are um; x east, y
+north.
 """
 import os
 import sys
@@ -57,17 +65,18 @@ from cells import Dev, Drawing, generate, snap, write  # noqa: E402
 OUT = sys.argv[1] if len(sys.argv) > 1 else "build/layout"
 N = "sky130_fd_pr__nfet_01v8"
 P = "sky130_fd_pr__pfet_01v8"
-# Sizes are the schematic's (ip/ramix_lo25.spice); the generator's w is per
-# finger. The pair's two fingers keep separate gates (the kit contacts the
+# Sizes are the schematic's (ip/ramix_lo25.spice, where their reasons
+# stand); the generator's w is per finger. The pair's two fingers keep separate gates (the kit contacts the
 # west finger south and the east one north, with no bar between them). The
 # west device of a shared ring side draws no contacts on it (grc 0).
 CELLS = {
-    "l25_nab": N + " w 2 l 0.15 nf 2 viagb 100 viagl 80 grc 0",   # xnb, xna
+    "l25_nab": N + " w 2.4 l 0.15 nf 2 viagb 100 viagl 80 grc 0",  # xnb, xna 2.4/0.15
     "l25_ni": N + " w 2 l 0.15 nf 1 viagb 100 viagl 80 viagr 80",  # xni 2/0.15
-    "l25_pa": P + " w 2 l 0.15 nf 2 viagt 100 viagl 80 grc 0",     # xpa, xpb 4/0.15
-    "l25_pi": P + " w 2.5 l 0.15 nf 2 viagt 100 viagl 80 viagr 80",  # xpi 5/0.15
+    "l25_pa": P + " w 2.25 l 0.15 nf 2 viagt 100 viagl 80 grc 0",  # xpa, xpb 4.5/0.15
+    "l25_pi": P + " w 2.1 l 0.15 nf 2 viagt 100 viagl 80 viagr 80",  # xpi 4.2/0.15
 }
-PITCH = 12.0          # the quad's gate pitch in the I/Q core
+PITCH = 8.2           # phase pitch, the I/Q core's LO pins' (layout/core_iq.py):
+                      # the phase's 6.83 um and the nwell spacing (1.27 um)
 PHASES = [("LO0", "LOIP", "LOQN"), ("LO90", "LOQP", "LOIP"),
           ("LO180", "LOIN", "LOQP"), ("LO270", "LOQN", "LOIN")]
 BUSES = ["LOIP", "LOQP", "LOIN", "LOQN"]    # north to south
@@ -92,8 +101,8 @@ def phase_cell(lib, cells):
     pa, pb, pi = Dev(cells["l25_pa"]), Dev(cells["l25_pa"]), Dev(cells["l25_pi"])
 
     # --- placement (frame: pair at xs, nfets' centre y = 0) -----------------
-    # the output line rises between the inverter's two drains: nfet drain at
-    # xi + 0.22, pfet drain at xpi; x = 0 is set on it below
+    # the output line rises from the inverter pfet's drain stripe; x = 0 is
+    # set on it below
     xs = 0.0
     xi = snap(xs + nab.ring_li[2] - 0.17 - ni.ring_li[0])
     xpa = snap(xs - (pa.ring_li[2] - 0.17 - pb.ring_li[0]))
@@ -105,8 +114,9 @@ def phase_cell(lib, cells):
     yg_ny = snap(yg_a + 0.55)         # NY's metal1 track, to the inverter
     yp_i = snap(yg_ny + 0.45 - pi.ring_li[1])   # xpi's ring 0.45 over it
     yp = snap(yp_i + pi.ring_li[3] - pa.ring_li[3])   # ring tops aligned
-    # the frame's x origin: the output line, centred on the inverter's drains
-    x0 = snap((xi + ni.sx(1) + xpi + pi.sx(1)) / 2)
+    # the frame's x origin: the output line, on the inverter pfet's drain
+    # stripe
+    x0 = snap(xpi + pi.sx(1))
     xs, xi, xpa, xpb, xpi = (snap(v - x0) for v in (xs, xi, xpa, xpb, xpi))
 
     nab.place(d, xs, yn)
@@ -167,27 +177,46 @@ def phase_cell(lib, cells):
 
     # --- NY: the pair's east stripe, xpa's and xpb's drains, the inverter's
     # gates -----------------------------------------------------------------------
+    # the riser from a via1 at the stripe's north end, not its middle
     x_ny = xs + nab.sx(2)
-    d.via1_pad(x_ny, yn)
+    y_ny = snap(yn + nab.stripes[2][3] - 0.175)
+    d.via1_pad(x_ny, y_ny)
     y_bar = snap(yp - 0.5)
     for dev, x in ((pa, xpa), (pb, xpb)):
         d.via1_pad(x + dev.sx(1), y_bar)
     d.rect("m2", xpa + pa.sx(1) - 0.145, y_bar - 0.175, x_ny + 0.145,
            y_bar + 0.175)
-    d.rect("m2", x_ny - 0.145, yn, x_ny + 0.145, y_bar)
+    d.rect("m2", x_ny - 0.145, y_ny - 0.175, x_ny + 0.145, y_bar)
     d.via1_pad(x_ny, yg_ny)
     pad_ni = at(xi, yn, ni.top_pads[0])
     pad_pi = at(xpi, yp_i, pi.bot_pads[0])
-    d.rect("m1", min(pad_ni[0], pad_pi[0]), pad_ni[1],
-           max(pad_ni[2], pad_pi[2]), pad_pi[3])     # the inverter's gates
-    d.rect("m1", x_ny - 0.145, yg_ny - 0.145, pad_ni[0], yg_ny + 0.145)
+    # the inverter's gate pads joined by a metal1 column 0.225 um west of
+    # them, away from Y's stubs (each pad as Dev.place grows it: the minimum
+    # area, away from the diffusion)
+    xc = snap(pad_ni[0] - 0.225)
+    d.rect("m1", xc - 0.15, pad_ni[1], xc + 0.15, pad_pi[3])
+    d.rect("m1", xc - 0.15, pad_ni[1], pad_ni[2], pad_ni[1] + 0.3)
+    d.rect("m1", xc - 0.15, pad_pi[3] - 0.3, pad_pi[2], pad_pi[3])
+    d.rect("m1", x_ny - 0.145, yg_ny - 0.145, xc, yg_ny + 0.145)
 
-    # --- Y: the inverter's two drains, straight north --------------------------
-    xd_n, xd_p = xi + ni.sx(1), xpi + pi.sx(1)
-    d.via1_pad(xd_n, yn)
-    d.via1_pad(xd_p, yp_i)
-    d.rect("m2", min(xd_n, xd_p) - 0.145, yn - 0.175, max(xd_n, xd_p) + 0.145,
-           y_north)
+    # --- Y: a via1 at the inner end of each of the inverter's drain stripes,
+    # a short metal2 stub from each to a jog between the rows; the pfet's
+    # drain stripe (metal1) carries Y to a via1 at its north end, and the
+    # output line (metal2) leaves from there straight north
+    sn = at(xi, yn, ni.stripes[1])             # the nfet's drain stripe
+    sp = at(xpi, yp_i, pi.stripes[1])          # the pfet's drain stripe
+    yv = snap((yg_a + yg_ny) / 2)               # the jog, between the rows
+    w2 = 0.07                                  # the stubs: 0.14 um
+    xvs = []
+    for st, yvia in ((sn, snap(sn[3] - 0.175)), (sp, snap(sp[1] + 0.175))):
+        xv = snap((st[0] + st[2]) / 2)
+        xvs.append(xv)
+        d.via1_pad(xv, yvia)
+        d.rect("m2", xv - w2, min(yvia, yv), xv + w2, max(yvia, yv))
+    d.rect("m2", min(xvs) - w2, yv - w2, max(xvs) + w2, yv + w2)
+    yt = snap(sp[3] - 0.175)
+    d.via1_pad(0.0, yt)
+    d.rect("m2", -0.145, yt, 0.145, y_north)
 
     # the rails lie under the row's straps, which the row draws whole
     return c, x_a, x_b, y_south, y_north, (xpa + pa.bbox[0], xpi + pi.bbox[2])
@@ -209,7 +238,9 @@ def build(cells):
     axes = [snap(MARGIN + PITCH * k) for k in range(len(PHASES))]
     xw, xe = 0.0, snap(axes[-1] + MARGIN)
     ytop = snap(y0 + y_n)
-    assert cx0 > -MARGIN + 0.3 and cx1 < PITCH - MARGIN, "a phase overflows its pitch"
+    assert cx0 > -MARGIN + 0.3 and cx1 < MARGIN - 0.3, "a phase overflows the row"
+    # neighbouring phases' pfet cells (nwell) at least the nwell spacing apart
+    assert PITCH - (cx1 - cx0) >= 1.27, "a phase overflows its pitch"
 
     for x in axes:
         top.add(gdstk.Reference(ph, (x, y0)))

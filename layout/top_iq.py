@@ -8,12 +8,14 @@ lo25.py and ifbuf.py) and places them as references, as the architecture's
 "The I/Q mixer drawn" section asks:
 
 - the core at the origin, in its own frame (RFIN and SRC west; LO0, LO90,
-  LO180 and LO270 south at LO_PITCH; the four IF lines leaving east in one
-  channel at IF_PIN_Y; VDD, VSS, IBIAS and NB north);
-- ramix_lo25 under the quad, its four outputs on the core's LO pins' axes:
-  each output rises straight north to its pin, the same short line for all
-  four (GAP_LO); the four bench phases enter at the south edge, VSS and VDD
-  reach its straps from both ends;
+  LO180 and LO270 under the quad at LO_PITCH, y = LO_Y; the four IF lines
+  leaving east in one channel at IF_PIN_Y; VDD, VSS, IBIAS and NB north);
+- ramix_lo25 under the quad, its upper part inside the core's frame in the
+  strip that nothing of the core uses (between Cex and the VSS trunk, under
+  the quad), so that the gate lines are short (design-notes 39); its four
+  outputs on the core's LO pins' axes: each output rises straight north to
+  its pin, the same short line for all four (GAP_LO); the four bench phases
+  enter at the south edge, VSS and VDD reach its straps from both ends;
 - the four IF followers in the core's empty north-east corner, as two
   mirrored pairs: the P followers in the upper row, the N followers in the
   lower row mirrored about the block's horizontal axis (Y_C), the I pair in
@@ -43,7 +45,8 @@ import gdstk
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from core import PIN, TXT, VS, VD, Drawing, snap  # noqa: E402
-from core_iq import IF_PIN_Y, LO_X, VDD_LINK, VSS_FOOT, XRIGHT  # noqa: E402
+from core_iq import IF_PIN_Y, LO_X, LO_Y, VDD_LINK, VSS_FOOT, XRIGHT  # noqa: E402
+from lo25 import MARGIN as LO25_MARGIN, PITCH as LO25_PITCH  # noqa: E402
 from lef import RAMIX_IQ_PINS, write_lef  # noqa: E402
 
 OUT = sys.argv[1] if len(sys.argv) > 1 else "build/layout"
@@ -51,24 +54,20 @@ HALF_TURN = 3.141592653589793
 YTOP = 142.0
 
 # --- the 25 % LO generator ---------------------------------------------------
-# ramix_lo25 is 50 x 19.12 um, its outputs (metal2, 0.33 um) on axes at
-# x = 7, 19, 31, 43 of its frame at the north edge, the pitch of the core's
-# LO pins: placed with its axes on LO_X, its north edge GAP_LO under the
-# core. GAP_LO leaves room for a metal3 and a metal4 line between the two,
-# which a rewiring of the outputs would need (LO_MAP).
-LO25_AXES = (7.0, 19.0, 31.0, 43.0)
-LO25_H = 19.12
+# ramix_lo25 is LO25_W um wide, its outputs (metal2, 0.33 um) on axes at
+# x = 7, 15.2, 23.4, 31.6 of its frame (MARGIN + k PITCH of lo25.py) at the
+# north edge, the pitch of the core's LO pins: placed with its axes on
+# LO_X, its north edge GAP_LO under the core's LO pins (y = LO_Y, inside
+# the core's frame, under the quad; its height and straps are read from its
+# GDS, build()). GAP_LO leaves room for a metal3 and a metal4 line between
+# the two, which a rewiring of the outputs would need (LO_MAP).
+LO25_AXES = tuple(LO25_MARGIN + k * LO25_PITCH for k in range(4))
+LO25_W = 2 * LO25_MARGIN + 3 * LO25_PITCH
 GAP_LO = 3.0
 XL = snap(LO_X[0] - LO25_AXES[0])
-YL = snap(-GAP_LO - LO25_H)
 # which core LO pin each generator output drives: the schematic's wiring,
 # LO0 to LO0 and so on (ip/ramix_iq.spice, xcore's ports)
 LO_MAP = {"LO0": "LO0", "LO90": "LO90", "LO180": "LO180", "LO270": "LO270"}
-# the generator's straps in its frame (metal1): VSS and VDD, each across the
-# whole row
-LO25_VSS = (8.40, 9.20)
-LO25_VDD = (18.32, 19.12)
-YBOT = snap(YL - 1.0)       # south edge: the VSS strap under the generator
 
 # --- the IF followers -----------------------------------------------------------
 # ramix_ifbuf: -8.52 to 8.52 x -0.3 to 10.22 um in its frame; IN (9.285) and
@@ -210,6 +209,13 @@ def build(out):
             r.set_gds_property(61, name)
         top.add(r)
 
+    # the generator's frame: its north edge GAP_LO under the core's LO pins,
+    # the top's south edge (a VSS strap) 1 um under it; its VSS and VDD
+    # straps (metal1, each across the whole row) as its GDS draws them
+    YL = snap(LO_Y - GAP_LO - cells["ramix_lo25"].bounding_box()[1][1])
+    YBOT = snap(YL - 1.0)
+    LO25_VSS, LO25_VDD = ((lo[n][1][1], lo[n][1][3]) for n in ("VSS", "VDD"))
+
     # --- cells ------------------------------------------------------------------
     ref("ramix_iq_core", 0.0, 0.0, name="xcore")
     ref("ramix_lo25", XL, YL, name="xlo")
@@ -244,7 +250,7 @@ def build(out):
     # the generator's VSS strap, from both ends: metal1 out past the cell,
     # metal3 down to the strap
     ya, yb = snap(YL + LO25_VSS[0]), snap(YL + LO25_VSS[1])
-    for xa, xb in ((XL - 2.7, XL), (XL + 50.0, XL + 52.7)):
+    for xa, xb in ((XL - 2.7, XL), (XL + LO25_W, XL + LO25_W + 2.7)):
         d.rect("m1", xa, ya, xb, yb)
         xv = xa if xa < XL else xb - 1.5
         d.stack("m1", "m3", xv, ya, xv + 1.5, yb)
@@ -258,7 +264,7 @@ def build(out):
     # the generator's VDD strap, from both ends: metal1 out past the cell,
     # up to a metal4 bus over the strap that reaches the trunk
     ya, yb = snap(YL + LO25_VDD[0]), snap(YL + LO25_VDD[1])
-    for xa, xb in ((XL - 3.7, XL), (XL + 50.0, XL + 53.7)):
+    for xa, xb in ((XL - 3.7, XL), (XL + LO25_W, XL + LO25_W + 3.7)):
         d.rect("m1", xa, ya, xb, yb)
         xv = xa if xa < XL else xb - 1.5
         d.stack("m1", "m4", xv, ya, xv + 1.5, yb)
@@ -287,8 +293,8 @@ def lo_wires(d, core):
     (the second), crosses to the pin's axis and rises on metal3 to the pin
     (via2 onto it): two exchanged outputs cross on different metals, and
     neither via stack lands on the other's metal3 rise."""
-    y0 = snap(-GAP_LO)
-    levels = iter(((snap(-2.3), "m3"), (snap(-1.3), "m4")))
+    y0 = snap(LO_Y - GAP_LO)
+    levels = iter(((snap(LO_Y - 2.3), "m3"), (snap(LO_Y - 1.3), "m4")))
     names = ("LO0", "LO90", "LO180", "LO270")
     for k, src in enumerate(names):
         dst = LO_MAP[src]
@@ -305,8 +311,8 @@ def lo_wires(d, core):
         d.rect(layer, min(xj, xd) - 0.25, y - 0.15, max(xj, xd) + 0.25, y + 0.15)
         if layer != "m3":
             d.stack("m3", layer, xd - 0.25, y - 0.25, xd + 0.25, y + 0.25)
-        d.rect("m3", xd - 0.15, y, xd + 0.15, 0.75)
-        d.cuts("via2", xd - 0.2, 0.35, xd + 0.2, 0.75)
+        d.rect("m3", xd - 0.15, y, xd + 0.15, LO_Y + 0.75)
+        d.cuts("via2", xd - 0.2, LO_Y + 0.35, xd + 0.2, LO_Y + 0.75)
 
 
 def if_line(d, pts, stub):

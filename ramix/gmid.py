@@ -418,7 +418,7 @@ def size():
               f"{IQ * 1e6:g} uA, IF node {IF_DROP} V under vdd: D = {d:.3f} V (vgs = {vgs:.3f} V)")
 
 
-LO25_LOAD = 30e-15    # F, a phase's output: quad gate, 10 fF wire, own drains (ip/ramix_lo25.spice)
+LO25_LOAD = 25e-15    # F, a phase's output: quad gate, own drains, ~ 5 fF of drawn wire (design-notes 39)
 
 
 def lo25():
