@@ -179,8 +179,9 @@ def quad(d, cell):
 def lo_lines(d, starts):
     """Each gate's line south to its pin at y = LO_Y, metal2, 0.3 um wide,
     with no shield: on the same route, VSS shields 0.3 um away either side
-    took each line from 4.0 to 6.7 fF, and every fF on a gate line costs
-    about 1.3 uW at tt (design-notes 39). Pins at LO_X, under the quad;
+    took each line from 4.0 to 6.7 fF, and every fF switched on a gate line
+    costs 1.27 uW at tt (C V^2 f), more between lines whose edges cross
+    (design-notes 39). Pins at LO_X, under the quad;
     the outer phases run sideways at LO_H0, 1.5 LO_PITCH less 2.88 um, the
     inner ones at LO_H1 under them, past their pin and back at LO_H1R (a U),
     so that the four have the same length, layer and kinds of corner and no
