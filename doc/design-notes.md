@@ -1517,3 +1517,189 @@ the four gate lines' C within 0.05 fF (budget 0.5 fF) and their edges
 within 0.2 ps of their quarter-period positions. Unshielded or unfolded
 lines would trade that match for at most part of the 59 uW. Not fixed;
 listed in signoff/pending (iq_power_budget).
+
+## 39. The drawn I/Q mixer's quiescent power: three attempts on the LO path's wire C
+
+Note 38's budget (architecture, "The I/Q mixer drawn": quiescent power of
+the drawn I/Q mixer extracted at tt within the schematic's figure + 5 %)
+stood missed by 3.5 points. Three design attempts took it from +8.5 % to
++6.0 %; it stays missed. Every figure below is nominal at tt unless a
+corner is named, from `make layout iq-netlist` on the layout state named,
+then `signoff sim signoff/ramix_iq.toml iq_power --corner tt --samples 0
+-j 1` (the I/Q mixer extracted, fingers merged), the same with
+`--schematic` (the transistor schematics, no wire), `signoff sim
+signoff/ramix_iq.toml lo25 --corner tt,ss_cold,ss_hot,ff_cold --samples 0`
+(the 25 % pulses at the switch gates, extracted) and `python -m
+studies.net_caps build/layout/extracted/ramix_iq.spice` (each net's
+wiring C, Magic's extraction). "Before" is e580eb1 as it stands, run again
+on this machine (note 38's figures; its gap at ss_hot reads -2.49 ps here).
+
+What the C costs: 1 fF switched once an LO period at 1.8 V and 393 MHz
+takes 1.27 uW. C between two nodes that swing in opposite phase, each
+charged from VDD, costs four times its value: Y (a phase's output, the
+gate line) against NY (its NAND's output) is such a pair. Two adjacent
+gate lines (LO0 and LO90: one falls as the other rises) cost three times,
+NY against the opening input A twice.
+
+| Step | LO0, LO90, LO180, LO270 (fF) | Spread | NY (fF) | Extracted (mW) | Schematic (mW) | Over schematic |
+|---|---|---|---|---|---|---|
+| before (e580eb1) | 9.857, 9.803, 9.802, 9.841 | 0.055 | 5.28 | 1.0640 | 0.98055 | +8.51 % |
+| 1. lines unshielded, generator under the quad | 5.883, 5.667, 5.671, 5.899 | 0.232 | 5.28 | 1.0435 | 0.98055 | +6.42 % |
+| 2. Y and NY off each other in the phase | 5.386, 5.142, 5.145, 5.394 | 0.252 | 5.30 | 1.0397 | 0.98055 | +6.03 % |
+| 3. sizes for the lighter load, pitch 8.2 (060c760) | 5.113, 4.873, 4.875, 5.120 | 0.246 | 5.41 | 1.0407 | 0.98197 | +5.98 % |
+
+The 25 % pulses (lo25 bench): the worst adjacent-pulse gap at each corner
+(one pulse's fall less the next one's rise through mid-swing, +: overlap;
+budget 0 to 10 ps), the worst I pulses' mean width less the Q pulses'
+(budget 1 ps), the worst rising edge against its quarter-period position
+(budget 2 ps), the slowest 10-90 % rise and fall:
+
+| Step | Gap tt, ss_cold, ss_hot, ff_cold (ps) | I less Q (ps) | Edge position (ps) | Rise, fall (ps) |
+|---|---|---|---|---|
+| before | +4.29, +8.57, -2.49, +7.82 | 0.18 | 0.18 | 80.6, 60.4 |
+| 1 | +5.02, **+10.65**, -2.43, +8.57 | 0.88 | 0.74 | 69.9, 51.2 |
+| 2 | +5.08, **+10.90**, -2.40, +8.59 | 0.62 | 0.61 | 68.1, 49.7 |
+| 3 | +4.35, +9.45, -1.94, +7.27 | 0.68 | 0.69 | 72.4, 47.2 |
+
+1. layout/core_iq.py, layout/top_iq.py, layout/lo25.py (the layout of
+   060c760 with LO_H0, LO_H1, LO_H1R, LO_Y = 12.0, 10.4, 9.2, 8.4, lo25's
+   PITCH 9.0 and its phase, sizes and routes as before). The gate lines
+   lose their VSS shields: on the old route a scratch build without them
+   gave 3.88 to 4.08 fF a line in the core alone against 6.66 to 6.71 (the
+   shields 0.3 um away either side over 28.8 um). And they lose half their
+   length: ramix_lo25 moves from under the core into the core's own
+   frame, in the strip between Cex and the VSS trunk under the quad that
+   nothing of the core uses (x 33 to 97, y 0 to 13), its outputs 3 um
+   under the LO pins, now at y = 8.4 under the quad; its phase pitch falls
+   from 12 to 9 um, so the outer lines run 10.62 um sideways, not 15.12
+   (the inner ones fold back as before to the same length). A line is
+   15.9 um from the quad to its pin (28.8 before) plus the 3.3 um link.
+   Power -20.5 uW. But the lighter gate load opens the pulses earlier
+   than it closes them, most at ss_cold, where the inverter's pfet is the
+   weakest: the gap there went over the 10 ps window. And the lines, no
+   longer shielded, couple to their neighbours: LO0-LO90 0.346 fF and
+   LO90-LO180 0.201 fF against 0.109 before, while LO270-LO0 (adjacent in
+   time, not in place) stays near 0, so the pulses' widths differ by up to
+   0.88 ps (I wider than Q; the width asymmetry follows LO0-LO90 +
+   LO180-LO270 - LO90-LO180 - LO270-LO0, in fF).
+2. layout/lo25.py, the phase (PITCH 9.0, sizes as before, lines at
+   LO_H0, LO_H1, LO_H1R, LO_Y = 12.4, 10.0, 9.2, 8.4). Magic on a scratch
+   copy of one phase with Y's metal2 taken away put 0.37 of Y-NY's
+   0.53 fF on that metal2: it ran over the inverter's drains along both
+   pfet fingers and the nfet's (NY), over its gate pads and beside the
+   metal1 column that joined them. Now each drain has a via1 at its inner
+   end, short 0.14 um metal2 stubs join them between the rows, the pfet's
+   drain stripe carries Y to a via1 at its north end, and the output
+   leaves from there; the inverter's gate pads are joined 0.225 um west of
+   them. Y-NY 0.53 to 0.37 fF, Y inside the generator 2.82 to 2.34 fF. The
+   outer lines' run sideways 2.4 um over the inner lines' U (1.6 before):
+   LO0-LO90 0.275 fF. Power -3.8 uW; the gap at ss_cold still over 10 ps.
+3. ip/ramix_lo25.spice and layout/lo25.py (060c760): the stack 2.4 um a
+   device (was 2), the NAND pfets 4.5 um (was 4), the inverter's pfet
+   4.2 um (was 5), each in the kit's 2 to 3 um finger bin; the phase pitch
+   8.2 um (the phase's 6.83 um and the nwell spacing of 1.27 um), lines at
+   12.45, 10.25, 9.65, 9.05 (14.06 um a line); NY's riser from a via1 at
+   the north end of the stack's drain stripe, not its middle (NY 5.51 to
+   5.37 fF in a scratch extraction of the generator alone). Scratch sizing
+   trials on the layout of attempt 2 (finger widths of the stack, the
+   inverter's nfet, the NAND pfets, the inverter's pfet; gap at tt,
+   ss_cold, ss_hot, ff_cold; power extracted where run):
+
+   | Trial | Widths (um) | Gap (ps) | Power (mW) |
+   |---|---|---|---|
+   | attempt 2 | 2, 2, 2, 2.5 | +5.08, +10.90, -2.40, +8.59 | 1.0397 |
+   | inverter pfet 4 um | 2, 2, 2, 2 | -1.57, +2.35, -10.17, +3.59 | |
+   | stack 2.5 | 2.5, 2, 2, 2.5 | +16.72, +27.65, +16.10, +17.27 | |
+   | stack 2.5, inverter pfet 4 | 2.5, 2, 2, 2 | +10.59, +18.77, +8.01, +12.23 | |
+   | stack 2.5, inverter pfet 4, its nfet 2.5 | 2.5, 2.5, 2, 2 | +4.86, +11.57, -1.18, +7.88 | |
+   | stack 2.5, inverter pfet 4, NAND pfets 5 | 2.5, 2, 2.5, 2 | -0.44, +3.25, -7.42, +3.77 | |
+   | stack 3, NAND pfets 6, inverter pfet 4.5 | 3, 2, 3, 2.25 | +4.06, +8.31, -1.69, +6.41 | 1.0643 (0.99952 schematic, +6.48 %) |
+   | stack 2.75, NAND pfets 5.5, inverter pfet 4.5 | 2.75, 2, 2.75, 2.25 | +3.74, +8.06, -2.38, +6.46 | |
+   | stack 3 alone | 3, 2, 2, 2.5 | | 1.0567 |
+   | NAND pfets 6 alone | 2, 2, 3, 2.5 | | 1.0519 |
+   | stack 2.38, NAND pfets 4.5, inverter pfet 4.26 | 2.375, 2, 2.25, 2.125 | +4.31, +9.43, -2.09, +7.26 | 1.0423 (0.98203, +6.14 %) |
+   | stack 2.5, NAND pfets 4.75, inverter pfet 4.26 | 2.5, 2, 2.375, 2.125 | +4.15, +9.02, -2.10, +7.00 | 1.0461 |
+
+   Each width moves every corner, the stack most at ss_hot (+0.5 um:
+   +18.3 ps there, +8.6 at ff_cold), the NAND pfets and the inverter's
+   pfet the other way; a stronger stack narrows the spread over the
+   corners most, a stronger NAND pfet pulls every corner back with little
+   change to it. Bigger devices cost supply current of their own (the
+   stack at 3 um +17 uW, the NAND pfets at 6 um +12 uW): current through
+   both halves of the NAND during the bench's 100 ps input edges, which
+   the schematic draws too (the trial with the stack at 3 um: +19 uW on
+   the schematic). So the kept sizes are the smallest found that keep
+   every corner inside 0 to 10 ps but ss_hot, and ss_hot better than
+   before. The generator rounds widths to 0.01 um (2.375 drawn as 2.38:
+   LVS matched within its 1 %); the kept widths are on that grid. The
+   budget's reference moves with them: the schematic draws 0.98197 mW.
+
+Kept: attempt 3, which alone holds the other budgets. On 060c760:
+`signoff run signoff/iq_mixer.toml -j 3` SIGNOFF PASS (DRC KLayout and
+Magic, LVS, pex, LEF, the fault iq_nb_branch_open caught by LVS; image
+rejection, unmerged extraction, 69.34, 78.65, 71.47, 66.64 dB at tt,
+ss_cold, ss_hot, ff_cold, against 73.8, 70.6, 70.9, 71.4 in
+doc/iq_budgets.md); area 260 x 156.07 um = 40,578 um2 (42,931 before:
+the generator's upper part now lies inside the core's frame). `signoff
+sim signoff/ramix_iq.toml irr --corner tt --samples 0` 69.13 dB on the
+merged netlist (73.79 before), phase error -0.0095 degrees, gain ratio
+0.0010 dB. The IF lines keep their spread (IFIP 300.332, IFQP 300.385,
+IFIN 300.214, IFQN 300.308 fF: 0.171 fF). ramix_core's GDS is unmoved:
+`studies/gds_xor.py` of e580eb1's build against this one, "xor: empty on
+every layer", and the two files equal byte for byte. The planted faults'
+patches apply without fuzz (iq_q_swapped's context and
+iq_nb_branch_open's line numbers follow the moved generator); on a patched
+copy iq_q_swapped builds and matches LVS (`make layout iq-netlist`) and
+`signoff sim signoff/ramix_iq.toml irr --corner tt --samples 0` there
+reads -69.64 dB, the image selected. The generator's nearest device is
+10.7 um from Cex's plate, its VDD strap's end 5.5 um; its four
+outputs agree within 22 aF, its four NY within 4 aF, in a scratch
+extraction of ramix_lo25 alone (neighbouring phases 1.37 um apart), so no
+dummy phase.
+
+What is left, from bounding runs on 060c760 (copies of
+build/layout/ramix_iq.merged.spice with C elements taken out, through
+scratch copies of signoff/ramix_iq.toml, not committed): without every C
+element on LO0 to LO270 (44), 1.0088 mW (-31.9 uW; -58.7 before);
+without those on NY and X of the four phases (45), 1.0065 mW (-34.2 uW);
+without both (82), 0.98086 mW, the schematic's figure within 1.1 uW. The
+5 % allows 49.1 uW; 58.7 uW remain. Much of it is the kit devices' own
+geometry, which Magic extracts as wiring C and no route removes (Magic on
+the generated cells alone): the NAND pfets' drain stripes between their
+source stripes, 0.69 fF each on NY; the stack's NY-X stripes 0.37 fF; the
+inverter's gates over field, 0.37 fF each device; the inverter pfet's
+drain stripe, 0.65 fF on Y, its nfet's 0.33 fF. Of the gate net's 5.1 fF,
+about 2.2 fF are inside the generator (1.4 fF of it the devices'), 1.2 fF
+at the quad's end (the switches' gate to IF and D, the gate bar, the pads'
+metal1) and 1.7 fF the line and its 3.3 um link; of NY's 5.4 fF about
+2.2 fF are routes. Tried and not kept: Y's drains joined by a metal1
+column beside the gate pads (Y-NY 0.57 fF, its column 0.14 um from NY's);
+NY's riser on metal3 (NY +0.02 fF: 0.18 fF less to B, 0.31 fF more to
+VSS); the inverter's gate column 0.3 um west of its pads, not 0.225 (NY
++0.04 fF for -0.006 fF of Y-NY); Y's stubs taken east over the nfet's
+ring (Y-NY -0.07 fF, Y's C to VSS and VDD +0.13 fF).
+Further cuts would come from a phase drawn anew round a shorter NY, from
+taking the 3 um link out (which the planted iq_q_swapped routes its
+exchanged phases through), and from the quad's metal1 strip over its gate
+pads, each a few uW.
+
+Failures on the way:
+- layout/lo25.py's check that a phase fits its pitch (cx1 < PITCH -
+  MARGIN) stopped the build at 8.2 um though the phases clear each other;
+  it now checks the row's edges and the nwell spacing between phases.
+- DRC (signoff run signoff/iq_mixer.toml --only drc): 8 KLayout m1.2 and
+  24 Magic met1.2 markers, the new gate column's joins to the inverter's
+  pads drawn at the kit's pad size, leaving a 0.095 um notch beside the
+  pads that Dev.place grows to the minimum area; fix: the joins cover the
+  grown pads. Attempt 2's figures are from the fixed layout (identical to
+  the notched one's).
+- top_iq.py took the generator's height (19.12 um) and straps as
+  constants: a resized pfet changed them and LVS found the gate lines
+  open; they are now read from ramix_lo25's GDS.
+- tests/faults/iq_q_swapped.patch applied to the new top_iq.py only with
+  fuzz (its context held the generator's old placement); its hunk is
+  regenerated on the same LO_MAP line with the new context.
+
+signoff/pending: iq_power_budget rewritten with these figures (missed,
+three recorded attempts); iq_pulse_gap with attempt 3's gaps (ss_hot
+-1.94 ps, better than -2.49).
