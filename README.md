@@ -196,11 +196,12 @@ the same geometry as ramix_core's (one drawing function; a KLayout XOR of
 ramix_core's GDS before and after the change is empty, design-notes 34),
 the quad in one diffusion under the replica (IFIP, IFQP, IFIN, IFQN
 switches west to east, a dummy finger at each end), its four gate lines of
-one length, each between VSS shields, down to the LO pins at a 12 um pitch,
-and its four IF lines in one shielded bundle to a channel between the I
-and Q load pairs (design-notes 35); ramix_lo25 under the quad
-(doc/lo25_layout.png: one phase drawn once and placed four times, the
-bench phases on buses of one length), each output straight up to its pin;
+one length (14.1 um, unshielded: design-notes 39) down to the LO pins at an
+8.2 um pitch, and its four IF lines in one shielded bundle to a channel
+between the I and Q load pairs (design-notes 35); ramix_lo25 under the quad,
+inside the core's frame (doc/lo25_layout.png: one phase drawn once and
+placed four times, the bench phases on buses of one length), each output
+straight up to its pin;
 the four followers in the core's north-east corner as two mirrored pairs
 (P over N, I beside Q), the IF lines led to them up the east margin
 between VSS shields, each line's lane dealt for the least spread and the
