@@ -11,14 +11,14 @@ the I and Q pulses' widths and positions (architecture, "The I/Q mixer drawn").
 
 | LO error | Image rejection (dB) | Q/I gain ratio (dB) | Phase error (degrees) |
 |---|---|---|---|
-| Q phases 0 ps late (skew) | 73.8 | +0.003 | -0.01 |
-| Q phases 7 ps late (skew) | 41.6 | -0.141 | -0.04 |
-| Q phases 21 ps late (skew) | 31.7 | -0.450 | -0.06 |
-| Q phases' duty 48 % | 30.4 | +0.538 | -0.06 |
-| Q phases' duty 49 % | 36.2 | +0.281 | -0.02 |
-| Q phases' duty 50 % | 73.8 | +0.003 | -0.01 |
+| Q phases 0 ps late (skew) | 69.1 | +0.001 | -0.01 |
+| Q phases 7 ps late (skew) | 43.0 | -0.117 | -0.03 |
+| Q phases 21 ps late (skew) | 33.4 | -0.370 | -0.05 |
+| Q phases' duty 48 % | 30.3 | +0.547 | -0.08 |
+| Q phases' duty 49 % | 35.1 | +0.313 | -0.03 |
+| Q phases' duty 50 % | 69.1 | +0.001 | -0.01 |
 
 Runs:
 
-- `build/iq_budgets/skew`: `signoff sim signoff/ramix_iq.toml iq_skew --corner tt --samples 0 --at tskq_ps=0,7,21 --out build/iq_budgets/skew -j 3`, started 2026-12-25 10:45 UTC on commit 5134cb8 with local changes, exit 0.
-- `build/iq_budgets/duty`: `signoff sim signoff/ramix_iq.toml iq_skew --corner tt --samples 0 --at dutyq_pct=50,49,48 --out build/iq_budgets/duty -j 3`, started 2026-12-25 10:46 UTC on commit 5134cb8 with local changes, exit 0.
+- `build/iq_budgets/skew`: `signoff sim signoff/ramix_iq.toml iq_skew --corner tt --samples 0 --at tskq_ps=0,7,21 --out build/iq_budgets/skew -j 3`, started 2026-12-25 13:01 UTC on commit 666b24b, exit 0.
+- `build/iq_budgets/duty`: `signoff sim signoff/ramix_iq.toml iq_skew --corner tt --samples 0 --at dutyq_pct=50,49,48 --out build/iq_budgets/duty -j 3`, started 2026-12-25 13:02 UTC on commit 666b24b, exit 0.
