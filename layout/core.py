@@ -202,6 +202,12 @@ YTOP, XRIGHT = 142.0, 199.0
 # from the VDD trunk east to x1) that feeds the IF arrays' top plates
 VSS_FOOT = Y0 - 2.35
 VDD_LINK = (0.5, 1.5, 196.0)
+# the IF loads' axis: the two CL arrays (if_loads) are mirror images about
+# it, and so are the IF lines where they enter them
+AXIS_CL = 49.75
+# the IF lines' risers, either side of the RL pack's axis: 6 um puts them
+# 1.4 um outside its ring and IFN's 6.7 um west of the VDD trunk
+RISER = 6.0
 ROLE = ["dummy"] + ["mgm"] * 10 + ["replica"] + ["mgm"] * 10 + ["dummy"]
 
 
@@ -259,15 +265,20 @@ def switch_pair(d, cell):
     the shared D: D IFP D IFN D IFN D IFP D, so the fingers run P P N N N N P P,
     mirrored about the centre D stripe (the RF axis): both switches see the
     same gradient and the same D. LO gates leave south, D arrives from the
-    north, the IF nodes leave east."""
+    north, the IF nodes leave east, as mirror images about y = YS: the
+    blocker's second-order product rests on IFP and IFN seeing the same
+    wiring C, to D and to each LO line alike (design-notes 16)."""
     d.place(cell, XS, YS)
     role = ["D", "P", "D", "N", "D", "N", "D", "P", "D"]  # stripes
-    band = {"D": 0.725, "P": 0.025, "N": -0.675}
+    # metal2 bars: D in the middle, IFP 0.7 um north and IFN 0.7 um south,
+    # both IF bars over the same three D stripes (XS +- 1.6), so each
+    # faces D alike
+    band = {"D": 0.0, "P": 0.7, "N": -0.7}
     for k, r in enumerate(role):
         d.via1_pad(XS - 1.92 + 0.48 * k, YS + band[r])
-    d.rect("m2", XS - 2.1, YS + 0.55, XS + 2.1, YS + 0.9)      # D
-    d.rect("m2", XS - 1.6, YS - 0.15, XS + 1.6, YS + 0.2)      # IFP
-    d.rect("m2", XS - 0.65, YS - 0.85, XS + 0.65, YS - 0.5)    # IFN
+    d.rect("m2", XS - 2.1, YS - 0.175, XS + 2.1, YS + 0.175)   # D
+    d.rect("m2", XS - 1.6, YS + 0.525, XS + 1.6, YS + 0.875)   # IFP
+    d.rect("m2", XS - 1.6, YS - 0.875, XS + 1.6, YS - 0.525)   # IFN
     # gates: the kit contacts the odd fingers north (pads f1 f3 f5 f7) and
     # the even ones south (f0 f2 f4 f6). A poly bar over a pad row joins
     # neighbouring fingers of one phase, so each phase is wired from one side
@@ -293,25 +304,36 @@ def switch_pair(d, cell):
     xn = XS + 0.795
     d.rect("m1", xn - 0.145, YS + 1.16, xn + 0.145, YS + 2.6)
     d.via1_pad(xn, YS + 2.425)
-    d.rect("m2", xn - 0.145, YS + 2.25, XS + 3.3, YS + 2.6)    # LONI, north
-    d.rect("m2", XS + 3.0, 0.0, XS + 3.3, YS + 2.6)            # LONI to pin
+    # LONI's line crosses both IF lines on its way south (metal2 under
+    # their metal3); LOPI's stub (metal2, the same width, dead-ended 0.3 um
+    # past IFP's line) crosses both alike, so each IF node couples to LOPI
+    # as the other couples to LONI. LONI runs down at XS + 4.3, 1.2 um east
+    # of the stub (their C costs LO power twice) and 1.4 um west of the IF
+    # risers, and jogs west to its pin at the south edge.
+    d.rect("m2", xn - 0.145, YS + 2.25, XS + 4.6, YS + 2.6)    # LONI, north
+    d.rect("m2", XS + 4.3, 1.0, XS + 4.6, YS + 2.6)            # LONI down,
+    d.rect("m2", XS + 3.0, 1.0, XS + 4.6, 1.3)                 # west to
+    d.rect("m2", XS + 3.0, 0.0, XS + 3.3, 1.3)                 # its pin
     d.rect("m1", XS - 3.3, YS - 2.6, XS + 1.345, YS - 2.3)     # LOPI, south
+    d.via1_pad(XS + 1.2, YS - 2.45)                            # LOPI's stub
+    d.rect("m2", XS + 1.055, YS - 2.625, XS + 3.145, YS - 2.275)
+    d.rect("m2", XS + 2.855, YS - 2.625, XS + 3.145, YS + 1.2)
     d.rect("m1", XS - 3.3, 0.0, XS - 3.0, YS - 2.3)            # LOPI to pin
     d.label("m1", "LOPI", XS - 3.15, 0.5, (XS - 3.3, 0.0, XS - 3.0, 1.0))
     d.label("m2", "LONI", XS + 3.15, 0.5, (XS + 3.0, 0.0, XS + 3.3, 1.0))
-    # D from the row's D line, straight down the replica column
-    d.rect("m3", XS - 0.6, YS + 0.55, XS + 0.6, Y0 - 0.25)
+    # D from the row's D line, straight down the replica column over
+    # IFP's bar to the middle one; a stub on as far past IFN's bar
+    d.rect("m3", XS - 0.6, YS - 1.1, XS + 0.6, Y0 - 0.25)
     for x in (XS - 0.3, XS + 0.3):
-        d.cuts("via2", x - 0.1, YS + 0.625, x + 0.1, YS + 0.825, margin=(0, 0))
+        d.cuts("via2", x - 0.1, YS - 0.1, x + 0.1, YS + 0.1, margin=(0, 0))
     d.label("m3", "D", XS, YS + 5.0)
-    # IF nodes out east on metal3
-    d.rect("m3", XS - 1.6, YS - 0.15, XS + 4.6, YS + 0.2)
-    for x in (XS - 0.72, XS + 0.72):
-        d.cuts("via2", x - 0.1, YS - 0.075, x + 0.1, YS + 0.125, margin=(0, 0))
-    d.rect("m3", XS + 4.0, YS - 0.15, XS + 4.6, YS + 3.0)
-    d.rect("m3", XS - 0.65, YS - 0.85, XS + 6.1, YS - 0.5)
-    d.cuts("via2", XS - 0.1, YS - 0.775, XS + 0.1, YS - 0.575, margin=(0, 0))
-    d.rect("m3", XS + 5.5, YS - 3.6, XS + 6.1, YS - 0.5)
+    # IF nodes out east on metal3 (via2 east of D's column), mirror images
+    # about y = YS, up and down to the IF lines at XS + 6 (if_loads)
+    for s in (1, -1):
+        yb = YS + s * 0.7
+        d.rect("m3", XS + 0.95, yb - 0.175, XS + 6.6, yb + 0.175)
+        d.cuts("via2", XS + 1.1, yb - 0.1, XS + 1.3, yb + 0.1, margin=(0, 0))
+        d.rect("m3", XS + 6.0, yb, XS + 6.6, YS + s * 3.0)
     # ring (VSS) up to the row's bottom ring on metal3
     d.rect("m1", XS - 2.75, YS - 0.3, XS - 2.315, YS + 0.3)
     d.stack("m1", "m3", XS - 2.75, YS - 0.3, XS - 2.315, YS + 0.3)
@@ -515,21 +537,36 @@ def if_loads(d, C, cx):
             d.rect("m1", xl + xo, yl + c[1], xl + c[0 if xo > 0 else 2], yl + c[3])
     d.rect("m1", xl + ends[5][0], yl + ends[5][3] - 0.1,      # RLp, RLn tops
            xl + ends[6][2], yl + ring[3])
-    d.rect("m1", xl + 4.035, yl - 0.6, xl + 5.0, yl + 0.6)
-    d.cuts("via1", xl + 4.4, yl - 0.6, xl + 5.0, yl + 0.6)
-    d.rect("m2", xl + 4.4, yl - 0.6, VD[1], yl + 0.6)
+    # VDD to the pack's ring on metal2 at its middle, east to the VDD trunk
+    # and as far west past IFP's riser: each riser crosses one such bar
+    for s in (1, -1):
+        d.rect("m1", xl + s * 4.035, yl - 0.6, xl + s * 5.0, yl + 0.6)
+        d.cuts("via1", xl + s * 4.4, yl - 0.6, xl + s * 5.0, yl + 0.6)
+    d.rect("m2", xl - 2 * RISER - 1.0, yl - 0.6, VD[1], yl + 0.6)
     d.stack("m2", "m4", VD[0], yl - 0.6, VD[1], yl + 0.6)
-    # IFP: RLp's bottom, then CL_P; IFN: RLn's bottom, then CL_N
-    yp, yn = (YS + 2.4, YS + 3.0), (YS - 3.6, YS - 3.0)
-    d.rect("m3", XS + 4.0, yp[0], 145.6, yp[1])
-    d.rect("m3", XS + 5.5, yn[0], 148.5, yn[1])
-    d.rect("m3", 145.0, yp[0], 145.6, 62.6)
-    d.rect("m3", 145.0, 62.0, 148.5, 62.6)
-    for c, (y0, y1) in ((ends[1], yp), (ends[2], yn)):
-        x0, x1 = xl + c[0], xl + c[2]
-        d.cuts("via1", x0, yl + c[1], x1, yl + c[3])
-        d.rect("m2", x0, y0, x1, yl + c[3])
-        d.stack("m2", "m3", x0, y0, x1, y1)
+    # The IF lines, drawn so that each IF node has the same length of
+    # metal3 and the same neighbours (design-notes 16): from the switch
+    # pair east (IFP at y 17.4 to 18, IFN its mirror about YS), north in
+    # two risers mirrored about the RL pack's axis (x = xl, RISER either
+    # side), east again into the CL arrays as mirror images about their
+    # axis (AXIS_CL). IFP turns north first and ends 3 um north of that
+    # axis, IFN 3 um south: both rise 35.65 um, and what one line runs
+    # east in the north the other runs in the south. Both cross the VDD
+    # trunk alike; neither passes the other's array. Each resistor's
+    # bottom end reaches its riser on metal2 (the two links mirrored about
+    # x = xl, each over a dummy's end).
+    yp, yn = (YS + 2.4, YS + 3.0), (YS - 3.0, YS - 2.4)
+    ap = (AXIS_CL + 2.7, AXIS_CL + 3.3)
+    an = (2 * AXIS_CL - ap[1], 2 * AXIS_CL - ap[0])
+    for (y0, y1), xr, (ya, yb), c in ((yp, xl - RISER - 0.3, ap, ends[1]),
+                                      (yn, xl + RISER - 0.3, an, ends[2])):
+        d.rect("m3", XS + 6.0, y0, xr + 0.6, y1)      # east from the pair
+        d.rect("m3", xr, min(y0, ya), xr + 0.6, max(y1, yb))   # the riser
+        d.rect("m3", xr, ya, 148.5, yb)               # east into the array
+        d.cuts("via1", xl + c[0], yl + c[1], xl + c[2], yl + c[3])
+        yc = yl + (c[1] + c[3]) / 2
+        d.rect("m2", min(xr, xl + c[0]), yc - 0.5, max(xr + 0.6, xl + c[2]), yc + 0.5)
+        d.stack("m2", "m3", xr, yc - 0.5, xr + 0.6, yc + 0.5)
     clx = (160.0, 184.96)
     for cy, fill, side in (((14.0, 37.5), (148.12, 2.85, 196.84, 48.65), -1),
                            ((62.0, 85.5), (148.12, 50.85, 196.84, 96.65), 1)):
