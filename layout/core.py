@@ -544,17 +544,18 @@ def if_loads(d, C, cx):
         d.cuts("via1", xl + s * 4.4, yl - 0.6, xl + s * 5.0, yl + 0.6)
     d.rect("m2", xl - 2 * RISER - 1.0, yl - 0.6, VD[1], yl + 0.6)
     d.stack("m2", "m4", VD[0], yl - 0.6, VD[1], yl + 0.6)
-    # The IF lines, drawn so that each IF node has the same length of
-    # metal3 and the same neighbours (design-notes 16): from the switch
-    # pair east (IFP at y 17.4 to 18, IFN its mirror about YS), north in
-    # two risers mirrored about the RL pack's axis (x = xl, RISER either
-    # side), east again into the CL arrays as mirror images about their
-    # axis (AXIS_CL). IFP turns north first and ends 3 um north of that
-    # axis, IFN 3 um south: both rise 35.65 um, and what one line runs
-    # east in the north the other runs in the south. Both cross the VDD
-    # trunk alike; neither passes the other's array. Each resistor's
-    # bottom end reaches its riser on metal2 (the two links mirrored about
-    # x = xl, each over a dummy's end).
+    # The IF lines, drawn so that the two IF nodes have the same
+    # neighbours and the same length of metal3 within 0.6 um (about
+    # 0.03 fF; design-notes 16): from the switch pair east (IFP at y 17.4
+    # to 18, IFN its mirror about YS), north in two risers mirrored about
+    # the RL pack's axis (x = xl, RISER either side), east again into the
+    # CL arrays as mirror images about their axis (AXIS_CL). IFP turns
+    # north first and ends 3 um north of that axis, IFN 3 um south: they
+    # rise 35.65 and 35.05 um, and what one line runs east in the north
+    # the other runs in the south. Both cross the VDD trunk alike; neither
+    # passes the other's array. Each resistor's bottom end reaches its
+    # riser on metal2 (the two links mirrored about x = xl, each over a
+    # dummy's end).
     yp, yn = (YS + 2.4, YS + 3.0), (YS - 3.0, YS - 2.4)
     ap = (AXIS_CL + 2.7, AXIS_CL + 3.3)
     an = (2 * AXIS_CL - ap[1], 2 * AXIS_CL - ap[0])
