@@ -403,6 +403,112 @@ same figures, sample for sample, as on b568aab (-41.7 dBc with all
 mismatch, -45.1 with the IF loads' taken away, -43.8 with the LO chains',
 -106.1 with all four groups'; doc/crossings.md).
 
+Which IF-node asymmetry, on e580eb1's layout (the NB stub in place): the
+scratch method again. The whole mixer's flat extraction (`signoff extract
+signoff/mixer.toml ramix` after `make layout`) has IFP 2.26 fF more than
+IFN to VSS (47.31 against 45.04), 1.04 fF more to VDD, 0.81 fF more to D,
+and to the LO lines IFP-LOPI 0.198 against IFN-LONI 0.287 fF and IFP-LONI
+0.159 against IFN-LOPI 0.046 fF. Copies of it with chosen Cw elements
+averaged with their P/N mirror image, each through a scratch configuration
+(the locked limits, ramix from the copy by the netlist key, the blocker
+bench; not committed), `signoff sim SCRATCH blocker --corner tt --samples
+0`, whole mixer extracted, -22 dBm (dBc):
+
+| Mirrored | im2_dbc |
+|---|---|
+| nothing (the copy as extracted) | -71.9, as the sign-off's own run |
+| IF nodes to VSS | -74.1 |
+| IF nodes to VDD | -72.9 |
+| IF nodes to VSS and VDD | -75.2 |
+| IF nodes to VSS, VDD and D | -73.3 |
+| IF nodes to D | -71.0 |
+| IF nodes to LOPI and LONI | -74.4 |
+| IF nodes to NB, SRC, G and the followers' outputs | -72.1 |
+| every IF-node Cw | -78.1 |
+| every Cw | -104.6 |
+
+So two terms of about the same weight set the -71.9: IFP's extra C to
+VSS (and to VDD), which is IFP's line being 46 um longer (the jog north
+at x 145 beside the VDD trunk), and the IF nodes' C to the LO lines; D's
+asymmetry partly cancels the rest (mirrored alone it costs 0.9 dB).
+
+Fixed, the drawn fix (1b8ed44, layout/core.py; front_end() untouched:
+build/layout/ramix_iq_core.gds and ramix_iq.gds equal to e580eb1's byte
+for byte, and `$PYTHON_EXE studies/gds_xor.py` on ramix_iq_core empty on
+every layer). What was drawn, in the order tried:
+
+- The IF lines (if_loads): from the switch pair east at y 17.4 to 18 (IFP)
+  and its mirror about the pair's axis y = YS (IFN), north in two risers
+  mirrored about the RL pack's axis (x = 128 -+ 6), east into the CL arrays
+  at 3 um either side of their axis (y = 49.75): the two lines carry the
+  same metal3 within 0.6 um, both cross the VDD trunk alike, neither runs
+  beside the other's array. RLp and RLn reach their risers by mirrored
+  metal2 links, and the pack's VDD bar (metal2, y 30) runs on west past
+  IFP's riser as it runs east past IFN's. In the switch pair the D bar lies
+  between the IF bars (IFP 0.7 um north, IFN 0.7 um south, both over the
+  same three D stripes) and D's metal3 column gets a stub as far past IFN's
+  bar as it passes IFP's; the IF exits are mirror images about y = YS.
+  Whole mixer extracted, IFP less IFN: VSS -0.30, VDD -0.04, D +0.31 fF;
+  `signoff sim signoff/ramix.toml blocker --samples 0` at tt and at
+  ff_cold: -74.7 and -71.6 dBc. Scratch copies of it (as above, tt): every
+  IF-node Cw mirrored -80.9, their C to the LO lines alone -82.7, to VSS
+  alone -74.5: now the LO coupling led (IFP-LOPI 0.188 against IFN-LONI
+  0.324, IFP-LONI 0.197 against IFN-LOPI 0.069 fF). Its cause: LONI's
+  metal2 runs south to its pin under both IF exits, LOPI's under neither.
+- Failed: LONI's crossing moved to metal1 (0.17 um) with a VSS metal2
+  shield over it, and the IF risers of the pair 1 um further east. The IF
+  nodes' C to the LO lines matched within 0.05 fF, but LONI's C to VSS
+  rose by 0.47 fF (3.22 to 3.70: metal1 lies nearer the substrate, and
+  the shield), and the product rose to -70.6 dBc at tt (scratch copy as
+  extracted; every IF-node Cw mirrored -71.3): the LO lines' own
+  imbalance moves the LO edges. Fix: both dropped; LOPI crosses too,
+  below.
+- Kept: a LOPI stub (metal2, as wide as LONI's line, from LOPI's south
+  line via f6's pad) up across both IF exits, dead-ended 0.3 um past IFP's;
+  LONI's line moved east to XS + 4.3 (1.2 um from the stub, jogging west
+  to its pin at the south edge) and the IF risers of the pair to XS + 6.
+  A first cut (the stub fed along LOPI's metal1 line, LONI at XS + 3.9,
+  the risers at XS + 5) gave -79.2 and -76.9 dBc at tt and ff_cold
+  (scratch copies as extracted); fed on metal2, as kept:
+
+`signoff sim signoff/ramix.toml blocker --corner tt,ff_cold --samples 0 -j
+2` on 1b8ed44's layout (`make layout`, 2026-12-25), whole mixer extracted,
+at -22 dBm: -81.2 dBc at tt and -78.9 dBc at ff_cold (-71.9 and -70.5
+before); gain_change_db 0.115 and 0.148 dB. The aim of -74 dBc at tt is
+met. Its extraction, IFP against IFN: VSS 47.59 against 47.85, VDD 185.06 against
+185.10, D 2.19 against 1.91 fF; IFP-LOPI 0.254 against IFN-LONI 0.291,
+IFP-LONI 0.171 against IFN-LOPI 0.162 fF; on the core's own extraction
+IFP's total wiring C 234.24 and IFN's 234.21 fF (235.75 and 231.54
+before). Scratch copies of it (tt): every IF-node Cw mirrored -81.0, every
+Cw but the IF nodes' -101.2, LOPI's and LONI's own Cw (to VSS, VDD, D,
+their buffers) alone -95.0: what is left is the LO lines' own imbalance,
+LOPI 3.68 against LONI 3.25 fF to VSS (the stub) and LONI 0.36 against
+LOPI 0.26 fF to D; the LO buffers' inputs and the followers' outputs
+(LON 0.20 fF more to VSS than LOP, IFOUTN 0.29 more than IFOUTP, both in
+the top) move it by 1 dB or less (-80.3, -81.4 mirrored).
+
+The rest of the design on that layout: `signoff run signoff/core.toml`
+SIGNOFF PASS (DRC, LVS, pex, lock, core_s11 -10.643 dB worst at ss_cold as
+before, the fault replica_gate_on_g caught); ramix_core.wiring_fF 1633.0
+fF (1628.5 before): by net, IFN +2.67 fF (it now runs as far as IFP),
+IFP -1.51, LOPI +0.70 (the stub), LONI +0.17, D +0.50, VDD +2.0 (the
+pack's VDD bar west past IFP's riser), VSS +4.5. `signoff run
+signoff/mixer.toml` SIGNOFF PASS (DRC, LVS, LEF, mixer_gain 18.42 dB worst
+at ss_hot, nb_branch_open caught); ramix.wiring_fF 1755.2 fF (1750.7 by
+the same sum on e580eb1's extraction). `signoff sim signoff/ramix.toml
+downconv --corner tt --samples 0`: 20.044 dB, as before. Through the
+scratch route, nominal: lo_leak at tt -115.2 dBm at the RF port (-116.9
+before; the row's limit -55 dBm over mismatch), lobuf at ss_cold LOPI's
+edges 79.6 / 77.2 ps and LONI's 78.8 / 76.6 ps (rise / fall; 77.3 / 75.9
+and 78.2 / 76.6 before), the phases' skew -0.53 / -0.60 ps (+0.57 / +0.62
+before). The planted faults' patches apply with `patch -p1` (offsets
+only); source_resistor's patched core and top build, and the patched
+mixer passes DRC and LVS and extracts (scratch configuration). Over
+mismatch at tt (`signoff sim signoff/ramix.toml blocker --corner tt -j 3`,
+8 samples, same layout): -59.9 to -42.3 dBc (-59.3 to -42.4 before): the
+mismatch still sets the worst case, 39 dB over the nominal figure;
+doc/crossings.md was not rerun.
+
 Cause: Mgm's square law puts desired x blocker at 10 MHz on D; a
 balanced commutator with balanced loads keeps it common mode. A duty error
 of the LO (the two buffer chains' threshold mismatch moves their edges, and
