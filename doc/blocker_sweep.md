@@ -7,20 +7,20 @@ level, the change of the desired gain (magnitude, averaged over
 blocker phases 0 and 180 degrees) at the IF output and at the
 core's IF nodes. Design review DR-2 aims at <= 0.5 dB at -22 dBm.
 
-Runs: `make blocker-sweep` (`signoff sim signoff/ramix.toml blocker`, corners ff_cold, tt, pblk = -28, -25, -22 dBm), 6 runs, the last finished 2026-12-25 06:56 UTC; record written on commit f15d126 (worktree with uncommitted changes).
+Runs: `make blocker-sweep` (`signoff sim signoff/ramix.toml blocker`, corners ff_cold, tt, pblk = -28, -25, -22 dBm), 6 runs, the last finished 2026-12-25 13:52 UTC; record written on commit 917429c (worktree clean).
 
 ## ff_cold
 
 | blocker (dBm) | change at IF output (dB) | at IF nodes (dB) | IM2 (dBc) |
 |---|---|---|---|
-| -28 | 0.045 | 0.009 | -71.3 |
-| -25 | 0.084 | 0.023 | -67.7 |
-| -22 | 0.147 | 0.061 | -64.8 |
+| -28 | 0.045 | 0.009 | -84.2 |
+| -25 | 0.084 | 0.023 | -80.5 |
+| -22 | 0.148 | 0.061 | -78.9 |
 
 ## tt
 
 | blocker (dBm) | change at IF output (dB) | at IF nodes (dB) | IM2 (dBc) |
 |---|---|---|---|
-| -28 | 0.035 | 0.001 | -72.6 |
-| -25 | 0.066 | 0.004 | -68.8 |
-| -22 | 0.115 | 0.023 | -66.9 |
+| -28 | 0.035 | 0.000 | -81.5 |
+| -25 | 0.066 | 0.004 | -81.8 |
+| -22 | 0.115 | 0.023 | -81.2 |
