@@ -39,11 +39,13 @@ that name runs of c7ea6a5 and e45bcca); since, the iq run simulates the
 I/Q mixer extracted from its layout (signoff's extraction with its parallel
 fingers merged, design-notes 37), and "iq_mixer run" is ``signoff run
 signoff/iq_mixer.toml`` (its DRC, LVS, LEF and image rejection on the
-unmerged extraction). "Drawn iq run" below is the whole iq run of
-2026-12-25 11:05 UTC on the drawn I/Q mixer (layout of commit ebc7bbe,
-SIGNOFF PASS, 11 of 11 rows, iq_q_swapped caught) and "drawn iq_mixer run"
-that of iq_mixer.toml of 11:23 UTC on the same layout (SIGNOFF PASS,
-iq_nb_branch_open caught). DR-22 to DR-26 are those of the fourth round
+unmerged extraction). "Drawn iq run" below is CI's whole iq run on a
+clean clone of 6e7c95f (report of 2026-12-25 13:58 UTC; ramix_lo25 under
+the quad, design-notes 39; SIGNOFF PASS, 11 of 11 rows, iq_q_swapped
+caught) and "drawn iq_mixer run" that of iq_mixer.toml in the same CI run
+(13:39 UTC; SIGNOFF PASS, iq_nb_branch_open caught); "first drawn iq run"
+is the whole iq run of 2026-12-25 11:05 UTC on the layout of ebc7bbe,
+before design-notes 39. DR-22 to DR-26 are those of the fourth round
 (2026-12-25); they belong to the power-down pin (EN), not built yet.
 
 .. list-table::
@@ -100,17 +102,19 @@ iq_nb_branch_open caught). DR-22 to DR-26 are those of the fourth round
        average cancels a product that flips with the blocker's phase);
        benches/blocker.sp; im2_dbc over 8 mismatch samples at tt and ss_hot
        in doc/crossings.md.
-     - Holds: gain_change_db >= 0 at every corner; im2_dbc -71.9 dBc
-       nominal at tt and -70.5 dBc at ff_cold at -22 dBm (whole mixer
-       extracted, its asymmetry; ``signoff sim signoff/ramix.toml blocker
-       --corner tt,ff_cold --samples 0`` on the layout of 791f9e5, where
-       NB's column is mirrored below the IF axis: IFP-NB 1.728 and IFN-NB
-       1.732 fF, against 1.728 and 0.139 fF and -66.9 and -64.8 dBc in
-       doc/blocker_sweep.md of b568aab); design-notes 16: what stays is the
-       drawn core's IF lines' P/N asymmetry (IF-VSS 2.26, IF-VDD 1.04, IF-D
-       0.81 fF), no limit applies; over mismatch -59.3 to -42.4 dBc at tt
-       and -64.6 to -40.5 dBc at ss_hot (IIP2 +20.4 and +18.5 dBm in the
-       worst samples), doc/crossings.md from ``make crossings`` on be6c6bd.
+     - Holds: gain_change_db >= 0 at every corner; im2_dbc -81.2 dBc
+       nominal at tt and -78.9 dBc at ff_cold at -22 dBm (whole mixer
+       extracted; ``make blocker-sweep`` on 6e7c95f, doc/blocker_sweep.md),
+       with NB's column mirrored below the IF axis (IFP-NB 1.728, IFN-NB
+       1.732 fF; -66.9 and -64.8 dBc before it, -71.9 and -70.5 after it)
+       and the core's IF lines drawn as mirror images with a LOPI stub
+       crossing both IF exits as LONI does (design-notes 16: the IF nodes'
+       C to VSS and to the LO lines set the -71.9 dBc); no limit applies;
+       over mismatch -59.9 to -42.3 dBc at tt (``signoff sim
+       signoff/ramix.toml blocker --corner tt``, 8 samples, on that layout);
+       -59.3 to -42.4 dBc at tt and -64.6 to -40.5 dBc at ss_hot (IIP2
+       +20.4 and +18.5 dBm in the worst samples) in doc/crossings.md from
+       ``make crossings`` on be6c6bd, before the IF lines were mirrored.
    * - DR-4 the model had nothing that compresses
      - A fitted I-V into an ideal commutator finds no 1 dB point, or one
        ~10 dB off: input_p1db and model_p1db_agreement fail.
@@ -145,8 +149,10 @@ iq_nb_branch_open caught). DR-22 to DR-26 are those of the fourth round
      - At -15 dBm the IF nodes drop by r IQ RL/2 plus the IF swing, under
        the followers' VGS,SF + VDSsat,sink; a 40 uA sink caps each output.
      - medium
-     - None for the line: meeting it costs RL down to ~1.5 kohm, 3 dB of
-       gain and noise in a receiver with no LNA ahead (design-notes 10).
+     - None for the line: meeting it costs RL down to ~1.2 kohm, about
+       5 dB of gain and noise in a receiver with no LNA ahead
+       (design-notes 10: RL at ~1.5 kohm, tried on the whole mixer
+       extracted, still misses at ss_cold by 0.09 V for 2.0 dB of gain).
        The compression it stands for is measured directly.
      - benches/class_ab.sp at -15 dBm: if_min_v, if_line_v, if_margin_v,
        vds_margin_gm_min_v, VDSsat from the deck's own DC sweep of nominal
@@ -158,7 +164,8 @@ iq_nb_branch_open caught). DR-22 to DR-26 are those of the fourth round
        ``make p1db`` on b998340, doc/p1db.md): holds. The IF-minimum line is **missed**: margin -0.27 V
        at ss_cold, -0.14 V at ss_hot, -0.09 V at tt, +0.05 V at ff_cold
        (extracted; ``signoff sim`` of class_ab at each corner, Cex 28.14 um,
-       design-notes 22), listed (signoff/pending: dr6_if_headroom).
+       design-notes 22; the same in CI's whole run of 6e7c95f), listed
+       (signoff/pending: dr6_if_headroom) after three recorded attempts.
    * - DR-7 LO buffer power against the edge target
      - Driving an 8 um switch in 60 ps at 1.62 V cold takes 80 to 120 uA.
      - medium
@@ -439,11 +446,11 @@ iq_nb_branch_open caught). DR-22 to DR-26 are those of the fourth round
        at a -34.0 dBm blocker (tt) and -41.4 dBm (ff_cold), the gain change
        there 0.007 and 0.001 dB, 0.065 and 0.072 dB at -22 dBm. Out of
        reach with ramix's IF loads and followers and the 1.2 mW limit.
-       Drawn (drawn iq run): blocker gain change 0.060, 0.013, 0.171,
-       0.062 dB, 0.106 to 0.193 dB over 8 samples at ss_hot; quiescent
-       power 1.028 to 1.114 mW over 8 samples at tt; fall x 1 pF 42.6,
-       36.4, 46.6, 48.7 uA with the tone alone and 112.9, 95.8, 121.6,
-       143.3 uA under the blocker against sinks of 60.2 to 60.8 uA (read
+       Drawn (drawn iq run): blocker gain change 0.061, 0.014, 0.167,
+       0.067 dB, 0.086 to 0.195 dB over 8 samples at ss_hot; quiescent
+       power 0.969 to 1.098 mW over 8 samples at tt; fall x 1 pF 42.6,
+       36.6, 46.7, 48.9 uA with the tone alone and 113.5, 95.7, 121.7,
+       143.5 uA under the blocker against sinks of 60.2 to 60.8 uA (read
        from nominal copies at the run's NB, as device probes vanish on
        extraction).
    * - DR-20 the NAND2 input order gives I and Q different duty
@@ -471,12 +478,14 @@ iq_nb_branch_open caught). DR-22 to DR-26 are those of the fourth round
        reaches 12.1 ps (aim 10 ps; design-notes 27); image rejection over
        mismatch 44.0 dB worst (limit 30 dB, met). Drawn (the lo25 bench on
        the I/Q mixer extracted, ``make iq-budgets``, doc/iq_budgets.md):
-       I against Q 0.10 to 0.18 ps, each rising edge 0.06 to 0.18 ps from
-       its quarter-period position (budget 2 ps), gap +4.3, +8.6, -2.5,
-       +7.8 ps (tt, ss_cold, ss_hot, ff_cold): the dead time at ss_hot of
+       I against Q 0.36 to 0.68 ps, each rising edge 0.24 to 0.69 ps from
+       its quarter-period position (budget 2 ps), gap +4.4, +9.4, -1.9,
+       +7.3 ps (tt, ss_cold, ss_hot, ff_cold; ``make iq-lo25`` on
+       666b24b, the layout of the drawn iq run): the dead time at ss_hot of
        the row "The drawn 25 % generator opens a dead time at ss_hot"
-       below (signoff/pending iq_pulse_gap); image rejection 73.8, 70.6,
-       70.9, 71.4 dB nominal, 39.2 dB worst over mismatch (drawn iq run).
+       below (signoff/pending iq_pulse_gap); image rejection 69.1, 68.9,
+       69.7, 66.2 dB nominal, 42.6 dB worst over mismatch (drawn iq run;
+       73.8, 70.6, 70.9, 71.4 and 39.2 dB on the first drawn iq run).
    * - DR-21 image rejection referred to the RF port folds in the loop's tilt
      - abs(Yd/Pd) over abs(Yi/Pi) carries vgs/vport, which differs at 403
        and 383 MHz: at ss_cold the loop sits at 382 MHz and the image gains
@@ -504,8 +513,8 @@ iq_nb_branch_open caught). DR-22 to DR-26 are those of the fourth round
        ff_cold; tilt 0.03, 1.58, -1.42, -1.11 dB and the port-referred
        ratio 110.4, 100.5, 95.5, 94.5 dB printed beside it. The row
        combines with the pins' fixed sign (next row). Drawn: tilt 0.06,
-       1.58, -1.39, -1.09 dB, port-referred ratio 73.7, 69.1, 72.3,
-       72.5 dB beside image rejection 73.8, 70.6, 70.9, 71.4 dB (drawn iq
+       1.58, -1.39, -1.09 dB, port-referred ratio 69.1, 67.3, 71.1,
+       67.3 dB beside image rejection 69.1, 68.9, 69.7, 66.2 dB (drawn iq
        run).
    * - The first skew measure of the LO paths read the buffers' duty
      - benches/lobuf.sp took LONI's fall less LOPI's rise on one bench LO
@@ -540,8 +549,8 @@ iq_nb_branch_open caught). DR-22 to DR-26 are those of the fourth round
        mixer is drawn the patch exchanges LO90 and LO270 in
        ip/ramix_iq.spice and in layout/top_iq.py alike (built by ``make
        iq-netlist``, DRC and LVS pass patched, design-notes 36): caught
-       by the drawn iq run, -71.4 to -50.6 dB patched against 70.6 to
-       73.8 dB.
+       by the drawn iq run, -73.1 to -57.4 dB patched against 66.2 to
+       69.7 dB.
    * - The mixer's symbol shadows its subcircuit
      - ip/ramix.sym with no schematic beside it netlists as an empty
        ``.subckt ramix``, which shadows the real one in an integrator's
@@ -572,8 +581,11 @@ iq_nb_branch_open caught). DR-22 to DR-26 are those of the fourth round
      - Open: gap -3.35 ps at ss_hot extracted; I against Q within
        0.006 ps and the slowest edge 91.4 ps (ss_cold) hold. On the I/Q
        mixer drawn and extracted: -2.5 ps at ss_hot (+4.3, +8.6, +7.8 at
-       tt, ss_cold, ff_cold; doc/iq_budgets.md), signoff/pending
-       iq_pulse_gap; every I/Q row is met.
+       tt, ss_cold, ff_cold) on the first drawn layout; -1.9 ps (+4.4,
+       +9.4, +7.3) with the sizes re-tuned for the shorter gate lines
+       (stack 2.4 um, NAND pfets 4.5 um, inverter pfet 4.2 um; design-notes
+       39; doc/iq_budgets.md), signoff/pending iq_pulse_gap; every I/Q row
+       is met.
    * - The I/Q core's D carries more wiring C than ramix_core's
      - The drawn I/Q core shares ramix_core's front end so that its C
        comes out the same; on the extraction of ramix_iq_core alone, G,
@@ -615,7 +627,10 @@ iq_nb_branch_open caught). DR-22 to DR-26 are those of the fourth round
      - ``signoff extract signoff/iq_mixer.toml ramix_iq`` summed by
        studies.net_caps; ``make iq-budgets`` (doc/iq_budgets.md).
      - Fixed: IFIP 300.34, IFQP 300.40, IFIN 300.22, IFQN 300.32 fF
-       (spread 0.17 fF); gate lines 9.80 to 9.86 fF (spread 0.05 fF).
+       (spread 0.17 fF); gate lines 9.80 to 9.86 fF (spread 0.05 fF)
+       with VSS shields, 4.87 to 5.12 fF (spread 0.25 fF, budget 0.5 fF)
+       since the shields were taken off for power (design-notes 39;
+       doc/iq_budgets.md).
    * - The extracted I/Q mixer's transients take four times the schematic's
      - Magic writes each finger as a device (169 MOS instances against
        ~ 50): iq_downconv at tt 86 s against 21 s on the schematic, and
@@ -632,19 +647,29 @@ iq_nb_branch_open caught). DR-22 to DR-26 are those of the fourth round
        netlists; the CI time.
      - Fixed: iq_downconv 30 s, gain 17.0319 against 17.0329 dB; irr 46
        against 170 s, 73.8 against 72.8 dB (phase error -0.011 against
-       -0.010 degrees); the drawn iq run's rows in 54.7 core-minutes
-       (19.9 min on 3 simulations at once).
+       -0.010 degrees); the first drawn iq run's rows in 54.7
+       core-minutes (19.9 min on 3 simulations at once); in CI on a clean
+       clone of 6e7c95f, rows 24.7 min and fault 1.9 min on 3 simulations
+       at once beside ramix.toml, the whole CI 28.4 min on 8 cores.
    * - The drawn I/Q mixer's power over its schematic
      - iq_power at tt: 1.0640 mW on the I/Q mixer extracted against
        0.9806 mW on the schematics, +8.5 % against the architecture's
        +5 %.
      - low
-     - None yet: the LO path's wiring C switched at 393 MHz, ~ 9 fF a
+     - Cause: the LO path's wiring C switched at 393 MHz, ~ 9 fF a
        phase inside ramix_lo25 (46 uW) and 6.7 fF on each gate line
-       (34 uW), against the 49 uW that 5 % allows (design-notes 38); the
-       specification's 1.2 mW holds (1.028 to 1.114 mW over 8 samples).
+       (34 uW), against the 49 uW that 5 % allows (design-notes 38).
+       Three recorded attempts (design-notes 39): the gate lines without
+       VSS shields and half as long, ramix_lo25 under the quad at an
+       8.2 um pitch; its output kept off its NAND's output; its sizes
+       re-tuned for the lighter load so the pulses keep their budgets.
+       The rest is mostly the kit devices' own stripes (NY, the gate
+       nets). The specification's 1.2 mW holds.
      - ``make iq-budgets`` (doc/iq_budgets.md); row iq_quiescent_power.
-     - Open: signoff/pending iq_power_budget.
+     - Open: 1.0407 mW extracted against 0.9820 mW on the schematics,
+       +6.0 % (+8.5 % before; doc/iq_budgets.md on 6864554's layout);
+       0.969 to 1.098 mW over 8 samples (drawn iq run);
+       signoff/pending iq_power_budget.
    * - DR-22 closing Rb's bypass alone cannot wake the mixer in 1 us
      - (Fourth round, power-down pin.) From sleep about 14 pC must reach
        G, Cc, Ct and Cdec through IREP's 10 uA: 1.4 to 1.7 us of slew.
@@ -695,4 +720,7 @@ iq_nb_branch_open caught). DR-22 to DR-26 are those of the fourth round
        at once, each figure set beside the last CI run before EN.
      - The review table's side-by-side rows after EN lands.
      - Not built: the first half holds (XOR empty, core.toml's area
-       28258 um2 and wiring 1629 fF as before); EN not yet built.
+       28258 um2 and wiring 1629 fF as before); since, the core's IF lines
+       drawn as mirror images (design-notes 16) moved its wiring to
+       1633 fF, area unchanged (CI's core run of 6e7c95f); EN not yet
+       built.

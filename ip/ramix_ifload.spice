@@ -3,9 +3,10 @@
 .subckt ramix_ifload IFP IFN VDD
 * RL ~ 2.1 kohm (res_high_po 1.41 x 8 um): IQ / 2 RL = 0.21 V of drop at
 * idle, conversion gain ~ 20 dB at tt. At -15 dBm the slow corners take the
-* IF nodes under the followers' headroom line (DR-6); a lower RL would meet
-* it for 3 dB of gain, and ramix has no LNA ahead of it, so RL stays for
-* noise (doc/design-notes.md, 10)
+* IF nodes under the followers' headroom line (DR-6); RL ~ 1.5 kohm still
+* misses it at ss_cold for 2 dB of gain (~ 1.2 kohm, 5 dB, would meet it),
+* and ramix has no LNA ahead of it, so RL stays for noise
+* (doc/design-notes.md, 10)
 xrlp VDD IFP VDD sky130_fd_pr__res_high_po w=1.41 l=8
 xrln VDD IFN VDD sky130_fd_pr__res_high_po w=1.41 l=8
 * CL 3.9 pF MIM (44 x 44 um) each: with RL a pole near 19 MHz, 1 dB down at

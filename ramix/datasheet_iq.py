@@ -76,7 +76,7 @@ LAYOUT = "layout"
 MARKS = {
     MERGED: "the I/Q mixer extracted flat from its drawn layout: signoff's extraction (Magic, C only) "
             f"with its parallel fingers merged by layout/merge_fingers.py, {MERGED_NETLIST} (`make "
-            "layout`), the netlist that signoff/ramix_iq.toml simulates",
+            "iq-netlist`), the netlist that signoff/ramix_iq.toml simulates",
     UNMERGED: "signoff's own extraction of the same layout (Magic, flat, C only), every finger a "
               "device, in the run of signoff/iq_mixer.toml",
     LAYOUT: "the drawn layout itself (build/layout/ramix_iq.gds and Magic's LEF of it)",
@@ -197,7 +197,7 @@ class Netlists:
 
     def merged_body(self) -> list[str]:
         if self._body is None:
-            p = need(self.merged, "run `make layout` (layout/merge_fingers.py writes it)")
+            p = need(self.merged, "run `make iq-netlist` (layout/merge_fingers.py writes it)")
             self._body = netlist_body(p.read_text(errors="replace"))
         return self._body
 
@@ -618,7 +618,7 @@ def layout_part(views: IqViews, mixer: Run | None, root: Path, out: Path) -> lis
         ("Transistor netlist", "ip/ramix_iq.spice and its block files (signoff/iq_mixer.toml's "
          "cell ramix_iq)", "committed", "the LVS reference of the I/Q mixer; SKY130 devices"),
         ("Extracted netlists", f"build/layout/extracted/ramix_iq.spice; {MERGED_NETLIST}",
-         "`make layout` (`signoff extract signoff/iq_mixer.toml ramix_iq`, then "
+         "`make iq-netlist` (`signoff extract signoff/iq_mixer.toml ramix_iq`, then "
          "layout/merge_fingers.py; not committed)",
          "signoff's extraction, flat, C only, in the port order of .subckt ramix_iq, and the same "
          "with its parallel fingers merged (the netlist of signoff/ramix_iq.toml's rows)"),

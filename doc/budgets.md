@@ -11,21 +11,21 @@ power at the RF port, which is the whole run's mismatch row.
 | Quantity | Budget | Figure | | Run |
 |---|---|---|---|---|
 | Area of the whole mixer | <= 36,000 um2 | 223.24 x 155.00 um = 34,602 um2 (core 28,258 um2) | within | `build/layout/ramix.lef` (SIZE, Magic's `lef write`) |
-| LO edge at the switch gates, 10-90 %, slowest of the four, ss_cold | <= 120 ps at ss_cold (DR-7) | 78.2 ps extracted (53.7 ps schematic) | within | lobuf, lobuf_schematic |
-| LO edge at the switch gates, 10-90 %, slowest of the four, tt | (tt, for reference) | 62.3 ps extracted (44.8 ps schematic) | - | lobuf, lobuf_schematic |
-| Quiescent power, tt, nominal | <= schematic figure + 5 % | 0.6960 mW extracted, 0.6663 mW schematic (+4.4 %) | within | power, power_schematic |
-| LO buffers' supply current, tt (the power's part that the LO wires move) | - | 48.6 uA extracted, 32.3 uA schematic | - | lobuf, lobuf_schematic |
-| LO power at the RF port, extracted, 8 mismatch samples at each corner | <= -65 dBm, every corner | ff_cold -84.5; ss_cold -86.6; ss_hot -84.7; tt -85.3 dBm (worst of the samples) | within | the whole run, `build/signoff/ramix/spec/values.csv` (lo_rf_leakage) |
-| Edge skew between LOPI and LONI (N path's delay less P's, same edge), tt | <= 2 ps, extracted, nominal | 0.48 ps (rise +0.45, fall +0.48) | within | lobuf |
-| Edge skew between LOPI and LONI (N path's delay less P's, same edge), ss_cold | (ss_cold, for reference) | 0.62 ps (rise +0.57, fall +0.62) | - | lobuf |
-| The gates' crossing, tt: LONI's fall less LOPI's rise, LONI's rise less LOPI's fall | - (set by each buffer's rise and fall delays) | +37.0 ps, -36.0 ps (P path delays: rise 132.2, fall 168.7 ps) | - | lobuf |
+| LO edge at the switch gates, 10-90 %, slowest of the four, ss_cold | <= 120 ps at ss_cold (DR-7) | 79.6 ps extracted (53.7 ps schematic) | within | lobuf, lobuf_schematic |
+| LO edge at the switch gates, 10-90 %, slowest of the four, tt | (tt, for reference) | 63.3 ps extracted (44.8 ps schematic) | - | lobuf, lobuf_schematic |
+| Quiescent power, tt, nominal | <= schematic figure + 5 % | 0.6974 mW extracted, 0.6663 mW schematic (+4.7 %) | within | power, power_schematic |
+| LO buffers' supply current, tt (the power's part that the LO wires move) | - | 49.4 uA extracted, 32.3 uA schematic | - | lobuf, lobuf_schematic |
+| LO power at the RF port, extracted, 8 mismatch samples at each corner | <= -65 dBm, every corner | ff_cold -84.4; ss_cold -86.5; ss_hot -84.6; tt -85.2 dBm (worst of the samples) | within | the whole run, `build/signoff/ramix/spec/values.csv` (lo_rf_leakage) |
+| Edge skew between LOPI and LONI (N path's delay less P's, same edge), tt | <= 2 ps, extracted, nominal | 0.50 ps (rise -0.38, fall -0.50) | within | lobuf |
+| Edge skew between LOPI and LONI (N path's delay less P's, same edge), ss_cold | (ss_cold, for reference) | 0.60 ps (rise -0.53, fall -0.60) | - | lobuf |
+| The gates' crossing, tt: LONI's fall less LOPI's rise, LONI's rise less LOPI's fall | - (set by each buffer's rise and fall delays) | +36.5 ps, -37.4 ps (P path delays: rise 133.3, fall 170.3 ps) | - | lobuf |
 | Conversion gain at the band's edges, tt, -40 dBm | >= 10 dB (the specification's limit) | 20.71 dB at 400 MHz, 19.24 dB at 406 MHz | within | band_edges |
 
 Runs:
 
-- lobuf: `build/budgets/lobuf`: `signoff sim signoff/ramix.toml lobuf --corner ss_cold,tt --samples 0 --out build/budgets/lobuf`, started 2026-12-25 04:15 UTC on commit b568aab, exit 0.
-- lobuf_schematic: `build/budgets/lobuf_schematic`: `signoff sim signoff/ramix.toml lobuf --corner ss_cold,tt --samples 0 --schematic --out build/budgets/lobuf_schematic`, started 2026-12-25 04:15 UTC on commit b568aab, exit 0.
-- power: `build/budgets/power`: `signoff sim signoff/ramix.toml power --corner tt --samples 0 --out build/budgets/power`, started 2026-12-25 04:16 UTC on commit b568aab, exit 0.
-- power_schematic: `build/budgets/power_schematic`: `signoff sim signoff/ramix.toml power --corner tt --samples 0 --schematic --out build/budgets/power_schematic`, started 2026-12-25 04:16 UTC on commit b568aab, exit 0.
-- band_edges: `build/budgets/band_edges`: `signoff sim signoff/ramix.toml band_edges --corner tt --samples 0 --out build/budgets/band_edges`, started 2026-12-25 04:16 UTC on commit b568aab, exit 0.
-- the whole run: `signoff run signoff/ramix.toml`, the report build/signoff/ramix/report.json written 2026-12-25 03:49 UTC.
+- lobuf: `build/budgets/lobuf`: `signoff sim signoff/ramix.toml lobuf --corner ss_cold,tt --samples 0 --out build/budgets/lobuf`, started 2026-12-25 14:01 UTC on commit 6864554, exit 0.
+- lobuf_schematic: `build/budgets/lobuf_schematic`: `signoff sim signoff/ramix.toml lobuf --corner ss_cold,tt --samples 0 --schematic --out build/budgets/lobuf_schematic`, started 2026-12-25 14:01 UTC on commit 6864554, exit 0.
+- power: `build/budgets/power`: `signoff sim signoff/ramix.toml power --corner tt --samples 0 --out build/budgets/power`, started 2026-12-25 14:02 UTC on commit 6864554, exit 0.
+- power_schematic: `build/budgets/power_schematic`: `signoff sim signoff/ramix.toml power --corner tt --samples 0 --schematic --out build/budgets/power_schematic`, started 2026-12-25 14:02 UTC on commit 6864554, exit 0.
+- band_edges: `build/budgets/band_edges`: `signoff sim signoff/ramix.toml band_edges --corner tt --samples 0 --out build/budgets/band_edges`, started 2026-12-25 14:02 UTC on commit 6864554, exit 0.
+- the whole run: `signoff run signoff/ramix.toml`, the report build/signoff/ramix/report.json written 2026-12-25 13:59 UTC.

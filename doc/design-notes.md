@@ -182,6 +182,27 @@ alone extracted, -13.7 and -12.0 dBm on the transistor schematics before
 the core was drawn), inside DR-6's -16 dBm and the specification's -18 dBm. Listed in
 signoff/pending (dr6_if_headroom).
 
+Third attempt, a lower RL on the whole mixer extracted (2026-12-25):
+scratch copies of the flat extraction of 6e7c95f's layout (the netlist
+of `make blocker-sweep`'s run) with the two IF loads' res_high_po at l =
+5.7 um instead of 8 (about 1.5 kohm against 2.1 kohm), run beside the
+unchanged copy through scratch configurations with the netlist key (not
+committed; `signoff sim build/scratch/dr6/NAME.toml class_ab downconv
+noise --corner tt,ss_cold,ss_hot --samples 0`):
+
+| IF loads | IF margin tt / ss_cold / ss_hot (V) | Gain tt / ss_cold / ss_hot (dB) | Class-AB ratio ss_hot |
+|---|---|---|---|
+| l = 8 um (as drawn) | -0.095 / -0.267 / -0.136 | 20.04 / 19.02 / 18.42 | 2.129 |
+| l = 5.7 um | +0.086 / -0.091 / +0.017 | 18.04 / 17.21 / 16.24 | 2.134 |
+
+2.0 to 2.2 dB of gain buys 0.18 V of IF margin, and ss_cold still
+misses the line by 0.09 V: extrapolated linearly, ss_cold would take RL
+near 1.2 kohm, about 5 dB of gain. The noise bench's post step failed on
+both scratch copies alike (a TypeError in ramix/noise.py's state(), the
+unchanged copy as well, so from the scratch route; not pursued), so the
+noise cost is the estimate above, not a run. Not kept; three attempts recorded (the body
+tie, the wider pair, the lower RL).
+
 ## 11. The followers' flicker noise dominated the IF side
 
 Seen: benches/noise.sp at tt: the followers were ~ 57 % of the IF-side
@@ -1586,7 +1607,9 @@ ramix.toml. Fix: layout/merge_fingers.py merges each set of parallel
 fingers of signoff's extraction (one model, length and finger width, the
 same four nets, drain and source in either order) into one multi-finger
 device, widths and junctions summed, every wiring C copied (169 MOS
-instances to 44); `make layout` builds it after `signoff extract`, and
+instances to 44); `make iq-netlist` builds it after `signoff extract`
+(apart from `make layout`, since the extraction runs LVS and a planted
+layout fault must still build), and
 signoff/ramix_iq.toml gives it as the cell's extracted netlist. At tt:
 iq_downconv 30 s, gain 17.0319 against 17.0329 dB on the unmerged
 extraction; irr 46 s, image rejection 73.8 against 72.8 dB (phase error

@@ -11,22 +11,22 @@ mismatch row.
 
 | Quantity | Budget | Figure | | Run |
 |---|---|---|---|---|
-| Area of the drawn I/Q mixer | <= 45,000 um2 | 260.00 x 165.12 um = 42,931 um2 | within | `build/layout/ramix_iq.lef` (SIZE, Magic's `lef write`) |
-| 25 % pulses at the switch gates, each rising edge against its ideal quarter-period position after LO0's, nominal | within 2 ps at every corner | tt +0.10; ss_cold +0.12; ss_hot +0.18; ff_cold +0.06 ps (worst with its sign) | within | lo25 |
-| Pulse widths at mid-swing, I pulses' mean less Q pulses' | within 1 ps, every corner | tt +0.13; ss_cold +0.16; ss_hot +0.18; ff_cold +0.10 ps | within | lo25 |
-| Adjacent pulses: one's fall less the next one's rise, through mid-swing (+: overlap) | 0 to 10 ps, every corner (no time with all four switches off, little overlap) | tt +4.3; ss_cold +8.6; ss_hot -2.5; ff_cold +7.8 ps (worst with its sign) | **missed** | lo25 |
-| Wiring C of the four gate lines (all C on each net, extracted) | each within 0.5 fF of the others | LO0 9.86, LO90 9.80, LO180 9.80, LO270 9.84 fF (spread 0.05 fF) | within | `build/layout/extracted/ramix_iq.spice` |
-| Wiring C of the four IF lines (all C on each net, extracted, MIM plates' parasitics included) | each within 0.5 fF of the others | IFIP 300.34, IFQP 300.40, IFIN 300.22, IFQN 300.32 fF (spread 0.17 fF) | within | `build/layout/extracted/ramix_iq.spice` |
-| Image rejection, extracted, nominal | >= 40 dB at every corner | ff_cold 71.4; ss_cold 70.6; ss_hot 70.9; tt 73.8 dB | within | the whole run (image_rejection) |
-| Image rejection, extracted, 8 mismatch samples | >= 30 dB at tt and ff_cold | worst 39.2 dB (ff_cold sample 5); least per corner: ff_cold 39.2; tt 40.0 dB | within | the whole run (image_rejection_mismatch) |
-| Quiescent power, tt, nominal | <= schematic figure + 5 % and <= 1.2 mW | 1.0640 mW extracted, 0.9806 mW schematic (+8.5 %) | **missed** | iq_power, iq_power_schematic |
+| Area of the drawn I/Q mixer | <= 45,000 um2 | 260.00 x 156.07 um = 40,578 um2 | within | `build/layout/ramix_iq.lef` (SIZE, Magic's `lef write`) |
+| 25 % pulses at the switch gates, each rising edge against its ideal quarter-period position after LO0's, nominal | within 2 ps at every corner | tt +0.40; ss_cold +0.46; ss_hot +0.69; ff_cold +0.24 ps (worst with its sign) | within | lo25 |
+| Pulse widths at mid-swing, I pulses' mean less Q pulses' | within 1 ps, every corner | tt +0.48; ss_cold +0.58; ss_hot +0.68; ff_cold +0.36 ps | within | lo25 |
+| Adjacent pulses: one's fall less the next one's rise, through mid-swing (+: overlap) | 0 to 10 ps, every corner (no time with all four switches off, little overlap) | tt +4.4; ss_cold +9.4; ss_hot -1.9; ff_cold +7.3 ps (worst with its sign) | **missed** | lo25 |
+| Wiring C of the four gate lines (all C on each net, extracted) | each within 0.5 fF of the others | LO0 5.11, LO90 4.87, LO180 4.87, LO270 5.12 fF (spread 0.25 fF) | within | `build/layout/extracted/ramix_iq.spice` |
+| Wiring C of the four IF lines (all C on each net, extracted, MIM plates' parasitics included) | each within 0.5 fF of the others | IFIP 300.33, IFQP 300.38, IFIN 300.21, IFQN 300.31 fF (spread 0.17 fF) | within | `build/layout/extracted/ramix_iq.spice` |
+| Image rejection, extracted, nominal | >= 40 dB at every corner | ff_cold 66.2; ss_cold 68.9; ss_hot 69.7; tt 69.1 dB | within | the whole run (image_rejection) |
+| Image rejection, extracted, 8 mismatch samples | >= 30 dB at tt and ff_cold | worst 42.6 dB (ff_cold sample 8); least per corner: ff_cold 42.6; tt 44.1 dB | within | the whole run (image_rejection_mismatch) |
+| Quiescent power, tt, nominal | <= schematic figure + 5 % and <= 1.2 mW | 1.0407 mW extracted, 0.9820 mW schematic (+6.0 %) | **missed** | iq_power, iq_power_schematic |
 | Input reflection S11, worst from 400 to 406 MHz over the four held states | <= -8 dB (ramix's row), every corner | tt -20.45; ss_cold -10.72; ss_hot -13.72; ff_cold -13.84 dB | within | iq_s11 |
 | Input loop resonance (Im Zin = 0), the state worst at 403 MHz | 382 to 422 MHz (DR-18) | tt 397.5; ss_cold 378.6; ss_hot 418.1; ff_cold 418.5 MHz | **missed** | iq_s11 |
 
 Runs:
 
-- `build/iq_budgets/lo25`: `signoff sim signoff/ramix_iq.toml lo25 --corner tt,ss_cold,ss_hot,ff_cold --samples 0 --out build/iq_budgets/lo25`, started 2026-12-25 11:07 UTC on commit 9cba1ac with local changes, exit 0.
-- `build/iq_budgets/iq_power`: `signoff sim signoff/ramix_iq.toml iq_power --corner tt --samples 0 --out build/iq_budgets/iq_power`, started 2026-12-25 11:07 UTC on commit 750f494 with local changes, exit 0.
-- `build/iq_budgets/iq_power_schematic`: `signoff sim signoff/ramix_iq.toml iq_power --corner tt --samples 0 --schematic --out build/iq_budgets/iq_power_schematic`, started 2026-12-25 11:07 UTC on commit 750f494 with local changes, exit 0.
-- `build/iq_budgets/iq_s11`: `signoff sim signoff/ramix_iq.toml iq_s11 --corner tt,ss_cold,ss_hot,ff_cold --samples 0 --out build/iq_budgets/iq_s11`, started 2026-12-25 11:08 UTC on commit 750f494 with local changes, exit 0.
-- the whole run: `signoff run signoff/ramix_iq.toml`, the report build/signoff/ramix_iq/report.json written 2026-12-25 11:05 UTC.
+- `build/iq_budgets/lo25`: `signoff sim signoff/ramix_iq.toml lo25 --corner tt,ss_cold,ss_hot,ff_cold --samples 0 --out build/iq_budgets/lo25`, started 2026-12-25 14:00 UTC on commit 6864554, exit 0.
+- `build/iq_budgets/iq_power`: `signoff sim signoff/ramix_iq.toml iq_power --corner tt --samples 0 --out build/iq_budgets/iq_power`, started 2026-12-25 14:00 UTC on commit 6864554, exit 0.
+- `build/iq_budgets/iq_power_schematic`: `signoff sim signoff/ramix_iq.toml iq_power --corner tt --samples 0 --schematic --out build/iq_budgets/iq_power_schematic`, started 2026-12-25 14:01 UTC on commit 6864554, exit 0.
+- `build/iq_budgets/iq_s11`: `signoff sim signoff/ramix_iq.toml iq_s11 --corner tt,ss_cold,ss_hot,ff_cold --samples 0 --out build/iq_budgets/iq_s11`, started 2026-12-25 14:01 UTC on commit 6864554, exit 0.
+- the whole run: `signoff run signoff/ramix_iq.toml`, the report build/signoff/ramix_iq/report.json written 2026-12-25 13:58 UTC.
