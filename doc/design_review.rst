@@ -45,7 +45,8 @@ the quad, design-notes 39; SIGNOFF PASS, 11 of 11 rows, iq_q_swapped
 caught) and "drawn iq_mixer run" that of iq_mixer.toml in the same CI run
 (13:39 UTC; SIGNOFF PASS, iq_nb_branch_open caught); "first drawn iq run"
 is the whole iq run of 2026-12-25 11:05 UTC on the layout of ebc7bbe,
-before design-notes 39. DR-22 to DR-26 are those of the fourth round
+before design-notes 39. CI on a clean clone of 38a2aa8 (the same circuit
+and layout; runs of 14:20 to 14:38 UTC) printed the same figures. DR-22 to DR-26 are those of the fourth round
 (2026-12-25); they belong to the power-down pin (EN), not built yet.
 
 .. list-table::
@@ -650,7 +651,9 @@ before design-notes 39. DR-22 to DR-26 are those of the fourth round
        -0.010 degrees); the first drawn iq run's rows in 54.7
        core-minutes (19.9 min on 3 simulations at once); in CI on a clean
        clone of 6e7c95f, rows 24.7 min and fault 1.9 min on 3 simulations
-       at once beside ramix.toml, the whole CI 28.4 min on 8 cores.
+       at once beside ramix.toml, the whole CI 28.4 min on 8 cores with
+       other jobs on the machine; on 38a2aa8 with none, rows 22.3 min,
+       fault 2.0 min, the whole CI 26.2 min.
    * - The drawn I/Q mixer's power over its schematic
      - iq_power at tt: 1.0640 mW on the I/Q mixer extracted against
        0.9806 mW on the schematics, +8.5 % against the architecture's

@@ -28,4 +28,4 @@ Runs:
 - power: `build/budgets/power`: `signoff sim signoff/ramix.toml power --corner tt --samples 0 --out build/budgets/power`, started 2026-12-25 14:02 UTC on commit 6864554, exit 0.
 - power_schematic: `build/budgets/power_schematic`: `signoff sim signoff/ramix.toml power --corner tt --samples 0 --schematic --out build/budgets/power_schematic`, started 2026-12-25 14:02 UTC on commit 6864554, exit 0.
 - band_edges: `build/budgets/band_edges`: `signoff sim signoff/ramix.toml band_edges --corner tt --samples 0 --out build/budgets/band_edges`, started 2026-12-25 14:02 UTC on commit 6864554, exit 0.
-- the whole run: `signoff run signoff/ramix.toml`, the report build/signoff/ramix/report.json written 2026-12-25 13:59 UTC.
+- the whole run: `signoff run signoff/ramix.toml`, the report build/signoff/ramix/report.json written 2026-12-25 14:38 UTC.

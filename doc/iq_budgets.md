@@ -29,4 +29,4 @@ Runs:
 - `build/iq_budgets/iq_power`: `signoff sim signoff/ramix_iq.toml iq_power --corner tt --samples 0 --out build/iq_budgets/iq_power`, started 2026-12-25 14:00 UTC on commit 6864554, exit 0.
 - `build/iq_budgets/iq_power_schematic`: `signoff sim signoff/ramix_iq.toml iq_power --corner tt --samples 0 --schematic --out build/iq_budgets/iq_power_schematic`, started 2026-12-25 14:01 UTC on commit 6864554, exit 0.
 - `build/iq_budgets/iq_s11`: `signoff sim signoff/ramix_iq.toml iq_s11 --corner tt,ss_cold,ss_hot,ff_cold --samples 0 --out build/iq_budgets/iq_s11`, started 2026-12-25 14:01 UTC on commit 6864554, exit 0.
-- the whole run: `signoff run signoff/ramix_iq.toml`, the report build/signoff/ramix_iq/report.json written 2026-12-25 13:58 UTC.
+- the whole run: `signoff run signoff/ramix_iq.toml`, the report build/signoff/ramix_iq/report.json written 2026-12-25 14:37 UTC.
