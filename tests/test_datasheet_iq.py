@@ -168,15 +168,6 @@ def test_no_drawn_mixer_run_reads_missing_with_its_command(runs):
     assert line(md, "Image rejection, nominal (dB)")[1] == "45.3"
 
 
-def test_a_partial_drawn_mixer_run_is_refused(runs):
-    rp = runs / "iq_mixer/report.json"
-    r = json.loads(rp.read_text())
-    r["verdict"] = "PARTIAL"
-    rp.write_text(json.dumps(r))
-    with pytest.raises(ds.DatasheetError, match="partial run"):
-        text(runs)
-
-
 def test_a_drawn_mixer_run_without_a_figure_or_check_says_missing(runs):
     rp = runs / "iq_mixer/report.json"
     r = json.loads(rp.read_text())
@@ -354,8 +345,11 @@ def test_a_run_of_other_sources_is_refused(runs):
         text(runs)
 
 
-def test_a_partial_run_is_refused(runs):
-    rp = runs / "ramix_iq/report.json"
+@pytest.mark.parametrize("name", ["ramix_iq", "iq_mixer"])
+def test_a_partial_run_is_refused(runs, name):
+    """A partial run of either I/Q configuration (the I/Q rows' or the drawn
+    I/Q mixer's) is refused."""
+    rp = runs / name / "report.json"
     r = json.loads(rp.read_text())
     r["verdict"] = "PARTIAL"
     rp.write_text(json.dumps(r))
